@@ -17,28 +17,78 @@ XG23 VDD VSS N2P N2N OUTP OUTN S3P S3N BN BP gm_kj
 * Load termination
 XT3 VDD VSS OUTN OUTP OUTP OUTN S3P S3N BN BP gm_kj
 
-* Node capacitors, two per node with plates alternated so bottom-plate parasitics balance.
-* Drawn values are the prototype's times 3.18 pF (g 5 uA/V at 250 kHz), scaled to the
-* 4.74 uA/V that the cell gives at 2.7 uA, less the cells' own input and output capacitance.
-* C1 1.715 units: 4.93 pF drawn
-XC1A N1P N1N sky130_fd_pr__cap_mim_m3_1 w=34.95 l=34.95
-XC1B N1N N1P sky130_fd_pr__cap_mim_m3_1 w=34.95 l=34.95
-* L2 1.135 units on the gyrator node: 3.20 pF drawn
-XC2A N2P N2N sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
-XC2B N2N N2P sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
-* C3 1.715 units: 4.93 pF drawn
-XC3A OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=34.95 l=34.95
-XC3B OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=34.95 l=34.95
-
-* Bridging C2 (0.1547 units) as two single-sided branches of twice its value, 0.92 pF each
-XCBP N1P OUTP sky130_fd_pr__cap_mim_m3_1 w=21.26 l=21.26
-XCBN N1N OUTN sky130_fd_pr__cap_mim_m3_1 w=21.26 l=21.26
-
-* Wire load estimates, node routing across the core
-CW1P N1P VSS 20f
-CW1N N1N VSS 20f
-CW2P N2P VSS 15f
-CW2N N2N VSS 15f
-CW3P OUTP VSS 20f
-CW3N OUTN VSS 20f
+* Node capacitors as arrays of one 10.45 um unit (0.225 pF), two halves per node with
+* plates alternated so bottom-plate parasitics balance. Values are the prototype's times
+* 3.18 pF (g 5 uA/V at 250 kHz), scaled to the 4.74 uA/V that the cell gives at 2.7 uA,
+* less the cells' own input and output capacitance.
+* C1 1.715 units: 2 x 11 units, 4.94 pF
+XC1A_0 N1P N1N sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC1A_1 N1P N1N sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC1A_2 N1P N1N sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC1A_3 N1P N1N sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC1A_4 N1P N1N sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC1A_5 N1P N1N sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC1A_6 N1P N1N sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC1A_7 N1P N1N sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC1A_8 N1P N1N sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC1A_9 N1P N1N sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC1A_10 N1P N1N sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC1B_0 N1N N1P sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC1B_1 N1N N1P sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC1B_2 N1N N1P sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC1B_3 N1N N1P sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC1B_4 N1N N1P sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC1B_5 N1N N1P sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC1B_6 N1N N1P sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC1B_7 N1N N1P sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC1B_8 N1N N1P sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC1B_9 N1N N1P sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC1B_10 N1N N1P sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+* L2 1.135 units on the gyrator node: 2 x 7 units, 3.15 pF
+XC2A_0 N2P N2N sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC2A_1 N2P N2N sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC2A_2 N2P N2N sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC2A_3 N2P N2N sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC2A_4 N2P N2N sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC2A_5 N2P N2N sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC2A_6 N2P N2N sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC2B_0 N2N N2P sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC2B_1 N2N N2P sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC2B_2 N2N N2P sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC2B_3 N2N N2P sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC2B_4 N2N N2P sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC2B_5 N2N N2P sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC2B_6 N2N N2P sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+* C3 1.715 units: 2 x 11 units, 4.94 pF
+XC3A_0 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC3A_1 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC3A_2 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC3A_3 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC3A_4 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC3A_5 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC3A_6 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC3A_7 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC3A_8 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC3A_9 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC3A_10 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC3B_0 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC3B_1 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC3B_2 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC3B_3 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC3B_4 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC3B_5 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC3B_6 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC3B_7 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC3B_8 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC3B_9 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XC3B_10 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+* Bridging C2 (0.1547 units) as two single-sided branches of twice its value, 4 units (0.90 pF) each
+XCBP_0 N1P OUTP sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XCBP_1 N1P OUTP sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XCBP_2 N1P OUTP sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XCBP_3 N1P OUTP sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XCBN_0 N1N OUTN sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XCBN_1 N1N OUTN sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XCBN_2 N1N OUTN sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XCBN_3 N1N OUTN sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
 .ends ladder_core
