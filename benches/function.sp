@@ -67,6 +67,7 @@ echo "search_fail = $&fail_level"
 let supply = v(vdd)
 let tune = v(tune)
 let done = v(done)
+let fail = v(fail)
 let trim0 = v(trim0)
 let trim1 = v(trim1)
 let trim2 = v(trim2)
@@ -75,7 +76,7 @@ let trim4 = v(trim4)
 let replica = v(x1.rop) - v(x1.ron)
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
-linearize supply tune done trim0 trim1 trim2 trim3 trim4 replica vin vout
-wrdata function_tran.dat supply tune done trim0 trim1 trim2 trim3 trim4 replica vin vout
+linearize supply tune done fail trim0 trim1 trim2 trim3 trim4 replica vin vout
+wrdata function_tran.dat supply tune done fail trim0 trim1 trim2 trim3 trim4 replica vin vout
 .endc
 .end

@@ -15,9 +15,10 @@ from tools import function_post  # noqa: E402
 SUPPLY = 1.8
 
 
-def synthetic_run(path, code=13, grow=5e-6, gain_db=-3.0, done=400e-6, drop_column=None):
+def synthetic_run(path, code=13, grow=5e-6, gain_db=-3.0, done=400e-6, drop_column=None, fail=0.0):
     step = 20e-9
-    names = ["time", "supply", "tune", "done", "trim0", "trim1", "trim2", "trim3", "trim4", "replica", "vin", "vout"]
+    names = ["time", "supply", "tune", "done", "fail", "trim0", "trim1", "trim2", "trim3", "trim4", "replica", "vin",
+             "vout"]
     rows = []
     for number in range(int(480e-6 / step) + 1):
         t = number * step
@@ -29,7 +30,8 @@ def synthetic_run(path, code=13, grow=5e-6, gain_db=-3.0, done=400e-6, drop_colu
         vin = 0.05 * math.sin(2 * math.pi * 50e3 * t) + 0.05 * math.sin(2 * math.pi * 250e3 * t)
         vout = (0.05 * 0.95 * math.sin(2 * math.pi * 50e3 * t - 0.4)
                 + 0.05 * 0.95 * 10 ** (gain_db / 20) * math.sin(2 * math.pi * 250e3 * t - 2.0))
-        rows.append([t, SUPPLY, tune, SUPPLY if t >= done else 0.0] + trims + [replica, vin, vout])
+        ended = t >= done
+        rows.append([t, SUPPLY, tune, SUPPLY if ended else 0.0, fail if ended else 0.0] + trims + [replica, vin, vout])
     if drop_column:
         index = names.index(drop_column)
         names.pop(index)
@@ -62,17 +64,43 @@ def test_slower_growth_reads_about_twice_the_start(tmp_path):
     assert values["replica_start_us"] == pytest.approx(10 * math.log(10), abs=4.0)
 
 
-@pytest.mark.parametrize("column", ["done", "replica", "trim3", "vout"])
+@pytest.mark.parametrize("column", ["done", "fail", "replica", "trim3", "vout"])
 def test_missing_signal_fails(tmp_path, column):
     synthetic_run(tmp_path / "function_tran.dat", drop_column=column)
     result, _ = run(tmp_path)
     assert result.returncode != 0
 
 
+def test_failed_search_voids_the_run(tmp_path):
+    synthetic_run(tmp_path / "function_tran.dat", code=11, fail=SUPPLY)
+    result, values = run(tmp_path)
+    print(result.stderr)
+    assert result.returncode != 0
+    assert "FAIL is high" in result.stderr
+    assert values == {}
+
+
+def test_fail_between_logic_levels_fails(tmp_path):
+    synthetic_run(tmp_path / "function_tran.dat", fail=0.5 * SUPPLY)
+    result, values = run(tmp_path)
+    print(result.stderr)
+    assert result.returncode != 0
+    assert "FAIL ends at" in result.stderr
+    assert values == {}
+
+
 def test_search_that_never_ends_fails(tmp_path):
     synthetic_run(tmp_path / "function_tran.dat", done=1.0)
     result, _ = run(tmp_path)
     assert result.returncode != 0
+
+
+def test_logic_level_reads_both_levels():
+    assert function_post.logic_level("FAIL", 1.78, SUPPLY) is True
+    assert function_post.logic_level("FAIL", 0.02, SUPPLY) is False
+    for level in (0.9, -0.5, 2.5):
+        with pytest.raises(function_post.FunctionError):
+            function_post.logic_level("FAIL", level, SUPPLY)
 
 
 def test_code_needs_logic_levels():

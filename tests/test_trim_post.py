@@ -1,6 +1,7 @@
 """Trim bench reduction on synthetic tables"""
 
 import math
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -8,6 +9,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+SEARCH_CASES = ROOT / "tests" / "cases" / "trim_search"
+POST = str(ROOT / "tools" / "trim_post.py")
 sys.path.insert(0, str(ROOT))
 
 from tools import spice_data, trim_post  # noqa: E402
@@ -40,7 +43,12 @@ def write_loop(folder, node, second_pole_hz):
     return phase_margin_of(freq, [r[4] for r in runs])
 
 
-def full_run(folder, poles):
+def search_case(folder, case):
+    shutil.copy(SEARCH_CASES / f"{case}.txt", folder / "trim_search.txt")
+
+
+def full_run(folder, poles, search="passed"):
+    search_case(folder, search)
     write_ac(folder / "trim_ac.dat", 250e3)
     write_ac(folder / "trim_ac_untrimmed.dat", 200e3)
     write_tone(folder / "trim_thd300.dat", 0.0014)
@@ -101,6 +109,7 @@ def test_sweeps_must_match(tmp_path):
 
 
 def test_frozen_mode_reads_its_own_table(tmp_path):
+    search_case(tmp_path, "passed")
     write_ac(tmp_path / "frozen_ac.dat", 230e3)
     result = subprocess.run([sys.executable, str(ROOT / "tools" / "trim_post.py"), "--frozen", str(tmp_path)],
                             capture_output=True, text=True, check=True)
@@ -109,3 +118,64 @@ def test_frozen_mode_reads_its_own_table(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "tools" / "trim_post.py"), "--frozen", str(tmp_path)],
                             capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_good_search_prints_its_code(tmp_path):
+    full_run(tmp_path, (5e5, 5e6, 5e7))
+    result = subprocess.run([sys.executable, POST, str(tmp_path)], capture_output=True, text=True, check=True)
+    assert "replica search: code 13" in result.stdout
+
+
+def test_failed_search_voids_every_figure(tmp_path):
+    full_run(tmp_path, (5e5, 5e6, 5e7), search="failed")
+    result = subprocess.run([sys.executable, POST, str(tmp_path)], capture_output=True, text=True)
+    print(result.stderr)
+    assert result.returncode != 0
+    assert "search failed" in result.stderr
+    assert figures(result.stdout) == {}
+
+
+@pytest.mark.parametrize("case", ["no_flag", "flag_not_a_number", "flag_twice", "flag_out_of_range",
+                                  "code_out_of_range", "code_not_an_integer", "stray_line"])
+def test_garbled_search_result_fails(tmp_path, case):
+    full_run(tmp_path, (5e5, 5e6, 5e7), search=case)
+    result = subprocess.run([sys.executable, POST, str(tmp_path)], capture_output=True, text=True)
+    print(result.stderr)
+    assert result.returncode != 0
+    assert "trim_search.txt" in result.stderr
+    assert figures(result.stdout) == {}
+
+
+def test_missing_search_result_fails(tmp_path):
+    full_run(tmp_path, (5e5, 5e6, 5e7))
+    (tmp_path / "trim_search.txt").unlink()
+    result = subprocess.run([sys.executable, POST, str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "trim_search.txt" in result.stderr
+
+
+@pytest.mark.parametrize("mode, table", [("--frozen", "frozen_ac.dat"), ("--edge", "trim_edge_ac.dat")])
+def test_edge_modes_read_the_search_and_their_table(tmp_path, mode, table):
+    search_case(tmp_path, "passed")
+    write_ac(tmp_path / table, 240e3)
+    result = subprocess.run([sys.executable, POST, mode, str(tmp_path)], capture_output=True, text=True, check=True)
+    assert figures(result.stdout) == {"edge_khz": pytest.approx(240.0, rel=2e-3)}
+
+    print(f"{mode}: failed search")
+    search_case(tmp_path, "failed")
+    result = subprocess.run([sys.executable, POST, mode, str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert figures(result.stdout) == {}
+
+    print(f"{mode}: no search result")
+    (tmp_path / "trim_search.txt").unlink()
+    result = subprocess.run([sys.executable, POST, mode, str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode != 0
+
+
+def test_edge_mode_ignores_the_other_table(tmp_path):
+    search_case(tmp_path, "passed")
+    write_ac(tmp_path / "frozen_ac.dat", 230e3)
+    result = subprocess.run([sys.executable, POST, "--edge", str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "trim_edge_ac.dat" in result.stderr

@@ -56,14 +56,16 @@ def settle_time(time, replica, start, stop):
     return edges[settled] - start
 
 
+def logic_level(name, level, supply):
+    """True for a high level, False for a low one, and an error for anything between or outside."""
+    if not 0 <= level <= 1.1 * supply or abs(level - supply / 2) < 0.25 * supply:
+        raise FunctionError(f"{name} ends at {level:.3f} V, not a logic level")
+    return level > supply / 2
+
+
 def code_at_end(bits, supply):
     """Trim code from the final levels of TRIM0 upwards."""
-    code = 0
-    for weight, level in enumerate(bits):
-        if not 0 <= level <= 1.1 * supply or abs(level - supply / 2) < 0.25 * supply:
-            raise FunctionError(f"TRIM{weight} ends at {level:.3f} V, not a logic level")
-        code += (level > supply / 2) << weight
-    return code
+    return sum(logic_level(f"TRIM{weight}", level, supply) << weight for weight, level in enumerate(bits))
 
 
 def main(folder):
@@ -72,6 +74,11 @@ def main(folder):
     time = spice_data.column(table, "time", path)
     supply = spice_data.column(table, "supply", path)[-1]
     half = supply / 2
+
+    # Void a failed search
+    if logic_level("FAIL", spice_data.column(table, "fail", path)[-1], supply):
+        raise FunctionError("FAIL is high at the end: the controller found no replica edge and holds code 11, "
+                            "so every figure of this run is void")
 
     tune_edges = crossings(time, spice_data.column(table, "tune", path), half)
     done_edges = crossings(time, spice_data.column(table, "done", path), half)

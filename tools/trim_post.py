@@ -1,4 +1,4 @@
-"""Trim bench figures from the tables that benches/trim.sp writes"""
+"""Trim, frozen and trim_edge bench figures from the tables that their decks write"""
 
 import sys
 from pathlib import Path
@@ -10,6 +10,40 @@ from tools import distortion, loopgain, response, spice_data  # noqa: E402
 STOPBAND_HZ = (625e3, 10e6)
 TONE_HZ = 50e3
 THD_PERIODS = 2
+SEARCH_RESULT = "trim_search.txt"
+CODES = range(32)
+EDGE_TABLES = {"--frozen": "frozen_ac.dat", "--edge": "trim_edge_ac.dat"}
+
+
+class SearchError(Exception):
+    """The replica search failed, or left no readable result."""
+
+
+def search_result(folder):
+    """Code and failure flag that the search wrote, checked before any figure is printed."""
+    path = Path(folder) / SEARCH_RESULT
+    if not path.is_file():
+        raise SearchError(f"{path}: no such file, so the replica search did not finish")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        name, equals, value = (part.strip() for part in line.partition("="))
+        if not equals or name not in ("code", "search_failed") or name in values:
+            raise SearchError(f"{path}:{number}: unexpected line '{line.strip()}'")
+        try:
+            values[name] = int(value)
+        except ValueError:
+            raise SearchError(f"{path}:{number}: '{value}' is not an integer") from None
+    if set(values) != {"code", "search_failed"}:
+        raise SearchError(f"{path}: needs a code and a search_failed line")
+    if values["search_failed"] not in (0, 1) or values["code"] not in CODES:
+        raise SearchError(f"{path}: code {values['code']} or search_failed {values['search_failed']} out of range")
+    if values["search_failed"]:
+        raise SearchError(f"the replica search failed (a trial code gave no replica edge), "
+                          f"so every figure at the held code {values['code']} is void")
+    print(f"replica search: code {values['code']}", flush=True)
+    return values["code"]
 
 
 def ac_figures(path):
@@ -49,13 +83,15 @@ def worst_margin(folder, nodes=(1, 2, 3)):
     return min(margins.values())
 
 
-def main_frozen(folder):
-    edge, _ = ac_figures(Path(folder) / "frozen_ac.dat")
+def main_edge(folder, table):
+    search_result(folder)
+    edge, _ = ac_figures(Path(folder) / table)
     print(f"edge_khz = {edge / 1e3:.3f}")
 
 
 def main(folder):
     folder = Path(folder)
+    search_result(folder)
     edge, stopband = ac_figures(folder / "trim_ac.dat")
     untrimmed, _ = ac_figures(folder / "trim_ac_untrimmed.dat")
     print(f"edge_khz = {edge / 1e3:.3f}")
@@ -69,9 +105,11 @@ def main(folder):
 if __name__ == "__main__":
     try:
         arguments = sys.argv[1:]
-        frozen = arguments[:1] == ["--frozen"]
-        folder = spice_data.run_folder(arguments[1:] if frozen else arguments)
-        (main_frozen if frozen else main)(folder)
-    except (spice_data.DataError, response.ResponseError, distortion.DistortionError, loopgain.LoopGainError) as error:
+        if arguments[:1] and arguments[0] in EDGE_TABLES:
+            main_edge(spice_data.run_folder(arguments[1:]), EDGE_TABLES[arguments[0]])
+        else:
+            main(spice_data.run_folder(arguments))
+    except (SearchError, spice_data.DataError, response.ResponseError, distortion.DistortionError,
+            loopgain.LoopGainError) as error:
         print(f"trim_post: {error}", file=sys.stderr)
         sys.exit(1)

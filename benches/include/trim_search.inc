@@ -47,7 +47,9 @@ while $phase < 3
   meas tran first_edge when v(osc)=$half rise=1 td=50u
   meas tran ninth_edge when v(osc)=$half rise=9 td=50u
   let count = floor((ninth_edge - first_edge)*16e6)
-  if count = 0
+  * A trial with fewer than nine edges in the window leaves ninth_edge at 0 and
+  * gives a negative count, which would read as a fast replica. Fail it instead.
+  if count <= 0
     set search_failed = 1
   end
   echo "trial code $trial count $&count"
@@ -92,6 +94,10 @@ if $search_failed = 1
 end
 echo "code = $code"
 echo "search_failed = $search_failed"
+
+* Leave the result for the post script, which voids every figure of a failed search
+echo "code = $code" > trim_search.txt
+echo "search_failed = $search_failed" >> trim_search.txt
 
 * Hold the searched code with the replica off
 let rest = $code
