@@ -21,15 +21,43 @@ XOUT VDD VSSR QN QP OUTP OUTN OUTP OUTN BN BP_SW gm_kj
 XQ VDD VSSR OUTP OUTN QP QN QP QN BN BP_SW gm_kj
 
 * Node capacitors, plates alternated
-XCOUT1 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3 $ with its twin and the cell loads, about 3 pF for 250 kHz
-XCOUT2 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3 $ twin of XCOUT1
-XCQ1 QP QN sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3 $ same as node OUT
-XCQ2 QN QP sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3 $ twin of XCQ1
-CWOUTP OUTP VSS 10f $ wire load estimate
+* Each node has 12 of the core's 10.45 um units, because squares of another size
+* change by another fraction at the capacitor corners and the replica would stop
+* tracking the ladder by about 1%.
+XCOUT1_0 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XCOUT1_1 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XCOUT1_2 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XCOUT1_3 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XCOUT1_4 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XCOUT1_5 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XCOUT2_0 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XCOUT2_1 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XCOUT2_2 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XCOUT2_3 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XCOUT2_4 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XCOUT2_5 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XCQ1_0 QP QN sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XCQ1_1 QP QN sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XCQ1_2 QP QN sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XCQ1_3 QP QN sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XCQ1_4 QP QN sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XCQ1_5 QP QN sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XCQ2_0 QN QP sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XCQ2_1 QN QP sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XCQ2_2 QN QP sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XCQ2_3 QN QP sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XCQ2_4 QN QP sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XCQ2_5 QN QP sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+
+* Wire load estimates, as extracted on the drawn core's nodes, so that the replica
+* carries the same share of capacitance that does not follow the MIM corners
+CWOUTP OUTP VSS 120f
+CWOUTN OUTN VSS 120f
+CWOUT OUTP OUTN 90f
+CWQP QP VSS 120f
+CWQN QN VSS 120f
+CWQ QP QN 90f
 CWVSSR VSSR VSS 10f $ wire load estimate
-CWOUTN OUTN VSS 10f $ wire load estimate
-CWQP QP VSS 10f $ wire load estimate
-CWQN QN VSS 10f $ wire load estimate
 
 * Start circuit
 * While TUNE is low all four nodes are held at VSS, so the state is defined and no
@@ -46,35 +74,35 @@ XKICKPP KICKP TUNEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 p
 XKICKPN KICKP TUNEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, as XKICKPP
 XKICKNP KICKN KICKP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, as XKICKPP
 XKICKNN KICKN KICKP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, as XKICKPP
-XKICKQP QP KICKP sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 1.8 V step gives about 0.15 V across node Q
-XKICKQN QN KICKN sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ twin of XKICKQP
+XKICKQP QP KICKP sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45 $ one core unit, a 1.8 V step gives about 0.12 V across node Q
+XKICKQN QN KICKN sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45 $ twin of XKICKQP
 
 * Limiter, linearised stage in unity gain
 * Each side is diode-connected, so the stage is a positive conductance of 0.3 g.
 * The input devices are short and narrow because their gate capacitance on node OUT
 * does not track the MIM.
-XLINP OUTP OUTP LIN_SP VSS sky130_fd_pr__nfet_01v8 w=1 l=6.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ M1 at 0.3 of its W/L, same overdrive
-XLINN OUTN OUTN LIN_SN VSS sky130_fd_pr__nfet_01v8 w=1 l=6.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XLINP
-XLDEGP1 LIN_SP OUTP LIN_MP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ with XLDEGP2, M2 at 0.3 of its W/L
-XLDEGP2 LIN_MP OUTP LIN_SN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ series half of the degeneration
-XLDEGN1 LIN_SN OUTN LIN_MN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XLDEGP1
-XLDEGN2 LIN_MN OUTN LIN_SP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XLDEGP2
+XLINP OUTP OUTP LIN_SP VSS sky130_fd_pr__nfet_01v8 w=1 l=5.88 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ M1 at 0.3 of its W/L, same overdrive
+XLINN OUTN OUTN LIN_SN VSS sky130_fd_pr__nfet_01v8 w=1 l=5.88 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XLINP
+XLDEGP1 LIN_SP OUTP LIN_MP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5.79 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ with XLDEGP2, M2 at 0.3 of its W/L
+XLDEGP2 LIN_MP OUTP LIN_SN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5.79 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ series half of the degeneration
+XLDEGN1 LIN_SN OUTN LIN_MN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5.79 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XLDEGP1
+XLDEGN2 LIN_MN OUTN LIN_SP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5.79 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XLDEGP2
 XLTAILP LIN_SP BN LIM_TAIL VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ M3 width kept, 0.3 of the cell current
 XLTAILN LIN_SN BN LIM_TAIL VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as XLTAILP
 
 * Limiter, cross-coupled pair
-* Its tail is 0.09 of the cell current on each side. The saturated pair then balances
+* Its tail is 0.115 of the cell current on each side. The saturated pair then balances
 * the linear stage at about 0.15 V differential peak.
 XCROSSP OUTP OUTN CROSS_S VSS sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small signals see a net negative conductance, growth time constant about 16 us
 XCROSSN OUTN OUTP CROSS_S VSS sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XCROSSP
-XCTAIL1 CROSS_S BN CROSS_M VSS sky130_fd_pr__nfet_01v8 w=5 l=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ with XCTAIL2, M3 width kept, 0.19 of one M3
-XCTAIL2 CROSS_M BN LIM_TAIL VSS sky130_fd_pr__nfet_01v8 w=5 l=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ series half of the tail
+XCTAIL1 CROSS_S BN CROSS_M VSS sky130_fd_pr__nfet_01v8 w=5 l=13 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ with XCTAIL2, M3 width kept, 0.23 of one M3
+XCTAIL2 CROSS_M BN LIM_TAIL VSS sky130_fd_pr__nfet_01v8 w=5 l=13 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ series half of the tail
 
 * Limiter, shared sense pair and loads
-* Both stages sit on one sense pair and one load pair sized for their sum (0.39 of a
+* Both stages sit on one sense pair and one load pair sized for their sum (0.415 of a
 * cell), so the node common mode stays where the cells put it.
-XLSENSEP LIM_TAIL OUTP VSSR VSS sky130_fd_pr__nfet_01v8 w=1 l=7.62 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ M5 width kept, 0.39 of its W/L
-XLSENSEN LIM_TAIL OUTN VSSR VSS sky130_fd_pr__nfet_01v8 w=1 l=7.62 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XLSENSEP
-XLLOADP OUTP BP_SW VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=14.6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ M4 width kept, length trimmed so node OUT sits at the common mode of node Q
-XLLOADN OUTN BP_SW VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=14.6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as XLLOADP
+XLSENSEP LIM_TAIL OUTP VSSR VSS sky130_fd_pr__nfet_01v8 w=1 l=7.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ M5 width kept, 0.415 of its W/L
+XLSENSEN LIM_TAIL OUTN VSSR VSS sky130_fd_pr__nfet_01v8 w=1 l=7.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XLSENSEP
+XLLOADP OUTP BP_SW VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=13.7 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ M4 width kept, length trimmed so node OUT sits at the common mode of node Q
+XLLOADN OUTN BP_SW VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=13.7 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ as XLLOADP
 .ends replica_osc

@@ -2,7 +2,7 @@
 
 * Mirror unit with its series switch
 .subckt trim_dac_unit TOP EN GATE VSS
-* long unit for matching, near 0.7 V gate at 0.135 uA
+* long unit for matching, near 0.7 V gate at 0.12 uA
 XMU MID GATE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * short switch, about 1 mV at the unit current
 XMS TOP EN MID VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -10,7 +10,8 @@ XMS TOP EN MID VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58
 
 .subckt trim_dac VDD VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 BN BP VCM
 
-* Reference diode, ten units
+* Reference diode, twelve units, so a unit carries IREF/12 and code 12 gives the
+* typical cell current of 2.3 uA
 XR0 IREF VDD IREF VSS trim_dac_unit
 XR1 IREF VDD IREF VSS trim_dac_unit
 XR2 IREF VDD IREF VSS trim_dac_unit
@@ -21,8 +22,12 @@ XR6 IREF VDD IREF VSS trim_dac_unit
 XR7 IREF VDD IREF VSS trim_dac_unit
 XR8 IREF VDD IREF VSS trim_dac_unit
 XR9 IREF VDD IREF VSS trim_dac_unit
+XR10 IREF VDD IREF VSS trim_dac_unit
+XR11 IREF VDD IREF VSS trim_dac_unit
 
 * Always-on units
+* Seven, so the code spans 9 to 36 units, a current ratio of 4.0 against the 3.2 that
+* the crossings of process, passives, temperature and supply need.
 XA0 BP VDD IREF VSS trim_dac_unit
 XA1 BP VDD IREF VSS trim_dac_unit
 XA2 BP VDD IREF VSS trim_dac_unit
@@ -30,8 +35,6 @@ XA3 BP VDD IREF VSS trim_dac_unit
 XA4 BP VDD IREF VSS trim_dac_unit
 XA5 BP VDD IREF VSS trim_dac_unit
 XA6 BP VDD IREF VSS trim_dac_unit
-XA7 BP VDD IREF VSS trim_dac_unit
-XA8 BP VDD IREF VSS trim_dac_unit
 
 * Bit 0
 XB0_0 BP TRIM0 IREF VSS trim_dac_unit
@@ -76,16 +79,16 @@ XB4_15 BP TRIM4 IREF VSS trim_dac_unit
 
 * Load diode
 * same as the cell load M4, so every load is a 1:1 copy
-XPBP BP BP VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XPBP BP BP VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=6 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * Tail replica at a quarter of the cell current
 * Series stacks of full-width copies set the quarter scale, because the kit's
 * narrow-width shift makes a w=2 load copy carry 28% more than a quarter.
 * four loads in series
-XPBN0 BN BP PB1 VDD sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XPBN1 PB1 BP PB2 VDD sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XPBN2 PB2 BP PB3 VDD sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XPBN3 PB3 BP VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XPBN0 BN BP PB1 VDD sky130_fd_pr__pfet_01v8 w=32 l=6 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XPBN1 PB1 BP PB2 VDD sky130_fd_pr__pfet_01v8 w=32 l=6 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XPBN2 PB2 BP PB3 VDD sky130_fd_pr__pfet_01v8 w=32 l=6 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XPBN3 PB3 BP VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=6 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * four tails M3 in series
 XNBN0 BN BN NB1 VSS sky130_fd_pr__nfet_01v8 w=5 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XNBN1 NB1 BN NB2 VSS sky130_fd_pr__nfet_01v8 w=5 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -99,16 +102,17 @@ XN5B3 TB3 VCM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps
 
 * Input stack replica at a quarter of the cell current
 * four loads in series
-XPVC0 VCM BP PV1 VDD sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XPVC1 PV1 BP PV2 VDD sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XPVC2 PV2 BP PV3 VDD sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XPVC3 PV3 BP VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XPVC0 VCM BP PV1 VDD sky130_fd_pr__pfet_01v8 w=32 l=6 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XPVC1 PV1 BP PV2 VDD sky130_fd_pr__pfet_01v8 w=32 l=6 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XPVC2 PV2 BP PV3 VDD sky130_fd_pr__pfet_01v8 w=32 l=6 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XPVC3 PV3 BP VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=6 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * quarter-width input device M1
-XN1V VCM VCM SVC VSS sky130_fd_pr__nfet_01v8 w=0.75 l=6 ad=0.22 as=0.22 pd=2.08 ps=2.08
-* Triode pair dropping the tail saturation voltage plus margin, 0.30 V at tt and code 11.
-* A longer pair lifts VCM with code so fast that the replica stops at code 16 at 1.7 V.
-XNTV0 SVC VCM TV1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=9 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNTV1 TV1 VCM TVC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=9 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN1V VCM VCM SVC VSS sky130_fd_pr__nfet_01v8 w=0.85 l=6 ad=0.25 as=0.25 pd=2.28 ps=2.28
+* Triode pair dropping the tail saturation voltage plus margin, 0.28 V at tt and code 12.
+* 2 x 8 um balances the tails' margin on a fast die at -20 C against the loads' margin at
+* trial code 16 on a slow die at 85 C and 1.7 V.
+XNTV0 SVC VCM TV1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNTV1 TV1 VCM TVC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * four CMFB devices M5 in series
 XN5V0 TVC VCM TC1 VSS sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN5V1 TC1 VCM TC2 VSS sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58

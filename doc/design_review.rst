@@ -126,3 +126,43 @@ Second reading of the plan
      - edge_mismatch judged on the wrong die.
      - The trim and frozen benches hold replica, trim_dac and ladder in one netlist, step the TRIM sources with ``alter`` and never reset. A run of a mismatch deck with ``alterparam`` and ``reset`` kept the same device draw under a fixed seed in ngspice 45, so the redraw itself was not seen.
      - Row edge_mismatch.
+
+Crossings of the specification's ranges
+---------------------------------------
+
+These cases came from the trim and whole-circuit benches run at crossings of process, passives, temperature and supply beyond the three sign-off corners. Every crossing is now run by ``make crossings`` (trim bench, 36 points) and recorded in ``doc/crossings.csv``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - ss transistors, low passives, 85 C, 1.7 V: no replica edge at the first trial code 16, the search fails and holds code 11 (edge 291.5 kHz, THD -40.9 dBc). The controller never raises DONE.
+     - Trim fails on such a die.
+     - The cell's g/I was raised so that the same transconductance needs less current, the loads were widened to 32/6 um and the VCM triode pair shortened to 2 x 8 um (see the design notes).
+     - Own corner slow_lowrc_hot of the project's configuration, where every row runs, the whole-circuit bench included. Row code_spare at every corner.
+   * - C2
+     - ss transistors, high passives, 85 C, 1.7 V: the search needs a code near 30, the replica stops at codes 25 to 28 and the search fails (edge 185.6 kHz).
+     - Trim fails on such a die.
+     - Seven always-on units in place of nine and the reference resistor re-centred, so codes 2 to 29 span a current ratio of 4.0. The headroom changes of C1 keep the replica running at the top codes.
+     - Rows edge_slow_hot and code_slow_hot (trim bench at ss_cold moved to 85 C).
+   * - C3
+     - ff transistors, low passives, -20 C, 1.9 V: code 3 and edge 258.6 kHz (+3.4%), three codes from the bottom of the range.
+     - Little margin on the edge row with mismatch.
+     - The wider range moves this die to code 4. The replica is built from the core's capacitor unit, and the drawn cells and the replica's cells use the same finger widths, so the replica tracks the ladder within 0.6% over the crossings run.
+     - Rows edge_fast_cold and code_fast_cold (trim bench at ff_hot moved to -20 C); row edge_mismatch_fast.
+   * - C4
+     - ff transistors, high passives, -20 C, 1.7 V: code 19 and edge 251.1 kHz, but the replica needs 33 us of the 50 us allowed to settle.
+     - Little margin on replica_start.
+     - No change aimed at it; the figure is held by a row at this crossing.
+     - Own corner fast_highrc_cold, where replica_start runs with the whole-circuit bench.
+   * - C5
+     - After search_failed = 1 the trim bench printed code 11's figures, which at tt would pass the edge row with the search broken, and the whole-circuit reduction never read FAIL. A trial with fewer than nine edges also gave a negative count, read as a fast replica.
+     - A broken search could be signed off.
+     - A count of zero or less fails the search. The trim, frozen and trim_edge reductions fail the run after a failed search, and the whole-circuit reduction fails the run when FAIL is high.
+     - ``tests/test_trim_post.py`` and ``tests/test_function_post.py`` (failed, good, missing and garbled search results).

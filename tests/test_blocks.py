@@ -38,14 +38,14 @@ def test_ladder_core_response():
 
 def test_trim_dac_law_and_common_mode():
     figures = run_bench("trim_dac")
-    assert abs(figures["icell_11_ua"] - 2.7) < 0.15
+    assert abs(figures["icell_12_ua"] - 2.3) < 0.12
     assert figures["law_error_max_pct"] < 1.0
-    assert 1.2 < figures["vcm_11_v"] < 1.35
+    assert 1.05 < figures["vcm_12_v"] < 1.25
 
 
 def test_reference_current_over_corners():
     figures = run_bench("cgm_ref")
-    assert abs(figures["iout_tt_ua"] - 1.35) < 0.07
+    assert abs(figures["iout_tt_ua"] - 1.47) < 0.07
     assert 0.6 < figures["ss_ratio"] < 0.9
     assert 1.2 < figures["ff_ratio"] < 1.6
     assert figures["supply_tt_ua"] < 3.0
@@ -61,7 +61,7 @@ def test_comparator_hysteresis_and_swing():
 def test_replica_starts_and_tracks():
     figures = run_bench("replica_osc")
     assert figures["start_us"] < 50
-    assert 235 < figures["freq_khz"] < 265
+    assert 245 < figures["freq_khz"] < 280
     assert 0.1 < figures["amplitude_v"] < 0.2
     assert figures["period_error_pct"] < 0.2
     assert figures["monotonic"] == 1

@@ -7,9 +7,9 @@ cgm_ref block testbench
 VDD VDD 0 1.8
 X1 VDD 0 IOUT cgm_ref
 
-* Diode of ten trim_dac units
+* Diode of twelve trim_dac units
 VM IOUT DIODE 0
-XD DIODE DIODE 0 0 sky130_fd_pr__nfet_01v8 w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XD DIODE DIODE 0 0 sky130_fd_pr__nfet_01v8 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 .control
 save all @m.x1.xms1.msky130_fd_pr__nfet_01v8[id]
@@ -36,7 +36,7 @@ circbyline .temp -20
 circbyline VDD VDD 0 1.7
 circbyline X1 VDD 0 IOUT cgm_ref
 circbyline VM IOUT DIODE 0
-circbyline XD DIODE DIODE 0 0 sky130_fd_pr__nfet_01v8 w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
+circbyline XD DIODE DIODE 0 0 sky130_fd_pr__nfet_01v8 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
 circbyline .end
 let rbody = @r.x1.xr1.rbody[resistance]
 let rhead = @r.x1.xr1.rhead[resistance]
@@ -59,7 +59,7 @@ circbyline .temp 85
 circbyline VDD VDD 0 1.9
 circbyline X1 VDD 0 IOUT cgm_ref
 circbyline VM IOUT DIODE 0
-circbyline XD DIODE DIODE 0 0 sky130_fd_pr__nfet_01v8 w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
+circbyline XD DIODE DIODE 0 0 sky130_fd_pr__nfet_01v8 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
 circbyline .end
 let rbody = @r.x1.xr1.rbody[resistance]
 let rhead = @r.x1.xr1.rhead[resistance]

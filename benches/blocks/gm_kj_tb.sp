@@ -5,9 +5,9 @@ gm_kj block testbench
 .temp 27
 
 * Bias diodes at the cell current
-.param icell=2.7u vcm=1.3
+.param icell=2.3u vcm=1.15
 Ibp BP 0 {icell}
-XMBP BP BP VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMBP BP BP VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=6 ad=9.28 as=9.28 pd=64.58 ps=64.58
 Ibn VDD BN {icell}
 XMBN BN BN T5 0 sky130_fd_pr__nfet_01v8 w=5 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMB5 T5 VCM 0 0 sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -6,9 +6,11 @@ ladder_core block testbench
 .temp 27
 
 * Bias diodes at the cell current
-.param icell=2.7u vcm=1.3
+* 2.15 uA puts the schematic core's edge at 250 kHz. The drawn core's wiring takes
+* about 4% more, which the trim supplies.
+.param icell=2.15u vcm=1.14
 Ibp BP 0 {icell}
-XMBP BP BP VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMBP BP BP VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=6 ad=9.28 as=9.28 pd=64.58 ps=64.58
 Ibn VDD BN {icell}
 XMBN BN BN T5 0 sky130_fd_pr__nfet_01v8 w=5 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMB5 T5 VCM 0 0 sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -6,12 +6,12 @@ replica_osc block testbench
 .option num_threads=1
 .temp 27
 
-* Corner values (ss_cold: 1.7 V, 2.4 uA, 1.25 V; ff_hot: 1.9 V, 3.1 uA, 1.3 V)
-.param vdd=1.8 icell=2.7u vcm=1.3
+* Corner values at the searched code (ss_cold: 1.7 V, 2.3 uA, 1.16 V; ff_hot: 1.9 V, 2.0 uA, 1.10 V)
+.param vdd=1.8 icell=2.3u vcm=1.15
 
 * Emulate the trim_dac bias
 Ibp BP 0 {icell}
-XMBP BP BP VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMBP BP BP VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=6 ad=9.28 as=9.28 pd=64.58 ps=64.58
 Ibn VDD BN {icell}
 XMBN BN BN BN_S 0 sky130_fd_pr__nfet_01v8 w=5 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMB5 BN_S VCM 0 0 sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -8,7 +8,7 @@ trim_dac block testbench
 * Supplies, the dac on its own
 VDAC VDAC 0 1.8
 VDD VDD 0 1.8
-IREF 0 IREF 1.35u
+IREF 0 IREF 1.47u
 
 * Trim code, stepped below
 VT0 T0 0 0
@@ -19,7 +19,7 @@ VT4 T4 0 0
 X1 VDAC 0 IREF T0 T1 T2 T3 T4 BN BP VCM trim_dac
 
 * Cell current copy
-XPT DT BP VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XPT DT BP VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=6 ad=9.28 as=9.28 pd=64.58 ps=64.58
 VTEST DT 0 1.3
 
 * Cell with outputs held at VCM through buffers
@@ -36,7 +36,7 @@ set width = 200
 let supply = @vdd[dc]
 let codes = vector(6)
 let codes[1] = 3
-let codes[2] = 11
+let codes[2] = 12
 let codes[3] = 16
 let codes[4] = 22
 let codes[5] = 31
@@ -88,17 +88,17 @@ let high_margin_v = high_cm_v - vcm_v
 print codes icell_ua idac_ua bn_v bp_v vcm_v
 print codes low_cm_v high_cm_v low_margin_v high_margin_v cm_error_mv
 
-* Compare the code law with (9 + code)/20
+* Compare the code law with (7 + code)/19
 let law = icell_ua / icell_ua[2]
-let law_ideal = (9 + codes) / 20
+let law_ideal = (7 + codes) / 19
 let law_error_pct = 100 * (law / law_ideal - 1)
 print codes law law_ideal law_error_pct
 
 * Figures at the nominal code
-let icell_11_ua = icell_ua[2]
-let idac_11_ua = idac_ua[2]
-let vcm_11_v = vcm_v[2]
+let icell_12_ua = icell_ua[2]
+let idac_12_ua = idac_ua[2]
+let vcm_12_v = vcm_v[2]
 let law_error_max_pct = vecmax(abs(law_error_pct))
-print icell_11_ua idac_11_ua vcm_11_v law_error_max_pct
+print icell_12_ua idac_12_ua vcm_12_v law_error_max_pct
 .endc
 .end

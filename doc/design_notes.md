@@ -41,3 +41,31 @@ With a `save` list in force, ngspice's .noise stops with "no data saved". The tr
 ## Replica dead at code 16 on a fast die at 1.7 V
 
 The trim bench at ff_hot with the supply at 1.7 V found no replica edge at the first trial code 16, so the controller would time out and return code 11 (edge 287 kHz). At that code the cell current is 1.8 times nominal. VCM rose to 1.43 V while the loads (8/6 um) needed 0.3 V of drain-source voltage, so the nodes sat 30 mV under VCM with the loads at the edge of triode, and the damped replica decayed from its kick. The VCM stack's triode pair was also lifting VCM faster with code than the input stack needs. The loads are now 24/6 um, and the triode pair is 2 x 9 um instead of 2 x 12 um, which lowers VCM to 1.21 V at tt and code 11. The replica then holds 0.12 V at the crossing, and the search lands on code 5 with a 253.4 kHz edge (`signoff sim signoff/natal_ladder.toml trim --corner ff_hot --at vdd=1.7`). The same change let the frozen bench's search at ss and 27 C reach codes 20 and 24, where the replica had also stopped. The case is kept as row edge_crossing.
+
+## Replica dead at trial code 16 on a slow, hot die with low passives
+
+The trim bench at ss transistors, low passives, 85 C and 1.7 V found no replica edge at the first trial code 16, so the search failed and held code 11 (edge 291.5 kHz). The constant-gm reference raises the current where the resistor is low and the mobility falls, so each side of a cell carried 5.3 uA there. The VCM stack's triode pair drops a voltage that grows with the square of the tail overdrive, and put VCM at 1.57 V. The tails had 0.22 V more than they needed and the loads 36 mV beyond saturation for a 75 mV swing. Three changes went in. The cell's g/I was raised from 1.78 to 2.2 /V (M1 from 3/6 to two 1.7/6 fingers, M2 from 1.2/12 to 1.45/12), so the current for the same transconductance fell from 2.7 to 2.3 uA at tt and every overdrive with it. The loads were widened from 24/6 to 32/6 um, and the VCM triode pair shortened from 2 x 9 um to 2 x 8 um. An operating-point scan of one cell on trim_dac over the 36 crossings and all 32 codes then gave at least 164 mV beyond the loads' saturation voltage up to code 16 (ss, low passives, 85 C, 1.7 V) and at least 60 mV on the tails (ff, high passives, -20 C, 1.7 V). A lower g/I still was tried (M1 6/6 at 1.3 uA). It gave more headroom and a narrower code spread, but THD at 450 mVpp fell to -33 dBc at tt, because the signal current approached the cell current.
+
+## Code range too narrow for the crossings
+
+With nine always-on units, the crossings needed codes from 3 to about 30, a current ratio near 3.25, where codes 2 to 29 give only 3.45. The edge at a fixed code also falls with temperature, so hot dies with high passives sit at the top and cold dies with low passives at the bottom. The mirror now has seven always-on units and a reference diode of twelve units, so codes 2 to 29 span 9 to 36 units, a ratio of 4.0. The reference resistor was shortened from 307 to 294 um to centre the crossings in that window. The trim bench at the crossings (extracted core) then searches codes 4 to 27.
+
+## Replica and ladder apart by 1% at the capacitor corners
+
+After the change above, the ratio of the ladder's edge to the replica's frequency moved by about 2% between low and high passives (schematic trim bench at the crossings). The replica's node capacitors were 26.3 um squares and the core's are 10.45 um units. The kit's MIM model adds its width offset to each side, so the two sizes change by different fractions at the capacitor corners. The replica's nodes are now 12 of the core's units each, and its kick capacitors one unit each. The ratio then stayed within 0.4% over the crossings that were run.
+
+## Drawn input pair in another width bin
+
+The first drawn core folded M1 into 1.7 um fingers, and M4 into 16 um fingers when it grew to 32 um. The kit's models are binned by width, and at the same bias two 1.7 um devices carry 8% less than one of 3.4 um, two 16 um PMOS devices 2.9% more than one of 32 um. The drawn core's cells then differed from the replica's and from trim_dac's copies, and the edge-to-replica ratio moved by 2.1% over the crossings. The schematic now writes M1 as two 1.7 um fingers a side, and the layout script draws a device as fingers only where the schematic does. The ratio with the extracted core then stayed within 0.6% (trim bench at tt, ss_cold, ff_hot and eight crossings).
+
+## Extracted core 3.4% slower than the schematic
+
+The drawn core carries 240 to 335 fF of wiring and bottom plate on each node side (`signoff extract signoff/ladder_core.toml ladder_core`), which the cells' schematic did not include. The trim then put the edge 3.4% low at tt. The replica's wire estimates were set to what the core's nodes show (120 fF to ground on each side and 90 fF across), so that both carry the same share of capacitance that does not follow the MIM corners, and the controller target was taken again from the extracted core at tt (494 counts).
+
+## Wider common-mode sense pair weakened the loop
+
+Widening the triode pair M5 from 1/3 to 2/3 um halved its drop and was meant to give the tails and loads 25 to 50 mV. The loop gain of a triode common-mode feedback is set by that drop, so it fell too. The nodes settled 150 mV below VCM at ff_hot, and Tian's run read node 2's loop as positive feedback. The pair was returned to 1/3 um.
+
+## Replica limiter out of balance after the g/I change
+
+With the wider input pair, the limiter's linear stage (0.3 of a cell's g) grew, while the cross-coupled pair, in weak inversion, gives a conductance set by its tail current alone. The replica stopped oscillating below code 8 at tt. The cross-coupled pair's tail went from 0.19 to 0.23 of an M3, and the linear stage, sense pair and loads were scaled to the new M1 and M2. The replica's amplitude is 0.153 V differential peak at tt (`benches/blocks/replica_osc_tb.sp`).
