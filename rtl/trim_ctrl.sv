@@ -144,9 +144,13 @@ module trim_ctrl #(
 
       case (state)
         // Wait for the replica to start
+        // The first trial code is applied on a replica edge, as every later one is.
+        // Applied between edges, an edge still inside the synchroniser would count
+        // as the first skipped edge and leave one unsettled period in the count.
         SETTLE: begin
-          clocks <= clocks + 1'b1;
-          if (clocks == SETTLE_LAST) begin
+          if (clocks != SETTLE_LAST) begin
+            clocks <= clocks + 1'b1;
+          end else if (osc_rise) begin
             trial_bit <= 5'b10000;
             code      <= 5'b10000;
             edges     <= '0;

@@ -69,3 +69,7 @@ Widening the triode pair M5 from 1/3 to 2/3 um halved its drop and was meant to 
 ## Replica limiter out of balance after the g/I change
 
 With the wider input pair, the limiter's linear stage (0.3 of a cell's g) grew, while the cross-coupled pair, in weak inversion, gives a conductance set by its tail current alone. The replica stopped oscillating below code 8 at tt. The cross-coupled pair's tail went from 0.19 to 0.23 of an M3, and the linear stage, sense pair and loads were scaled to the new M1 and M2. The replica's amplitude is 0.153 V differential peak at tt (`benches/blocks/replica_osc_tb.sp`).
+
+## First trial counted an unsettled replica period
+
+With the target at 494 counts, the controller testbench's case with 70 ns replica pulses kept code 16 where its model gives 15. The first trial code was applied on a clock count at the end of the settle wait, between replica edges. An edge that had arrived just before the change was still in the two-flop synchroniser and counted as the first skipped edge, so the count began one period early and took in a period that the model runs 30% slow after a code change (499 counts against 481). The controller now applies the first trial code on a replica edge, as it applies every later one. The testbench passes at every target from 480 to 520 counts.
