@@ -17,6 +17,8 @@ $(error no trim_target in benches/trim_target.spice)
 endif
 
 include mk/rtl.mk
+include mk/sweeps.mk
+include mk/layout.mk
 
 # Kit model headers for plain block benches: process alone, and the sign-off
 # corners with their resistor and capacitor corners

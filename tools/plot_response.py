@@ -30,7 +30,7 @@ def main(run_folder, output):
     axes.axvline(625e3, color="grey", linewidth=0.5)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("gain (dB)")
-    axes.set_title("natal-ladder response, schematic, trim bench")
+    axes.set_title("natal-ladder response, ladder_core extracted, trim bench")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, ncol=2)
     figure.tight_layout()
