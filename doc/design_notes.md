@@ -73,3 +73,23 @@ With the wider input pair, the limiter's linear stage (0.3 of a cell's g) grew, 
 ## First trial counted an unsettled replica period
 
 With the target at 494 counts, the controller testbench's case with 70 ns replica pulses kept code 16 where its model gives 15. The first trial code was applied on a clock count at the end of the settle wait, between replica edges. An edge that had arrived just before the change was still in the two-flop synchroniser and counted as the first skipped edge, so the count began one period early and took in a period that the model runs 30% slow after a code change (499 counts against 481). The controller now applies the first trial code on a replica edge, as it applies every later one. The testbench passes at every target from 480 to 520 counts.
+
+## Margins left thin
+
+Two figures meet their rows with little to spare in the sign-off run of this revision (ladder_core extracted). The reference settles in 18.5 us of the 20 us allowed at fast_highrc_cold and in 17.4 us at ss_cold, where the first cut took 12.3 us. This revision loads the reference with a twelve-unit diode in place of ten and puts 32 um loads on BP. Which of the two slowed the start was not simulated apart. THD at 450 mVpp (a stretch row) reaches -43.3 dBc at fast_highrc_cold and -39.0 dBc on a fast die with low passives at -20 C and 1.9 V (trim bench at that crossing), because a cold die needs the least current for its transconductance.
+
+## Crossings and code sweep of this revision
+
+`make crossings` (36 points, ladder_core extracted) searched every point, with codes from 4 to 27 and edges from 247.1 to 257.1 kHz. The worst figures there are a stopband of 36.9 dB, THD of -51.0 dBc at 300 mVpp and a common-mode phase margin of 77.0 deg (`doc/crossings.csv`).
+
+`make code-sweep` gives the ratio of the edge to the replica's frequency at the searched code. The target of 494 counts corresponds to 0.9648.
+
+| Point | Code | Replica (kHz) | Edge (kHz) | Edge / replica | Against tt |
+|---|---|---|---|---|---|
+| tt | 12 | 257.45 | 248.77 | 0.9663 | 0 |
+| ss_cold | 20 | 257.95 | 250.33 | 0.9704 | +0.42% |
+| ff_hot | 6 | 263.69 | 255.04 | 0.9672 | +0.09% |
+| ss, low passives, 85 C, 1.7 V | 5 | 257.08 | 247.70 | 0.9635 | -0.29% |
+| ss, high passives, 85 C, 1.7 V | 27 | 258.34 | 249.37 | 0.9653 | -0.10% |
+
+The replica's frequency rises with code at every point where the search window can time it, with two exceptions, which stand in signoff/pending. On a slow die with low passives at 85 C and 1.7 V the replica stops from code 18 upwards, two codes above the first trial code, and the filter's edge falls from code 21 to 26, so the cells run out of headroom there. The search lands on code 5 on that die and never tries a code above 16. At ss_cold and on the slow, hot die with high passives, codes 0 to 2 give fewer than nine edges in the 65 us window, because the replica runs below 140 kHz. The search tries code 0 only after every bit was cleared, which only a fast die does.
