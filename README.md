@@ -74,7 +74,7 @@ Run the project's tests (measurements, controller testbenches, block testbenches
 make test
 ```
 
-`make demo` prints the searched code, the replica's start time and the gain at 250 kHz relative to 50 kHz from the whole circuit, then the trim bench's figures (edge, stopband, distortion, noise, common-mode phase margin and power) and the trial codes of its search. CI runs `.ci/run`, which calls `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. On 8 cores the whole CI takes about 30 minutes, most of it in the whole-circuit bench at five corners, and `make demo` about 13, the length of one whole-circuit run at tt.
+`make demo` prints the searched code, the replica's start time and the gain at 250 kHz relative to 50 kHz from the whole circuit, then the trim bench's figures (edge, stopband, distortion, noise, common-mode phase margin and power) and the trial codes of its search. CI runs `.ci/run`, which calls `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. On 8 cores the whole CI took 29 minutes on a clean clone, most of it in the whole-circuit bench at five corners, and `make demo` about 13, the length of one whole-circuit run at tt.
 
 ## Ports
 
