@@ -6,7 +6,7 @@ HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 PYTHON ?= python3
 NGSPICE ?= ngspice
 
-.PHONY: all models kit test demo plots clean
+.PHONY: all models kit test demo clean
 
 all: models kit rtl
 
@@ -19,6 +19,10 @@ endif
 include mk/rtl.mk
 include mk/sweeps.mk
 include mk/layout.mk
+include mk/model.mk
+include mk/ctrl.mk
+include mk/flow.mk
+include mk/curves.mk
 
 # Kit model headers for plain block benches: process alone, and the sign-off
 # corners with their resistor and capacitor corners
@@ -64,10 +68,6 @@ demo: all
 	signoff sim signoff/natal_ladder.toml function trim --corner tt --samples 0 --out build/demo
 	@echo "replica search by the controller's rule (trim bench):"
 	@grep -h "trial code\|^code = " build/demo/spec/trim/tt/run.log
-
-# Datasheet plot from the last sign-off run's trim benches (needs matplotlib)
-plots:
-	$(PYTHON) tools/plot_response.py build/signoff/natal_ladder/spec/trim doc/response.png
 
 # Project tests: measurements, controller, block testbenches
 test: all

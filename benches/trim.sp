@@ -28,12 +28,15 @@ meas tran supply_current avg i(vdd) from=10u to=30u
 let power = -supply_current*$supply*1e6
 echo "power_uw = $&power"
 
-* Input-referred noise from 1 kHz to 250 kHz
+* Input-referred noise density, integrated from 1 kHz to 250 kHz by the post script
 * Drop the save list first, because .noise runs nothing while one is set.
+* A decade grid from 1 kHz has no point at 250 kHz, so the sweep runs past it to 282 kHz.
 delete all
-noise v(n3p,n3n) vinac dec 20 1k 250k 1
-let noise_value = inoise_total*1e6
-echo "noise_uvrms = $&noise_value"
+noise v(n3p,n3n) vinac dec 20 1k 300k
+
+* Step back from the totals plot to the spectrum
+setplot previous
+wrdata trim_noise.dat inoise_spectrum
 
 * Common-mode loop of each node, voltage then current injection
 foreach node 1 2 3

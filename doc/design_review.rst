@@ -34,7 +34,7 @@ Serious findings
      - Codes far from the searched one have no operating point (code 31 at ff_hot, untrimmed code 11 at ff_hot).
      - Blocks model_edge, and makes the untrimmed spread meaningless.
      - VCM follows the coded current; the model is to be compared at the searched code and four codes either side.
-     - Trim bench prints the untrimmed edge beside the trimmed one (row edge_untrimmed). The 32-code sweep and model_edge are not built yet and stand in signoff/pending.
+     - Trim bench prints the untrimmed edge beside the trimmed one (row edge_untrimmed). Row model_edge: the model bench compares the model with the whole ladder's AC at the searched code and four codes either side, at every corner. ``make code-sweep`` (``doc/code_sweep.csv``) and ``make model-params`` (``doc/model_crossings.csv``, worst model error 1.08% over the corners and 36 crossings).
    * - 5
      - Common-mode loop cannot be broken in one cell, because node 1 carries four cells.
      - Blocks cm_pm.
@@ -87,12 +87,12 @@ Minor findings
      - The final step tries code 0 after code 31.
      - Wrong code at the slow end.
      - The code + 1 step is skipped at 31.
-     - Controller testbench, case that ends at 31 (``make test-rtl``).
+     - Controller testbench, case that ends at 31 (``make test-rtl``); the ctrl bench's search that ends at code 31 on a die drawn from the model (row ctrl_bench).
    * - 13
      - A negative model error passes a maximum by its sign.
      - False pass of model_edge.
-     - The model error is to be printed as an absolute value.
-     - Not built yet; model_edge stands in signoff/pending.
+     - The model bench prints the largest magnitude of the error over the nine codes as edge_err_pct.
+     - Row model_edge; ``tests/test_model.py`` (an error of -4% reads 4, and the worst is taken in either order).
 
 Second reading of the plan
 --------------------------
@@ -119,8 +119,8 @@ Second reading of the plan
    * - A3
      - Edge budget over 5% at the fast corner with mismatch.
      - edge_mismatch at a fast die between two codes.
-     - No change yet. The mismatch samples run at the typical corner, and the fast corner's quantisation is shown by the trim bench's edge at ff_hot.
-     - Row edge_mismatch at tt; the fast-corner mismatch run is not built and stands in signoff/pending.
+     - No change aimed at it. Mismatch samples run at the slow and fast corners as well as at tt.
+     - Rows edge_mismatch (tt), edge_mismatch_slow (ss_cold) and edge_mismatch_fast (ff_hot), 12 samples each.
    * - A4
      - A mismatch run that trims one drawn sample and measures another.
      - edge_mismatch judged on the wrong die.
@@ -166,3 +166,38 @@ These cases came from the trim and whole-circuit benches run at crossings of pro
      - A broken search could be signed off.
      - A count of zero or less fails the search. The trim, frozen and trim_edge reductions fail the run after a failed search, and the whole-circuit reduction fails the run when FAIL is high.
      - ``tests/test_trim_post.py`` and ``tests/test_function_post.py`` (failed, good, missing and garbled search results).
+
+Model, logic and curves
+-----------------------
+
+These cases came from the model bench, the ctrl bench and the datasheet's curves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - M1
+     - Model cells fitted with their inputs at VCM, while the ladder's nodes sit about 0.11 V lower: model edge 3.4% low at code 2 on ff_hot.
+     - model_edge near its limit at the fast corner.
+     - The block runs bias their cells from a cell wired as a termination, at the nodes' common mode.
+     - Row model_edge at every corner; ``make model-params`` over the corners and 36 crossings (``doc/model_crossings.csv``).
+   * - M2
+     - Cell output conductance fitted as a line in current: negative at low codes on a slow, hot die with low passives, model edge 6.2% high at code 3.
+     - False model figures at that crossing.
+     - The model interpolates the block run's table at the mirror's 32 currents.
+     - ``make model-params`` (worst error 1.08%); ``tests/test_model.py``.
+   * - M3
+     - A 40 ns glitch on OSC during a count near the target ends the count one period early and leaves the search one code off.
+     - Wrong code on a noisy tester.
+     - Two-sample level filter on OSC in trim_ctrl; OSC high and low times of at least two clock periods in the datasheet. The trim_ctrl testbench's 70 ns pulses are now dropped, and that case stays in as a listed miss.
+     - Case "glitch on OSC" of the ctrl bench (row ctrl_bench); planted fault ctrl_count_nine_periods.
+   * - M4
+     - The trim bench's noise sweep stopped at 223.9 kHz, so its total (129.9 uVrms at tt) left out the top of the band.
+     - Noise figure low by 8%.
+     - The sweep runs to 300 kHz and the density is integrated over exactly 1 kHz to 250 kHz (140.65 uVrms at tt).
+     - Row noise; ``tests/test_trim_post.py`` (white and 1/f densities with known integrals, a band that must end at 250 kHz and not at a grid point beside it).

@@ -86,8 +86,28 @@ module trim_ctrl #(
     end
   end
 
-  assign osc_rise   = osc_sync[1] & ~osc_sync[2];
   assign start_rise = start_sync[1] & ~start_sync[2];
+
+  // Filter OSC
+  // The level follows OSC only after two equal samples, so a pulse shorter than
+  // one clock period is never taken for a replica edge. Every edge is delayed
+  // alike, so the counts do not change. The replica's half period is at least
+  // 20 clock periods.
+  logic osc_level;
+  logic osc_level_last;
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      osc_level      <= 1'b0;
+      osc_level_last <= 1'b0;
+    end else begin
+      if (osc_sync[2:1] == 2'b11)      osc_level <= 1'b1;
+      else if (osc_sync[2:1] == 2'b00) osc_level <= 1'b0;
+      osc_level_last <= osc_level;
+    end
+  end
+
+  assign osc_rise = osc_level & ~osc_level_last;
 
   // Distance of a count from the target
   function automatic logic [COUNT_WIDTH-1:0] distance(input logic [COUNT_WIDTH-1:0] count);

@@ -21,12 +21,16 @@ def write_table(path, columns):
     return path
 
 
-def transient(signals, stop=60e-6, vdd=1.8):
+def transient(signals, stop=60e-6, vdd=1.8, reference=1.35e-6):
     """A 0 to vdd supply ramp ending at RAMP_END, then each signal as a function
-    of the time since the ramp ended (held at its start value during the ramp)."""
+    of the time since the ramp ended (held at its start value during the ramp).
+    Unless the signals give it, the ammeter column i(viref) holds the reference
+    current throughout; reference=None leaves it out."""
     count = int(round(stop / STEP)) + 1
     time = [k * STEP for k in range(count)]
     columns = {"time": time, "v(vdd)": [vdd * min(t / RAMP_END, 1.0) for t in time]}
+    if reference is not None and "i(viref)" not in signals:
+        columns["i(viref)"] = [reference] * count
     for name, shape in signals.items():
         columns[name] = [shape(max(t - RAMP_END, 0.0)) for t in time]
     return columns
@@ -39,11 +43,19 @@ def run(path, *options):
     return result
 
 
-def settle_us(result):
+def figure(result, name):
     assert result.returncode == 0, result.stderr
-    lines = [line for line in result.stdout.splitlines() if line.startswith("settle_us = ")]
+    lines = [line for line in result.stdout.splitlines() if line.startswith(name + " = ")]
     assert len(lines) == 1
     return float(lines[0].split("=")[1])
+
+
+def settle_us(result):
+    return figure(result, "settle_us")
+
+
+def iref_ua(result):
+    return figure(result, "iref_ua")
 
 
 # Check a first-order rise against tau ln(100)
@@ -157,3 +169,77 @@ def test_reads_signoff_dir(tmp_path):
     result = subprocess.run([sys.executable, str(TOOL)], capture_output=True, text=True, timeout=60,
                             env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
     assert settle_us(result) == pytest.approx(math.log(100), abs=0.02)
+
+
+# Check the settled current of a first-order rise against its final value
+@pytest.mark.parametrize("final", [1.35e-6, 16e-6])
+def test_settled_current(tmp_path, final):
+    path = write_table(tmp_path / "iref.txt",
+                       transient({"i(viref)": lambda t: final * (1 - math.exp(-t / 1e-6))}))
+    result = run(path)
+    assert iref_ua(result) == pytest.approx(final * 1e6, rel=1e-3)
+    assert settle_us(result) == pytest.approx(math.log(100), abs=0.02)
+
+
+# Check that the ammeter column is read, not another current, whichever comes first
+@pytest.mark.parametrize("order", [("i(viref)", "i(vload)"), ("i(vload)", "i(viref)")])
+def test_current_column_in_both_orders(tmp_path, order):
+    shapes = {"i(viref)": lambda t: 1.35e-6, "i(vload)": lambda t: 2.7e-6}
+    path = write_table(tmp_path / "two.txt", transient({name: shapes[name] for name in order}))
+    assert iref_ua(run(path)) == pytest.approx(1.35, abs=1e-4)
+
+
+# Check that a current drawn the wrong way keeps its sign
+def test_reversed_current_reads_negative(tmp_path):
+    path = write_table(tmp_path / "reversed.txt", transient({"i(viref)": lambda t: -1.35e-6}))
+    assert iref_ua(run(path)) == pytest.approx(-1.35, abs=1e-4)
+
+
+# Check that another ammeter can be named
+def test_named_current_column(tmp_path):
+    path = write_table(tmp_path / "named.txt", transient({"i(vref2)": lambda t: 2.7e-6}, reference=None))
+    assert iref_ua(run(path, "--current", "i(vref2)")) == pytest.approx(2.7, abs=1e-4)
+
+
+# Check that a file without the ammeter column fails
+def test_missing_current_column(tmp_path):
+    path = write_table(tmp_path / "nocurrent.txt",
+                       transient({"v(bn)": lambda t: 0.76 * (1 - math.exp(-t / 1e-6))}, reference=None))
+    result = run(path)
+    assert result.returncode != 0
+    assert "no column i(viref)" in result.stderr
+    assert "iref_ua" not in result.stdout
+    assert "settle_us" not in result.stdout
+
+
+# Check that the supply column cannot stand for the current
+def test_current_column_is_not_the_supply(tmp_path):
+    path = write_table(tmp_path / "supply.txt", transient({"v(bn)": lambda t: 0.76}))
+    result = run(path, "--current", "v(vdd)")
+    assert result.returncode != 0
+    assert "also the supply column" in result.stderr
+
+
+# Check that a current that never settles gives no figure
+def test_current_never_settles(tmp_path):
+    path = write_table(tmp_path / "creep.txt", transient({"i(viref)": lambda t: 1e-6 + 0.2 * t}))
+    result = run(path)
+    assert result.returncode != 0
+    assert "i(viref): never settles" in result.stderr
+    assert "iref_ua" not in result.stdout
+
+
+# Check that a garbled current value fails
+def test_garbled_current_value(tmp_path):
+    path = tmp_path / "garbled.txt"
+    columns = transient({"v(bn)": lambda t: 0.76})
+    write_table(path, columns)
+    lines = path.read_text().splitlines()
+    fields = lines[500].split()
+    fields[2] = "1.35u"
+    lines[500] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    result = run(path)
+    assert result.returncode != 0
+    assert "'1.35u' is not a finite number" in result.stderr
+    assert "iref_ua" not in result.stdout

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Start-up settling time"""
+"""Start-up settling time and settled reference current"""
 
 import argparse
 import math
@@ -81,6 +81,8 @@ def main(argv=None):
                         help="wrdata file; a relative path is taken in $SIGNOFF_DIR when that is set")
     parser.add_argument("--supply", default="v(vdd)", help="supply column that gives the ramp end")
     parser.add_argument("--ramp-end", type=float, help="ramp end in seconds, in place of the supply column")
+    parser.add_argument("--current", default="i(viref)",
+                        help="ammeter column whose settled value is printed as iref_ua")
     parser.add_argument("--tolerance", type=float, default=0.01, help="band as a share of the final value")
     parser.add_argument("--hold", type=float, default=0.2,
                         help="share of the record after the ramp over which the final value is taken")
@@ -99,23 +101,28 @@ def main(argv=None):
             start = ramp_end(time, columns[arguments.supply])
         else:
             raise SettleError(f"{path} has no column {arguments.supply} and no --ramp-end was given")
+        if arguments.current == arguments.supply:
+            raise SettleError(f"the current column {arguments.current} is also the supply column")
+        if arguments.current not in columns:
+            raise SettleError(f"{path} has no column {arguments.current} for the reference current")
         signals = [name for name in columns if name not in ("time", arguments.supply)]
-        if not signals:
-            raise SettleError(f"{path} holds no signal besides time and the supply")
         print(f"settle: {path}, ramp ends at {start * 1e6:.3f} us, {len(time)} samples")
 
         worst = 0.0
+        finals = {}
         for name in signals:
             try:
-                delay, final = settle_time(time, columns[name], start, arguments.tolerance, arguments.hold)
+                delay, finals[name] = settle_time(time, columns[name], start, arguments.tolerance, arguments.hold)
             except SettleError as error:
                 raise SettleError(f"{name}: {error}")
-            print(f"settle: {name} settles {delay * 1e6:.3f} us after the ramp, final value {final:.6g}")
+            print(f"settle: {name} settles {delay * 1e6:.3f} us after the ramp, final value {finals[name]:.6g}")
             worst = max(worst, delay)
     except SettleError as error:
         print(f"settle: error: {error}", file=sys.stderr)
         return 1
 
+    # Keep the sign, so that a current drawn the wrong way reads negative
+    print(f"iref_ua = {finals[arguments.current] * 1e6:.4f}")
     print(f"settle_us = {worst * 1e6:.4f}")
     return 0
 

@@ -1,0 +1,581 @@
+// Controller bench around the macro model
+
+`timescale 1ns/1ps
+
+module ctrl_tb;
+
+  parameter int TARGET = 0;
+
+  localparam real CLOCK_NS       = 62.5;
+  localparam real CLOCK_HZ       = 16.0e6;
+  localparam int  COUNT_EDGES    = 8;
+  localparam int  SETTLE_CYCLES  = 1024;
+  localparam int  TIMEOUT_CYCLES = 8192;
+  localparam int  NOMINAL_CODE   = 11;
+  localparam int  SEARCH_CYCLES  = 20000;
+  localparam int  HOLD_CYCLES    = 200;
+
+  // A count is good to one clock period, so a best code that is nearer the
+  // target than the runner-up by this many counts must be found exactly.
+  localparam real EXACT_MARGIN   = 4.0;
+  localparam real TWO_PI         = 6.283185307179586;
+
+  // Die spread around each parameter set
+  // Wider than the measured mismatch, so that the dies also land on codes
+  // between those of the parameter sets.
+  localparam int  DIES              = 200;
+  localparam real DIE_CURRENT_SIGMA = 0.08;
+  localparam real DIE_REPLICA_SIGMA = 0.02;
+
+  // Mode straps of the code source
+  localparam logic [1:0] MODE_FIELD  = 2'b00;
+  localparam logic [1:0] MODE_SEARCH = 2'b01;
+  localparam logic [1:0] MODE_FORCED = 2'b10;
+  localparam logic [1:0] MODE_SPARE  = 2'b11;
+
+  logic       clk = 1'b0;
+  logic       clock_running = 1'b0;
+  logic       rst_n = 1'b0;
+  logic       start = 1'b0;
+  logic [1:0] mode = MODE_FIELD;
+  logic [4:0] fuse = 5'd22;
+  logic [4:0] force_code = 5'd7;
+  wire  [4:0] trim;
+  wire        tune;
+  wire        done;
+  wire        fail;
+
+  // OSC faults on the line from the comparator
+  wire  replica_osc;
+  logic osc_glitch = 1'b0;
+  logic osc_stuck_high = 1'b0;
+  logic osc_stuck_low = 1'b0;
+  wire  osc_line = osc_stuck_high | (!osc_stuck_low & (replica_osc ^ osc_glitch));
+
+  real  input_v = 0.0;
+  real  output_p;
+  real  output_n;
+
+  natal_ladder_ctrl #(.TARGET(TARGET)) dut (
+    .clk(clk), .rst_n(rst_n), .start(start), .osc(osc_line), .mode(mode),
+    .fuse(fuse), .force_code(force_code), .trim(trim), .tune(tune), .done(done), .fail(fail)
+  );
+
+  // The ladder steps once in 1e12 ns, which no case reaches. Only the replica
+  // matters here, and 10 ns ladder steps would take most of the run time.
+  natal_ladder_model #(.STEP_NS(1.0e12)) macro (
+    .trim(trim), .tune(tune), .vinp(input_v), .vinn(input_v),
+    .voutp(output_p), .voutn(output_n), .osc(replica_osc)
+  );
+
+  always #(CLOCK_NS / 2.0) if (clock_running) clk = ~clk;
+
+  // Bound the run in clock cycles
+  longint cycles_run = 0;
+  longint cycle_limit = 0;
+
+  always @(posedge clk) begin
+    cycles_run++;
+    if (cycle_limit > 0 && cycles_run > cycle_limit)
+      $fatal(1, "ctrl_tb: no end after %0d clock cycles", cycle_limit);
+  end
+
+  // Fixed-seed draws for the dies
+  int unsigned draw_state = 32'd1103;
+
+  function automatic real uniform();
+    draw_state ^= draw_state << 13;
+    draw_state ^= draw_state >> 17;
+    draw_state ^= draw_state << 5;
+    return (real'(draw_state) + 0.5) / 4294967296.0;
+  endfunction
+
+  function automatic real gaussian();
+    return $sqrt(-2.0 * $ln(uniform())) * $cos(TWO_PI * uniform());
+  endfunction
+
+  // Parameter sets: the sign-off corners, then every listed point
+  string params_dir;
+  string points_file;
+  string points [$];
+
+  function automatic logic listed(input string name);
+    foreach (points[index]) if (points[index] == name) return 1'b1;
+    return 1'b0;
+  endfunction
+
+  function automatic string params_path(input string name);
+    return {params_dir, "/", name, ".txt"};
+  endfunction
+
+  task automatic read_points;
+    int    fd;
+    int    fields;
+    string line;
+    string name;
+    points.push_back("tt");
+    points.push_back("ss_cold");
+    points.push_back("ff_hot");
+    points.push_back("slow_lowrc_hot");
+    points.push_back("fast_highrc_cold");
+    fd = $fopen(points_file, "r");
+    if (fd == 0) $fatal(1, "ctrl_tb: cannot open the point list %s", points_file);
+    while (!$feof(fd)) begin
+      line = "";
+      void'($fgets(line, fd));
+      if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
+      name = "";
+      fields = $sscanf(line, "%s", name);
+      if (fields != 1 || name.len() == 0) $fatal(1, "ctrl_tb: unparsed line in %s: %s", points_file, line);
+      if (!listed(name)) points.push_back(name);
+    end
+    $fclose(fd);
+
+    // Open every file before the first case
+    foreach (points[index]) begin
+      fd = $fopen(params_path(points[index]), "r");
+      if (fd == 0) $fatal(1, "ctrl_tb: no parameter file %s", params_path(points[index]));
+      $fclose(fd);
+    end
+  endtask
+
+  // Model's best code and its margin over the runner-up, in counts
+  int  best_code;
+  real best_margin;
+
+  function automatic real model_count(input int code);
+    return COUNT_EDGES * CLOCK_HZ / macro.replica_hz(code);
+  endfunction
+
+  function automatic real abs_real(input real value);
+    return (value < 0.0) ? -value : value;
+  endfunction
+
+  task automatic find_best;
+    real best_distance;
+    real second_distance;
+    real distance;
+    best_distance = 1.0e9;
+    second_distance = 1.0e9;
+    best_code = -1;
+    for (int code = 0; code < 32; code++) begin
+      distance = abs_real(model_count(code) - TARGET);
+      if (distance < best_distance) begin
+        second_distance = best_distance;
+        best_distance = distance;
+        best_code = code;
+      end else if (distance < second_distance) begin
+        second_distance = distance;
+      end
+    end
+    best_margin = second_distance - best_distance;
+  endtask
+
+  // Set up the macro for one die
+  string die_point;
+
+  task automatic set_die(input string point, input real current_scale, input real replica_scale);
+    die_point = point;
+    macro.load(params_path(point));
+    macro.die_current_scale = current_scale;
+    macro.die_replica_scale = replica_scale;
+    macro.replica_dead = 1'b0;
+    find_best();
+  endtask
+
+  // Case verdicts
+  int    failures = 0;
+  int    cases = 0;
+  string reasons;
+
+  // Icarus returns an empty string from ?: on strings, so this uses if and else.
+  task automatic expect_that(input logic ok, input string reason);
+    if (ok) return;
+    if (reasons.len() == 0) reasons = reason;
+    else reasons = {reasons, "; ", reason};
+  endtask
+
+  task automatic verdict(input string name, input string details);
+    cases++;
+    if (reasons.len() == 0) begin
+      $display("PASS  %-28s %s", name, details);
+    end else begin
+      failures++;
+      $display("MISS  %-28s %s (%s)", name, reasons, details);
+    end
+    reasons = "";
+  endtask
+
+  // Watch the outputs during a search
+  logic watching = 1'b0;
+  logic fail_seen;
+  logic tune_seen;
+  int   trials [$];
+
+  always @(negedge clk) begin
+    if (watching) begin
+      if (fail !== 1'b0) fail_seen = 1'b1;
+      if (tune === 1'b1) begin
+        tune_seen = 1'b1;
+        if (trials.size() == 0 || trials[$] != int'(trim)) trials.push_back(int'(trim));
+      end
+    end
+  end
+
+  function automatic logic tried(input int code);
+    for (int index = 1; index < trials.size(); index++) if (trials[index] == code) return 1'b1;
+    return 1'b0;
+  endfunction
+
+  // Watch TUNE and TRIM outside search mode
+  logic guarding = 1'b0;
+  logic tune_rose;
+  logic trim_wrong;
+  logic [4:0] guarded_code;
+
+  always @(tune or trim or guarding) begin
+    #0;
+    if (guarding) begin
+      if (tune !== 1'b0) tune_rose = 1'b1;
+      if (trim !== guarded_code) trim_wrong = 1'b1;
+    end
+  end
+
+  task automatic guard(input logic [4:0] code);
+    guarded_code = code;
+    tune_rose = 1'b0;
+    trim_wrong = 1'b0;
+    guarding = 1'b1;
+  endtask
+
+  // Pulse start between clock edges
+  task automatic pulse_start;
+    @(negedge clk);
+    #(CLOCK_NS / 4.0) start = 1'b1;
+    repeat (4) @(negedge clk);
+    start = 1'b0;
+  endtask
+
+  // Begin a search and watch it
+  longint search_begin;
+  longint last_rise = 0;
+  int     search_cycles;
+
+  always @(posedge osc_line) last_rise = cycles_run;
+
+  task automatic begin_search;
+    fail_seen = 1'b0;
+    tune_seen = 1'b0;
+    trials.delete();
+    search_begin = cycles_run;
+    search_cycles = 0;
+    pulse_start();
+    watching = 1'b1;
+  endtask
+
+  // Wait for done, bounded in clock cycles
+  task automatic wait_done;
+    while (done !== 1'b1 && cycles_run - search_begin < SEARCH_CYCLES) @(negedge clk);
+    search_cycles = int'(cycles_run - search_begin);
+    watching = 1'b0;
+  endtask
+
+  // Checks on a finished search
+  int searched;
+
+  task automatic check_search(input int tolerance);
+    int held;
+    searched = int'(trim);
+    if (best_margin >= EXACT_MARGIN) tolerance = 0;
+    expect_that(done === 1'b1, $sformatf("no done in %0d cycles", search_cycles));
+    expect_that(!fail_seen, "fail rose");
+    expect_that(tune_seen, "TUNE never rose");
+    expect_that(!$isunknown(trim) && (searched - best_code <= tolerance)
+                && (best_code - searched <= tolerance),
+                $sformatf("code %0d, best %0d", searched, best_code));
+    expect_that(tried(searched), $sformatf("code %0d was never a trial on TRIM", searched));
+    held = 0;
+    repeat (HOLD_CYCLES) begin
+      @(negedge clk);
+      if (trim === searched[4:0] && tune === 1'b0 && done === 1'b1 && fail === 1'b0) held++;
+    end
+    expect_that(held == HOLD_CYCLES, "TRIM, TUNE, done or fail moved after done");
+  endtask
+
+  function automatic string search_details;
+    return $sformatf("%s current x%.3f replica x%.3f, code %0d, best %0d by %.1f counts, %0d cycles",
+                     die_point, macro.die_current_scale, macro.die_replica_scale, int'(trim),
+                     best_code, best_margin, search_cycles);
+  endfunction
+
+  // One plain search
+  task automatic search_case(input string name);
+    begin_search();
+    wait_done();
+    check_search(1);
+    verdict(name, search_details());
+  endtask
+
+  // Search that must time out with fail, counted from the last OSC edge or the start
+  task automatic timeout_case(input string name);
+    longint onset;
+    int     cycles;
+    wait_done();
+    onset = (last_rise > search_begin) ? last_rise : search_begin;
+    cycles = int'(cycles_run - onset);
+    expect_that(done === 1'b1, $sformatf("no done in %0d cycles", search_cycles));
+    expect_that(fail === 1'b1, "fail low");
+    expect_that(trim === NOMINAL_CODE[4:0], $sformatf("code %0d, nominal %0d", trim, NOMINAL_CODE));
+    expect_that(tune === 1'b0, "TUNE high");
+    expect_that(cycles >= TIMEOUT_CYCLES && cycles <= TIMEOUT_CYCLES + 8,
+                $sformatf("fail %0d cycles after the last edge", cycles));
+    verdict(name, $sformatf("%s, fail %b code %0d, %0d cycles after the last edge", die_point,
+                            fail, trim, cycles));
+  endtask
+
+  // Trial codes that the controller's rule gives on the model
+  int predicted [$];
+
+  task automatic predict_trials;
+    int found;
+    int trial;
+    found = 0;
+    predicted.delete();
+    for (int bit_index = 4; bit_index >= 0; bit_index--) begin
+      trial = found | (1 << bit_index);
+      predicted.push_back(trial);
+      if (model_count(trial) > TARGET) found = trial;
+    end
+  endtask
+
+  // Wait for a level of the replica, bounded in clock cycles
+  task automatic wait_replica(input logic level);
+    while (replica_osc !== level && cycles_run - search_begin < SEARCH_CYCLES)
+      @(replica_osc or negedge clk);
+  endtask
+
+  // Wait for the n-th trial code on TRIM, then for some replica rising edges
+  // The first code on TRIM is the nominal one of the settle wait.
+  task automatic wait_trial(input int index, input int edges);
+    while (trials.size() < index + 1 && cycles_run - search_begin < SEARCH_CYCLES) @(negedge clk);
+    repeat (edges) begin
+      wait_replica(1'b0);
+      wait_replica(1'b1);
+    end
+  endtask
+
+  // Cases in field and forced mode
+  task automatic off_mode_case(input string name, input logic [1:0] strap, input logic [4:0] code);
+    mode = strap;
+    #1;
+    guard(code);
+    expect_that(trim === code, $sformatf("TRIM %b on entry", trim));
+    pulse_start();
+    repeat (TIMEOUT_CYCLES + 1000) @(negedge clk);
+    pulse_start();
+    repeat (3000) @(negedge clk);
+    guarding = 1'b0;
+    expect_that(!tune_rose, "TUNE rose");
+    expect_that(!trim_wrong, "TRIM left the selected code");
+    verdict(name, $sformatf("TRIM %0d, two start pulses", code));
+  endtask
+
+  // Leave search mode during a search
+  task automatic mode_change_case(input string name, input logic [1:0] strap, input logic [4:0] code);
+    set_die("tt", 1.0, 1.0);
+    mode = MODE_SEARCH;
+    begin_search();
+    repeat (3000) @(negedge clk);
+    watching = 1'b0;
+    expect_that(tune === 1'b1, "no search running");
+    mode = strap;
+    #1;
+    guard(code);
+    expect_that(tune === 1'b0, "TUNE high at once");
+    expect_that(trim === code, $sformatf("TRIM %b at once", trim));
+    repeat (SEARCH_CYCLES) @(negedge clk);
+    guarding = 1'b0;
+    expect_that(!tune_rose, "TUNE rose");
+    expect_that(!trim_wrong, "TRIM left the selected code");
+    verdict(name, $sformatf("TRIM %0d", code));
+    mode = MODE_SEARCH;
+  endtask
+
+  // Bench
+  initial begin
+    int point;
+    int glitched;
+    int nominal_cycles;
+
+    if (TARGET <= 0) $fatal(1, "ctrl_tb: give TARGET");
+    if (!$value$plusargs("params=%s", params_dir)) params_dir = "model/params";
+    if (!$value$plusargs("points=%s", points_file)) points_file = {params_dir, "/points.txt"};
+    read_points();
+    if (!$value$plusargs("cycle_limit=%d", cycle_limit))
+      cycle_limit = longint'(points.size() + DIES + 20) * SEARCH_CYCLES;
+    $display("ctrl_tb: TARGET %0d, %0d parameter sets from %s, %0d dies", TARGET, points.size(),
+             params_dir, DIES);
+
+    // Fuses reach TRIM in reset, before the first clock edge
+    fuse = 5'd22;
+    #100;
+    expect_that(trim === fuse, $sformatf("TRIM %b in reset, fuses %b", trim, fuse));
+    fuse = 5'd9;
+    #10;
+    expect_that(trim === fuse, $sformatf("TRIM %b after a fuse change, fuses %b", trim, fuse));
+    expect_that(tune === 1'b0, "TUNE high in reset");
+    verdict("field mode in reset", "no clock edge yet");
+
+    clock_running = 1'b1;
+    repeat (5) @(negedge clk);
+    rst_n = 1'b1;
+    repeat (5) @(negedge clk);
+    set_die("tt", 1.0, 1.0);
+    off_mode_case("field mode", MODE_FIELD, fuse);
+    off_mode_case("spare strap", MODE_SPARE, fuse);
+    off_mode_case("forced mode", MODE_FORCED, force_code);
+    force_code = 5'd30;
+    #1;
+    expect_that(trim === force_code, $sformatf("TRIM %b, forced %b", trim, force_code));
+    verdict("forced code change", "TRIM follows at once");
+
+    // Searches at each parameter set
+    // The start pulses above began searches inside the controller, so the
+    // strap change to search mode gets a reset of its own, as on the tester.
+    mode = MODE_SEARCH;
+    rst_n = 1'b0;
+    repeat (5) @(negedge clk);
+    rst_n = 1'b1;
+    repeat (5) @(negedge clk);
+    expect_that(trim === NOMINAL_CODE[4:0] && tune === 1'b0, $sformatf("TRIM %0d TUNE %b", trim, tune));
+    verdict("search mode idle", "nominal code before a start");
+
+    foreach (points[index]) begin
+      set_die(points[index], 1.0, 1.0);
+      search_case(points[index]);
+      if (points[index] == "tt") nominal_cycles = search_cycles;
+    end
+
+    // Dies spread around the parameter sets
+    for (int die = 0; die < DIES; die++) begin
+      point = int'(uniform() * points.size()) % points.size();
+      set_die(points[point], $exp(DIE_CURRENT_SIGMA * gaussian()), $exp(DIE_REPLICA_SIGMA * gaussian()));
+      search_case($sformatf("die %0d", die));
+    end
+
+    // Searches that end at the ends of the range
+    set_die("tt", 1.0, 1.0);
+    set_die("tt", 1.0, model_count(0) / (0.92 * TARGET));
+    begin_search();
+    wait_done();
+    check_search(1);
+    verdict("end at code 0", search_details());
+
+    set_die("tt", 1.0, 1.0);
+    set_die("tt", 1.0, model_count(31) / (1.08 * TARGET));
+    begin_search();
+    wait_done();
+    check_search(1);
+    verdict("end at code 31", search_details());
+
+    // Dead replica
+    set_die("tt", 1.0, 1.0);
+    macro.replica_dead = 1'b1;
+    begin_search();
+    timeout_case("dead replica");
+    macro.replica_dead = 1'b0;
+
+    // Start during a search restarts it
+    // The search from the restart must take as long as the plain one at tt,
+    // within three replica periods.
+    set_die("tt", 1.0, 1.0);
+    begin_search();
+    repeat (2500) @(negedge clk);
+    expect_that(tune === 1'b1 && done === 1'b0 && trials.size() > 1, "no search running before the restart");
+    watching = 1'b0;
+    trials.delete();
+    search_begin = cycles_run;
+    pulse_start();
+    watching = 1'b1;
+    wait_done();
+    expect_that(search_cycles > nominal_cycles - 3 * CLOCK_HZ / macro.replica_hz(NOMINAL_CODE),
+                $sformatf("done %0d cycles after the restart, %0d in a plain search", search_cycles,
+                          nominal_cycles));
+    check_search(1);
+    verdict("start during a search", search_details());
+
+    // Reset during a search
+    set_die("ss_cold", 1.0, 1.0);
+    begin_search();
+    repeat (3000) @(negedge clk);
+    watching = 1'b0;
+    expect_that(tune === 1'b1, "no search running before reset");
+    rst_n = 1'b0;
+    #1;
+    expect_that(tune === 1'b0 && done === 1'b0 && fail === 1'b0 && trim === NOMINAL_CODE[4:0],
+                $sformatf("in reset TRIM %0d TUNE %b done %b fail %b", trim, tune, done, fail));
+    repeat (5) @(negedge clk);
+    rst_n = 1'b1;
+    repeat (5) @(negedge clk);
+    expect_that(tune === 1'b0 && done === 1'b0 && trim === NOMINAL_CODE[4:0], "not idle after reset");
+    begin_search();
+    wait_done();
+    check_search(1);
+    verdict("reset during a search", search_details());
+
+    // Glitch during a count that keeps its bit
+    // The glitch goes into the first trial whose count lies above the target by
+    // less than one replica period, where one extra edge would clear the bit.
+    // The 40 ns pulse sits in a low half of OSC and straddles a clock edge, so
+    // the synchroniser is certain to take it.
+    set_die("tt", 1.0, 1.0);
+    predict_trials();
+    glitched = 0;
+    while (glitched < predicted.size() - 1
+           && !(model_count(predicted[glitched]) > TARGET
+                && model_count(predicted[glitched]) < TARGET * (COUNT_EDGES + 1.0) / COUNT_EDGES))
+      glitched++;
+    begin_search();
+    wait_trial(glitched + 1, 5);
+    wait_replica(1'b0);
+    #(0.25e9 / macro.replica_hz(trim));
+    @(posedge clk);
+    #(CLOCK_NS - 20.0) osc_glitch = 1'b1;
+    #40.0 osc_glitch = 1'b0;
+    wait_done();
+    check_search(1);
+    verdict("glitch on OSC", $sformatf("%s, glitch at trial code %0d", search_details(),
+                                       predicted[glitched]));
+
+    // OSC stuck during a count
+    set_die("tt", 1.0, 1.0);
+    begin_search();
+    wait_trial(2, 5);
+    #(0.25e9 / macro.replica_hz(trim));
+    osc_stuck_high = 1'b1;
+    timeout_case("OSC stuck high");
+    osc_stuck_high = 1'b0;
+
+    set_die("tt", 1.0, 1.0);
+    begin_search();
+    wait_trial(2, 5);
+    wait_replica(1'b0);
+    #(0.25e9 / macro.replica_hz(trim));
+    osc_stuck_low = 1'b1;
+    timeout_case("OSC stuck low");
+    osc_stuck_low = 1'b0;
+
+    // A search after the failures
+    set_die("tt", 1.0, 1.0);
+    search_case("search after fail");
+
+    // Leave search mode during a search
+    mode_change_case("field mode during a search", MODE_FIELD, fuse);
+    mode_change_case("forced mode during a search", MODE_FORCED, force_code);
+
+    $display("ctrl_tb: %0d cases in %0d clock cycles", cases, cycles_run);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule

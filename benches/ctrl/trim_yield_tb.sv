@@ -1,0 +1,112 @@
+// Trim of a die population on the model
+
+`timescale 1ns/1ps
+
+module trim_yield_tb;
+
+  parameter int TARGET = 0;
+
+  localparam real CLOCK_NS      = 62.5;
+  localparam int  SEARCH_CYCLES = 20000;
+  localparam int  NOMINAL_CODE  = 11;
+
+  // Search strap of the code source
+  localparam logic [1:0] MODE_SEARCH = 2'b01;
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b0;
+  logic       start = 1'b0;
+  wire  [4:0] trim;
+  wire        tune;
+  wire        done;
+  wire        fail;
+  wire        osc;
+  real        input_v = 0.0;
+  real        output_p;
+  real        output_n;
+
+  natal_ladder_ctrl #(.TARGET(TARGET)) dut (
+    .clk(clk), .rst_n(rst_n), .start(start), .osc(osc), .mode(MODE_SEARCH),
+    .fuse(5'd0), .force_code(5'd0), .trim(trim), .tune(tune), .done(done), .fail(fail)
+  );
+
+  // The ladder steps once in 1e12 ns, which no search reaches, because only
+  // the replica and the edge function are used.
+  natal_ladder_model #(.STEP_NS(1.0e12)) macro (
+    .trim(trim), .tune(tune), .vinp(input_v), .vinn(input_v),
+    .voutp(output_p), .voutn(output_n), .osc(osc)
+  );
+
+  always #(CLOCK_NS / 2.0) clk = ~clk;
+
+  task automatic pulse_start;
+    @(negedge clk);
+    #(CLOCK_NS / 4.0) start = 1'b1;
+    repeat (4) @(negedge clk);
+    start = 1'b0;
+  endtask
+
+  // Search each listed die and print its code and edge
+  initial begin
+    string           dies_file;
+    string           params_dir;
+    string           line;
+    logic [8*40-1:0] point;
+    int              fd;
+    int              fields;
+    int              die;
+    int              cycles;
+    int              count;
+    real             edge_scale;
+    real             replica_scale;
+    real             current;
+    real             slope;
+
+    if (TARGET <= 0) $fatal(1, "trim_yield_tb: give TARGET");
+    if (!$value$plusargs("dies=%s", dies_file)) $fatal(1, "trim_yield_tb: give +dies=FILE");
+    $display("trim_yield_tb: TARGET %0d", TARGET);
+    if (!$value$plusargs("params=%s", params_dir)) $fatal(1, "trim_yield_tb: give +params=DIR");
+    fd = $fopen(dies_file, "r");
+    if (fd == 0) $fatal(1, "trim_yield_tb: cannot open %s", dies_file);
+
+    repeat (5) @(negedge clk);
+    rst_n = 1'b1;
+    repeat (5) @(negedge clk);
+
+    count = 0;
+    while (!$feof(fd)) begin
+      line = "";
+      void'($fgets(line, fd));
+      if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
+      point = '0;
+      fields = $sscanf(line, "%d %s %f %f", die, point, edge_scale, replica_scale);
+      if (fields != 4 || edge_scale <= 0.0 || replica_scale <= 0.0)
+        $fatal(1, "trim_yield_tb: unparsed line in %s: %s", dies_file, line);
+
+      // Scale the current so that g at the nominal code moves as the edge
+      macro.load({params_dir, "/", $sformatf("%0s", point), ".txt"});
+      macro.die_current_scale = 1.0;
+      current = macro.cell_current(NOMINAL_CODE);
+      slope = $ln(macro.cell_gm(current * 1.02) / macro.cell_gm(current / 1.02)) / $ln(1.02 * 1.02);
+      if (!(slope > 0.1 && slope < 2.0))
+        $fatal(1, "trim_yield_tb: g against current has slope %f at %s", slope, point);
+      macro.die_current_scale = $exp($ln(edge_scale) / slope);
+      macro.die_replica_scale = replica_scale;
+
+      pulse_start();
+      cycles = 5;
+      while (done !== 1'b1 && cycles < SEARCH_CYCLES) begin
+        @(negedge clk);
+        cycles++;
+      end
+      if (done !== 1'b1) $fatal(1, "trim_yield_tb: die %0d gave no done in %0d cycles", die, cycles);
+      $display("die %0d point %0s current_scale %.6f code %0d fail %0d cycles %0d edge_hz %.6e",
+               die, point, macro.die_current_scale, trim, fail, cycles, macro.edge_hz(trim));
+      count++;
+    end
+    $fclose(fd);
+    $display("trim_yield_tb: %0d dies", count);
+    $finish;
+  end
+
+endmodule

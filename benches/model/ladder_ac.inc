@@ -1,0 +1,27 @@
+* Ladder response at the searched code and four codes either side
+.control
+let low_value = $code - 4
+let high_value = $code + 4
+if low_value < 0
+  let low_value = 0
+end
+if high_value > 31
+  let high_value = 31
+end
+set trial = "$&low_value"
+set last = "$&high_value"
+while $trial <= $last
+  let rest = $trial
+  foreach weight 0 1 2 3 4
+    let level = (rest - 2*floor(rest/2))*$supply
+    alter vt{$weight} dc = $&level
+    let rest = floor(rest/2)
+  end
+  ac dec 100 1k 2Meg
+  let gain_db = vdb(n3p,n3n)
+  wrdata model_ac_{$trial}.dat gain_db
+  echo "ladder ac code $trial"
+  let next_trial = $trial + 1
+  set trial = "$&next_trial"
+end
+.endc

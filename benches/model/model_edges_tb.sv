@@ -1,0 +1,37 @@
+// Model edges and replica frequencies at a list of codes
+
+`timescale 1ns/1ps
+
+module model_edges_tb;
+
+  logic [4:0] trim = 5'd0;
+  logic       tune = 1'b0;
+  real        vinp = 0.0;
+  real        vinn = 0.0;
+  real        voutp;
+  real        voutn;
+  wire        osc;
+
+  natal_ladder_model model (
+    .trim(trim), .tune(tune), .vinp(vinp), .vinn(vinn),
+    .voutp(voutp), .voutn(voutn), .osc(osc)
+  );
+
+  // Print each code's figures
+  initial begin
+    string params;
+    int    first;
+    int    last;
+    if (!$value$plusargs("params=%s", params)) $fatal(1, "model_edges_tb: give +params=FILE");
+    if (!$value$plusargs("first=%d", first)) first = 0;
+    if (!$value$plusargs("last=%d", last)) last = 31;
+    model.load(params);
+    $display("model corner %s", model.corner);
+    for (int code = first; code <= last; code++)
+      $display("model code %0d current_a %.6e gm_s %.6e edge_hz %.6e replica_hz %.6e",
+               code, model.cell_current(code), model.cell_gm(model.cell_current(code)),
+               model.edge_hz(code), model.replica_hz(code));
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,393 @@
+"""Controller benches around the model, the planted logic fault and the trim yield tools."""
+
+import math
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "ctrl"
+FAULT = ROOT / "tests" / "faults" / "ctrl_count_nine_periods.patch"
+sys.path.insert(0, str(ROOT))
+
+from tools import plot_trim_yield, trim_yield  # noqa: E402
+
+# What a copy of the tree needs to run the controller benches
+TREE = ["Makefile", "mk", "rtl", "model", "benches/ctrl", "benches/trim_target.spice"]
+
+# Deliberate test bugs, each applied to a copy: (file, old text, new text)
+BENCH_BUGS = {
+    "tune_ungated": ("rtl/code_source.sv",
+                     "assign tune = searching & search_tune;",
+                     "assign tune = search_tune;"),
+    "forced_picks_fuses": ("rtl/code_source.sv",
+                           "MODE_FORCED: trim = force_code;",
+                           "MODE_FORCED: trim = fuse;"),
+    "start_ignored_in_search": ("rtl/trim_ctrl.sv",
+                                "end else if (start_rise) begin",
+                                "end else if (start_rise && state == IDLE) begin"),
+    "timeout_halved": ("rtl/trim_ctrl.sv",
+                       "parameter int TIMEOUT_CYCLES = 8192,",
+                       "parameter int TIMEOUT_CYCLES = 4096,"),
+    "keep_bit_when_fast": ("rtl/trim_ctrl.sv",
+                           "if (clocks > TARGET_COUNT) begin",
+                           "if (clocks < TARGET_COUNT) begin"),
+    "no_code_plus_one": ("rtl/trim_ctrl.sv",
+                         "if (next_measured && distance(count_next) < distance(count_code))",
+                         "if (1'b0)"),
+}
+
+# Cases that the product misses today, kept in the bench and listed here
+KNOWN_MISSES = {}
+
+RESET_BUGS = {
+    "done_not_reset": ("rtl/trim_ctrl.sv",
+                       "      state         <= IDLE;\n      code          <= NOMINAL;\n"
+                       "      tune          <= 1'b0;\n      done          <= 1'b0;\n",
+                       "      state         <= IDLE;\n      code          <= NOMINAL;\n"
+                       "      tune          <= 1'b0;\n"),
+    "code_not_reset": ("rtl/trim_ctrl.sv",
+                       "      state         <= IDLE;\n      code          <= NOMINAL;\n"
+                       "      tune          <= 1'b0;\n      done          <= 1'b0;\n",
+                       "      state         <= IDLE;\n"
+                       "      tune          <= 1'b0;\n      done          <= 1'b0;\n"),
+}
+
+
+def run(command, cwd=ROOT, env=None, timeout=900):
+    print("running:", " ".join(command), "in", cwd, flush=True)
+    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=timeout,
+                            env=env)
+    print(result.stdout[-6000:])
+    print(result.stderr[-3000:])
+    return result
+
+
+def figure(text, name):
+    """The one value printed as `name = value`, which must be the last figure line."""
+    values = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.MULTILINE)
+    if len(values) != 1:
+        raise ValueError(f"{name} printed {len(values)} times")
+    figures = re.findall(r"^(\w+) = \S+\s*$", text, re.MULTILINE)
+    if figures[-1] != name:
+        raise ValueError(f"{name} is not the last figure")
+    if not re.fullmatch(r"\d+", values[0]):
+        raise ValueError(f"{name} is not a count: {values[0]}")
+    return int(values[0])
+
+
+def case_lines(text):
+    """Verdict and name of every case line."""
+    return re.findall(r"^(PASS|MISS)  (.+?)\s{2,}", text, re.MULTILINE)
+
+
+def new_misses(text, known=None):
+    """Missed cases beyond the listed ones."""
+    known = KNOWN_MISSES if known is None else known
+    return [name for verdict, name in case_lines(text)
+            if verdict == "MISS" and name not in known]
+
+
+def copy_tree(work, bug=None):
+    """A copy of what the benches read, with a deliberate test bug if given."""
+    for name in TREE:
+        source = ROOT / name
+        target = work / name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        if source.is_dir():
+            shutil.copytree(source, target)
+        else:
+            shutil.copy(source, target)
+    if bug:
+        path, old, new = bug
+        text = (work / path).read_text()
+        assert text.count(old) == 1, f"the test bug no longer applies to {path}"
+        (work / path).write_text("// Deliberate test bug, not the product\n" + text.replace(old, new))
+    return work
+
+
+def bench_env():
+    env = dict(os.environ)
+    env.pop("SIGNOFF_DIR", None)
+    return env
+
+
+# Figure and case readers
+def test_figure_reads_last_count():
+    assert figure("PASS  a  x\nfailures = 0\n", "failures") == 0
+    assert figure("cells = 3\nfailures = 12\n", "failures") == 12
+
+
+def test_figure_rejects_missing_repeated_garbled_and_not_last():
+    for text in ["PASS  a  x\n", "failures = 1\nfailures = 0\n", "failures = x\n",
+                 "failures = -1\n", "failures = 0\nunknown_bits = 0\n"]:
+        with pytest.raises(ValueError):
+            figure(text, "failures")
+
+
+def test_case_lines_known_answer():
+    text = ("PASS  tt                 code 13\nMISS  glitch on OSC      code 11, best 13 (x)\n"
+            "MISS  die 4              code 9, best 13 (x)\nfailures = 2\n")
+    assert case_lines(text) == [("PASS", "tt"), ("MISS", "glitch on OSC"), ("MISS", "die 4")]
+    assert new_misses(text, {"glitch on OSC": "listed"}) == ["die 4"]
+    assert new_misses(text, {}) == ["glitch on OSC", "die 4"]
+
+
+# Benches on the product
+def test_ctrl_bench():
+    result = run(["make", "-s", "ctrl-bench"], env=bench_env())
+    assert result.returncode == 0
+    cases = case_lines(result.stdout)
+    assert len(cases) > 200
+    misses = [name for verdict, name in cases if verdict == "MISS"]
+    assert figure(result.stdout, "failures") == len(misses)
+    assert [name for name in misses if name not in KNOWN_MISSES] == []
+    assert [name for name in KNOWN_MISSES if name not in misses] == [], \
+        "a listed miss now passes: take it off KNOWN_MISSES"
+    if misses:
+        pytest.xfail("listed misses: " + "; ".join(f"{name} ({KNOWN_MISSES[name]})" for name in misses))
+
+
+def test_ctrl_reset_bench():
+    result = run(["make", "-s", "ctrl-reset-bench"], env=bench_env())
+    assert result.returncode == 0
+    assert figure(result.stdout, "unknown_bits") == 0
+    assert len(re.findall(r"^phase ", result.stdout, re.MULTILINE)) == 14
+
+
+# The planted fault, applied to a copy as the faults check applies it
+def test_fault_patch_caught(tmp_path):
+    work = copy_tree(tmp_path)
+    assert FAULT.read_text().startswith("Deliberate test bug")
+    applied = run(["patch", "-p1", "-d", str(work), "-i", str(FAULT)])
+    assert applied.returncode == 0
+    result = run(["make", "-s", "ctrl-bench"], cwd=work, env=bench_env())
+    assert result.returncode == 0
+    assert figure(result.stdout, "failures") > 10
+    assert len(new_misses(result.stdout)) > 10
+
+
+@pytest.mark.parametrize("name", sorted(BENCH_BUGS))
+def test_ctrl_bench_catches(tmp_path, name):
+    work = copy_tree(tmp_path, BENCH_BUGS[name])
+    result = run(["make", "-s", "ctrl-bench"], cwd=work, env=bench_env())
+    assert result.returncode == 0
+    assert figure(result.stdout, "failures") > 0
+    assert new_misses(result.stdout) != []
+
+
+@pytest.mark.parametrize("name", sorted(RESET_BUGS))
+def test_ctrl_reset_bench_catches(tmp_path, name):
+    work = copy_tree(tmp_path, RESET_BUGS[name])
+    result = run(["make", "-s", "ctrl-reset-bench"], cwd=work, env=bench_env())
+    assert result.returncode == 0
+    assert figure(result.stdout, "unknown_bits") > 0
+
+
+# A bench that cannot run prints no figure and fails
+def test_missing_parameter_file(tmp_path):
+    params = tmp_path / "params"
+    shutil.copytree(ROOT / "model" / "params", params)
+    (params / "ss_cold.txt").unlink()
+    result = run(["make", "-s", "ctrl-bench", f"CTRL_PARAMS={params}"], env=bench_env())
+    assert result.returncode != 0
+    assert "failures =" not in result.stdout
+    assert "ss_cold.txt" in result.stdout + result.stderr
+
+
+def test_missing_point_list(tmp_path):
+    result = run(["make", "-s", "ctrl-bench", f"CTRL_POINTS={tmp_path / 'points.txt'}"], env=bench_env())
+    assert result.returncode != 0
+    assert "failures =" not in result.stdout
+
+
+def test_garbled_parameter_file(tmp_path):
+    params = tmp_path / "params"
+    shutil.copytree(ROOT / "model" / "params", params)
+    text = (params / "ff_hot.txt").read_text()
+    (params / "ff_hot.txt").write_text(text.replace("unit_cap_f ", "unit_cap_f x", 1))
+    result = run(["make", "-s", "ctrl-bench", f"CTRL_PARAMS={params}"], env=bench_env())
+    assert result.returncode != 0
+    assert "failures =" not in result.stdout
+
+
+def test_cycle_limit():
+    result = run(["make", "-s", "ctrl-bench", "CTRL_PLUSARGS=+cycle_limit=20000"], env=bench_env())
+    assert result.returncode != 0
+    assert "no end after 20000 clock cycles" in result.stdout + result.stderr
+    assert "failures =" not in result.stdout
+
+
+def test_compile_error(tmp_path):
+    work = copy_tree(tmp_path, ("rtl/natal_ladder_ctrl.sv", "endmodule", "endmodul"))
+    result = run(["make", "-s", "ctrl-bench"], cwd=work, env=bench_env())
+    assert result.returncode != 0
+    assert "failures =" not in result.stdout
+
+
+# Trim yield: sample readers
+def test_read_sample_known_answer():
+    sample = trim_yield.read_sample(CASES / "runs" / "trim" / "tt_sample_2")
+    assert sample == {"code": 14, "count": 500, "edge_hz": pytest.approx(261171.0),
+                      "untrimmed_hz": pytest.approx(257613.0)}
+    assert trim_yield.replica_ratio(sample) == pytest.approx(0.02, abs=1e-5)
+    edge_only = trim_yield.read_sample(CASES / "runs" / "trim_edge" / "ss_cold_sample_2")
+    assert edge_only["code"] == 19 and edge_only["count"] == 512
+    assert edge_only["untrimmed_hz"] is None
+    assert trim_yield.replica_ratio(edge_only) == pytest.approx(-0.02, abs=1e-5)
+
+
+@pytest.mark.parametrize("name", ["no_code", "code_not_tried", "garbled_edge", "no_post",
+                                  "two_edges", "garbled_trial"])
+def test_read_sample_rejects(name):
+    with pytest.raises(trim_yield.YieldError):
+        trim_yield.read_sample(CASES / "samples" / name)
+
+
+def test_pooled_sigma_known_answer():
+    sigma, freedom = trim_yield.pooled_sigma({"a": [1.0, 3.0], "b": [10.0, 14.0]})
+    assert (sigma, freedom) == (pytest.approx(math.sqrt(5.0)), 2)
+    sigma, freedom = trim_yield.pooled_sigma({"b": [14.0, 10.0], "a": [3.0, 1.0], "c": [7.0]})
+    assert (sigma, freedom) == (pytest.approx(math.sqrt(5.0)), 2)
+
+
+def test_pooled_sigma_needs_freedom():
+    for groups in [{}, {"a": [1.0]}, {"a": [1.0, 2.0]}, {"a": [1.0], "b": [2.0]}]:
+        with pytest.raises(trim_yield.YieldError):
+            trim_yield.pooled_sigma(groups)
+
+
+def test_measured_spread_known_answer():
+    spread = trim_yield.measured_spread(CASES / "runs")
+    assert spread["replica_sigma"] == pytest.approx(0.02, abs=1e-4)
+    assert spread["replica_samples"] == 6
+    assert spread["edge_sigma"] == pytest.approx(0.03, abs=1e-4)
+    assert spread["edge_groups"] == ["trim/tt"]
+
+
+def test_measured_spread_without_samples(tmp_path):
+    with pytest.raises(trim_yield.YieldError):
+        trim_yield.measured_spread(tmp_path)
+
+
+# Trim yield: points, draws and results
+def test_read_points(tmp_path):
+    params = tmp_path / "params"
+    params.mkdir()
+    for name in trim_yield.SIGNOFF_CORNERS + ["ss_low_hot_1v7"]:
+        (params / f"{name}.txt").write_text("corner x\n")
+    (tmp_path / "points.txt").write_text("# points\nss_low_hot_1v7\ntt\n\n")
+    assert trim_yield.read_points(tmp_path / "points.txt", params) == \
+        trim_yield.SIGNOFF_CORNERS + ["ss_low_hot_1v7"]
+    (tmp_path / "points.txt").write_text("ss_high_hot_1v7\n")
+    with pytest.raises(trim_yield.YieldError):
+        trim_yield.read_points(tmp_path / "points.txt", params)
+    (tmp_path / "points.txt").write_text("tt;ss\n")
+    with pytest.raises(trim_yield.YieldError):
+        trim_yield.read_points(tmp_path / "points.txt", params)
+    with pytest.raises(trim_yield.YieldError):
+        trim_yield.read_points(tmp_path / "absent.txt", params)
+
+
+def test_draw_dies_fixed_seed():
+    first = trim_yield.draw_dies(["tt", "ff_hot"], 4000, 1, 0.01, 0.03)
+    assert first == trim_yield.draw_dies(["tt", "ff_hot"], 4000, 1, 0.01, 0.03)
+    assert first != trim_yield.draw_dies(["tt", "ff_hot"], 4000, 2, 0.01, 0.03)
+    edge = [math.log(die[2]) for die in first]
+    replica = [math.log(die[3]) for die in first]
+    assert math.sqrt(sum(value ** 2 for value in edge) / len(edge)) == pytest.approx(0.03, rel=0.05)
+    assert math.sqrt(sum(value ** 2 for value in replica) / len(replica)) == pytest.approx(0.01, rel=0.05)
+    assert 1800 < sum(1 for die in first if die[1] == "tt") < 2200
+
+
+DIES = [(0, "tt", 1.0, 1.0), (1, "ff_hot", 1.01, 0.99)]
+GOOD = ("trim_yield_tb: TARGET 494\n"
+        "die 1 point ff_hot current_scale 1.020000 code 6 fail 0 cycles 4300 edge_hz 2.512000e+05\n"
+        "die 0 point tt current_scale 1.000000 code 13 fail 0 cycles 4400 edge_hz 2.380000e+05\n")
+
+
+def test_parse_results_known_answer():
+    results = trim_yield.parse_results(GOOD, DIES, 494)
+    assert results[1] == {"point": "ff_hot", "current_scale": 1.02, "code": 6, "fail": 0,
+                          "edge_hz": 251200.0}
+    assert results[0]["code"] == 13
+    assert trim_yield.inside(results[0]) and trim_yield.inside(results[1])
+    assert not trim_yield.inside(dict(results[0], edge_hz=237.4e3))
+    assert not trim_yield.inside(dict(results[0], edge_hz=262.6e3))
+    assert not trim_yield.inside(dict(results[0], fail=1))
+
+
+@pytest.mark.parametrize("text", [
+    GOOD.replace("TARGET 494", "TARGET 512"),
+    GOOD.replace("trim_yield_tb: TARGET 494\n", ""),
+    GOOD.replace("die 0 point tt", "die 1 point tt"),
+    GOOD.replace("die 0 point tt", "die 0 point ss_cold"),
+    GOOD.replace("code 13", "code x"),
+    GOOD.replace("code 13", "code 40"),
+    GOOD.replace("edge_hz 2.380000e+05", "edge_hz nan"),
+    GOOD.splitlines(keepends=True)[0] + GOOD.splitlines(keepends=True)[1],
+    GOOD + "die 2 point tt current_scale 1.0 code 13 fail 0 cycles 4400 edge_hz 2.4e+05\n",
+])
+def test_parse_results_rejects(text):
+    with pytest.raises(trim_yield.YieldError):
+        trim_yield.parse_results(text, DIES, 494)
+
+
+# Trim yield: the plot's table reader
+def test_plot_reads_table(tmp_path):
+    table = tmp_path / "yield.csv"
+    table.write_text("# Generated by tools/trim_yield.py (make trim-yield)\n"
+                     "die,point,edge_scale,current_scale,replica_scale,code,fail,edge_khz\n"
+                     "0,tt,1,1,1,13,0,249.5\n1,ff_hot,1,1,1,6,0,252.0\n")
+    header, edges, codes = plot_trim_yield.read_table(table)
+    assert edges == [249.5, 252.0] and codes == [13, 6]
+    assert plot_trim_yield.main([str(table), str(tmp_path / "yield.png")]) == 0
+    assert (tmp_path / "yield.png").stat().st_size > 1000
+
+
+@pytest.mark.parametrize("text", [
+    "die,point,edge_scale,current_scale,replica_scale,code,fail,edge_khz\n0,tt,1,1,1,13,0,249.5\n",
+    "# Generated by tools/trim_yield.py\ndie,code,edge_khz\n",
+    "# Generated by tools/trim_yield.py\ndie,code,edge_khz\n0,13,2x9\n",
+    "# Generated by tools/trim_yield.py\ndie,code,edge_khz\n0,33,249\n",
+    "# Generated by tools/trim_yield.py\ndie,code\n0,13\n",
+])
+def test_plot_rejects_table(tmp_path, text):
+    table = tmp_path / "yield.csv"
+    table.write_text(text)
+    with pytest.raises(plot_trim_yield.PlotError):
+        plot_trim_yield.read_table(table)
+    assert plot_trim_yield.main([str(table), str(tmp_path / "yield.png")]) == 1
+
+
+def test_plot_missing_table(tmp_path):
+    assert plot_trim_yield.main([str(tmp_path / "absent.csv"), str(tmp_path / "yield.png")]) == 1
+
+
+# Trim yield: a few dies end to end on the product
+def test_trim_yield_end_to_end(tmp_path):
+    image = tmp_path / "trim_yield_tb.vvp"
+    target = int(re.search(r"^\.param trim_target *= *(\d+)",
+                           (ROOT / "benches" / "trim_target.spice").read_text(), re.MULTILINE).group(1))
+    build = run(["iverilog", "-g2012", "-Wno-timescale", "-s", "trim_yield_tb",
+                 "-P", f"trim_yield_tb.TARGET={target}", "-o", str(image),
+                 "rtl/trim_ctrl.sv", "rtl/code_source.sv", "rtl/natal_ladder_ctrl.sv",
+                 "model/natal_ladder_model.sv", "benches/ctrl/trim_yield_tb.sv"])
+    assert build.returncode == 0
+    table = tmp_path / "yield.csv"
+    status = trim_yield.main(["--image", str(image), "--target", str(target),
+                              "--runs", str(CASES / "runs"), "--dies", "3", "--jobs", "1",
+                              "--work", str(tmp_path), "--csv", str(table)])
+    assert status == 0
+    header, edges, codes = plot_trim_yield.read_table(table)
+    assert len(edges) == 3
+    assert all(200.0 < edge < 300.0 for edge in edges)
+    assert any(line.startswith("replica-to-filter mismatch sigma 0.02000") for line in header)
+    assert trim_yield.main(["--image", str(image), "--target", str(target + 1),
+                            "--runs", str(CASES / "runs"), "--dies", "2", "--jobs", "1",
+                            "--work", str(tmp_path), "--csv", str(tmp_path / "other.csv")]) == 1

@@ -1,0 +1,208 @@
+#!/usr/bin/env python3
+"""Model bench: block runs, fit, model in Icarus, ladder AC at nine codes"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from tools import model_fit, response, spice_data  # noqa: E402
+
+NGSPICE = os.environ.get("NGSPICE", "ngspice")
+IVERILOG = os.environ.get("IVERILOG", "iverilog")
+VVP = os.environ.get("VVP", "vvp")
+
+MODEL_SOURCES = ("model/natal_ladder_model.sv", "benches/model/model_edges_tb.sv")
+
+MODEL_LINE = re.compile(r"^model code (\d+) current_a (\S+) gm_s (\S+) edge_hz (\S+) replica_hz (\S+)\s*$",
+                        re.MULTILINE)
+SEARCHED = re.compile(r"^code = (\d+)\s*$", re.MULTILINE)
+SEARCH_FAILED = re.compile(r"^search_failed = (\d+)\s*$", re.MULTILINE)
+TRIAL = re.compile(r"^trial code (\d+) count (-?\d+)\s*$", re.MULTILINE)
+AC_DONE = re.compile(r"^ladder ac code (\d+)\s*$", re.MULTILINE)
+
+CLOCK_HZ = 16e6
+COUNT_EDGES = 8
+
+
+class BenchError(Exception):
+    """A run that the bench cannot judge."""
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    return {name: os.environ[name] for name in names}
+
+
+# Decks
+def deck(title, env, *includes):
+    lines = [title, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
+             ".control", "set num_threads=1", ".endc"]
+    lines += [f".include {ROOT / include}" for include in includes]
+    lines += [".end", ""]
+    return "\n".join(lines)
+
+
+def run_ngspice(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    errors = folder / f"{name}.err"
+    print(f"model: running {name} ({path})", flush=True)
+    with open(log, "w") as out, open(errors, "w") as err:
+        result = subprocess.run([NGSPICE, "-b", str(path)], cwd=folder, stdout=out, stderr=err)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"ngspice stopped with {result.returncode} on {name}; see {log}")
+    if re.search(r"^\s*Error\b|^\s*ERROR\b", text + errors.read_text(errors="replace"), re.MULTILINE):
+        raise BenchError(f"ngspice reported an error on {name}; see {log}")
+    return text
+
+
+# Transistor side
+def searched_code(text):
+    failed = SEARCH_FAILED.findall(text)
+    codes = SEARCHED.findall(text)
+    if len(failed) != 1 or len(codes) != 1:
+        raise BenchError("the replica search printed no single code and result")
+    if failed[0] != "0":
+        raise BenchError("the replica search failed")
+    return int(codes[0])
+
+
+def nine_codes(code):
+    return list(range(max(0, code - 4), min(31, code + 4) + 1))
+
+
+def transistor_edges(folder, text, codes):
+    done = sorted(int(code) for code in AC_DONE.findall(text))
+    if done != codes:
+        raise BenchError(f"the ladder AC ran codes {done}, not {codes}")
+    edges = {}
+    for code in codes:
+        table = spice_data.read_table(folder / f"model_ac_{code}.dat")
+        freq = spice_data.column(table, "frequency", f"model_ac_{code}.dat")
+        gain = spice_data.column(table, "gain_db", f"model_ac_{code}.dat")
+        edges[code] = response.edge_hz(freq, gain)
+    return edges
+
+
+def trial_counts(text):
+    return {int(code): int(count) for code, count in TRIAL.findall(text)}
+
+
+# Model side
+def run_model(folder, params, first, last):
+    image = folder / "model.vvp"
+    sources = [str(ROOT / source) for source in MODEL_SOURCES]
+    result = subprocess.run([IVERILOG, "-g2012", "-Wall", "-o", str(image), *sources],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or result.stderr.strip():
+        raise BenchError(f"iverilog: {result.stderr.strip() or result.returncode}")
+    result = subprocess.run([VVP, "-n", str(image), f"+params={params}", f"+first={first}", f"+last={last}"],
+                            capture_output=True, text=True, cwd=folder)
+    (folder / "model.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise BenchError(f"the model stopped: {(result.stdout + result.stderr).strip()[-300:]}")
+    return parse_model(result.stdout, range(first, last + 1))
+
+
+def parse_model(text, codes):
+    rows = {}
+    for match in MODEL_LINE.findall(text):
+        code = int(match[0])
+        if code in rows:
+            raise BenchError(f"the model printed code {code} twice")
+        rows[code] = {name: model_fit._number(value, f"model, code {code}")
+                      for name, value in zip(("current_a", "gm_s", "edge_hz", "replica_hz"), match[1:])}
+    missing = [code for code in codes if code not in rows]
+    if missing:
+        raise BenchError(f"the model printed no line for codes {missing}")
+    return rows
+
+
+# Comparison
+def edge_errors(model_rows, transistor):
+    """Model edge against the transistors' at each code, percent, and the largest magnitude."""
+    if not transistor:
+        raise BenchError("no transistor edge to compare")
+    errors = {}
+    for code, edge in transistor.items():
+        if code not in model_rows:
+            raise BenchError(f"no model edge at code {code}")
+        if edge <= 0:
+            raise BenchError(f"transistor edge at code {code} is not positive")
+        errors[code] = (model_rows[code]["edge_hz"] / edge - 1) * 100
+    return errors, max(abs(error) for error in errors.values())
+
+
+def replica_errors(model_rows, counts):
+    """Model replica count against the search's trial counts, percent."""
+    errors = {}
+    for code, count in counts.items():
+        if count <= 0:
+            continue
+        model_count = COUNT_EDGES * CLOCK_HZ / model_rows[code]["replica_hz"]
+        errors[code] = (model_count / count - 1) * 100
+    return errors
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.parse_args(argv)
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    corner = env["SIGNOFF_CORNER"]
+
+    # Block runs and fit
+    mirror_text = run_ngspice(folder, "trim_dac_run", deck(
+        "natal_ladder model: trim_dac mirror law", env,
+        "benches/model/bias_blocks.inc", "benches/model/trim_dac_run.inc"))
+    cells_text = run_ngspice(folder, "gm_kj_run", deck(
+        "natal_ladder model: gm_kj admittances", env,
+        "benches/model/bias_blocks.inc", "benches/model/gm_kj_run.inc"))
+    params, mirror_error = model_fit.fit(mirror_text, cells_text, Path(env["SIGNOFF_NETLIST"]).read_text())
+    params_path = folder / "model_params.txt"
+    model_fit.write_params(params, params_path, corner,
+                           f"Generated by tools/model_bench.py from the block runs at corner {corner}")
+    print(f"model: parameters in {params_path}")
+    print(f"model: mirror law holds within {mirror_error:.2f}% over the 32 codes (block run)")
+
+    # Search and ladder AC on the transistors
+    ladder_text = run_ngspice(folder, "ladder_ac", deck(
+        "natal_ladder model: replica search and ladder AC", env,
+        "cells/replica_osc.spice", "benches/trim_target.spice", "benches/include/trim_circuit.inc",
+        "benches/include/trim_search.inc", "benches/model/ladder_ac.inc"))
+    code = searched_code(ladder_text)
+    codes = nine_codes(code)
+    transistor = transistor_edges(folder, ladder_text, codes)
+
+    # Model at the same codes
+    model_rows = run_model(folder, params_path, 0, 31)
+    errors, worst = edge_errors(model_rows, transistor)
+    for each in codes:
+        print(f"model: code {each:2d} transistors {transistor[each] / 1e3:8.3f} kHz "
+              f"model {model_rows[each]['edge_hz'] / 1e3:8.3f} kHz error {errors[each]:+.3f}%")
+    for each, error in sorted(replica_errors(model_rows, trial_counts(ladder_text)).items()):
+        print(f"model: replica at trial code {each:2d} count error {error:+.3f}%")
+    print(f"code = {code}")
+    print(f"mirror_err_pct = {mirror_error:.4f}")
+    print(f"edge_err_pct = {worst:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, model_fit.FitError, response.ResponseError, spice_data.DataError) as error:
+        print(f"model: error: {error}", file=sys.stderr)
+        sys.exit(1)

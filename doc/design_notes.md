@@ -92,4 +92,24 @@ Two figures meet their rows with little to spare in the sign-off run of this rev
 | ss, low passives, 85 C, 1.7 V | 5 | 257.08 | 247.70 | 0.9635 | -0.29% |
 | ss, high passives, 85 C, 1.7 V | 27 | 258.34 | 249.37 | 0.9653 | -0.10% |
 
-The replica's frequency rises with code at every point where the search window can time it, with two exceptions, which stand in signoff/pending. On a slow die with low passives at 85 C and 1.7 V the replica stops from code 18 upwards, two codes above the first trial code, and the filter's edge falls from code 21 to 26, so the cells run out of headroom there. The search lands on code 5 on that die and never tries a code above 16. At ss_cold and on the slow, hot die with high passives, codes 0 to 2 give fewer than nine edges in the 65 us window, because the replica runs below 140 kHz. The search tries code 0 only after every bit was cleared, which only a fast die does.
+The replica's frequency rises with code at every point where the search window can time it, with two exceptions. The first stands in signoff/pending (replica_top_codes). On a slow die with low passives at 85 C and 1.7 V the replica stops from code 18 upwards, two codes above the first trial code, and the filter's edge falls from code 21 to 26, so the cells run out of headroom there. The search lands on code 5 on that die and never tries a code above 16. At ss_cold and on the slow, hot die with high passives, codes 0 to 2 give fewer than nine edges in the 65 us window, because the replica runs below 140 kHz. This is the sweep's window, not the replica's, and the search tries code 0 only after every bit was cleared, which only a fast die does.
+
+## Model cells biased at VCM
+
+The first fit of the real-number model took the cells' transconductance and admittances from a block run with the inputs at VCM. The model's edge then fell 3.4% below the transistors' at code 2 on ff_hot, 1.4% at code 8 on tt and 0.1% at code 16 on ss_cold. In the ladder every cell but the two input cells takes its inputs from a node, whose common mode the sense pairs hold about 0.11 V below VCM. The block runs now bias their cells from a cell wired as a termination, which settles at the nodes' common mode, and the error at ff_hot fell to 0.9% (`signoff sim signoff/natal_ladder.toml model --corner ff_hot`). The input cells' own transconductance sets only the passband gain, not the edge.
+
+## Model output conductance fitted as a line
+
+The model at first fitted the cell's output conductance as a straight line in current over all 32 codes. On a slow die with low passives at 85 C and 1.7 V the loads and tails leave saturation from about code 16, and the conductance rises a hundredfold to 3.5 uS at code 31. The line then gave a negative conductance at the low codes that this die searches, and the model's edge came out 6.2% high at code 3. The model now interpolates the block run's table of transconductance, output conductance and capacitances at the mirror's 32 currents, and its worst error over the sign-off corners and the 36 crossings is 1.08% (`make model-params`, `doc/model_crossings.csv`, ladder_core extracted).
+
+## A glitch on OSC counted as a replica edge
+
+The controller took every rising edge of its synchronised OSC as a replica edge. The ctrl bench drives a 40 ns pulse into a low half of OSC during the trial whose count lies above the target by less than one replica period (code 12 on tt), and the extra edge ended that count one period early, cleared the bit and left the search at code 11 against a best code of 12 (`make ctrl-bench`, case "glitch on OSC"). The controller now filters OSC: its level changes only after two equal samples, so a pulse that two clock samples in a row do not both see is dropped. Every edge is delayed by the same two clock periods, so the counts do not change, and the replica's half period is at least 20 clock periods. The datasheet asks for OSC high and low times of at least two clock periods. The older trim_ctrl testbench drives 70 ns OSC pulses in its case "narrow pulses", which the filter now drops; the comparator's own pulses last about 2 us. That case stays in `make test-rtl` as a listed miss.
+
+## Noise band short of 250 kHz
+
+The trim bench ran `.noise` on 20 points a decade from 1 kHz to 250 kHz. A decade grid from 1 kHz holds no point at 250 kHz, so ngspice stopped at 223.9 kHz and its total of 129.9 uVrms at tt left out the top of the band. The noise bench of the datasheet's curves integrated its own density to 250 kHz and found 140.5 uVrms. The trim bench now sweeps to 300 kHz, writes the density, and integrates it over exactly 1 kHz to 250 kHz (tools/trim_post.py), which gives 140.65 uVrms at tt (`signoff sim signoff/natal_ladder.toml trim --corner tt`, ladder_core extracted), inside the limit of 300 uVrms.
+
+## Replica dead at the top codes on a slow, hot die at 1.7 V
+
+On ss transistors with low passives at 85 C and 1.7 V the replica stops from code 18 upwards and the filter's edge peaks at code 20 (`make code-sweep`, `doc/code_sweep.csv`). The constant-gm reference raises the current there, and at code 18 each cell carries 25/12 of the current at the searched code 5, so the loads, the pairs and the tails share too little of the supply. The search is not hurt: its first trial, code 16, runs at 346.9 kHz, far above the target, so the top bit clears and no code above 16 is tried. Three attempts are recorded. (1) The g/I change of the section on the dead replica at trial code 16, with 32/6 um loads and a 2 x 8 um VCM pair, moved the first dead code from 16 to 18; it is the design as built. (2) A lower g/I still (M1 6/6 um at 1.3 uA) gave more headroom but THD at 450 mVpp of -33 dBc at tt. (3) Every 32 um PMOS of the cell loads, the mirror's diode and the BN and VCM stacks widened to 48 um, in a copy of the design, moved the first dead code to 21 and the edge's peak to code 24, at searched code 5 with edge over replica 0.9626 (`make code-sweep CODE_SWEEP_POINTS=ss_low_hot_1v7`). One and a half times the load width bought three codes, 28 against 25 units of current, because the pairs and tails share the drop; code 31 asks for 38 units. A design that runs to code 31 there needs another bias law, such as a reference whose current stops rising on a low-resistor die, not wider devices. Attempt 3 was not taken in, since it adds load capacitance and area for no change to any row; the row stands unmet with the built design's figure, first dead code 18.
