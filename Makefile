@@ -70,8 +70,11 @@ demo: all
 	@grep -h "trial code\|^code = " build/demo/spec/trim/tt/run.log
 
 # Project tests: measurements, controller, block testbenches
+# Each test file runs on one worker, since the tests of a file share its build folder.
+TEST_JOBS ?= 8
+
 test: all
-	$(PYTHON) -m pytest -v tests
+	$(PYTHON) -m pytest -v -n $(TEST_JOBS) --dist loadfile tests
 
 clean:
 	rm -rf build

@@ -234,6 +234,28 @@ def test_search_result_must_be_one_code_and_a_success():
         model_bench.searched_code("search_failed = 0\n")
 
 
+# The search's circuit drops the ladder block and keeps the rest
+def test_search_circuit_drops_the_ladder_block():
+    text = "VDD VDD 0 1.8\n* ladder begin: filter\nXCORE a b ladder_core\n* ladder end\nXREP c d replica_osc\n"
+    assert model_bench.search_circuit(text) == "VDD VDD 0 1.8\n\nXREP c d replica_osc\n"
+    real = (ROOT / "benches" / "include" / "trim_circuit.inc").read_text()
+    kept = model_bench.search_circuit(real)
+    assert "XCORE" in real and "XCORE" not in kept and "COUTN" not in kept
+    assert "XREP" in kept and "XCOMP" in kept and "XDAC" in kept and "VTARGET" in kept
+
+
+@pytest.mark.parametrize("text", [
+    "XCORE a b ladder_core\n",
+    "* ladder begin\nXCORE a b ladder_core\n",
+    "XCORE a b ladder_core\n* ladder end\n",
+    "* ladder end\nXCORE a b ladder_core\n* ladder begin\n",
+    "* ladder begin\nX1\n* ladder end\n* ladder begin\nX2\n* ladder end\n",
+])
+def test_search_circuit_needs_one_ordered_block(text):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.search_circuit(text)
+
+
 def test_nine_codes_stop_at_the_range_ends():
     assert model_bench.nine_codes(12) == list(range(8, 17))
     assert model_bench.nine_codes(2) == list(range(0, 7))

@@ -26,6 +26,10 @@ SEARCH_FAILED = re.compile(r"^search_failed = (\d+)\s*$", re.MULTILINE)
 TRIAL = re.compile(r"^trial code (\d+) count (-?\d+)\s*$", re.MULTILINE)
 AC_DONE = re.compile(r"^ladder ac code (\d+)\s*$", re.MULTILINE)
 
+# The ladder's lines in the trim benches' circuit, which the replica search runs without
+LADDER_BEGIN = re.compile(r"^\* ladder begin\b.*$", re.MULTILINE)
+LADDER_END = re.compile(r"^\* ladder end\s*$", re.MULTILINE)
+
 CLOCK_HZ = 16e6
 COUNT_EDGES = 8
 
@@ -68,6 +72,18 @@ def run_ngspice(folder, name, text):
 
 
 # Transistor side
+def search_circuit(text):
+    """The trim benches' circuit without its ladder block. The replica search needs only
+    the bias, the replica and the comparator; the ladder's cells hang on the bias lines by
+    their gates alone, so they change no count, and the search runs in about two thirds
+    of the time."""
+    begins = [match.start() for match in LADDER_BEGIN.finditer(text)]
+    ends = [match.end() for match in LADDER_END.finditer(text)]
+    if len(begins) != 1 or len(ends) != 1 or ends[0] < begins[0]:
+        raise BenchError("trim_circuit.inc needs one '* ladder begin' line and one '* ladder end' line after it")
+    return text[:begins[0]] + text[ends[0]:]
+
+
 def searched_code(text):
     failed = SEARCH_FAILED.findall(text)
     codes = SEARCHED.findall(text)
@@ -177,22 +193,29 @@ def main(argv=None):
     print(f"model: parameters in {params_path}")
     print(f"model: mirror law holds within {mirror_error:.2f}% over the 32 codes (block run)")
 
-    # Search and ladder AC on the transistors
-    ladder_text = run_ngspice(folder, "ladder_ac", deck(
-        "natal_ladder model: replica search and ladder AC", env,
-        "cells/replica_osc.spice", "benches/trim_target.spice", "benches/include/trim_circuit.inc",
-        "benches/include/trim_search.inc", "benches/model/ladder_ac.inc"))
-    code = searched_code(ladder_text)
+    # Replica search on the transistors, then the whole ladder's AC around its code
+    circuit = folder / "search_circuit.inc"
+    circuit.write_text(search_circuit((ROOT / "benches/include/trim_circuit.inc").read_text()))
+    search_text = run_ngspice(folder, "replica_search", deck(
+        "natal_ladder model: replica search", env,
+        "cells/replica_osc.spice", "benches/trim_target.spice", circuit, "benches/include/trim_search.inc"))
+    code = searched_code(search_text)
     codes = nine_codes(code)
+    (folder / "searched_code.inc").write_text(f".control\nset code = {code}\n.endc\n")
+    ladder_text = run_ngspice(folder, "ladder_ac", deck(
+        "natal_ladder model: ladder AC", env,
+        "cells/replica_osc.spice", "benches/trim_target.spice", "benches/include/trim_circuit.inc",
+        folder / "searched_code.inc", "benches/model/ladder_ac.inc"))
     transistor = transistor_edges(folder, ladder_text, codes)
 
-    # Model at the same codes
-    model_rows = run_model(folder, params_path, 0, 31)
+    # Model at the same codes and at the search's trial codes
+    counts = trial_counts(search_text)
+    model_rows = run_model(folder, params_path, min(codes + list(counts)), max(codes + list(counts)))
     errors, worst = edge_errors(model_rows, transistor)
     for each in codes:
         print(f"model: code {each:2d} transistors {transistor[each] / 1e3:8.3f} kHz "
               f"model {model_rows[each]['edge_hz'] / 1e3:8.3f} kHz error {errors[each]:+.3f}%")
-    for each, error in sorted(replica_errors(model_rows, trial_counts(ladder_text)).items()):
+    for each, error in sorted(replica_errors(model_rows, counts).items()):
         print(f"model: replica at trial code {each:2d} count error {error:+.3f}%")
     print(f"code = {code}")
     print(f"mirror_err_pct = {mirror_error:.4f}")

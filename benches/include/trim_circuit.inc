@@ -14,6 +14,7 @@ RT3 TS3 TRIM3 1k
 RT4 TS4 TRIM4 1k
 XDAC VDD 0 IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 BN BP VCM trim_dac
 
+* ladder begin: the filter with its source and load, which the replica search does not need
 * Input from VCM through the driving stage's 1 kohm per side
 VINAC INAC 0 dc 0 ac 1
 VINSIN INS INAC sin(0 0 50k)
@@ -40,6 +41,7 @@ IB3N 0 S3N dc 0 ac 0
 * Next stage input, 100 fF per side
 COUTP N3P 0 100f
 COUTN N3N 0 100f
+* ladder end
 
 * Replica and comparator, enabled through the tester's TUNE line
 VTUNE TUNES 0 pulse(0 {vdd} 1u 2n 2n 1 2)

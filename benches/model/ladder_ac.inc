@@ -1,5 +1,11 @@
 * Ladder response at the searched code and four codes either side
+* The deck sets $code to the replica search's result before this file.
 .control
+set wr_vecnames
+set wr_singlescale
+op
+let supply_value = v(vdd)
+set supply = "$&supply_value"
 let low_value = $code - 4
 let high_value = $code + 4
 if low_value < 0
