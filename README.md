@@ -18,11 +18,11 @@ natal-ladder is a channel-select filter macro for the I and Q paths of a low-pow
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) gives the specification table, figure by figure and corner by corner, with the source of each figure (model, schematic or extracted layout) and the run that made it, and the curves, the ports and the production trim. The runs behind it:
+The natal-ladder datasheet, in `doc/`, gives the specification table, figure by figure and corner by corner, with the source of each figure (model, schematic or extracted layout) and the run that made it, and the curves, the ports and the production trim. The runs behind it:
 
 | Run | What it gives | Where in the datasheet |
 |---|---|---|
-| `signoff run signoff/natal_ladder.toml` (CI, RUN_NAME) | every row of the specification at tt, ss_cold, ff_hot and the crossings slow_lowrc_hot and fast_highrc_cold, ladder_core extracted and every other block the schematic; the model bench, the controller's benches and the OpenROAD flow | Specification |
+| `signoff run signoff/natal_ladder.toml` (CI on a clean clone of revision e2c1a43, 2026-12-22) | every row of the specification at tt, ss_cold, ff_hot and the crossings slow_lowrc_hot and fast_highrc_cold, ladder_core extracted and every other block the schematic; the model bench, the controller's benches and the OpenROAD flow | Specification |
 | `signoff run signoff/ladder_core.toml` (same CI run) | DRC, LVS and the edge of the drawn core on its own | Specification, Layout of the core |
 | `make curves` | response at five corners before and after trim, THD against amplitude, noise density | Curves |
 | `make code-sweep`, `make crossings` | replica and edge at all 32 codes (`doc/code_sweep.csv`); trim bench at all 36 crossings of process, passives, temperature and supply (`doc/crossings.csv`) | Edge and replica against code |
@@ -34,7 +34,7 @@ The targets outside CI take several minutes on 8 cores; each file they write nam
 
 ## Getting started
 
-You need the tools of this machine's kind (ngspice 45 with d_cosim, Icarus Verilog 13, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, Magic, Netgen, KLayout, Python 3 with pytest and matplotlib) and the SKY130 PDK under `$PDK_ROOT`. You also need `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. Today `signoff run signoff/natal_ladder.toml` ends `SIGNOFF OPEN`, because one item in `signoff/pending` (replica_top_codes, the replica's top codes on a slow, hot die at 1.7 V) is not met.
+You need the tools of this machine's kind (ngspice 45 with d_cosim, Icarus Verilog 13, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, Magic, Netgen, KLayout, Python 3 with pytest, pytest-xdist and matplotlib) and the SKY130 PDK under `$PDK_ROOT`. You also need `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. In the CI run named above both configurations end `SIGNOFF PASS`. `signoff/pending` still lists one unmet item, replica_top_codes (the replica stops from code 18 upwards on a slow, hot die with low passives at 1.7 V), a figure of `make code-sweep`, which sign-off does not run. Three attempts at it are recorded in the design notes (section "Replica dead at the top codes on a slow, hot die at 1.7 V").
 
 Run the main job at the typical corner (the controller trims the filter through d_cosim, then two tones are read, and the replica search is repeated with the filter's response):
 
@@ -48,7 +48,7 @@ Run the project's tests (measurements, controller testbenches, block testbenches
 make test
 ```
 
-`make demo` prints the searched code, the replica's start time and the gain at 250 kHz relative to 50 kHz from the whole circuit, then the trim bench's figures (edge, stopband, distortion, noise, common-mode phase margin and power) and the trial codes of its search. CI runs `.ci/run`, which calls `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. On 8 cores the whole CI took CI_MINUTES minutes on a clean clone, most of it in the whole-circuit bench at five corners, and `make demo` about 13, the length of one whole-circuit run at tt.
+`make demo` prints the searched code, the replica's start time and the gain at 250 kHz relative to 50 kHz from the whole circuit, then the trim bench's figures (edge, stopband, distortion, noise, common-mode phase margin and power) and the trial codes of its search. CI runs `.ci/run`, which calls `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. On 8 cores the whole CI took 25.5 minutes (1527 s) on a clean clone of revision e2c1a43, most of it in the trim, mismatch and whole-circuit benches of `signoff run signoff/natal_ladder.toml` (19 minutes) and its planted faults (3 minutes), and `make demo` about 13, the length of one whole-circuit run at tt.
 
 ## Ports and production trim
 

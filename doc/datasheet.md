@@ -28,7 +28,7 @@ The code is found once, on the tester. A two-integrator replica of the same cell
 | INP, INN | input | common mode at VCM, 300 mVpp differential for -40 dBc | differential input, from a source of up to 1 kohm per side |
 | OUTP, OUTN | output | common mode near VCM - 0.1 V | differential output (node 3 of the ladder), load up to 100 fF per side |
 | VCM | output | about 1.14 V at tt and code 12, rises with the code | common-mode reference for the preceding stage |
-| IREF | input | 1.47 uA at tt from cgm_ref | reference current sunk by the macro |
+| IREF | input | 0.96 to 2.42 uA from cgm_ref over the sign-off corners, 1.45 uA at tt | reference current sunk by the macro |
 | TRIM0 to TRIM4 | input | 0 / VDD | trim code, TRIM4 the MSB |
 | TUNE | input | 0 / VDD | enables the replica and the comparator; tester only |
 | OSC | output | 0 / VDD | squared replica output, to the controller |
@@ -62,7 +62,40 @@ The controller and the code source are synthesisable SystemVerilog (`rtl/trim_ct
 
 Each figure below comes from a run named in the last column. Unless the row says otherwise, the analog figures come from `signoff run signoff/natal_ladder.toml`, in which ladder_core is the extracted layout (Magic, capacitance only) and every other block is the schematic. Conditions are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high), ff_hot (ff, 1.9 V, 85 C, low), slow_lowrc_hot (ss, 1.7 V, 85 C, low) and fast_highrc_cold (ff, 1.7 V, -20 C, high). Every figure is after trim, with the code searched at the same condition.
 
-SPEC_TABLE
+The sign-off run here is CI's `signoff run` on a clean clone of revision e2c1a43 (2026-12-22). Its report labels the natal_ladder figures "schematic" because every block but ladder_core is the schematic there; ladder_core is the Magic extraction in both configurations, and the edges of the two runs agree to the last digit at tt, ss_cold and ff_hot.
+
+| Figure | Limit | tt | ss_cold | ff_hot | slow_lowrc_hot | fast_highrc_cold | Source | Run (bench) |
+|---|---|---|---|---|---|---|---|---|
+| Edge (-3 dB) after trim, kHz | 237.5 to 262.5 | 248.8 | 250.3 | 255.0 | 247.7 | 251.3 | extracted core | sign-off (trim) |
+| Edge, ladder_core's own configuration, kHz | 237.5 to 262.5 | 248.8 | 250.3 | 255.0 | | | extracted core | ladder_core sign-off (trim) |
+| Edge, 12 mismatch samples each, kHz | 237.5 to 262.5 | 246.3 to 254.8 | 248.6 to 253.7 | 247.5 to 256.2 | | | extracted core | sign-off (trim, trim_edge) |
+| Edge on a fast, hot die at 1.7 V, kHz | 237.5 to 262.5 | | | 252.7 | | | extracted core | sign-off (trim) |
+| Edge and code on a slow die, high passives, 85 C, 1.7 V | 237.5 to 262.5 kHz, code 2 to 29 | | 249.4 kHz, code 27 | | | | extracted core | sign-off (trim) |
+| Edge and code on a fast die, low passives, -20 C, 1.9 V | 237.5 to 262.5 kHz, code 2 to 29 | | | 248.6 kHz, code 4 | | | extracted core | sign-off (trim) |
+| Attenuation, 625 kHz to 10 MHz, dB | at least 30 | 37.3 | 37.1 | 37.4 | 37.4 | 37.1 | extracted core | sign-off (trim) |
+| THD, 300 mVpp at 50 kHz, dBc | at most -40 | -58.3 | -56.1 | -55.1 | -55.3 | -54.4 | extracted core | sign-off (trim) |
+| Input-referred noise, 1 to 250 kHz (.noise), uVrms | at most 300 at tt | 140.7 | | | | | extracted core | sign-off (trim) |
+| Common-mode loop phase margin, worst node, deg | at least 55 | 84.4 | 85.6 | 77.0 | 84.3 | 85.0 | extracted core | sign-off (trim) |
+| Power, replica and comparator off, uW | at most 110 at tt | 77.0 | | | | | extracted core | sign-off (trim) |
+| Searched code, replica search | 2 to 29 | 12 | 20 | 6 | 5 | 21 | extracted core | sign-off (trim) |
+| Gain at 250 kHz against 50 kHz, controller acting, dB | -4.3 to -1.65 | -2.72 | -2.65 | -2.12 | -2.78 | -2.55 | extracted core, RTL through d_cosim | sign-off (function) |
+| Searched code, controller | 1 to 30 | 12 | 20 | 6 | 5 | 21 | extracted core, RTL through d_cosim | sign-off (function) |
+| Replica settled after TUNE, us | at most 50 | 7.9 | 10.2 | 12.5 | 15.4 | 25.5 | extracted core | sign-off (function) |
+| Reference settled after the supply ramp, us | at most 20 | 12.9 | 17.4 | 9.2 | 8.9 | 18.5 | schematic | sign-off (startup) |
+| Reference current settled, uA | 0.85 to 2.95 | 1.45 | 1.08 | 2.07 | 2.42 | 0.96 | schematic | sign-off (startup) |
+| Model edge against the transistors, worst of nine codes, % | at most 3 | 0.79 | 0.79 | 0.74 | 0.67 | 0.82 | model against extracted core | sign-off (model) |
+| Controller bench failures | 0 | 0 | | | | | RTL and model in Icarus | sign-off (ctrl) |
+| Unknown output bits after reset | 0 | 0 | | | | | RTL in Icarus | sign-off (ctrl_reset) |
+| Routing violations | 0 | 0 | | | | | OpenROAD, sky130_fd_sc_hd | sign-off (flow) |
+| Worst setup slack, slow and fast, 5% derate, ns | at least 0 | 6.01 | | | | | OpenROAD, sky130_fd_sc_hd | sign-off (flow) |
+| Worst hold slack, slow and fast, 5% derate, ns | at least 0 | 0.092 | | | | | OpenROAD, sky130_fd_sc_hd | sign-off (flow) |
+| Edge with the code frozen at 27 C, at -20 / 85 C, kHz (stretch) | 225 to 275 | 259.3 / 236.3 | 265.1 / 235.4 | 261.5 / 245.0 | 252.6 / 237.0 | 260.8 / 234.4 | extracted core | sign-off (frozen) |
+| THD, 450 mVpp at 50 kHz, dBc (stretch) | at most -40 | -47.5 | -45.0 | -49.2 | -52.7 | -43.3 | extracted core | sign-off (trim) |
+| Edge before trim, code 11, kHz (printed beside the trimmed one) | 237.5 to 262.5 | 241.8 | 199.4 | 298.7 | 302.3 | 195.7 | extracted core | sign-off (trim) |
+
+Stretch rows gate nothing. The edge with the code frozen holds its window at every corner. The untrimmed edge lies outside 237.5 to 262.5 kHz at four of the five corners, which is the spread that trim removes. THD at 450 mVpp meets its limit at these corners but reaches -39.0 dBc on a fast die with low passives at -20 C and 1.9 V (`make crossings`, `doc/crossings.csv`). The five logic figures have no analog corner. The model bench runs at every corner, and the controller bench drives the replica of every corner and crossing from the model's parameters.
+
+One item of the design stands open: on a slow die with low passives at 85 C and 1.7 V the replica stops from code 18 upwards (`make code-sweep`). The search there lands on code 5 and never tries a code above 16, so the die trims, but the code range above 17 is not usable on such a die. Three attempts to widen the headroom are recorded in the design notes (section "Replica dead at the top codes on a slow, hot die at 1.7 V").
 
 ## Curves
 
@@ -104,7 +137,7 @@ SPEC_TABLE
 
 ## Production trim
 
-The search runs once per die at wafer or final test. The filter's edge follows the code that is fused, so the trim conditions set the edge in the field. Trim at 27 C (+-5 C) and VDD = 1.8 V. The edge then moves with temperature as the stretch row edge_frozen records (from 259 kHz at -20 C to 236 kHz at 85 C at tt).
+You run the search once per die at wafer or final test. The filter's edge follows the code that is fused, so the trim conditions set the edge in the field. Trim at 27 C (+-5 C) and VDD = 1.8 V. The edge then moves with temperature as the stretch row edge_frozen records (from 259 kHz at -20 C to 236 kHz at 85 C at tt).
 
 ### Set-up
 
@@ -137,7 +170,7 @@ A code of 0, 1, 30 or 31 means the die lies outside the spread over which the de
 
 ### Fail case
 
-fail rises when the replica gives no edge for 8192 clock periods (512 us). The controller then ends the search, lowers TUNE and drives the nominal code 11, so a die whose search failed still has a working filter with its edge untrimmed. The tester restarts the search once with a new rising edge of start. A second fail, or no done within 1 ms, rejects the die as a replica or reference failure.
+fail rises when the replica gives no edge for 8192 clock periods (512 us). The controller then ends the search, lowers TUNE and drives the nominal code 11, so a die whose search failed still has a working filter with its edge untrimmed. Restart the search once with a new rising edge of start. A second fail, or no done within 1 ms, rejects the die as a replica or reference failure.
 
 ### Fusing
 
@@ -162,4 +195,4 @@ end
 
 Compile with `iverilog -g2012`. With the parameters loaded, voutp and voutn follow vinp and vinn in the time domain (forward Euler at STEP_NS, default 10 ns) at the code on trim, and osc toggles at the replica's frequency from 5 us after TUNE rises. The variables die_current_scale, die_replica_scale and replica_dead let a testbench draw a die.
 
-The model is compared with the transistors in every sign-off run: the bench model runs the block runs at its corner, fits the parameters, and compares the model's edge with the AC of the whole ladder (extracted core) at the searched code and four codes either side. MODEL_NOTE
+The model is compared with the transistors in every sign-off run: the bench model runs the block runs at its corner, fits the parameters, and compares the model's edge with the AC of the whole ladder (extracted core) at the searched code and four codes either side. In the sign-off run above, the worst error over the nine codes was 0.82% (fast_highrc_cold) and the mirror law held within 1.67% of the block run at tt. `make model-params` writes the parameters at all 41 points and compares the model with the transistors there too (`doc/model_crossings.csv`), and its worst error is 1.08%. The model bench finds the searched code on the transistors with the trim benches' circuit without the ladder, since the ladder's cells hang on the bias lines by their gates alone, and then runs the AC of the whole ladder at the nine codes.
