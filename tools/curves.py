@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tools import distortion, spice_data, trim_post  # noqa: E402
+from tools import distortion, noise, spice_data, trim_post  # noqa: E402
 
 AMPLITUDES_MVPP = (100, 150, 200, 250, 300, 350, 400, 450, 500, 550, 600)
 SPECIFIED_MVPP = (300, 450)
@@ -21,7 +21,7 @@ THD_LIMIT_DBC = -40.0
 GAIN_RANGE = (0.7, 1.4)
 
 NOISE_SWEEP_HZ = (1e3, 1e6)
-NOISE_BAND_HZ = (1e3, 250e3)
+NOISE_BAND_HZ = noise.NOISE_BAND_HZ
 NOISE_LIMIT_UVRMS = 300.0
 
 # The density's integral and ngspice's own total use different grids, so they agree only this closely
@@ -103,32 +103,6 @@ def noise_density(folder):
     return freq, inoise, onoise
 
 
-def _segment_power(f1, p1, f2, p2, low, high):
-    """Power between low and high of a segment whose power density follows a power law from (f1, p1) to (f2, p2)."""
-    slope = math.log(p2 / p1) / math.log(f2 / f1)
-    if abs(slope + 1) < 1e-9:
-        return p1 * f1 * math.log(high / low)
-    return p1 * f1 / (slope + 1) * ((high / f1) ** (slope + 1) - (low / f1) ** (slope + 1))
-
-
-def integrated_rms(freq, density, low, high):
-    """RMS over a band of a density in units per sqrt(Hz), taken as a power law between points."""
-    if len(freq) != len(density) or len(freq) < 2:
-        raise CurveError("frequency and density lists differ in length or hold under two points")
-    if any(later <= earlier for earlier, later in zip(freq, freq[1:])):
-        raise CurveError("frequencies do not rise")
-    if any(value <= 0 for value in density):
-        raise CurveError("a noise density is not positive")
-    if low < freq[0] or high > freq[-1] or low >= high:
-        raise CurveError(f"band {low:g} to {high:g} Hz not inside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
-    power = 0.0
-    for f1, d1, f2, d2 in zip(freq, density, freq[1:], density[1:]):
-        start, stop = max(f1, low), min(f2, high)
-        if start < stop:
-            power += _segment_power(f1, d1 * d1, f2, d2 * d2, start, stop)
-    return math.sqrt(power)
-
-
 def deck_total(folder):
     """ngspice's own input-referred total on a grid of 20 points a decade, and the last frequency of that grid."""
     path = Path(folder) / "noise_total.txt"
@@ -156,11 +130,11 @@ def noise_figures(folder):
     """Density table, its integral over the band, and ngspice's total, which must agree with the
     density's integral over the band that ngspice's sweep reached."""
     freq, inoise, onoise = noise_density(folder)
-    integrated = integrated_rms(freq, inoise, *NOISE_BAND_HZ) * 1e6
+    integrated = noise.integrated_rms(freq, inoise, *NOISE_BAND_HZ) * 1e6
     total, top = deck_total(folder)
     if not NOISE_BAND_HZ[0] < top <= NOISE_BAND_HZ[1]:
         raise CurveError(f"ngspice's sweep ends at {top:g} Hz, outside the band")
-    reached = integrated_rms(freq, inoise, NOISE_BAND_HZ[0], top) * 1e6
+    reached = noise.integrated_rms(freq, inoise, NOISE_BAND_HZ[0], top) * 1e6
     if abs(reached / total - 1) > NOISE_AGREEMENT:
         raise CurveError(f"integrated density {reached:.2f} uVrms and ngspice's total {total:.2f} uVrms "
                          f"from 1 kHz to {top / 1e3:.1f} kHz differ by more than {100 * NOISE_AGREEMENT:g}%")
@@ -292,7 +266,7 @@ def main(argv=None):
     try:
         folder = spice_data.run_folder([arguments.folder] if arguments.folder else [])
         command(folder, arguments.csv, arguments.png)
-    except (CurveError, spice_data.DataError, trim_post.SearchError) as error:
+    except (CurveError, noise.NoiseError, spice_data.DataError, trim_post.SearchError) as error:
         print(f"curves: {error}", file=sys.stderr)
         return 1
     return 0

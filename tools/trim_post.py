@@ -5,15 +5,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-# tools.curves imports this module as well. The cycle resolves because neither module uses the other at import.
-from tools import curves, distortion, loopgain, response, spice_data  # noqa: E402
+from tools import distortion, loopgain, noise, response, spice_data  # noqa: E402
 
 STOPBAND_HZ = (625e3, 10e6)
 TONE_HZ = 50e3
 THD_PERIODS = 2
 SEARCH_RESULT = "trim_search.txt"
 NOISE_TABLE = "trim_noise.dat"
-NOISE_BAND_HZ = (1e3, 250e3)
 CODES = range(32)
 EDGE_TABLES = {"--frozen": "frozen_ac.dat", "--edge": "trim_edge_ac.dat"}
 
@@ -22,8 +20,7 @@ class SearchError(Exception):
     """The replica search failed, or left no readable result."""
 
 
-class NoiseError(Exception):
-    """The noise density is unreadable or does not span the band."""
+NoiseError = noise.NoiseError
 
 
 def search_result(folder):
@@ -71,12 +68,9 @@ def noise_uvrms(path):
     table = spice_data.read_table(path)
     freq = spice_data.column(table, "frequency", path)
     density = spice_data.column(table, "inoise_spectrum", path)
-    low, high = NOISE_BAND_HZ
-    if freq[0] > low or freq[-1] < high:
-        raise NoiseError(f"{path}: sweep {freq[0]:g} to {freq[-1]:g} Hz does not cover {low:g} to {high:g} Hz")
     try:
-        return curves.integrated_rms(freq, density, low, high) * 1e6
-    except curves.CurveError as error:
+        return noise.integrated_rms(freq, density, *noise.NOISE_BAND_HZ) * 1e6
+    except noise.NoiseError as error:
         raise NoiseError(f"{path}: {error}") from None
 
 
@@ -115,7 +109,7 @@ def main(folder):
     search_result(folder)
 
     # Read the noise first so that a bad density leaves no figure at all
-    noise = noise_uvrms(folder / NOISE_TABLE)
+    noise_total = noise_uvrms(folder / NOISE_TABLE)
     edge, stopband = ac_figures(folder / "trim_ac.dat")
     untrimmed, _ = ac_figures(folder / "trim_ac_untrimmed.dat")
     print(f"edge_khz = {edge / 1e3:.3f}")
@@ -124,7 +118,7 @@ def main(folder):
     print(f"thd_dbc = {thd_figure(folder / 'trim_thd300.dat'):.2f}")
     print(f"thd450_dbc = {thd_figure(folder / 'trim_thd450.dat'):.2f}")
     print(f"cm_pm_deg = {worst_margin(folder):.2f}")
-    print(f"noise_uvrms = {noise:.2f}")
+    print(f"noise_uvrms = {noise_total:.2f}")
 
 
 if __name__ == "__main__":
