@@ -1,36 +1,65 @@
-natal-ladder reference start-up
+natal-ladder reference start-up under the whole macro's load
+.include cells/natal_ladder.spice
+.include cells/replica_osc.spice
+.include benches/trim_target.spice
 
-* Supply ramp from the zero-current state
-VDD VDD 0 PWL(0 0 5u {vdd})
+* Supply, flat for the replica search and ramped from zero for the start-up
+VDD VDD 0 PWL(0 {vdd} 1 {vdd})
 
-* Code 11, tied to the supply
-VT0 T0 VDD 0
-VT1 T1 VDD 0
-VT2 T2 0 0
-VT3 T3 VDD 0
-VT4 T4 0 0
+* Reference into the macro, with an ammeter between them
+XREF VDD 0 IREF cgm_ref
+VIREF IREF IMACRO 0
 
-* Reference into the dac, with an ammeter between them
-xref VDD 0 IREF cgm_ref
-VIREF IREF IDAC 0
-xdac VDD 0 IDAC T0 T1 T2 T3 T4 BN BP VCM trim_dac
+* Code and TUNE from the tester through 1 kohm
+VT0 TS0 0 0
+VT1 TS1 0 0
+VT2 TS2 0 0
+VT3 TS3 0 0
+VT4 TS4 0 0
+RT0 TS0 TRIM0 1k
+RT1 TS1 TRIM1 1k
+RT2 TS2 TRIM2 1k
+RT3 TS3 TRIM3 1k
+RT4 TS4 TRIM4 1k
+VTUNE TUNES 0 pulse(0 {vdd} 1u 2n 2n 1 2)
+RTUNE TUNES TUNE 1k
 
-* Sixteen cell branches on BN and BP, inputs on VCM
-* Each cell senses its own outputs so that its common-mode loop closes.
-xload0 VDD 0 VCM VCM LP0 LN0 LP0 LN0 BN BP gm_kj
-xload1 VDD 0 VCM VCM LP1 LN1 LP1 LN1 BN BP gm_kj
-xload2 VDD 0 VCM VCM LP2 LN2 LP2 LN2 BN BP gm_kj
-xload3 VDD 0 VCM VCM LP3 LN3 LP3 LN3 BN BP gm_kj
-xload4 VDD 0 VCM VCM LP4 LN4 LP4 LN4 BN BP gm_kj
-xload5 VDD 0 VCM VCM LP5 LN5 LP5 LN5 BN BP gm_kj
-xload6 VDD 0 VCM VCM LP6 LN6 LP6 LN6 BN BP gm_kj
-xload7 VDD 0 VCM VCM LP7 LN7 LP7 LN7 BN BP gm_kj
+* Macro with its input at VCM through the driving stage's 1 kohm per side
+X1 VDD 0 INP INN OUTP OUTN VCM IMACRO TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TUNE OSC natal_ladder
+RINP VCM INP 1k
+RINN VCM INN 1k
 
+* Next stage input, 100 fF per side, and the controller's OSC input
+COUTP OUTP 0 100f
+COUTN OUTN 0 100f
+COSC OSC 0 20f
+
+* Reference values for the control script
+VTARGET TARGET 0 {trim_target}
+.include benches/include/trim_search.inc
+
+* Ramp the supply with TUNE low, at the searched code and at the reset code 11
 .control
-save v(vdd) i(viref) v(bn) v(bp) v(vcm)
-tran 10n 60u uic
-set wr_singlescale
-set wr_vecnames
-wrdata startup.txt v(vdd) i(viref) v(bn) v(bp) v(vcm)
+let searched_value = $code
+set searched = "$&searched_value"
+alter @vdd[pwl] = [ 0 0 5u $supply ]
+save i(viref) v(x1.bn) v(x1.bp) v(vcm)
+foreach run 1 2
+  if $run = 1
+    let rest = $searched
+    set name = searched
+  else
+    let rest = 11
+    set name = nominal
+  end
+  echo "start-up at code $&rest"
+  foreach weight 0 1 2 3 4
+    let level = (rest - 2*floor(rest/2))*$supply
+    alter vt{$weight} dc = $&level
+    let rest = floor(rest/2)
+  end
+  tran 10n 60u uic
+  wrdata startup_{$name}.txt v(vdd) i(viref) v(x1.bn) v(x1.bp) v(vcm)
+end
 .endc
 .end

@@ -18,8 +18,9 @@ XTSENSEP TAIL_S INP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2
 XTSENSEN TAIL_S INN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XTSENSEP
 
 * Input pair and loads
-* At ss_cold the drains sit only 0.06 to 0.14 V above the tail (input common mode
-* 1.35 to 1.25 V), so the loads are wide enough to run below threshold.
+* The loads are wide enough to run below threshold, which leaves the drains about
+* 0.29 V above the tail at ss_cold with the inputs at 1.16 V (operating point of the
+* block testbench at that corner).
 XINP DRAIN_A INP TAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion at 1.35 uA
 XINN DRAIN_B INN TAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as XINP
 XDIODEA DRAIN_A DRAIN_A VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ low source-gate voltage for headroom

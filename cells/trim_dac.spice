@@ -81,6 +81,19 @@ XB4_15 BP TRIM4 IREF VSS trim_dac_unit
 * same as the cell load M4, so every load is a 1:1 copy
 XPBP BP BP VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=6 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
+* Bias line start-up
+* After a supply ramp BP sits near VDD under the gates of every load, and the mirror's
+* few microamperes take about 9 us to pull it down. While BN is still low, XSUP pulls
+* BP down, so every stack runs hard and BN and VCM rise at once. When BN passes about
+* 0.45 V the detector lets go, and BP, BN and VCM settle from the side on which their
+* diodes conduct strongly.
+* weak pull-up, tens of nanoamperes at the settled BN
+XDETP DET BN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* strong pull-down, so the detector trips just above the NMOS threshold
+XDETN DET BN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* overpowers the BP diode by about ten times
+XSUP BP DET VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * Tail replica at a quarter of the cell current
 * Series stacks of full-width copies set the quarter scale, because the kit's
 * narrow-width shift makes a w=2 load copy carry 28% more than a quarter.

@@ -165,7 +165,7 @@ def test_failed_search_keeps_its_trials_and_no_figures():
     assert row["result"] == "failed"
     assert row["trials"] == "16:0 8:455 4:516 6:482 5:498"
     assert row["code"] == ""
-    assert all(row[name] == "" for name in crossings.FIGURES)
+    assert all(row[name] == "" for name in crossings.FIGURES["trim"])
 
 
 def test_failed_search_stays_a_failed_search_when_the_post_fails(tmp_path):
@@ -282,3 +282,34 @@ def test_configured_cells_take_library_and_drawn_cells():
     cells = crossings.configured_cells("signoff/natal_ladder.toml")
     assert "ladder_core" in cells and "gm_kj" in cells
     assert len(cells) == len(set(cells))
+
+
+# Start-up bench at the crossings
+def test_startup_point_reads_settling_and_reference():
+    row = crossings.read_point(CASES / "startup", SEARCHED, CELLS, "startup")
+    print(row)
+    assert row["result"] == "searched"
+    assert row["code"] == "20"
+    assert row["trials"] == "16:541 24:461 20:496 22:477 21:486"
+    assert float(row["settle_us"]) == pytest.approx(4.2711)
+    assert float(row["iref_ua"]) == pytest.approx(1.0831)
+    assert "edge_khz" not in row
+
+
+def test_startup_point_without_its_settling_time_is_a_run_error(tmp_path):
+    folder = copy_case(tmp_path, "startup")
+    post = next((folder / "spec" / "startup").glob("*/post.log"))
+    post.write_text("\n".join(line for line in post.read_text().splitlines() if not line.startswith("settle_us")))
+    row = crossings.read_point(folder, SEARCHED, CELLS, "startup")
+    print(row)
+    assert row["result"] == "run error"
+    assert "settle_us printed 0 times" in row["reason"]
+
+
+def test_startup_csv_has_the_startup_columns(tmp_path):
+    rows = [crossings.read_point(CASES / "startup", SEARCHED, CELLS, "startup")]
+    path = tmp_path / "startup.csv"
+    crossings.write_csv(rows, path, (*crossings.POINT_COLUMNS, *crossings.FIGURES["startup"]), "startup case")
+    header = path.read_text().splitlines()[1].split(",")
+    print(header)
+    assert header[-2:] == ["settle_us", "iref_ua"]

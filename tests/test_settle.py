@@ -243,3 +243,54 @@ def test_garbled_current_value(tmp_path):
     assert result.returncode != 0
     assert "'1.35u' is not a finite number" in result.stderr
     assert "iref_ua" not in result.stdout
+
+
+# Several runs, one a code, and the replica search's result
+def two_runs(tmp_path, order):
+    """A fast run (tau 1 us, 1.2 uA) and a slow one (tau 3 us, 1.5 uA), written in the given order."""
+    shapes = {"fast": (1e-6, 1.2e-6), "slow": (3e-6, 1.5e-6)}
+    paths = []
+    for name in order:
+        tau, reference = shapes[name]
+        paths.append(write_table(tmp_path / f"{name}.txt",
+                                 transient({"v(bn)": lambda t, tau=tau: 0.76 * (1 - math.exp(-t / tau))},
+                                           reference=reference)))
+    return paths
+
+
+@pytest.mark.parametrize("order", [("fast", "slow"), ("slow", "fast")])
+def test_slowest_run_wins_and_current_comes_from_the_first(tmp_path, order):
+    first, second = two_runs(tmp_path, order)
+    result = run(first, str(second))
+    assert settle_us(result) == pytest.approx(3e-6 * math.log(100) * 1e6, abs=0.02)
+    assert iref_ua(result) == pytest.approx(1.2 if order[0] == "fast" else 1.5, rel=1e-3)
+
+
+def test_search_result_gives_the_code(tmp_path):
+    first, second = two_runs(tmp_path, ("fast", "slow"))
+    (tmp_path / "search.txt").write_text("code = 21\nsearch_failed = 0\n")
+    result = run(first, str(second), "--search", str(tmp_path / "search.txt"))
+    assert figure(result, "code") == 21
+
+
+@pytest.mark.parametrize("text", ["code = 11\nsearch_failed = 1\n", "code = 21\n", "code = twelve\nsearch_failed = 0\n",
+                                  "code 21\nsearch_failed = 0\n"])
+def test_failed_or_garbled_search_fails(tmp_path, text):
+    first, second = two_runs(tmp_path, ("fast", "slow"))
+    (tmp_path / "search.txt").write_text(text)
+    result = run(first, str(second), "--search", str(tmp_path / "search.txt"))
+    assert result.returncode == 1
+    assert "settle_us" not in result.stdout
+
+
+def test_missing_search_file_fails(tmp_path):
+    first, second = two_runs(tmp_path, ("fast", "slow"))
+    result = run(first, str(second), "--search", str(tmp_path / "absent.txt"))
+    assert result.returncode == 1
+
+
+def test_one_missing_run_fails(tmp_path):
+    first, _ = two_runs(tmp_path, ("fast", "slow"))
+    result = run(first, str(tmp_path / "absent.txt"))
+    assert result.returncode == 1
+    assert "settle_us" not in result.stdout

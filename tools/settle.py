@@ -75,10 +75,64 @@ def settle_time(time, signal, start, tolerance=0.01, hold=0.2):
     return max(entered - start, 0.0), final
 
 
+def read_search(path):
+    """The replica search's result file: the code, and whether the search failed."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SettleError(f"cannot read the search result {path}: {error}")
+    fields = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        if not equals:
+            raise SettleError(f"{path}: unparsed line '{line}'")
+        fields[name.strip()] = value.strip()
+    try:
+        code, failed = int(fields["code"]), int(fields["search_failed"])
+    except (KeyError, ValueError):
+        raise SettleError(f"{path} holds no integer code and search_failed")
+    if failed:
+        raise SettleError(f"{path}: the replica search failed, so no searched code was started")
+    return code
+
+
+def settle_file(path, arguments):
+    """Worst settling time over a file's signals, and the settled reference current."""
+    columns = read_table(path)
+    time = columns["time"]
+    if arguments.ramp_end is not None:
+        start = arguments.ramp_end
+    elif arguments.supply in columns:
+        start = ramp_end(time, columns[arguments.supply])
+    else:
+        raise SettleError(f"{path} has no column {arguments.supply} and no --ramp-end was given")
+    if arguments.current == arguments.supply:
+        raise SettleError(f"the current column {arguments.current} is also the supply column")
+    if arguments.current not in columns:
+        raise SettleError(f"{path} has no column {arguments.current} for the reference current")
+    signals = [name for name in columns if name not in ("time", arguments.supply)]
+    print(f"settle: {path}, ramp ends at {start * 1e6:.3f} us, {len(time)} samples")
+
+    worst = 0.0
+    finals = {}
+    for name in signals:
+        try:
+            delay, finals[name] = settle_time(time, columns[name], start, arguments.tolerance, arguments.hold)
+        except SettleError as error:
+            raise SettleError(f"{path}: {name}: {error}")
+        print(f"settle: {name} settles {delay * 1e6:.3f} us after the ramp, final value {finals[name]:.6g}")
+        worst = max(worst, delay)
+    return worst, finals[arguments.current]
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Settling time after a supply ramp, from a wrdata file.")
-    parser.add_argument("file", nargs="?", default="startup.txt",
-                        help="wrdata file; a relative path is taken in $SIGNOFF_DIR when that is set")
+    parser = argparse.ArgumentParser(description="Settling time after a supply ramp, from wrdata files.")
+    parser.add_argument("files", nargs="*", default=["startup.txt"],
+                        help="wrdata files, one a start-up run; the reference current is taken from the first; "
+                             "a relative path is taken in $SIGNOFF_DIR when that is set")
+    parser.add_argument("--search", help="the replica search's result file, which must hold a search that did not fail")
     parser.add_argument("--supply", default="v(vdd)", help="supply column that gives the ramp end")
     parser.add_argument("--ramp-end", type=float, help="ramp end in seconds, in place of the supply column")
     parser.add_argument("--current", default="i(viref)",
@@ -88,41 +142,29 @@ def main(argv=None):
                         help="share of the record after the ramp over which the final value is taken")
     arguments = parser.parse_args(argv)
 
-    path = arguments.file
-    if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
+    def located(path):
+        if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
+            return os.path.join(os.environ["SIGNOFF_DIR"], path)
+        return path
 
     try:
-        columns = read_table(path)
-        time = columns["time"]
-        if arguments.ramp_end is not None:
-            start = arguments.ramp_end
-        elif arguments.supply in columns:
-            start = ramp_end(time, columns[arguments.supply])
-        else:
-            raise SettleError(f"{path} has no column {arguments.supply} and no --ramp-end was given")
-        if arguments.current == arguments.supply:
-            raise SettleError(f"the current column {arguments.current} is also the supply column")
-        if arguments.current not in columns:
-            raise SettleError(f"{path} has no column {arguments.current} for the reference current")
-        signals = [name for name in columns if name not in ("time", arguments.supply)]
-        print(f"settle: {path}, ramp ends at {start * 1e6:.3f} us, {len(time)} samples")
-
-        worst = 0.0
-        finals = {}
-        for name in signals:
-            try:
-                delay, finals[name] = settle_time(time, columns[name], start, arguments.tolerance, arguments.hold)
-            except SettleError as error:
-                raise SettleError(f"{name}: {error}")
-            print(f"settle: {name} settles {delay * 1e6:.3f} us after the ramp, final value {finals[name]:.6g}")
+        if arguments.search:
+            code = read_search(located(arguments.search))
+            print(f"settle: searched code {code}")
+        worst, current = 0.0, None
+        for path in arguments.files:
+            delay, final = settle_file(located(path), arguments)
             worst = max(worst, delay)
+            if current is None:
+                current = final
     except SettleError as error:
         print(f"settle: error: {error}", file=sys.stderr)
         return 1
 
     # Keep the sign, so that a current drawn the wrong way reads negative
-    print(f"iref_ua = {finals[arguments.current] * 1e6:.4f}")
+    if arguments.search:
+        print(f"code = {code}")
+    print(f"iref_ua = {current * 1e6:.4f}")
     print(f"settle_us = {worst * 1e6:.4f}")
     return 0
 

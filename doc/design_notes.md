@@ -113,3 +113,9 @@ The trim bench ran `.noise` on 20 points a decade from 1 kHz to 250 kHz. A decad
 ## Replica dead at the top codes on a slow, hot die at 1.7 V
 
 On ss transistors with low passives at 85 C and 1.7 V the replica stops from code 18 upwards and the filter's edge peaks at code 20 (`make code-sweep`, `doc/code_sweep.csv`). The constant-gm reference raises the current there, and at code 18 each cell carries 25/12 of the current at the searched code 5, so the loads, the pairs and the tails share too little of the supply. The search is not hurt: its first trial, code 16, runs at 346.9 kHz, far above the target, so the top bit clears and no code above 16 is tried. Three attempts are recorded. (1) The g/I change of the section on the dead replica at trial code 16, with 32/6 um loads and a 2 x 8 um VCM pair, moved the first dead code from 16 to 18; it is the design as built. (2) A lower g/I still (M1 6/6 um at 1.3 uA) gave more headroom but THD at 450 mVpp of -33 dBc at tt. (3) Every 32 um PMOS of the cell loads, the mirror's diode and the BN and VCM stacks widened to 48 um, in a copy of the design, moved the first dead code to 21 and the edge's peak to code 24, at searched code 5 with edge over replica 0.9626 (`make code-sweep CODE_SWEEP_POINTS=ss_low_hot_1v7`). One and a half times the load width bought three codes, 28 against 25 units of current, because the pairs and tails share the drop; code 31 asks for 38 units. A design that runs to code 31 there needs another bias law, such as a reference whose current stops rising on a low-resistor die, not wider devices. Attempt 3 was not taken in, since it adds load capacitance and area for no change to any row; the row stands unmet with the built design's figure, first dead code 18.
+
+## Bias lines slow to start under the whole macro's load
+
+The start-up bench loaded cgm_ref with trim_dac and eight cells alone. With the whole macro on the bias lines (ladder_core extracted, the replica's and the comparator's tails, the wire loads, TUNE low) the lines settled 19.1 us after the supply ramp on a fast die with high passives at -20 C and 1.7 V, against the 20 us of reference_start (`signoff sim signoff/natal_ladder.toml startup --corner fast_highrc_cold`, searched code 21). The reference itself settled in 0.3 us. The supply ramp lifts BP with VDD through the gates of every PMOS load, about 17 pF, and the mirror's 2 uA pulled it down at 0.13 V/us. Only then did the BN and VCM stacks start to charge their own lines at a quarter of the cell current. trim_dac now has a start-up for its lines. An inverter with a strong NMOS senses BN, and while BN is under about 0.45 V it turns on XSUP, which pulls BP low. Every stack then runs hard, BN and VCM rise within a few hundred nanoseconds, the inverter lets go, and the three lines settle from the side on which their diodes conduct strongly. The bench now simulates natal_ladder itself at the code that the replica search finds and at code 11. Settling fell to 3.7 to 4.6 us at the five sign-off corners, and power at tt stayed at 77.0 uW (trim bench). `make startup-crossings` runs the bench at the 36 crossings (`doc/startup_crossings.csv`).
+
+The planted fault on the reference's start-up device (its source on NG) took 26.8 us at ss_cold with the old bias lines, and takes 14.9 us with the new ones, inside reference_start. The project row startup_margin (at most 8 us at every corner) now catches it, and it also fails if the bias lines' start-up stops acting.
