@@ -38,6 +38,15 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(CTRL_ROOT)/flow/post_cts.tcl
 export CTRL_SDC_FILE = $(SDC_FILE)
 export HOLD_SLACK_MARGIN = 0.1
+export HOLD_REPAIR_GUARD = 0.05
 
 # Corner figures after routing
 export POST_FINAL_REPORT_TCL = $(CTRL_ROOT)/flow/figures.tcl
+
+# RC rules of each corner
+# The kit's rules come as min, nom and max; the slow corner takes the most RC
+# and the fast corner the least. The stock extraction keeps the nominal set.
+RCX_DIR = $(PDK_ROOT)/sky130A/libs.tech/openlane
+export RCX_RULES = $(RCX_DIR)/rules.openrcx.sky130A.nom.calibre
+export SLOW_RCX_RULES = $(RCX_DIR)/rules.openrcx.sky130A.max.calibre
+export FAST_RCX_RULES = $(RCX_DIR)/rules.openrcx.sky130A.min.calibre

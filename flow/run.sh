@@ -52,9 +52,16 @@ taken=$(awk '$1 == "parameter" && $2 == "\\TARGET" {print $3}' \
   "$results/1_1_yosys_canonicalize.rtlil" | sort -u | tr '\n' ' ')
 [ "$taken" = "$target " ] || fail "synthesis took TARGET '$taken', not $target"
 
+# Confirm that each corner was timed with its own extraction
+for corner in "${corners[@]}"; do
+  [ -s "$results/6_final_$corner.spef" ] || fail "no extraction of the $corner corner"
+  grep -q "^figures: corner $corner extracted with " "$log" || fail "the $corner corner was not read with its own RC"
+done
+
 # Read the figures
 python3 "$root/tools/flow_report.py" \
   --drc "$reports/5_route_drc.rpt" \
   --timing "$reports/6_corner_timing.rpt" \
+  --register-timing "$reports/6_register_timing.rpt" \
   --setup-check "$reports/6_check_setup.rpt" \
   --corners "${corners[@]}"

@@ -73,6 +73,30 @@ def test_worst_slacks_rejects_empty_and_unknown_corner():
         flow_report.worst_slacks(text("timing_routed.rpt"), ["slow"])
 
 
+# Register-to-register setup, beside the bound on the asynchronous inputs
+def test_register_setup_known_answer_in_either_order():
+    for name in ("register_routed.rpt", "register_reversed.rpt"):
+        worst, by_corner = flow_report.worst_slacks(text(name), CORNERS, checks=("setup",), registers_only=True)
+        assert worst == {"setup": 51.0709}
+        assert by_corner == {("slow", "setup"): 51.0709, ("fast", "setup"): 59.0244}
+
+
+@pytest.mark.parametrize("name, message", [
+    ("register_port_path.rpt", "startpoint is not a register's"),
+    ("register_with_hold.rpt", "hold path in a report of setup"),
+    ("timing_truncated.rpt", "no slack line|not a register's"),
+])
+def test_register_setup_rejects_other_paths(name, message):
+    with pytest.raises(flow_report.ReportError, match=message):
+        flow_report.worst_slacks(text(name), CORNERS, checks=("setup",), registers_only=True)
+
+
+def test_register_setup_needs_every_corner():
+    with pytest.raises(flow_report.ReportError, match="no path for fast setup"):
+        flow_report.worst_slacks(text("register_routed.rpt").split("\n\n\nStartpoint:")[0], CORNERS,
+                                 checks=("setup",), registers_only=True)
+
+
 # Constraint check
 def test_check_setup():
     flow_report.check_setup(text("setup_clean.rpt"))
@@ -81,20 +105,25 @@ def test_check_setup():
 
 
 # Command line
-def arguments(drc="drc_clean.rpt", timing="timing_routed.rpt", setup="setup_clean.rpt"):
-    return ["--drc", str(CASES / drc), "--timing", str(CASES / timing),
+def arguments(drc="drc_clean.rpt", timing="timing_routed.rpt", register="register_routed.rpt",
+              setup="setup_clean.rpt"):
+    return ["--drc", str(CASES / drc), "--timing", str(CASES / timing), "--register-timing", str(CASES / register),
             "--setup-check", str(CASES / setup), "--corners", *CORNERS]
 
 
-def test_main_prints_three_figures(capsys):
+def test_main_prints_four_figures(capsys):
     assert flow_report.main(arguments()) == 0
     figures = [line for line in capsys.readouterr().out.splitlines() if " = " in line]
-    assert figures == ["route_violations = 0", "setup_slack_ns = 6.0241", "hold_slack_ns = 0.1119"]
+    assert figures == ["route_violations = 0", "setup_slack_ns = 6.0241", "hold_slack_ns = 0.1119",
+                       "register_setup_slack_ns = 51.0709"]
 
 
 @pytest.mark.parametrize("case", [
     {"drc": "missing.rpt"},
     {"timing": "missing.rpt"},
+    {"register": "missing.rpt"},
+    {"register": "register_port_path.rpt"},
+    {"register": "timing_routed.rpt"},
     {"setup": "missing.rpt"},
     {"drc": "drc_garbled.rpt"},
     {"timing": "timing_truncated.rpt"},

@@ -49,17 +49,30 @@ def route_violations(text, name="drc report"):
     return count
 
 
-def worst_slacks(text, corners, name="timing report"):
-    """Worst setup and hold slack over every path and corner of an OpenSTA report."""
+def worst_slacks(text, corners, name="timing report", checks=("setup", "hold"), registers_only=False):
+    """Worst slack of each check over every path and corner of an OpenSTA report.
+
+    With registers_only, every path must start and end at a flip-flop.
+    """
     found = {}
     path_type = corner = None
     in_path = False
+    pending_end = None
     for number, line in enumerate(text.splitlines(), start=1):
+        if pending_end is not None:
+            if registers_only and "flip-flop" not in line:
+                raise ReportError(f"{name}:{number}: {pending_end} is not a register's, '{line.strip()}'")
+            pending_end = None
+            continue
         if line.startswith("Startpoint:"):
             if in_path:
                 raise ReportError(f"{name}:{number}: path without a slack line")
             in_path = True
             path_type = corner = None
+            pending_end = "startpoint"
+            continue
+        if line.startswith("Endpoint:") and in_path:
+            pending_end = "endpoint"
             continue
         match = PATH_TYPE.match(line)
         if match and in_path:
@@ -86,16 +99,18 @@ def worst_slacks(text, corners, name="timing report"):
             raise ReportError(f"{name}:{number}: slack {match.group(1)} is not a path's")
         if (match.group(2) == "VIOLATED") != (slack < 0) and slack != 0:
             raise ReportError(f"{name}:{number}: slack {slack} marked {match.group(2)}")
+        if CHECKS[path_type] not in checks:
+            raise ReportError(f"{name}:{number}: {CHECKS[path_type]} path in a report of {' and '.join(checks)}")
         key = (corner, CHECKS[path_type])
         found[key] = min(slack, found.get(key, slack))
         in_path = False
     if in_path:
         raise ReportError(f"{name}: last path has no slack line")
-    missing = [f"{corner} {check}" for corner in corners for check in CHECKS.values()
+    missing = [f"{corner} {check}" for corner in corners for check in checks
                if (corner, check) not in found]
     if missing:
         raise ReportError(f"{name}: no path for {', '.join(missing)}")
-    return {check: min(found[(corner, check)] for corner in corners) for check in CHECKS.values()}, found
+    return {check: min(found[(corner, check)] for corner in corners) for check in checks}, found
 
 
 def check_setup(text, name="setup check"):
@@ -105,32 +120,40 @@ def check_setup(text, name="setup check"):
         raise ReportError(f"{name}: constraints incomplete, '{first}'")
 
 
-def figures(drc_path, timing_path, setup_path, corners):
+def figures(drc_path, timing_path, register_path, setup_path, corners):
     check_setup(read(setup_path), str(setup_path))
     violations = route_violations(read(drc_path), str(drc_path))
     worst, by_corner = worst_slacks(read(timing_path), corners, str(timing_path))
+    registers, register_by_corner = worst_slacks(read(register_path), corners, str(register_path),
+                                                 checks=("setup",), registers_only=True)
     for (corner, check), slack in sorted(by_corner.items()):
         print(f"{corner} corner: worst {check} slack {slack:.4f} ns", flush=True)
+    for (corner, check), slack in sorted(register_by_corner.items()):
+        print(f"{corner} corner: worst register-to-register {check} slack {slack:.4f} ns", flush=True)
     return {"route_violations": violations,
             "setup_slack_ns": worst["setup"],
-            "hold_slack_ns": worst["hold"]}
+            "hold_slack_ns": worst["hold"],
+            "register_setup_slack_ns": registers["setup"]}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--drc", required=True, help="detailed router's violation report")
     parser.add_argument("--timing", required=True, help="report_checks of every corner after routing")
+    parser.add_argument("--register-timing", required=True,
+                        help="report_checks of register-to-register setup at every corner after routing")
     parser.add_argument("--setup-check", required=True, help="check_setup -verbose output")
     parser.add_argument("--corners", nargs="+", required=True)
     args = parser.parse_args(argv)
     try:
-        values = figures(args.drc, args.timing, args.setup_check, args.corners)
+        values = figures(args.drc, args.timing, args.register_timing, args.setup_check, args.corners)
     except ReportError as error:
         print(f"flow report: {error}", file=sys.stderr)
         return 1
     print(f"route_violations = {values['route_violations']}")
     print(f"setup_slack_ns = {values['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {values['hold_slack_ns']:.4f}")
+    print(f"register_setup_slack_ns = {values['register_setup_slack_ns']:.4f}")
     return 0
 
 
