@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Schematic common-mode bench: replica search, then the three nodes' loops broken one at a time and together"""
+"""Common-mode loops of the schematic core"""
 
 import argparse
 import os

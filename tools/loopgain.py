@@ -117,9 +117,9 @@ def closed_matrix(y, loops):
 def return_ratio_matrix(y, loops):
     """Return ratio of the sense lines' forward transmission, all lines broken together.
 
-    The loop is opened at the transmission from each sense line to the current into
-    the nodes, so every load at the break stays in place: L = (S - Ydn)^-1 Ydn,
-    det(I + L) = det S / det(S - Ydn).
+    The loop is opened at the transmission F from each sense line to the current into
+    the nodes, so every load at the break stays in place: L = (S - F)^-1 F and
+    det(I + L) = det S / det(S - F).
     """
     _, forward, _, _ = blocks(y, loops)
     closed = closed_matrix(y, loops)

@@ -62,7 +62,7 @@ The controller and the code source are synthesisable SystemVerilog (`rtl/trim_ct
 
 Each figure below comes from a run named in the last column. Unless the row says otherwise, the analog figures come from `signoff run signoff/natal_ladder.toml`, in which ladder_core is the extracted layout (Magic, capacitance only) and every other block is the schematic. Conditions are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high), ff_hot (ff, 1.9 V, 85 C, low), slow_lowrc_hot (ss, 1.7 V, 85 C, low) and fast_highrc_cold (ff, 1.7 V, -20 C, high). Every figure is after trim, with the code searched at the same condition.
 
-The sign-off run here is CI's `signoff run` on a clean clone of revision e2c1a43 (2026-12-22). Its report labels the natal_ladder figures "schematic" because every block but ladder_core is the schematic there; ladder_core is the Magic extraction in both configurations, and the edges of the two runs agree to the last digit at tt, ss_cold and ff_hot.
+The sign-off run here is CI's `signoff run` on a clean clone of revision e2c1a43 (2026-12-22), except for the rows whose run is `signoff sim`: those come from `signoff sim signoff/natal_ladder.toml BENCH --corner CORNER --samples 0` on the revision that added them (the flow at its one corner). Its report labels the natal_ladder figures "schematic" because every block but ladder_core is the schematic there; ladder_core is the Magic extraction in both configurations, and the edges of the two runs agree to the last digit at tt, ss_cold and ff_hot.
 
 | Figure | Limit | tt | ss_cold | ff_hot | slow_lowrc_hot | fast_highrc_cold | Source | Run (bench) |
 |---|---|---|---|---|---|---|---|---|
@@ -76,6 +76,8 @@ The sign-off run here is CI's `signoff run` on a clean clone of revision e2c1a43
 | THD, 300 mVpp at 50 kHz, dBc | at most -40 | -58.3 | -56.1 | -55.1 | -55.3 | -54.4 | extracted core | sign-off (trim) |
 | Input-referred noise, 1 to 250 kHz (.noise), uVrms | at most 300 at tt | 140.7 | | | | | extracted core | sign-off (trim) |
 | Common-mode loop phase margin, worst node, deg | at least 55 | 84.4 | 85.6 | 77.0 | 84.3 | 85.0 | extracted core | sign-off (trim) |
+| Common-mode loop phase margin, worst node, schematic core with wire estimates, deg | at least 55 | 84.5 | 86.1 | 76.3 | 84.9 | 85.3 | schematic | signoff sim (cm_schematic) |
+| Common-mode poles in the right half plane, three sense lines broken together | 0 | 0 | 0 | 0 at codes 0 to 3 and 6 | 0 | 0 at codes 0 to 3 and 21 | schematic | signoff sim (cm_schematic) |
 | Power, replica and comparator off, uW | at most 110 at tt | 77.0 | | | | | extracted core | sign-off (trim) |
 | Searched code, replica search | 2 to 29 | 12 | 20 | 6 | 5 | 21 | extracted core | sign-off (trim) |
 | Gain at 250 kHz against 50 kHz, controller acting, dB | -4.3 to -1.65 | -2.72 | -2.65 | -2.12 | -2.78 | -2.55 | extracted core, RTL through d_cosim | sign-off (function) |
@@ -87,13 +89,18 @@ The sign-off run here is CI's `signoff run` on a clean clone of revision e2c1a43
 | Controller bench failures | 0 | 0 | | | | | RTL and model in Icarus | sign-off (ctrl) |
 | Unknown output bits after reset | 0 | 0 | | | | | RTL in Icarus | sign-off (ctrl_reset) |
 | Routing violations | 0 | 0 | | | | | OpenROAD, sky130_fd_sc_hd | sign-off (flow) |
-| Worst setup slack, slow and fast, 5% derate, ns | at least 0 | 6.01 | | | | | OpenROAD, sky130_fd_sc_hd | sign-off (flow) |
-| Worst hold slack, slow and fast, 5% derate, ns | at least 0 | 0.092 | | | | | OpenROAD, sky130_fd_sc_hd | sign-off (flow) |
+| Worst setup slack, slow and fast, 5% derate (bound on the asynchronous inputs), ns | at least 0 | 5.98 | | | | | OpenROAD, sky130_fd_sc_hd | signoff sim (flow) |
+| Worst register-to-register setup slack, slow and fast, ns | at least 0 | 51.07 | | | | | OpenROAD, sky130_fd_sc_hd | signoff sim (flow) |
+| Worst hold slack, slow and fast, 5% derate, ns | at least 0.1 (the flow's hold margin) | 0.160 | | | | | OpenROAD, sky130_fd_sc_hd | signoff sim (flow) |
 | Edge with the code frozen at 27 C, at -20 / 85 C, kHz (stretch) | 225 to 275 | 259.3 / 236.3 | 265.1 / 235.4 | 261.5 / 245.0 | 252.6 / 237.0 | 260.8 / 234.4 | extracted core | sign-off (frozen) |
 | THD, 450 mVpp at 50 kHz, dBc (stretch) | at most -40 | -47.5 | -45.0 | -49.2 | -52.7 | -43.3 | extracted core | sign-off (trim) |
 | Edge before trim, code 11, kHz (printed beside the trimmed one) | 237.5 to 262.5 | 241.8 | 199.4 | 298.7 | 302.3 | 195.7 | extracted core | sign-off (trim) |
 
 Stretch rows gate nothing. The edge with the code frozen holds its window at every corner. The untrimmed edge lies outside 237.5 to 262.5 kHz at four of the five corners, which is the spread that trim removes. THD at 450 mVpp meets its limit at these corners but reaches -39.0 dBc on a fast die with low passives at -20 C and 1.9 V (`make crossings`, `doc/crossings.csv`). The five logic figures have no analog corner. The model bench runs at every corner, and the controller bench drives the replica of every corner and crossing from the model's parameters.
+
+The common-mode loops are judged on the extracted core (row cm_pm) and on the schematic core (row cm_pm_schematic). The schematic's MIM model has no bottom plate, so the bench `cm_schematic` adds the wire loads of `benches/cm/core_wires.inc` to the schematic core: 180 fF on each side of node 1, 130 fF on each side of nodes 2 and 3, and 55, 25 and 25 fF on the sense lines. They are the extraction's wiring less the bottom plates. The bench searches the code on the schematic replica by the trim bench's rule and breaks each node's loop by Tian's method with the other two closed. The schematic with no wire loads at all reads 61.9 deg on node 2 at ff_hot (code 6) and 69.3 deg at tt (code 12), from the same bench's deck run without that file. On a fast die node 2 broken alone is positive feedback at low frequency at codes 0 to 2, so no one-node margin exists there. The bench therefore also breaks the three sense lines together. From the six injection runs of a code it forms the admittance of the nodes and their sense lines and counts the closed-loop common-mode poles in the right half plane, at the searched code at every corner and at codes 0 to 3 on a fast die. It finds none. With the three lines broken, det(I + L) circles the origin once counter-clockwise at every code, because the nodes' common mode with no sense transmission has one unstable pole, which the closed loops remove. The same holds on ff_hot at 1.7 V, where node 2 reads 76.3 deg at code 6.
+
+The controller's flow extracts the routed layout once for each corner, the slow corner with the kit's max RC rules and the fast corner with its min rules, and times each corner with its own parasitics. The setup row reads the bound on the asynchronous inputs (set_max_delay of 20 ns), and the register-to-register row reads the clocked paths. Hold must keep the flow's margin of 0.1 ns.
 
 One item of the design stands open: on a slow die with low passives at 85 C and 1.7 V the replica stops from code 18 upwards (`make code-sweep`). The search there lands on code 5 and never tries a code above 16, so the die trims, but the code range above 17 is not usable on such a die. Three attempts to widen the headroom are recorded in the design notes (section "Replica dead at the top codes on a slow, hot die at 1.7 V").
 

@@ -113,3 +113,15 @@ The trim bench ran `.noise` on 20 points a decade from 1 kHz to 250 kHz. A decad
 ## Replica dead at the top codes on a slow, hot die at 1.7 V
 
 On ss transistors with low passives at 85 C and 1.7 V the replica stops from code 18 upwards and the filter's edge peaks at code 20 (`make code-sweep`, `doc/code_sweep.csv`). The constant-gm reference raises the current there, and at code 18 each cell carries 25/12 of the current at the searched code 5, so the loads, the pairs and the tails share too little of the supply. The search is not hurt: its first trial, code 16, runs at 346.9 kHz, far above the target, so the top bit clears and no code above 16 is tried. Three attempts are recorded. (1) The g/I change of the section on the dead replica at trial code 16, with 32/6 um loads and a 2 x 8 um VCM pair, moved the first dead code from 16 to 18; it is the design as built. (2) A lower g/I still (M1 6/6 um at 1.3 uA) gave more headroom but THD at 450 mVpp of -33 dBc at tt. (3) Every 32 um PMOS of the cell loads, the mirror's diode and the BN and VCM stacks widened to 48 um, in a copy of the design, moved the first dead code to 21 and the edge's peak to code 24, at searched code 5 with edge over replica 0.9626 (`make code-sweep CODE_SWEEP_POINTS=ss_low_hot_1v7`). One and a half times the load width bought three codes, 28 against 25 units of current, because the pairs and tails share the drop; code 31 asks for 38 units. A design that runs to code 31 there needs another bias law, such as a reference whose current stops rising on a low-resistor die, not wider devices. Attempt 3 was not taken in, since it adds load capacitance and area for no change to any row; the row stands unmet with the built design's figure, first dead code 18.
+
+## Hold under the flow's margin at the fast corner
+
+The flow's final report extracted the routed controller once, with the kit's nominal RC rules, and timed both corners with that SPEF. Each corner is now extracted with its own rules, the slow corner with the max set and the fast corner with the min set (flow/figures.tcl). The fast corner's worst hold slack was then 0.0985 ns against the flow's margin of 0.1 ns, a removal check from the reset synchroniser to a register of the OSC filter (the final report of the earlier layout rerun with per-corner extraction). The global-route estimate had put that path at 0.128 ns, because it reads the synchroniser's wide reset net about 30 ps slower than the extraction, so the repair found no hold miss. The repair after the clock tree now aims 0.05 ns above the margin (HOLD_REPAIR_GUARD in flow/config.mk). It inserted two hold buffers, and the fast corner's worst hold slack is 0.160 ns and the slow corner's 0.499 ns (`signoff sim signoff/natal_ladder.toml flow --out build/flow_sim`).
+
+## Node 2's common-mode loop at the lowest codes on a fast, hot die
+
+On ff_hot, with node 2's sense lines broken and nodes 1 and 3 closed, Tian's loop gain at low frequency is positive feedback at codes 0, 1 and 2 (`signoff sim signoff/natal_ladder.toml cm_schematic --corner ff_hot`, schematic core with wire estimates). One node broken alone therefore cannot show whether the loops are stable there. The bench now breaks the three sense lines together as well. It finds no closed-loop pole in the right half plane at codes 0 to 3 or at the searched code 6, on ff_hot, on ff_hot at 1.7 V and on fast_highrc_cold (searched code 21). With the three lines broken, det(I + L) circles the origin once counter-clockwise at every code, so the nodes with no sense transmission have one unstable pole, which the closed loops remove. At code 3 node 2 broken alone reads 74.9 deg again.
+
+## Schematic margin without wire loads
+
+The schematic core carries no wire loads since the core was drawn, and its MIM model has no bottom plate. With no wire loads at all, node 2's margin reads 61.9 deg on ff_hot at code 6 and 69.3 deg at tt at code 12, against 77.0 and 84.4 deg on the extracted core (the cm_schematic deck run with `benches/cm/core_wires.inc` left out). The extraction shows 240 to 335 fF of wiring and bottom plate on each node side. The bench's wire estimates keep the wiring and leave out the bottom plates (about 4.7 fF a unit, from a fit of each node's capacitance to ground against its count of bottom plates), and with them node 2 reads 76.3 deg on ff_hot and 84.5 deg at tt.
