@@ -119,3 +119,14 @@ On ss transistors with low passives at 85 C and 1.7 V the replica stops from cod
 The start-up bench loaded cgm_ref with trim_dac and eight cells alone. With the whole macro on the bias lines (ladder_core extracted, the replica's and the comparator's tails, the wire loads, TUNE low) the lines settled 19.1 us after the supply ramp on a fast die with high passives at -20 C and 1.7 V, against the 20 us of reference_start (`signoff sim signoff/natal_ladder.toml startup --corner fast_highrc_cold`, searched code 21). The reference itself settled in 0.3 us. The supply ramp lifts BP with VDD through the gates of every PMOS load, about 17 pF, and the mirror's 2 uA pulled it down at 0.13 V/us. Only then did the BN and VCM stacks start to charge their own lines at a quarter of the cell current. trim_dac now has a start-up for its lines. An inverter with a strong NMOS senses BN, and while BN is under about 0.45 V it turns on XSUP, which pulls BP low. Every stack then runs hard, BN and VCM rise within a few hundred nanoseconds, the inverter lets go, and the three lines settle from the side on which their diodes conduct strongly. The bench now simulates natal_ladder itself at the code that the replica search finds and at code 11. Settling fell to 3.7 to 4.6 us at the five sign-off corners, and power at tt stayed at 77.0 uW (trim bench). `make startup-crossings` runs the bench at the 36 crossings (`doc/startup_crossings.csv`).
 
 The planted fault on the reference's start-up device (its source on NG) took 26.8 us at ss_cold with the old bias lines, and takes 14.9 us with the new ones, inside reference_start. The project row startup_margin (at most 8 us at every corner) now catches it, and it also fails if the bias lines' start-up stops acting.
+## Hold under the flow's margin at the fast corner
+
+The flow's final report extracted the routed controller once, with the kit's nominal RC rules, and timed both corners with that SPEF. Each corner is now extracted with its own rules, the slow corner with the max set and the fast corner with the min set (flow/figures.tcl). The fast corner's worst hold slack was then 0.0985 ns against the flow's margin of 0.1 ns, a removal check from the reset synchroniser to a register of the OSC filter (the final report of the earlier layout rerun with per-corner extraction). The global-route estimate had put that path at 0.128 ns, because it reads the synchroniser's wide reset net about 30 ps slower than the extraction, so the repair found no hold miss. The repair after the clock tree now aims 0.05 ns above the margin (HOLD_REPAIR_GUARD in flow/config.mk). It inserted two hold buffers, and the fast corner's worst hold slack is 0.160 ns and the slow corner's 0.499 ns (`signoff sim signoff/natal_ladder.toml flow --out build/flow_sim`).
+
+## Node 2's common-mode loop at the lowest codes on a fast, hot die
+
+On ff_hot, with node 2's sense lines broken and nodes 1 and 3 closed, Tian's loop gain at low frequency is positive feedback at codes 0, 1 and 2 (`signoff sim signoff/natal_ladder.toml cm_schematic --corner ff_hot`, schematic core with wire estimates). One node broken alone therefore cannot show whether the loops are stable there. The bench now breaks the three sense lines together as well. It finds no closed-loop pole in the right half plane at codes 0 to 3 or at the searched code 6, on ff_hot, on ff_hot at 1.7 V and on fast_highrc_cold (searched code 21). With the three lines broken, det(I + L) circles the origin once counter-clockwise at every code, so the nodes with no sense transmission have one unstable pole, which the closed loops remove. At code 3 node 2 broken alone reads 74.9 deg again.
+
+## Schematic margin without wire loads
+
+The schematic core carries no wire loads since the core was drawn, and its MIM model has no bottom plate. With no wire loads at all, node 2's margin reads 61.9 deg on ff_hot at code 6 and 69.3 deg at tt at code 12, against 77.0 and 84.4 deg on the extracted core (the cm_schematic deck run with `benches/cm/core_wires.inc` left out). The extraction shows 240 to 335 fF of wiring and bottom plate on each node side. The bench's wire estimates keep the wiring and leave out the bottom plates (about 4.7 fF a unit, from a fit of each node's capacitance to ground against its count of bottom plates), and with them node 2 reads 76.3 deg on ff_hot and 84.5 deg at tt.
