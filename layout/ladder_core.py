@@ -51,6 +51,15 @@ WELL_ENCLOSURE = 300
 # narrower finger's current by 3 to 9% (width bins), so folding only what the
 # schematic folds keeps the drawn cells, the replica and trim_dac's copies alike.
 
+# Matched pairs drawn a finger to each island, with a dummy gate at both ends. The
+# kit's stress model then sees the same diffusion on both sides of every finger.
+# A dummy has its gate and both sides on the net beside it, so LVS drops it as shorted.
+DUMMY_ENDS = {"XM1", "XM2"}
+DUMMY_LENGTH = 500
+
+# Rows from the bottom: the loads in the well, then the input pair farthest from it
+ROW_ORDER = ["XM4", "XM3", "XM5", "XM2", "XM1"]
+
 # Routing, in nm
 STUB = 330
 TRACK = 300
@@ -72,12 +81,28 @@ CHANNEL_OFFSET = 1750
 ARRAY_TRACK_PITCH = 1200
 ARRAY_TRUNK_PITCH = 2000
 
-# Net orders, related nets side by side and node groups apart
-CELL_ORDER = ["INP", "INN", "SP", "SN", "TAIL", "SENSEP", "SENSEN", "BN", "VSS", "BP", "VDD", "OUTP", "OUTN"]
-CORE_ORDER = ["VDD", "INP", "INN", "BP", "S1P", "N1P", "N1N", "S1N", "BN",
-              "S2P", "N2P", "N2N", "S2N", "VSS", "S3P", "OUTP", "OUTN", "S3N"]
-NODE_GROUPS = [{"INP", "INN"}, {"S1P", "N1P", "N1N", "S1N"}, {"S2P", "N2P", "N2N", "S2N"},
-               {"S3P", "OUTP", "OUTN", "S3N"}]
+# Net orders. Each P net sits beside its N twin and every pair between VSS shields,
+# so both sides of a node see the same neighbours.
+CELL_ORDER = ["VSS", "OUTP", "OUTN", "VSS", "INP", "INN", "VSS", "SENSEP", "SENSEN", "VSS", "SP", "SN", "VSS",
+              "TAIL", "BN", "BP", "VDD"]
+CORE_ORDER = ["VSS", "INP", "INN", "VSS", "S1P", "N1P", "N1N", "S1N", "VSS", "S2P", "N2P", "N2N", "S2N", "VSS",
+              "S3P", "OUTP", "OUTN", "S3N", "VSS", "BN", "BP", "VDD"]
+ARRAY_ORDER = ["VSS", "N1P", "N1N", "VSS", "N2P", "N2N", "VSS", "OUTP", "OUTN", "VSS"]
+NODES = {"IN": (("INP",), ("INN",)), "N1": (("N1P", "S1P"), ("N1N", "S1N")),
+         "N2": (("N2P", "S2P"), ("N2N", "S2N")), "OUT": (("OUTP", "S3P"), ("OUTN", "S3N"))}
+CELL_GAP = 1500
+VSS_STRAP = 600
+TWINS = {"INP": "INN", "OUTP": "OUTN", "SENSEP": "SENSEN", "SP": "SN"}
+TWINS.update({negative: positive for positive, negative in list(TWINS.items())})
+
+# Floorplan of the cells, left to right, and whether each is mirrored. A node's P
+# side sits where its N side would in a mirrored cell, and a cell wired crosswise
+# (XT1, XG21, XG32, XT3 read their input N side on INP) counts the other way. Half of
+# the cells that drive, read or sense each node are then mirrored, and a linear
+# gradient along the row moves the two sides of every node alike. The order puts
+# every node's centroid within 0.5 um of the row's centre (both printed by the script).
+FLOORPLAN = [("XG23", False), ("XG12", True), ("XIN1", False), ("XT1", True),
+             ("XT3", True), ("XIN2", True), ("XG21", False), ("XG32", False)]
 
 
 def nm(value_um):
@@ -89,22 +114,18 @@ def snap(value):
 
 
 def ordered(nets, preferred):
-    return [net for net in preferred if net in nets] + sorted(set(nets) - set(preferred))
+    return [net for net in dict.fromkeys(preferred) if net in nets] + sorted(set(nets) - set(preferred))
 
 
-def group_of(net):
-    return next((index for index, group in enumerate(NODE_GROUPS) if net in group), net)
-
-
-def spaced(nets, pitch):
-    """Offsets of parallel tracks, with extra room wherever one node group ends."""
-    offsets, at = {}, 0
-    for index, net in enumerate(nets):
-        if index and group_of(net) != group_of(nets[index - 1]):
-            at += GROUP_SPACE
-        offsets[net] = at
-        at += pitch
-    return offsets
+def shielded(nets, preferred):
+    """nets in the preferred order with its VSS shields, never two shields side by side."""
+    chosen = [net for net in preferred if net in nets or net == "VSS"] + sorted(set(nets) - set(preferred))
+    result = []
+    for net in chosen:
+        if net == "VSS" and result and result[-1] == "VSS":
+            continue
+        result.append(net)
+    return result
 
 
 # Read the netlists
@@ -190,6 +211,7 @@ class Finger:
     left: str
     gate: str
     right: str
+    length: int = 0
 
 
 def oriented(device, previous, following):
@@ -206,8 +228,15 @@ def oriented(device, previous, following):
     return Finger(device.name, drain, gate, source)
 
 
+def swapped(finger, device):
+    """The P/N twin of a finger, turned end for end, as the mirror image about the pair's centre line."""
+    return Finger(device.name, TWINS.get(finger.right, finger.right), device.nodes[1], TWINS.get(finger.left, finger.left))
+
+
 def plan_pair(first, second):
-    """Fingers of two matched devices: AB for one finger each, else ABBA from both ends about one centroid."""
+    """Fingers of two matched devices. Pairs with dummy ends get a finger to each island, AB for one finger
+    a side and ABBA for two, with the second device's islands mirroring the first's. Other pairs share
+    diffusion, AB for one finger each, else ABBA from both ends about one centroid."""
     kind = "pfet" if "pfet" in first.model else "nfet"
     pair = first.name[:-1]
     if first.size("l") < HEAD_WIDTH:
@@ -215,22 +244,42 @@ def plan_pair(first, second):
     count = first.fingers
     if count > 1 and count % 2:
         raise SystemExit(f"{pair}: {count} fingers on each side cannot be drawn ABBA, give an even count")
+    length = first.size("l")
+
+    if pair in DUMMY_ENDS:
+        if count > 2:
+            raise SystemExit(f"{pair}: dummy ends are drawn for one or two fingers a side, not {count}")
+        drain, gate, source = first.nodes[:3]
+        lead = Finger(first.name, drain, gate, source, length)
+        if count == 1:
+            fingers = [lead, swapped(lead, second)]
+        else:
+            lead = Finger(first.name, source, gate, drain, length)
+            twin = Finger(second.name, second.nodes[2], second.nodes[1], second.nodes[0], length)
+            fingers = [lead, twin] + [Finger(f.device, f.right, f.gate, f.left, length) for f in (twin, lead)]
+        for finger in fingers:
+            finger.length = length
+        islands = [[Finger("dummy", f.left, f.left, f.left, DUMMY_LENGTH), f,
+                    Finger("dummy", f.right, f.right, f.right, DUMMY_LENGTH)] for f in fingers]
+        return Row(pair, kind, count, first.size("w"), length, islands)
+
     order = [first if k % 4 in (0, 3) else second for k in range(count)] if count > 1 else [first, second]
     fingers, previous = [], None
     for index, device in enumerate(order):
         following = order[index + 1] if index + 1 < len(order) else None
         finger = oriented(device, previous, following)
+        finger.length = length
         fingers.append(finger)
         previous = finger.right
     if count > 1:
-        fingers += [Finger(f.device, f.right, f.gate, f.left) for f in reversed(fingers)]
+        fingers += [Finger(f.device, f.right, f.gate, f.left, length) for f in reversed(fingers)]
     islands = [[fingers[0]]]
     for finger in fingers[1:]:
         if finger.left == islands[-1][-1].right:
             islands[-1].append(finger)
         else:
             islands.append([finger])
-    return Row(pair, kind, count, first.size("w"), first.size("l"), islands)
+    return Row(pair, kind, count, first.size("w"), length, islands)
 
 
 # Draw transistor rows and taps
@@ -247,12 +296,34 @@ class Row:
     stubs: list = field(default_factory=list)
 
     def __post_init__(self):
-        fingers = sum(len(island) for island in self.islands)
-        strips = sum(len(island) + 1 for island in self.islands)
-        self.width = fingers * self.length + strips * STRIP + (len(self.islands) - 1) * ISLAND_GAP
+        self.width = max(right for _, _, _, right in self.gates()) if self.islands else 0
 
     def nets(self, order):
-        return ordered({stub[1] for stub in self.stubs}, order)
+        return shielded({stub[1] for stub in self.stubs}, order)
+
+    def gates(self):
+        """(finger, gate's left x, island's left x, island's right x) for every finger, from the row's left end."""
+        placed, x = [], 0
+        for island in self.islands:
+            right = x + sum(finger.length for finger in island) + (len(island) + 1) * STRIP
+            at = x + STRIP
+            for finger in island:
+                placed.append((finger, at, x, right))
+                at += finger.length + STRIP
+            x = right + ISLAND_GAP
+        return placed
+
+    def diffusion(self):
+        """(device, finger, sa, sb) in nm for every finger that is not a dummy: the diffusion from each
+        gate edge to its island's end, which the kit's stress model reads as sa and sb."""
+        counted, result = {}, []
+        for finger, left, island_left, island_right in self.gates():
+            if finger.device == "dummy":
+                continue
+            index = counted.get(finger.device, 0)
+            counted[finger.device] = index + 1
+            result.append((finger.device, index, left - island_left, island_right - left - finger.length))
+        return result
 
 
 def contact_column(canvas, layer, x, bottom, top, pitch):
@@ -267,37 +338,37 @@ def contact_column(canvas, layer, x, bottom, top, pitch):
 
 def draw_row(canvas, row, x0, y0):
     """Draw a row's diffusion, gates and contacts with the diffusion's bottom at y0, and record each terminal's stub."""
-    w, length = row.finger_width, row.length
+    w = row.finger_width
     implant = PSDM if row.kind == "pfet" else NSDM
     canvas.box(implant, x0 - IMPLANT, y0 - IMPLANT, x0 + row.width + IMPLANT, y0 + w + IMPLANT)
     row.stubs = []
-    x = x0
-    for island in row.islands:
-        island_width = len(island) * length + (len(island) + 1) * STRIP
-        canvas.box(DIFF, x, y0, x + island_width, y0 + w)
+    for island in {(left, right) for _, _, left, right in row.gates()}:
+        canvas.box(DIFF, x0 + island[0], y0, x0 + island[1], y0 + w)
 
-        # Contact the source and drain strips
-        nets = [island[0].left] + [finger.right for finger in island]
-        for index, net in enumerate(nets):
-            centre = x + index * (STRIP + length) + STRIP // 2
+    # Contact the source and drain strips
+    for finger, left, island_left, _ in row.gates():
+        strips = [(left - STRIP, finger.left), (left + finger.length, finger.right)]
+        if left - STRIP != island_left:
+            strips = strips[1:]
+        for strip_left, net in strips:
+            centre = x0 + strip_left + STRIP // 2
             low, high = contact_column(canvas, LICON, centre, y0 + 60, y0 + w - 60, CONTACT_PITCH)
             canvas.box(LI, centre - STUB // 2, low - 80, centre + STUB // 2, high + 80)
             mcon_low, _ = contact_column(canvas, MCON, centre, low - 80, high + 80, MCON_PITCH)
             row.stubs.append((centre, net, mcon_low - 80))
 
-        # Draw the gates, each with a contact head above the diffusion
-        for index, finger in enumerate(island):
-            left = x + STRIP + index * (STRIP + length)
-            centre = left + length // 2
-            contact = y0 + w + GATE_CONTACT
-            canvas.box(POLY, left, y0 - ENDCAP, left + length, y0 + w + ENDCAP)
-            canvas.box(POLY, centre - HEAD_WIDTH // 2, y0 + w + 100, centre + HEAD_WIDTH // 2, y0 + w + HEAD)
-            canvas.box(LICON, centre - CONTACT // 2, contact, centre + CONTACT // 2, contact + CONTACT)
-            canvas.box(NPC, centre - 185, contact - 100, centre + 185, contact + CONTACT + 100)
-            canvas.box(LI, centre - STUB // 2, contact - 80, centre + STUB // 2, contact + CONTACT + 80)
-            canvas.box(MCON, centre - CONTACT // 2, contact, centre + CONTACT // 2, contact + CONTACT)
-            row.stubs.append((centre, finger.gate, contact - 80))
-        x += island_width + ISLAND_GAP
+    # Draw the gates, each with a contact head above the diffusion
+    for finger, left, _, _ in row.gates():
+        left += x0
+        centre = left + finger.length // 2
+        contact = y0 + w + GATE_CONTACT
+        canvas.box(POLY, left, y0 - ENDCAP, left + finger.length, y0 + w + ENDCAP)
+        canvas.box(POLY, centre - HEAD_WIDTH // 2, y0 + w + 100, centre + HEAD_WIDTH // 2, y0 + w + HEAD)
+        canvas.box(LICON, centre - CONTACT // 2, contact, centre + CONTACT // 2, contact + CONTACT)
+        canvas.box(NPC, centre - 185, contact - 100, centre + 185, contact + CONTACT + 100)
+        canvas.box(LI, centre - STUB // 2, contact - 80, centre + STUB // 2, contact + CONTACT + 80)
+        canvas.box(MCON, centre - CONTACT // 2, contact, centre + CONTACT // 2, contact + CONTACT)
+        row.stubs.append((centre, finger.gate, contact - 80))
 
 
 def draw_tap(canvas, kind, x1, x2, y):
@@ -332,8 +403,11 @@ class CellPlan:
     cell: object
     ports: list
     trunk_x: dict
-    width: int
+    left: int
+    right: int
     bottom: int
+    rows: list
+    row_x: dict
 
 
 def read_transconductor():
@@ -379,23 +453,32 @@ def read_transconductor():
 def draw_transconductor(layout):
     """Draw gm_kj with its loads nearest the bottom edge, where its port trunks leave."""
     ports, devices, pairs = read_transconductor()
-    rows = [plan_pair(*pair) for pair in pairs]
+    planned = {row.pair: row for row in (plan_pair(*pair) for pair in pairs)}
+    if sorted(planned) != sorted(ROW_ORDER):
+        raise SystemExit(f"gm_kj's pairs {' '.join(sorted(planned))} differ from the rows {' '.join(ROW_ORDER)}")
+    rows = [planned[name] for name in ROW_ORDER]
     for row in rows:
         print(f"  {row.pair}: {row.count} finger(s) of {row.finger_width / 1000:g}/{row.length / 1000:g} um "
               f"on each side, {len(row.islands)} diffusion island(s)")
+    report_diffusion(rows)
 
     cell = layout.create_cell("gm_kj")
     canvas = Canvas(layout, cell)
-    nets = ordered({node for device in devices for node in device.nodes[:3]} | set(ports), CELL_ORDER)
+    nets = shielded({node for device in devices for node in device.nodes[:3]} | set(ports), CELL_ORDER)
     device_width = max(row.width for row in rows)
     tap_left, tap_right = -600 - TAP_HEIGHT, device_width + 600 + TAP_HEIGHT
-    trunk_x = {net: tap_right + 1500 + index * TRUNK_PITCH + TRUNK // 2 for index, net in enumerate(nets)}
-    landings = {net: [] for net in nets}
+    trunks = [(net, tap_right + 1500 + index * TRUNK_PITCH + TRUNK // 2) for index, net in enumerate(nets)]
+    trunk_x = {}
+    for net, x in trunks:
+        trunk_x.setdefault(net, []).append(x)
+    landings = {x: [] for _, x in trunks}
 
+    # A track ends on its net's trunk; a VSS track on every VSS trunk up to the last
     def track_to_trunk(net, y, left):
-        canvas.box(MET2, left - 200, y - TRACK // 2, trunk_x[net] + 200, y + TRACK // 2)
-        canvas.via2(trunk_x[net], y)
-        landings[net].append(y)
+        canvas.box(MET2, left - 200, y - TRACK // 2, trunk_x[net][-1] + 200, y + TRACK // 2)
+        for x in trunk_x[net]:
+            canvas.via2(x, y)
+            landings[x].append(y)
 
     def tap_to_trunk(net, y):
         canvas.box(MET1, tap_left, y - STUB // 2, tap_right, y + STUB // 2)
@@ -423,15 +506,22 @@ def draw_transconductor(layout):
         ring_bottom = y
         y += TAP_HEIGHT + TAP_TO_DIFF
 
+        # Take each stub up to its net's track, the lowest where a net has several
         x0 = snap((device_width - row.width) / 2)
         draw_row(canvas, row, x0, y)
         channel = y + row.finger_width + CHANNEL_START
-        tracks = {net: channel + TRACK_PITCH // 2 + index * TRACK_PITCH for index, net in enumerate(row.nets(nets))}
+        tracks = [(net, channel + TRACK_PITCH // 2 + index * TRACK_PITCH) for index, net in enumerate(row.nets(nets))]
+        lowest = {}
+        for net, track_y in tracks:
+            lowest.setdefault(net, track_y)
         for x, net, start in row.stubs:
-            canvas.box(MET1, x - STUB // 2, start, x + STUB // 2, tracks[net] + 160)
-            canvas.via1(x, tracks[net])
-        for net, track_y in tracks.items():
-            track_to_trunk(net, track_y, min(x for x, name, _ in row.stubs if name == net))
+            canvas.box(MET1, x - STUB // 2, start, x + STUB // 2, lowest[net] + 160)
+            canvas.via1(x, lowest[net])
+        # Run every track from the row's first stub, so that a net on the outer fingers of ABBA
+        # gets no longer track than its twin on the inner ones
+        row_left = min(x for x, _, _ in row.stubs)
+        for net, track_y in tracks:
+            track_to_trunk(net, track_y, row_left)
         y = channel + len(tracks) * TRACK_PITCH + 400
         for x in (x0 - 600 - TAP_HEIGHT, x0 + row.width + 600):
             draw_tap_column(canvas, tap_kind, x, ring_bottom, y)
@@ -442,13 +532,30 @@ def draw_transconductor(layout):
 
     # Draw the trunks, the ports' down to the bottom edge
     bottom = -1000
-    for net, ys in landings.items():
+    for net, x in trunks:
+        ys = landings[x]
+        if not ys:
+            raise SystemExit(f"gm_kj: the trunk of {net} at {x / 1000:g} um meets no track")
         low = bottom if net in ports else min(ys) - 200
-        canvas.box(MET3, trunk_x[net] - TRUNK // 2, low, trunk_x[net] + TRUNK // 2, max(ys) + 200)
-    missing = [port for port in ports if not landings.get(port)]
+        canvas.box(MET3, x - TRUNK // 2, low, x + TRUNK // 2, max(ys) + 200)
+    missing = [port for port in ports if port not in trunk_x]
     if missing:
         raise SystemExit(f"gm_kj ports with no device: {' '.join(missing)}")
-    return CellPlan(cell, ports, trunk_x, trunk_x[nets[-1]] + 1000, bottom)
+    box = cell.bbox()
+    return CellPlan(cell, ports, trunk_x, box.left, box.right, bottom, rows, x_of_rows(rows, device_width))
+
+
+def x_of_rows(rows, device_width):
+    return {row.pair: snap((device_width - row.width) / 2) for row in rows}
+
+
+def report_diffusion(rows):
+    """Print the diffusion on both sides of every finger of the pairs with dummy ends."""
+    for row in rows:
+        if row.pair not in DUMMY_ENDS:
+            continue
+        for device, index, sa, sb in row.diffusion():
+            print(f"  {device} finger {index}: sa {sa / 1000:.3f} um, sb {sb / 1000:.3f} um")
 
 
 # Arrange and draw the capacitor array
@@ -545,36 +652,70 @@ def draw_capacitors(canvas, units, side, ground, x0, y_top, width_limit):
     {net: (trunk x, lowest track, highest track)}."""
     pitch_x = side + CAP_SPACE
     grid, rows, columns = arrange_capacitors(units, ground, width_limit, pitch_x)
-    nets = ordered({net for unit in grid.values() for net in (unit.top, unit.bottom)}, CORE_ORDER)
-    trunk_x = {net: x0 + columns * pitch_x + 2000 + offset for net, offset in spaced(nets, ARRAY_TRUNK_PITCH).items()}
+    nets = ordered({net for unit in grid.values() for net in (unit.top, unit.bottom)}, ARRAY_ORDER)
+    trunk_x = {net: x0 + columns * pitch_x + 2000 + index * ARRAY_TRUNK_PITCH for index, net in enumerate(nets)}
     reach = {}
 
-    def row_nets(row):
-        return {net for column in range(columns) for net in (grid[row, column].top, grid[row, column].bottom)}
-
-    # Place the row pairs from the top down, each around its channel
+    # Place the row pairs from the top down, each around a channel of shielded tracks
     y = y_top
     for lower in reversed(range(0, rows, 2)):
         upper = lower + 1 if lower + 1 < rows else None
         if upper is not None:
             y -= side
             upper_bottom = y
-        used = ordered(row_nets(lower) | (row_nets(upper) if upper is not None else set()), nets)
-        offsets = spaced(used, ARRAY_TRACK_PITCH)
-        tracks = {net: y - CHANNEL_OFFSET - offset for net, offset in offsets.items()}
-        y -= 2 * CHANNEL_OFFSET + max(offsets.values()) + side
+        used = shielded(set(nets), ARRAY_ORDER)
+        tracks = [(net, y - CHANNEL_OFFSET - index * ARRAY_TRACK_PITCH) for index, net in enumerate(used)]
+        landing = {}
+        for net, track in tracks:
+            landing.setdefault(net, track)
+        y -= 2 * CHANNEL_OFFSET + (len(tracks) - 1) * ARRAY_TRACK_PITCH + side
         for column in range(columns):
             left = x0 + column * pitch_x
             if upper is not None:
-                draw_unit(canvas, grid[upper, column], left, upper_bottom, side, tracks, False, 2000)
-            draw_unit(canvas, grid[lower, column], left, y, side, tracks, True, 0)
-        for net, track in tracks.items():
+                draw_unit(canvas, grid[upper, column], left, upper_bottom, side, landing, False, 2000)
+            draw_unit(canvas, grid[lower, column], left, y, side, landing, True, 0)
+        for net, track in tracks:
             canvas.box(MET2, x0 - 500, track - TRACK // 2, trunk_x[net] + 200, track + TRACK // 2)
             canvas.via1(trunk_x[net], track)
             low, high = reach.get(net, (track, track))
             reach[net] = (min(low, track), max(high, track))
         y -= CAP_SPACE
     return grid, {net: (x, *reach[net]) for net, x in trunk_x.items()}
+
+
+# Check the floorplan against a gradient
+
+def report_placement(plan, placed, centre):
+    """Print, for every node, the centroid of the device terminals on each side, and on each side how many
+    terminals belong to a device that lies left or right of its twin. A linear gradient along the row
+    leaves a node balanced when its two sides share one centroid."""
+    terminals = []
+    for row in plan.rows:
+        x0 = plan.row_x[row.pair]
+        for finger, left, _, _ in row.gates():
+            if finger.device == "dummy":
+                continue
+            for net, x in ((finger.left, left - STRIP // 2), (finger.gate, left + finger.length // 2),
+                           (finger.right, left + finger.length + STRIP // 2)):
+                terminals.append((net, x0 + x, row.pair))
+    side_of = {net: (node, index) for node, sides in NODES.items() for index, nets in enumerate(sides) for net in nets}
+    middle = {row.pair: plan.row_x[row.pair] + row.width / 2 for row in plan.rows}
+    print("node   P centroid   N centroid   P-N (um)   P side's devices left/right   N side's")
+    for node in NODES:
+        sums = [[0.0, 0], [0.0, 0]]
+        split = [[0, 0], [0, 0]]
+        for element, trans in placed:
+            ports = dict(zip(plan.ports, element.nodes))
+            for net, x, pair in terminals:
+                found = side_of.get(ports.get(net))
+                if found and found[0] == node:
+                    sums[found[1]][0] += trans.trans(db.Point(x, 0)).x - centre
+                    sums[found[1]][1] += 1
+                    on_right = (x > middle[pair]) != trans.is_mirror()
+                    split[found[1]][on_right] += 1
+        p_centroid, n_centroid = (total / count / 1000 for total, count in sums)
+        print(f"{node:5s} {p_centroid:+10.2f}   {n_centroid:+10.2f}   {p_centroid - n_centroid:+8.3f}   "
+              f"{split[0][0]:>12d}/{split[0][1]:<12d}     {split[1][0]}/{split[1][1]}")
 
 
 # Draw the core
@@ -604,30 +745,46 @@ def main(output):
         if len(element.nodes) != len(plan.ports):
             raise SystemExit(f"{element.name} has {len(element.nodes)} nodes, gm_kj has {len(plan.ports)} ports")
 
-    # Lay out the global channel below the cells
-    track_order = ordered(ports, CORE_ORDER)
-    widths = {net: SUPPLY_TRACK if net in ("VDD", "VSS") else GLOBAL_TRACK for net in track_order}
-    global_y, y = {}, -3000
+    # Lay out the global channel below the cells, the first VSS track being the supply
+    track_order = shielded(set(ports), CORE_ORDER)
+    global_tracks, y = [], -3000
     for index, net in enumerate(track_order):
+        width = SUPPLY_TRACK if net == "VDD" or (net == "VSS" and "VSS" not in track_order[:index]) else GLOBAL_TRACK
         if index:
-            y -= GLOBAL_PITCH - GLOBAL_TRACK + GROUP_SPACE * (group_of(net) != group_of(track_order[index - 1]))
-        global_y[net] = y - widths[net] // 2
-        y -= widths[net]
+            y -= GLOBAL_PITCH - GLOBAL_TRACK
+        global_tracks.append((net, y - width // 2, width))
+        y -= width
+    global_y = {}
+    for net, track_y, _ in global_tracks:
+        global_y.setdefault(net, track_y)
     channel_bottom = y - 1000
 
-    # Place the cells in a row, each port trunk down to its net's track
-    reach = {}
-    for index, element in enumerate(cells):
-        x = index * plan.width
-        top.insert(db.CellInstArray(plan.cell.cell_index(), db.Trans(x, 0)))
+    # Place the cells by the floorplan, each port trunk down to its net's track
+    named = {element.name: element for element in cells}
+    if sorted(named) != sorted(name for name, _ in FLOORPLAN):
+        raise SystemExit(f"the floorplan places {' '.join(name for name, _ in FLOORPLAN)}, "
+                         f"the schematic holds {' '.join(sorted(named))}")
+    pitch = plan.right - plan.left + CELL_GAP
+    reach, placed = {}, []
+    for slot, (name, mirrored) in enumerate(FLOORPLAN):
+        element = named[name]
+        start = slot * pitch
+        if mirrored:
+            trans = db.Trans(db.Trans.M90, start + plan.right, 0)
+        else:
+            trans = db.Trans(start - plan.left, 0)
+        top.insert(db.CellInstArray(plan.cell.cell_index(), trans))
+        placed.append((element, trans))
         for port, net in zip(plan.ports, element.nodes):
             if net not in global_y:
                 raise SystemExit(f"{element.name} connects {port} to {net}, which is no port of ladder_core")
-            trunk = x + plan.trunk_x[port]
-            canvas.box(MET3, trunk - TRUNK // 2, global_y[net] - 200, trunk + TRUNK // 2, plan.bottom)
-            canvas.via2(trunk, global_y[net])
-            reach.setdefault(net, []).append(trunk)
-    right = len(cells) * plan.width
+            for local in plan.trunk_x[port]:
+                trunk = trans.trans(db.Point(local, 0)).x
+                canvas.box(MET3, trunk - TRUNK // 2, global_y[net] - 200, trunk + TRUNK // 2, plan.bottom)
+                canvas.via2(trunk, global_y[net])
+                reach.setdefault(net, []).append(trunk)
+    right = len(FLOORPLAN) * pitch - CELL_GAP
+    report_placement(plan, placed, right / 2)
 
     # Draw the capacitor array below the channel, its trunks up to it
     print("drawing the capacitor array")
@@ -638,15 +795,22 @@ def main(output):
         reach.setdefault(net, []).append(x)
 
     # Draw the global tracks, each only as long as its connections, and label the ports.
-    # The supplies run the whole width so that a level above can reach them anywhere.
-    for net in track_order:
+    # The supplies and shields run the whole width, so that a level above can reach the
+    # supplies anywhere, and a strap at each end joins the shields to the VSS supply.
+    for net, track_y, width in global_tracks:
         if net not in reach:
             raise SystemExit(f"the port {net} of ladder_core connects to nothing")
         left, end = min(reach[net]) - 1000, max(reach[net]) + 1000
         if net in ("VDD", "VSS"):
-            left, end = -1000, right
-        canvas.box(MET2, left, global_y[net] - widths[net] // 2, end, global_y[net] + widths[net] // 2)
-        canvas.label(net, left + 500, global_y[net])
+            left, end = -1000 - VSS_STRAP - 1000, right + VSS_STRAP + 1000
+        canvas.box(MET2, left, track_y - width // 2, end, track_y + width // 2)
+        if track_y == global_y[net]:
+            canvas.label(net, left + 500, track_y)
+    shields = [track_y for net, track_y, _ in global_tracks if net == "VSS"]
+    for x in (-1500 - VSS_STRAP // 2, right + 500 + VSS_STRAP // 2):
+        canvas.box(MET3, x - VSS_STRAP // 2, min(shields) - 200, x + VSS_STRAP // 2, max(shields) + 200)
+        for track_y in shields:
+            canvas.via2(x, track_y)
 
     # Report the arrangement
     counts = {}
