@@ -55,7 +55,7 @@ WELL_ENCLOSURE = 300
 # kit's stress model then sees the same diffusion on both sides of every finger.
 # A dummy has its gate and both sides on the net beside it, so LVS drops it as shorted.
 DUMMY_ENDS = {"XM1", "XM2"}
-DUMMY_LENGTH = 500
+DUMMY_LENGTH = 650
 
 # Rows from the bottom: the loads in the well, then the input pair farthest from it
 ROW_ORDER = ["XM4", "XM3", "XM5", "XM2", "XM1"]

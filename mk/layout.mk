@@ -3,7 +3,7 @@
 KLAYOUT ?= klayout
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: layout layout-plot
+.PHONY: layout layout-plot coupling
 
 # The sign-off of ladder_core reads the GDS, so every build draws it
 all: layout
@@ -18,3 +18,8 @@ build/gds/ladder_core.gds: layout/ladder_core.py cells/ladder_core.spice cells/g
 # doc/ladder_core.png is written by layout/plot_layout.py (KLayout's LayoutView)
 layout-plot: build/gds/ladder_core.gds layout/plot_layout.py
 	$(KLAYOUT) -zz -r layout/plot_layout.py -rd gds=build/gds/ladder_core.gds -rd png=doc/ladder_core.png
+
+# P and N capacitance of each node of the extracted core
+coupling: build/gds/ladder_core.gds
+	signoff extract signoff/ladder_core.toml ladder_core
+	$(PYTHON) tools/coupling.py build/extracted/ladder_core.spice
