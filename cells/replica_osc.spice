@@ -49,14 +49,15 @@ XCQ2_3 QN QP sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
 XCQ2_4 QN QP sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
 XCQ2_5 QN QP sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
 
-* Wire load estimates, as extracted on the drawn core's nodes, so that the replica
-* carries the same share of capacitance that does not follow the MIM corners
-CWOUTP OUTP VSS 120f
-CWOUTN OUTN VSS 120f
-CWOUT OUTP OUTN 90f
-CWQP QP VSS 120f
-CWQN QN VSS 120f
-CWQ QP QN 90f
+* Wire load estimates, so that the replica carries the same share of capacitance that
+* does not follow the MIM corners. They are the extracted core's node 2 (14 units) scaled
+* to these 12 units: to VSS, VDD, BN and BP on each side, and across.
+CWOUTP OUTP VSS 205f
+CWOUTN OUTN VSS 205f
+CWOUT OUTP OUTN 120f
+CWQP QP VSS 205f
+CWQN QN VSS 205f
+CWQ QP QN 120f
 CWVSSR VSSR VSS 10f $ wire load estimate
 
 * Start circuit

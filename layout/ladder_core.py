@@ -594,10 +594,10 @@ def arrange_capacitors(units, ground, width_limit, pitch):
             members.append(None)
         pair_lists.append([members[index:index + 2] for index in range(0, len(members), 2)])
 
-    # Take the fewest even number of rows that fits the width, at most five columns to a row
+    # Take the fewest even number of rows that fits under the row of cells
     count = 2 * sum(len(pairs) for pairs in pair_lists)
     rows = 2
-    while (math.ceil(count / rows) + 2 > width_limit // pitch or math.ceil(count / rows) > 5 * rows) and rows < count:
+    while math.ceil(count / rows) + 2 > width_limit // pitch and rows < count:
         rows += 2
     columns = math.ceil(count / rows)
 

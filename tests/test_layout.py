@@ -10,7 +10,6 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "layout"))
 
-db = pytest.importorskip("klayout.db", reason="the layout script needs KLayout's Python module")
 import ladder_core  # noqa: E402
 
 FINGER_LINE = re.compile(r"^  (XM[12][PN]) finger (\d+): sa ([\d.]+) um, sb ([\d.]+) um$")
