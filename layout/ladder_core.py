@@ -64,7 +64,6 @@ ROW_ORDER = ["XM4", "XM3", "XM5", "XM2", "XM1"]
 STUB = 330
 TRACK = 300
 TRACK_PITCH = 600
-GROUP_SPACE = 1400
 CHANNEL_START = 1000
 TRUNK = 400
 TRUNK_PITCH = 1000
@@ -473,7 +472,7 @@ def draw_transconductor(layout):
         trunk_x.setdefault(net, []).append(x)
     landings = {x: [] for _, x in trunks}
 
-    # A track ends on its net's trunk; a VSS track on every VSS trunk up to the last
+    # End a track on its net's trunk, and a VSS track on every VSS trunk
     def track_to_trunk(net, y, left):
         canvas.box(MET2, left - 200, y - TRACK // 2, trunk_x[net][-1] + 200, y + TRACK // 2)
         for x in trunk_x[net]:
