@@ -229,7 +229,8 @@ def oriented(device, previous, following):
 
 def swapped(finger, device):
     """The P/N twin of a finger, turned end for end, as the mirror image about the pair's centre line."""
-    return Finger(device.name, TWINS.get(finger.right, finger.right), device.nodes[1], TWINS.get(finger.left, finger.left))
+    left, right = (TWINS.get(net, net) for net in (finger.right, finger.left))
+    return Finger(device.name, left, device.nodes[1], right, finger.length)
 
 
 def plan_pair(first, second):
@@ -248,16 +249,13 @@ def plan_pair(first, second):
     if pair in DUMMY_ENDS:
         if count > 2:
             raise SystemExit(f"{pair}: dummy ends are drawn for one or two fingers a side, not {count}")
-        drain, gate, source = first.nodes[:3]
-        lead = Finger(first.name, drain, gate, source, length)
         if count == 1:
+            lead = Finger(first.name, *first.nodes[:3], length)
             fingers = [lead, swapped(lead, second)]
         else:
-            lead = Finger(first.name, source, gate, drain, length)
-            twin = Finger(second.name, second.nodes[2], second.nodes[1], second.nodes[0], length)
+            lead = Finger(first.name, *first.nodes[2::-1], length)
+            twin = Finger(second.name, *second.nodes[2::-1], length)
             fingers = [lead, twin] + [Finger(f.device, f.right, f.gate, f.left, length) for f in (twin, lead)]
-        for finger in fingers:
-            finger.length = length
         islands = [[Finger("dummy", f.left, f.left, f.left, DUMMY_LENGTH), f,
                     Finger("dummy", f.right, f.right, f.right, DUMMY_LENGTH)] for f in fingers]
         return Row(pair, kind, count, first.size("w"), length, islands)

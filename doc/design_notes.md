@@ -113,3 +113,70 @@ The trim bench ran `.noise` on 20 points a decade from 1 kHz to 250 kHz. A decad
 ## Replica dead at the top codes on a slow, hot die at 1.7 V
 
 On ss transistors with low passives at 85 C and 1.7 V the replica stops from code 18 upwards and the filter's edge peaks at code 20 (`make code-sweep`, `doc/code_sweep.csv`). The constant-gm reference raises the current there, and at code 18 each cell carries 25/12 of the current at the searched code 5, so the loads, the pairs and the tails share too little of the supply. The search is not hurt: its first trial, code 16, runs at 346.9 kHz, far above the target, so the top bit clears and no code above 16 is tried. Three attempts are recorded. (1) The g/I change of the section on the dead replica at trial code 16, with 32/6 um loads and a 2 x 8 um VCM pair, moved the first dead code from 16 to 18; it is the design as built. (2) A lower g/I still (M1 6/6 um at 1.3 uA) gave more headroom but THD at 450 mVpp of -33 dBc at tt. (3) Every 32 um PMOS of the cell loads, the mirror's diode and the BN and VCM stacks widened to 48 um, in a copy of the design, moved the first dead code to 21 and the edge's peak to code 24, at searched code 5 with edge over replica 0.9626 (`make code-sweep CODE_SWEEP_POINTS=ss_low_hot_1v7`). One and a half times the load width bought three codes, 28 against 25 units of current, because the pairs and tails share the drop; code 31 asks for 38 units. A design that runs to code 31 there needs another bias law, such as a reference whose current stops rising on a low-resistor die, not wider devices. Attempt 3 was not taken in, since it adds load capacitance and area for no change to any row; the row stands unmet with the built design's figure, first dead code 18.
+
+## Drawn core in common centroid
+
+The first drawn core placed its eight cells unmirrored in netlist order, with every cell's P devices on the left, so a gradient along the row moved every cell's output the same way. layout/ladder_core.py now places the cells by a floorplan table of slots and orientations, and prints for every node the centroid of the device terminals on each side and how many of them lie left or right of their twins. A cell wired crosswise (XT1, XG21, XG32 and XT3 take a node's N side on INP) counts with the opposite sign, so the orientations follow from the wiring: XIN1, XG21, XG23 and XG32 are drawn as is, XIN2, XT1, XG12 and XT3 mirrored. The order below then puts every node's centroid within 0.5 um of the row's centre. The example order with two mirrored halves (XIN1 XT1 XG21 XG12, then XG32 XG23 XT3 XIN2 mirrored) leaves node 1 driven by three cells one way round and one the other, so it was not taken. An exhaustive search over the 40,320 orders with these orientations found no order of two mirrored halves that brings every node's centroid closer than 12 um to the centre.
+
+| Slot | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| Cell | XG23 | XG12 | XIN1 | XT1 | XT3 | XIN2 | XG21 | XG32 |
+| Mirrored | no | yes | no | yes | yes | yes | no | no |
+
+| Node | Landed order, P-N centroid | This order, P-N centroid | This order, node centroid | Terminals left/right of their twins |
+|---|---|---|---|---|
+| IN | -5.11 um | 0 | 0 | 3/3 |
+| N1 | -2.92 um | 0 | -0.27 um | 11/11 |
+| N2 | -2.30 um | 0 | +0.42 um | 7/7 |
+| OUT | -0.11 um | 0 | 0 | 7/7 |
+
+The landed order's figures come from the script's report run with the landed table (every cell unmirrored, in netlist order) and the new cell.
+
+## Input and degeneration pairs on equal diffusion
+
+The M1P fingers sat on lone islands (sa = sb = 0.36 um) while the M1N fingers shared their drain (sa = 0.36 um, sb = 6.72 um), and M2P and M2N shared one island, each with 0.36 um on one side and 12.72 um on the other. A scratch ngspice deck with the kit's nfet_01v8 at 1.15 uA a finger (w=1.7, l=6, tt, 27 C) gives 1.713 mV between the two M1 arrangements, the figure that the review found. Every finger of M1 and M2 now has an island of its own with a 0.65 um dummy gate at each end, and the script prints sa = sb = 1.37 um for all six fingers, so the P and N devices see the same stress. In the same deck a finger at 1.37/1.37 um sits 1.21 mV below a lone one, the same for both sides. M1 stays ABBA in the order of its islands. M2 has one finger a side in the schematic, so it is drawn AB as two islands, and the mirrored cells pair every M2P with an M2N on the other side of the row. Drawing M2 ABBA within a cell would need two fingers or a series split in cells/gm_kj.spice, which would move the cell's current, its replica copies and every figure, and was not done. The input pair is now the top row, farthest from the load well, with the degeneration pair below it.
+
+Note that a dummy has its gate and both sides on the net beside it. Dummies with the gate on VSS and both sides on one net were tried first, and LVS counted 22 more nfet_01v8 in the layout than in the schematic (parallel devices merged), because it drops only a fully shorted device. The first dummies were 0.5 um long, which put the gate's metal 1 stub 0.10 um from the diffusion's (met1.2 and m1.2 in both DRC decks), so they are 0.65 um long.
+
+## P and N coupling of the extracted core
+
+`make coupling` extracts the core and runs tools/coupling.py, which prints for every node the capacitance of its P and N sides to each other net, the N side's partner being the P side's partner's twin, and the largest difference as a share of the node's wiring. natal_ladder joins each sense pair to its node, so a node is counted with its sense nets. The first drawn core coupled the sense line S1N to BN by 26.5 fF, because SENSEN ran beside BN in every cell's trunk order, and N1N to N2P by 20.3 fF, because the two were neighbours in every channel of the capacitor array.
+
+Every channel, in the cells, under them and in the array, now keeps each P net beside its twin and every pair between VSS shields, BN sits with the other bias lines between shields, and every track of a cell's row runs the row's full width, so a net on the outer fingers of ABBA has no longer track than its twin. The capacitor array now spans the row of cells as two rows of 33 units in a ring of dummies, so the empty corner below the cells is gone (472 x 179 um against 350 x 217 um).
+
+| Node | Landed: wiring P / N (fF) | Landed: worst pair, P-N | Landed: share | Redrawn: wiring P / N (fF) | Redrawn: worst pair, P-N | Redrawn: share |
+|---|---|---|---|---|---|---|
+| IN | 47.4 / 49.0 | cell nets, -5.05 fF | 10.48% | 98.1 / 99.3 | VSS, -0.92 fF | 0.93% |
+| N1 | 411.5 / 404.9 | BN, -26.80 fF | 6.56% | 528.1 / 535.4 | N2N / N2P, -2.04 fF | 0.38% |
+| N2 | 283.6 / 284.1 | VSS, -24.90 fF | 8.77% | 406.4 / 410.7 | OUTN / OUTP, -3.64 fF | 0.89% |
+| OUT | 328.8 / 335.2 | VSS, -17.63 fF | 5.31% | 447.4 / 447.9 | N2N / N2P, +3.64 fF | 0.81% |
+
+Both columns come from `signoff extract signoff/ladder_core.toml ladder_core` on the landed and on the redrawn layout. The shields, the dummies and the longer row add about a third to each node's wiring.
+
+## Replica wire loads and target after the redraw
+
+The replica's wire loads stand for the core's node wiring, and they were taken again by the rule that gave the first ones: the extracted core's node 2 (14 units) to VSS, VDD, BN and BP on each side and across, scaled to the replica's 12 units. The landed core gives 117 and 87 fF by this rule, which were set as 120 and 90 fF. The redrawn core gives 205.8 and 118.6 fF, set as 205 and 120 fF.
+
+`make code-sweep CODE_SWEEP_POINTS=tt SWEEP_JOBS=2` on the redrawn core (ladder_core extracted, replica schematic) then gives these codes near the search's result at tt.
+
+| Code | Replica (kHz) | Count | Edge (kHz) | Edge / replica |
+|---|---|---|---|---|
+| 12 | 251.53 | 508 | 243.44 | 0.9678 |
+| 13 | 258.33 | 495 | 250.25 | 0.9687 |
+| 14 | 264.92 | 483 | 256.58 | 0.9685 |
+
+The count at a 250 kHz edge is 512 times the ratio, 495.97 at code 13, and the controller counts whole clock periods, so the target is 495 (the landed core's ratio of 0.9663 gave 494 by the same rule). Only tt was swept again. The table of the section "Crossings and code sweep of this revision" and doc/code_sweep.csv are of the landed core, and the crossings were not run on the redrawn one.
+
+`signoff run signoff/ladder_core.toml -j 2` ends SIGNOFF PASS on the redrawn core, with DRC clean in KLayout and Magic, LVS matched, and the plate-order fault caught by LVS. Its trim bench (ladder_core extracted, code searched at each corner) gives these figures.
+
+| Corner | Code | Edge (kHz) | Untrimmed edge (kHz) | Common-mode margin (deg) | Noise (uVrms) | THD at 450 mVpp (dBc) |
+|---|---|---|---|---|---|---|
+| tt | 13 | 250.25 | 236.51 | 86.4 | 139.50 | -47.95 |
+| ss_cold | 21 | 250.45 | 195.37 | 87.6 | 125.32 | -45.16 |
+| ff_hot | 6 | 249.01 | 291.67 | 79.9 | 157.07 | -49.25 |
+
+`signoff sim signoff/natal_ladder.toml trim --corner tt --samples 0 --out build/trim_tt` (ladder_core extracted, every other block the schematic) searches code 13 and gives an edge of 250.25 kHz, a common-mode margin of 86.4 deg, 139.5 uVrms of noise, -58.78 dBc of THD at 300 mVpp and 80.7 uW. Every gating row that it runs at tt is met.
+
+## Untrimmed edge below its window at tt
+
+The stretch row edge_untrimmed, the edge at code 11 before trim, was 241.8 kHz at tt on the landed core and is 236.5 kHz on the redrawn one (trim bench at tt, ladder_core extracted), below its window of 237.5 to 262.5 kHz. The shields, the full-width tracks and the longer row add about 100 fF to each side of a node, and the dummies on the output nets add gate and junction capacitance that the wiring figure does not show, so the core runs 2.2% slower at a fixed code. The trimmed edge is not hurt, because the replica's loads and the target were taken again. Taking the added wiring out of the node capacitors of cells/ladder_core.spice, as their sizing already takes out the cells' own capacitance, would restore the untrimmed edge. That change moves every figure of the design and was not made here, so the row stands missed at tt. It gates nothing, and it already lay outside its window at the four other sign-off corners.
