@@ -116,7 +116,7 @@ On ss transistors with low passives at 85 C and 1.7 V the replica stops from cod
 
 ## Drawn core in common centroid
 
-The first drawn core placed its eight cells unmirrored in netlist order, with every cell's P devices on the left, so a gradient along the row moved every cell's output the same way. layout/ladder_core.py now places the cells by a floorplan table of slots and orientations, and prints for every node the centroid of the device terminals on each side and how many of them lie left or right of their twins. A cell wired crosswise (XT1, XG21, XG32 and XT3 take a node's N side on INP) counts with the opposite sign, so the orientations follow from the wiring: XIN1, XG21, XG23 and XG32 are drawn as is, XIN2, XT1, XG12 and XT3 mirrored. The order below then puts every node's centroid within 0.5 um of the row's centre. The example order with two mirrored halves (XIN1 XT1 XG21 XG12, then XG32 XG23 XT3 XIN2 mirrored) leaves node 1 driven by three cells one way round and one the other, so it was not taken. An exhaustive search over the 40,320 orders with these orientations found no order of two mirrored halves that brings every node's centroid closer than 12 um to the centre.
+The first drawn core placed its eight cells unmirrored in netlist order, with every cell's P devices on the left, so a gradient along the row moved every cell's output the same way. layout/ladder_core.py now places the cells by a floorplan table of slots and orientations, and prints for every node the centroid of the device terminals on each side and how many of them lie left or right of their twins. A cell wired crosswise (XT1, XG21, XG32 and XT3 take a node's N side on INP) counts with the opposite sign, so the orientations follow from the wiring: XIN1, XG21, XG23 and XG32 are drawn as is, XIN2, XT1, XG12 and XT3 mirrored. The order below then puts every node's centroid within 0.5 um of the row's centre. An order of two mirrored halves such as XIN1 XT1 XG21 XG12 with XG32 XG23 XT3 XIN2 mirrored leaves node 1 driven by three cells one way round and one the other. An exhaustive search over the 40,320 orders with these orientations found no order of two mirrored halves that brings every node's centroid closer than 12 um to the centre.
 
 | Slot | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
@@ -134,7 +134,7 @@ The landed order's figures come from the script's report run with the landed tab
 
 ## Input and degeneration pairs on equal diffusion
 
-The M1P fingers sat on lone islands (sa = sb = 0.36 um) while the M1N fingers shared their drain (sa = 0.36 um, sb = 6.72 um), and M2P and M2N shared one island, each with 0.36 um on one side and 12.72 um on the other. A scratch ngspice deck with the kit's nfet_01v8 at 1.15 uA a finger (w=1.7, l=6, tt, 27 C) gives 1.713 mV between the two M1 arrangements, the figure that the review found. Every finger of M1 and M2 now has an island of its own with a 0.65 um dummy gate at each end, and the script prints sa = sb = 1.37 um for all six fingers, so the P and N devices see the same stress. In the same deck a finger at 1.37/1.37 um sits 1.21 mV below a lone one, the same for both sides. M1 stays ABBA in the order of its islands. M2 has one finger a side in the schematic, so it is drawn AB as two islands, and the mirrored cells pair every M2P with an M2N on the other side of the row. Drawing M2 ABBA within a cell would need two fingers or a series split in cells/gm_kj.spice, which would move the cell's current, its replica copies and every figure, and was not done. The input pair is now the top row, farthest from the load well, with the degeneration pair below it.
+The M1P fingers sat on lone islands (sa = sb = 0.36 um) while the M1N fingers shared their drain (sa = 0.36 um, sb = 6.72 um), and M2P and M2N shared one island, each with 0.36 um on one side and 12.72 um on the other. A scratch ngspice deck with the kit's nfet_01v8 at 1.15 uA a finger (w=1.7, l=6, tt, 27 C) gives 1.713 mV of VGS between the two M1 arrangements at the same current. Every finger of M1 and M2 now has an island of its own with a 0.65 um dummy gate at each end, and the script prints sa = sb = 1.37 um for all six fingers, so the P and N devices see the same stress. In the same deck a finger at 1.37/1.37 um sits 1.21 mV below a lone one, the same for both sides. M1 stays ABBA in the order of its islands. M2 has one finger a side in the schematic, so it is drawn AB as two islands, and the mirrored cells pair every M2P with an M2N on the other side of the row. Drawing M2 ABBA within a cell would need two fingers or a series split in cells/gm_kj.spice, which would move the cell's current, its replica copies and every figure, and was not done. The input pair is now the top row, farthest from the load well, with the degeneration pair below it.
 
 Note that a dummy has its gate and both sides on the net beside it. Dummies with the gate on VSS and both sides on one net were tried first, and LVS counted 22 more nfet_01v8 in the layout than in the schematic (parallel devices merged), because it drops only a fully shorted device. The first dummies were 0.5 um long, which put the gate's metal 1 stub 0.10 um from the diffusion's (met1.2 and m1.2 in both DRC decks), so they are 0.65 um long.
 
@@ -146,18 +146,18 @@ Every channel, in the cells, under them and in the array, now keeps each P net b
 
 | Node | Landed: wiring P / N (fF) | Landed: worst pair, P-N | Landed: share | Redrawn: wiring P / N (fF) | Redrawn: worst pair, P-N | Redrawn: share |
 |---|---|---|---|---|---|---|
-| IN | 47.4 / 49.0 | cell nets, -5.05 fF | 10.48% | 98.1 / 99.3 | VSS, -0.92 fF | 0.93% |
+| IN | 47.4 / 49.0 | nets inside XIN1 and XIN2, -5.05 fF | 10.48% | 98.1 / 99.3 | VSS, -0.92 fF | 0.93% |
 | N1 | 411.5 / 404.9 | BN, -26.80 fF | 6.56% | 528.1 / 535.4 | N2N / N2P, -2.04 fF | 0.38% |
 | N2 | 283.6 / 284.1 | VSS, -24.90 fF | 8.77% | 406.4 / 410.7 | OUTN / OUTP, -3.64 fF | 0.89% |
 | OUT | 328.8 / 335.2 | VSS, -17.63 fF | 5.31% | 447.4 / 447.9 | N2N / N2P, +3.64 fF | 0.81% |
 
-Both columns come from `signoff extract signoff/ladder_core.toml ladder_core` on the landed and on the redrawn layout. The shields, the dummies and the longer row add about a third to each node's wiring.
+Both come from `make coupling` on the landed and on the redrawn layout. The shields, the full-width tracks and the longer row add 29% to 44% to each node's wiring.
 
 ## Replica wire loads and target after the redraw
 
 The replica's wire loads stand for the core's node wiring, and they were taken again by the rule that gave the first ones: the extracted core's node 2 (14 units) to VSS, VDD, BN and BP on each side and across, scaled to the replica's 12 units. The landed core gives 117 and 87 fF by this rule, which were set as 120 and 90 fF. The redrawn core gives 205.8 and 118.6 fF, set as 205 and 120 fF.
 
-`make code-sweep CODE_SWEEP_POINTS=tt SWEEP_JOBS=2` on the redrawn core (ladder_core extracted, replica schematic) then gives these codes near the search's result at tt.
+The code sweep at tt on the redrawn core (ladder_core extracted, replica schematic) then gives these codes near the search's result. It was run as `make code-sweep CODE_SWEEP_POINTS=tt SWEEP_JOBS=2` runs it, with `tools/code_sweep.py run --jobs 2 --points tt --csv build/code_sweep/tt.csv`, so that doc/code_sweep.csv keeps the sweep of all five points.
 
 | Code | Replica (kHz) | Count | Edge (kHz) | Edge / replica |
 |---|---|---|---|---|
