@@ -6,7 +6,7 @@
 module natal_ladder_ctrl #(
   // 16 MHz periods over eight replica periods at the 250 kHz edge, from the typical
   // corner's ratio of edge to replica frequency; the benches take it from benches/trim_target.spice
-  parameter int TARGET = 494
+  parameter int TARGET = 495
 ) (
   input  wire logic       clk,
   input  wire logic       rst_n,
