@@ -129,7 +129,7 @@ On ff_hot, with node 2's sense lines broken and nodes 1 and 3 closed, Tian's loo
 
 ## Schematic margin without wire loads
 
-The schematic core carries no wire loads since the core was drawn, and its MIM model has no bottom plate. With no wire loads at all, node 2's margin reads 61.9 deg on ff_hot at code 6 and 69.3 deg at tt at code 12, against 77.0 and 84.4 deg on the extracted core (the cm_schematic deck run with `benches/cm/core_wires.inc` left out). The extraction shows 240 to 335 fF of wiring and bottom plate on each node side. The bench's wire estimates keep the wiring and leave out the bottom plates (about 4.7 fF a unit, from a fit of each node's capacitance to ground against its count of bottom plates), and with them node 2 reads 76.3 deg on ff_hot and 84.5 deg at tt.
+The schematic core carries no wire loads since the core was drawn, and its MIM model has no bottom plate. With no wire loads at all, node 2's margin reads 61.9 deg on ff_hot at code 6 and 69.3 deg at tt at code 12, against 77.0 and 84.4 deg on the extracted core (the cm_schematic deck run with `benches/cm/core_wires.inc` left out). The extraction shows 240 to 335 fF of wiring and bottom plate on each node side. The bench's wire estimates keep the wiring and leave out the bottom plates (about 4.7 fF a unit, from a fit of each node's capacitance to ground against its count of bottom plates), and with them node 2 read 76.3 deg on ff_hot and 84.5 deg at tt on the first drawn core's estimates. The redrawn core carries about 70 fF more on each node side and 20 to 50 fF more on each sense line, and with its estimates (250, 205 and 200 fF on the nodes, 75, 75 and 50 fF on the sense lines) the worst node reads 82.4 deg on ff_hot at code 6 and 88.4 deg at tt at code 13 (`signoff sim signoff/natal_ladder.toml cm_schematic --corner ff_hot`, and tt).
 
 ## Drawn core in common centroid
 
