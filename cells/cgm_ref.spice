@@ -17,8 +17,9 @@ XMN4 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.5
 XMN5 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Reference resistor
-* 426 squares, 138 kohm at tt, for 1.47 uA out. MN1 runs near 0.23 V overdrive with gm near 1/R.
-XR1 RS VSS VSS sky130_fd_pr__res_high_po w=0.69 l=294
+* 416 squares, 135 kohm at tt, for 1.54 uA out. MN1 runs near 0.23 V overdrive with gm near 1/R.
+* The length centres the crossings' searched codes in the code range with the drawn core's wiring.
+XR1 RS VSS VSS sky130_fd_pr__res_high_po w=0.69 l=287
 
 * Start-up kick
 * The supply ramp couples KICK high, so MS1 pulls PG down and the mirror turns on.

@@ -197,3 +197,7 @@ The count at a 250 kHz edge is 512 times the ratio, 495.97 at code 13, and the c
 ## Untrimmed edge below its window at tt
 
 The stretch row edge_untrimmed, the edge at code 11 before trim, was 241.8 kHz at tt on the landed core and is 236.5 kHz on the redrawn one (trim bench at tt, ladder_core extracted), below its window of 237.5 to 262.5 kHz. The shields, the full-width tracks and the longer row add about 100 fF to each side of a node, and the dummies on the output nets add gate and junction capacitance that the wiring figure does not show, so the core runs 2.2% slower at a fixed code. The trimmed edge is not hurt, because the replica's loads and the target were taken again. Taking the added wiring out of the node capacitors of cells/ladder_core.spice, as their sizing already takes out the cells' own capacitance, would restore the untrimmed edge. That change moves every figure of the design and was not made here, so the row stands missed at tt. It gates nothing, and it already lay outside its window at the four other sign-off corners.
+
+## Codes moved up by the redrawn core's wiring
+
+The redrawn core carries about 120 fF more on each node side than the first one, and the replica's loads were raised to match, so every die searched a higher code. At tt the search found code 13 in place of 12 and the untrimmed edge at code 11 fell to 236.5 kHz. On a slow die with high passives at 85 C and 1.7 V, the point that sets the top of the range, the search found code 29, the last code that row code_slow_hot accepts, where the first drawn core needed 27 (`make crossings`, stopped after 18 points). The reference resistor was shortened from 294 to 287 um, which raises the reference current by about 5% and the edge at a fixed code by about 2.8%. The trim bench then finds code 12 at tt (edge 248.88 kHz, untrimmed 241.92 kHz, 80.2 uW) and code 27 on the slow, hot die (`signoff sim signoff/natal_ladder.toml trim --corner tt`, and `--corner ss_cold`, whose row code_slow_hot moves it to 85 C; ladder_core extracted). The target is unchanged, because the edge-to-replica ratio does not depend on where the code lands.
