@@ -2,7 +2,11 @@
 
 .PHONY: model-params
 
-# Model bench at the sign-off corners and the 36 crossings; writes model/params/ and
-# doc/model_crossings.csv. It depends on all because the core is simulated from its GDS.
+# Model bench at the sign-off corners, the trim points and the 36 crossings, and its block
+# runs alone at the field points; writes model/params/ and doc/model_crossings.csv. MODEL_POINTS
+# names a few points to run again. It depends on all because the core is simulated from its GDS.
+MODEL_POINTS ?=
+
 model-params: all
-	$(PYTHON) tools/model_sweep.py --jobs $(SWEEP_JOBS) --command 'make model-params'
+	$(PYTHON) tools/model_sweep.py --jobs $(SWEEP_JOBS) --points "$(strip $(MODEL_POINTS))" \
+	  --command 'make model-params$(if $(strip $(MODEL_POINTS)), MODEL_POINTS="$(strip $(MODEL_POINTS))")'

@@ -17,9 +17,6 @@ module natal_ladder_model #(
 
   localparam real TWO_PI = 6.283185307179586;
 
-  // Coded bias: a cell carries ALWAYS_ON_UNITS + code mirror units
-  localparam int ALWAYS_ON_UNITS = 7;
-
   // Ladder connections
   // Node 1 takes the outputs of the two input cells, its termination and the
   // gyrator half from node 2, and the inputs of its termination and the
@@ -34,16 +31,17 @@ module natal_ladder_model #(
     return 2;
   endfunction
 
-  // Replica nodes
-  // Twelve core units across each node, 120 fF of wire to VSS on each side and
-  // 90 fF across (150 fF differential), and one kick unit on each side of node Q.
-  localparam int  REPLICA_UNITS = 12;
-  localparam real REPLICA_WIRE_F = 150e-15;
-  localparam real REPLICA_KICK_UNITS = 0.5;
+  // Replica settling after a code change
+  // The frequency relaxes to the new code's value with this time constant. The whole
+  // circuit's run at tt (function bench, five code changes of the search) gave 0.8 to
+  // 1.5 us, the longer ones after the current fell.
+  localparam real SETTLE_TAU_NS = 1100.0;
+  localparam real PHASE_STEP_NS = 50.0;
 
   // Parameters of one corner, from the block runs
   string corner = "";
-  real   unit_current_a;       // cell current for each mirror unit
+  localparam int CODES = 32;
+  real   mirror_current [0:CODES-1];  // cell current at each code
   real   gm_delay_s;           // excess phase of g, as a delay
 
   // Cell against its current, as the block run tabulates it at the mirror's 32 currents
@@ -59,12 +57,18 @@ module natal_ladder_model #(
   real   wire_f    [1:3][0:3]; // the same, from the extracted core's wiring and the load
   real   vcm_v;
   real   replica_factor;       // replica frequency over its small-signal g / 2 pi C
+  logic  has_replica;          // a field point's file leaves the replica out
+  int    replica_last_code;    // highest code at which the replica runs
+  real   replica_start_periods;  // first edge after TUNE rises, in periods
+  real   replica_units_out;    // MIM units across node OUT, differential
+  real   replica_units_q;
+  real   replica_wire_out_f;   // wiring of node OUT, differential
+  real   replica_wire_q_f;
 
   // Die-to-die and mismatch terms, 1 on a nominal die
   real   die_current_scale = 1.0;  // reference and mirror
   real   die_replica_scale = 1.0;  // replica frequency against the filter's edge
   logic  replica_dead = 1'b0;
-  real   replica_start_ns = 5000.0;
 
   // Code at which the time-domain matrices were last taken
   logic [4:0] applied_code = 5'bx;
@@ -75,14 +79,21 @@ module natal_ladder_model #(
     int              fd;
     int              fields;
     int              count;
+    int              replica_count;
     int              points;
+    int              mirrors;
+    int              code;
+    real             current;
     string           line;
     logic [8*24-1:0] key;
     real             value;
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "natal_ladder_model: cannot open %s", path);
     count = 0;
+    replica_count = 0;
     points = 0;
+    mirrors = 0;
+    for (int index = 0; index < CODES; index++) mirror_current[index] = 0.0;
     for (int row = 1; row <= 3; row++)
       for (int column = 0; column <= 3; column++) begin
         mim_units[row][column] = 0.0;
@@ -94,6 +105,14 @@ module natal_ladder_model #(
       if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
       if (line.substr(0, 6) == "corner ") begin
         corner = line.substr(7, line.len() - 2);
+        continue;
+      end
+      if (line.substr(0, 6) == "mirror ") begin
+        fields = $sscanf(line, "mirror %d %f", code, current);
+        if (fields != 2 || code < 0 || code >= CODES || current <= 0.0 || mirror_current[code] != 0.0)
+          $fatal(1, "natal_ladder_model: unparsed or repeated mirror line in %s: %s", path, line);
+        mirror_current[code] = current;
+        mirrors++;
         continue;
       end
       if (line.substr(0, 4) == "cell ") begin
@@ -112,11 +131,16 @@ module natal_ladder_model #(
       fields = $sscanf(line, "%s %f", key, value);
       if (fields != 2) $fatal(1, "natal_ladder_model: unparsed line in %s: %s", path, line);
       count++;
-      if      (key == "unit_current_a")   unit_current_a = value;
-      else if (key == "gm_delay_s")       gm_delay_s = value;
+      if      (key == "gm_delay_s")       gm_delay_s = value;
       else if (key == "unit_cap_f")       unit_cap_f = value;
       else if (key == "vcm_v")            vcm_v = value;
-      else if (key == "replica_factor")   replica_factor = value;
+      else if (key == "replica_factor")        begin replica_factor = value;         replica_count++; end
+      else if (key == "replica_last_code")     begin replica_last_code = int'(value); replica_count++; end
+      else if (key == "replica_start_periods") begin replica_start_periods = value;  replica_count++; end
+      else if (key == "replica_units_out")     begin replica_units_out = value;      replica_count++; end
+      else if (key == "replica_units_q")       begin replica_units_q = value;        replica_count++; end
+      else if (key == "replica_wire_out_f")    begin replica_wire_out_f = value;     replica_count++; end
+      else if (key == "replica_wire_q_f")      begin replica_wire_q_f = value;       replica_count++; end
       else if (key == "mim_units_11")     mim_units[1][1] = value;
       else if (key == "mim_units_22")     mim_units[2][2] = value;
       else if (key == "mim_units_33")     mim_units[3][3] = value;
@@ -138,20 +162,30 @@ module natal_ladder_model #(
       else $fatal(1, "natal_ladder_model: unknown parameter %0s in %s", key, path);
     end
     $fclose(fd);
-    if (count != 23)
-      $fatal(1, "natal_ladder_model: %s holds %0d of the 23 parameters", path, count);
+    // A field point's file holds the ladder's 21 parameters and none of the replica's 7
+    has_replica = (replica_count != 0);
+    if (count != (has_replica ? 28 : 21) || (has_replica && replica_count != 7))
+      $fatal(1, "natal_ladder_model: %s holds %0d parameters, %0d of the replica's 7, not 28 or 21 and none",
+             path, count, replica_count);
+    if (mirrors != CODES)
+      $fatal(1, "natal_ladder_model: %s holds %0d of the %0d mirror rows", path, mirrors, CODES);
     if (points != CELL_POINTS)
       $fatal(1, "natal_ladder_model: %s holds %0d of the %0d cell rows", path, points, CELL_POINTS);
     if (corner == "")
       $fatal(1, "natal_ladder_model: %s names no corner", path);
-    if (unit_current_a <= 0.0 || unit_cap_f <= 0.0 || replica_factor <= 0.0)
-      $fatal(1, "natal_ladder_model: %s has a non-positive current, capacitance or factor", path);
+    if (unit_cap_f <= 0.0)
+      $fatal(1, "natal_ladder_model: %s has a non-positive unit capacitance", path);
+    if (has_replica && (replica_factor <= 0.0 || replica_units_out <= 0.0 || replica_units_q <= 0.0
+                        || replica_start_periods <= 0.0))
+      $fatal(1, "natal_ladder_model: %s has a non-positive replica capacitance, factor or start", path);
+    if (has_replica && (replica_last_code < -1 || replica_last_code >= CODES))
+      $fatal(1, "natal_ladder_model: %s gives replica_last_code %0d", path, replica_last_code);
     applied_code = 5'bx;
   endtask
 
-  // Mirror law
+  // Cell current, as the mirror's block run gives it at each code
   function automatic real cell_current(input int code);
-    return die_current_scale * unit_current_a * (ALWAYS_ON_UNITS + code);
+    return die_current_scale * mirror_current[code];
   endfunction
 
   // Cell against its current
@@ -336,13 +370,23 @@ module natal_ladder_model #(
     return $sqrt(low * high);
   endfunction
 
-  // Replica frequency: two integrators on equal nodes
+  // Replica frequency: two integrators, each node loaded by one cell's output and the other's input
   function automatic real replica_hz(input int code);
     real current, node_out, node_q;
+    if (!has_replica) $fatal(1, "natal_ladder_model: %s is a field point, which holds no replica", corner);
     current = cell_current(code);
-    node_out = REPLICA_UNITS * unit_cap_f + REPLICA_WIRE_F + cell_cout(current) + cell_cin(current);
-    node_q = node_out + REPLICA_KICK_UNITS * unit_cap_f;
+    node_out = replica_units_out * unit_cap_f + replica_wire_out_f + cell_cout(current) + cell_cin(current);
+    node_q = replica_units_q * unit_cap_f + replica_wire_q_f + cell_cout(current) + cell_cin(current);
     return die_replica_scale * replica_factor * cell_gm(current) / (TWO_PI * $sqrt(node_out * node_q));
+  endfunction
+
+  // Replica dead above its last running code
+  // The limit is a current, halfway between the block run's last running code and the
+  // next, so a die with a higher current loses its replica at a lower code.
+  function automatic logic replica_runs(input int code);
+    if (replica_last_code >= CODES - 1) return 1'b1;
+    if (replica_last_code < 0) return 1'b0;
+    return cell_current(code) < $sqrt(mirror_current[replica_last_code] * mirror_current[replica_last_code + 1]);
   endfunction
 
   // Time-domain ladder
@@ -394,21 +438,67 @@ module natal_ladder_model #(
   end
 
   // Replica and comparator
-  // The comparator's output toggles at the replica frequency of the code applied at
-  // each half period, from replica_start_ns after TUNE rises until TUNE falls.
+  // The comparator's output rises at each whole cycle of the replica's phase and falls
+  // at each half. The first rising edge comes replica_start_periods after TUNE rises.
+  // After a code change the frequency relaxes to the new code's value, and the phase
+  // is integrated over 50 ns steps, so a new code takes effect within one step. A dead
+  // code stops the replica at its next falling edge, and only a new rise of TUNE
+  // starts it again, as the kick does in the circuit.
+  real        replica_phase;
+  real        settle_from_hz;
+  real        settle_to_hz;
+  realtime    settle_start;
+  logic [4:0] replica_code;
+
+  function automatic real settled_share(input realtime since);
+    return $exp(-since / SETTLE_TAU_NS);
+  endfunction
+
   initial begin : replica
-    real half_ns;
+    real     advance, step_ns, share_ns, crossing;
+    realtime now;
     forever begin
       osc = 1'b0;
       wait (tune === 1'b1);
-      #(replica_start_ns);
-      while (tune === 1'b1 && !replica_dead) begin
-        half_ns = 0.5e9 / replica_hz(trim);
-        osc = 1'b1;
-        #(half_ns);
-        osc = 1'b0;
-        #(half_ns);
+      #(replica_start_periods * 1.0e9 / replica_hz(trim));
+      replica_code = trim;
+      settle_from_hz = replica_hz(trim);
+      settle_to_hz = settle_from_hz;
+      settle_start = $realtime;
+      replica_phase = 0.0;
+      if (tune === 1'b1 && !replica_dead && replica_runs(trim)) osc = 1'b1;
+      while (tune === 1'b1 && !replica_dead && (osc === 1'b1 || replica_runs(trim))) begin
+        now = $realtime;
+
+        // Take a new code from the present frequency
+        if (trim !== replica_code) begin
+          settle_from_hz = settle_to_hz + (settle_from_hz - settle_to_hz) * settled_share(now - settle_start);
+          settle_to_hz = replica_hz(trim);
+          settle_start = now;
+          replica_code = trim;
+        end
+
+        // Advance the phase by one step
+        step_ns = PHASE_STEP_NS;
+        advance = 1.0e-9 * (settle_to_hz * step_ns + (settle_from_hz - settle_to_hz) * SETTLE_TAU_NS
+                  * (settled_share(now - settle_start) - settled_share(now - settle_start + step_ns)));
+
+        // Toggle where the phase crosses a half cycle
+        if (replica_phase < 0.5 && replica_phase + advance >= 0.5) crossing = 0.5;
+        else if (replica_phase + advance >= 1.0) crossing = 1.0;
+        else crossing = -1.0;
+        if (crossing > 0.0) begin
+          share_ns = step_ns * (crossing - replica_phase) / advance;
+          #(share_ns);
+          osc = ~osc;
+          #(step_ns - share_ns);
+        end else begin
+          #(step_ns);
+        end
+        replica_phase += advance;
+        if (replica_phase >= 1.0) replica_phase -= 1.0;
       end
+      osc = 1'b0;
       wait (tune !== 1'b1);
     end
   end

@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tools import model_bench, model_fit  # noqa: E402
+from tools import model_bench, model_fit, model_sweep  # noqa: E402
 
 
 def mirror_text(currents, vcm=0.9):
@@ -78,10 +78,29 @@ def test_cell_table_with_equal_currents_fails():
 def test_mirror_error_picks_the_largest_departure(low_code, high_code):
     unit = 1e-7
     currents = {code: unit * (7 + code) for code in range(32)}
+    assert model_fit.law_unit(currents) == pytest.approx(unit)
+    assert model_fit.mirror_error(currents)[0] == pytest.approx(0.0, abs=1e-9)
     currents[low_code] *= 1.03
     currents[high_code] *= 0.95
-    assert model_fit.unit_current(currents) == pytest.approx(unit)
-    assert model_fit.mirror_error_pct(currents, unit) == pytest.approx(5.0)
+    error, code = model_fit.mirror_error(currents)
+    assert code == high_code
+    assert 4.5 < error < 5.5
+
+
+def test_mirror_error_of_a_short_always_on_bank():
+    # Six always-on units where the law counts seven: about 11% low at code 0
+    currents = {code: 1e-7 * (6 + code) for code in range(32)}
+    error, code = model_fit.mirror_error(currents)
+    assert code == 0
+    assert 9 < error < 13
+
+
+def test_mirror_error_of_a_compressed_top():
+    # Each code above 16 gives 0.9 of a unit, which the least-squares unit splits
+    currents = {code: 1e-7 * (7 + code - 0.1 * max(0, code - 16)) for code in range(32)}
+    error, code = model_fit.mirror_error(currents)
+    assert code in (0, 31)
+    assert 1 < error < 4
 
 
 # Nodal capacitance
@@ -114,6 +133,106 @@ def test_capacitance_without_core_or_units_fails():
         model_fit.core_capacitance(core(f"XC1 N1P N1N {UNIT}\nC1 N2P VSS 4q\n"))
 
 
+# Replica nodes
+def replica(body):
+    return ".subckt replica_osc VDD VSS OUTP OUTN BN BP TUNE\n" + body + ".ends replica_osc\n"
+
+
+def test_replica_capacitance_of_the_netlist():
+    values = model_fit.replica_capacitance((ROOT / "cells" / "replica_osc.spice").read_text())
+    assert values["replica_units_out"] == pytest.approx(12.0)
+    assert values["replica_units_q"] == pytest.approx(12.5)
+    assert values["replica_wire_out_f"] > 0
+    assert values["replica_wire_q_f"] > 0
+
+
+def test_replica_capacitance_known_answer():
+    netlist = replica(f"XA OUTP OUTN {UNIT}\nXB QN QP {UNIT}\nXK QP KICKP {UNIT}\n"
+                      "C1 OUTP VSS 100f\nC2 OUTN VSS 60f\nC3 OUTP OUTN 30f\nC4 QP QN 10f\nC5 VSSR VSS 10f\n")
+    values = model_fit.replica_capacitance(netlist)
+    assert values["replica_units_out"] == pytest.approx(1.0)
+    assert values["replica_units_q"] == pytest.approx(1.25)
+    assert values["replica_wire_out_f"] == pytest.approx(30e-15 + 160e-15 / 4)
+    assert values["replica_wire_q_f"] == pytest.approx(10e-15)
+
+
+@pytest.mark.parametrize("body", [
+    "C1 OUTP VSS 100f\n",
+    f"XA OUTP OUTN {UNIT}\n",
+    f"XA OUTP OUTN {UNIT}\nXB QP QN {UNIT}\nC1 OUTP QP 5f\n",
+    f"XA OUTP OUTN {UNIT}\nXB QP QN {UNIT}\nC1 OUTP VSS 5q\n",
+])
+def test_replica_capacitance_rejects(body):
+    with pytest.raises(model_fit.FitError):
+        model_fit.replica_capacitance(replica(body))
+    with pytest.raises(model_fit.FitError):
+        model_fit.replica_capacitance(".subckt other A B\n.ends\n")
+
+
+# Replica sweep
+def square(frequency_hz, start_s, stop_s, step_s=20e-9, threshold=0.9):
+    """Comparator output that rises at start_s and then every period until stop_s."""
+    time = [index * step_s for index in range(int(36e-6 / step_s) + 1)]
+    level = []
+    for moment in time:
+        phase = (moment - start_s) * frequency_hz
+        level.append(1.8 if start_s <= moment < stop_s and phase % 1 < 0.5 else 0.0)
+    return time, level
+
+
+def test_rising_edges_known_answer():
+    edges = model_fit.rising_edges([0, 1, 2, 3, 4], [0, 1, 0, 0.5, 1.5], 0.75)
+    assert edges == pytest.approx([0.75, 3.25])
+
+
+def test_replica_run_frequency_and_start():
+    time, level = square(250e3, 5e-6, 1.0)
+    run = model_fit.replica_run(model_fit.rising_edges(time, level, 0.9), 36e-6)
+    assert run["hz"] == pytest.approx(250e3, rel=2e-3)
+    assert run["start_periods"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_replica_run_dead_stopped_and_dying():
+    assert model_fit.replica_run([], 36e-6) is None
+    assert model_fit.replica_run([6e-6, 10e-6], 36e-6) is None
+    time, level = square(250e3, 5e-6, 20e-6)
+    assert model_fit.replica_run(model_fit.rising_edges(time, level, 0.9), 36e-6) is None
+
+    # Periods that grow faster and faster, as before the replica stops
+    edges = [5e-6]
+    for index in range(10):
+        edges.append(edges[-1] + 3e-6 * (1 + 0.0005 * 2 ** index))
+    assert model_fit.replica_run(edges, 36e-6) is None
+    steady = [5e-6 + 3e-6 * index for index in range(11)]
+    assert model_fit.replica_run(steady, 36e-6)["hz"] == pytest.approx(1 / 3e-6)
+
+    # Periods that grow by less each time, as after TUNE on a slow, hot die
+    settling = [5e-6]
+    for index in range(10):
+        settling.append(settling[-1] + 3e-6 * (1.008 - 0.008 * 0.7 ** index))
+    assert model_fit.replica_run(settling, 36e-6) is not None
+
+
+@pytest.mark.parametrize("runs, last", [
+    ({code: {"hz": 1.0} for code in range(32)}, 31),
+    ({code: ({"hz": 1.0} if code < 18 else None) for code in range(32)}, 17),
+    ({code: ({"hz": 1.0} if 2 < code < 18 or code == 25 else None) for code in range(32)}, 17),
+    ({code: None for code in range(32)}, -1),
+])
+def test_last_running_code(runs, last):
+    assert model_fit.last_running_code(runs) == last
+
+
+def test_replica_factor_is_the_geometric_mean():
+    transistor = {0: 0.98e5, 1: 1.02e5 * 1.1, 2: None}
+    small = {0: 1e5, 1: 1.1e5, 2: 1.2e5}
+    assert model_fit.replica_factor(transistor, small) == pytest.approx(math.sqrt(0.98 * 1.02))
+    with pytest.raises(model_fit.FitError):
+        model_fit.replica_factor({0: None}, small)
+    with pytest.raises(model_fit.FitError):
+        model_fit.replica_factor({3: 1e5}, small)
+
+
 # The model in Icarus
 def butterworth_params(g_s=5e-6, edge_hz=250e3, unit_cap=2e-13):
     """A lossless third-order Butterworth ladder: C1 = C3 = g / w0, L2 as C2 = 2 g / w0.
@@ -124,7 +243,10 @@ def butterworth_params(g_s=5e-6, edge_hz=250e3, unit_cap=2e-13):
     node = g_s / (2 * math.pi * edge_hz) / unit_cap
     params = {key: 0.0 for key in model_fit.KEYS}
     params.update({
-        "unit_current_a": 1e-6 / 19, "unit_cap_f": unit_cap, "vcm_v": 0.9, "replica_factor": 1.0,
+        "unit_cap_f": unit_cap, "vcm_v": 0.9, "replica_factor": 1.0, "replica_last_code": 31,
+        "replica_start_periods": 1.0, "replica_units_out": 12, "replica_units_q": 12.5,
+        "replica_wire_out_f": 150e-15, "replica_wire_q_f": 150e-15,
+        "mirror": [1e-6 / 19 * (7 + code) for code in range(32)],
         "mim_units_11": node, "mim_units_22": 2 * node, "mim_units_33": node,
         "cell": [(current, g_s * current / 1e-6, 0.0, 0.0, 0.0)
                  for current in (0.3e-6 * 1.06 ** step for step in range(32))],
@@ -145,11 +267,19 @@ def test_model_gives_the_butterworth_edge(tmp_path):
     assert rows[12]["edge_hz"] == pytest.approx(250e3, rel=1e-3)
 
 
-def test_model_follows_the_mirror_law(tmp_path):
+def test_model_follows_the_mirror_rows(tmp_path):
     rows = run_model(tmp_path, butterworth_params(), 0, 31)
     # Code 31 carries 38 units against 19 at code 12, so g and the edge double
     assert rows[31]["edge_hz"] == pytest.approx(2 * rows[12]["edge_hz"], rel=1e-3)
     assert rows[0]["edge_hz"] == pytest.approx(7 / 19 * rows[12]["edge_hz"], rel=1e-3)
+
+    # A compressed top row moves only its own code
+    params = butterworth_params()
+    params["mirror"][31] *= 0.9
+    squeezed = run_model(tmp_path, params, 30, 31)
+    assert squeezed[31]["current_a"] == pytest.approx(0.9 * rows[31]["current_a"], rel=1e-6)
+    assert squeezed[31]["edge_hz"] == pytest.approx(0.9 * rows[31]["edge_hz"], rel=2e-3)
+    assert squeezed[30]["edge_hz"] == pytest.approx(rows[30]["edge_hz"], rel=1e-6)
 
 
 def test_model_replica_frequency(tmp_path):
@@ -160,6 +290,13 @@ def test_model_replica_frequency(tmp_path):
     expected = 5e-6 / (2 * math.pi * math.sqrt(node_out * node_q))
     assert rows[12]["replica_hz"] == pytest.approx(expected, rel=1e-6)
 
+    # The wiring follows the parameter file
+    params["replica_wire_out_f"] = params["replica_wire_q_f"] = 2 * 150e-15
+    rows = run_model(tmp_path, params, 12, 12)
+    node_out += 150e-15
+    node_q += 150e-15
+    assert rows[12]["replica_hz"] == pytest.approx(5e-6 / (2 * math.pi * math.sqrt(node_out * node_q)), rel=1e-6)
+
 
 def test_model_rejects_missing_unknown_and_garbled_parameters(tmp_path):
     params = butterworth_params()
@@ -167,12 +304,18 @@ def test_model_rejects_missing_unknown_and_garbled_parameters(tmp_path):
     model_fit.write_params(params, path, "test", "test parameters")
     lines = path.read_text().splitlines()
     cells = [line for line in lines if line.startswith("cell ")]
+    mirrors = [line for line in lines if line.startswith("mirror ")]
     (tmp_path / "short.txt").write_text("\n".join(line for line in lines if not line.startswith("gm_delay_s")))
     (tmp_path / "unknown.txt").write_text("\n".join(lines + ["gm_offset 1.0"]))
     (tmp_path / "garbled.txt").write_text("\n".join(lines).replace("unit_cap_f ", "unit_cap_f x"))
     (tmp_path / "few_cells.txt").write_text("\n".join(line for line in lines if line != cells[5]))
     (tmp_path / "falling.txt").write_text("\n".join(lines).replace(cells[5], cells[4]))
-    for name in ("short.txt", "unknown.txt", "garbled.txt", "few_cells.txt", "falling.txt", "absent.txt"):
+    (tmp_path / "few_mirrors.txt").write_text("\n".join(line for line in lines if line != mirrors[7]))
+    (tmp_path / "twice.txt").write_text("\n".join(lines).replace(mirrors[7], mirrors[6]))
+    (tmp_path / "last_code.txt").write_text("\n".join(
+        "replica_last_code 32" if line.startswith("replica_last_code") else line for line in lines))
+    for name in ("short.txt", "unknown.txt", "garbled.txt", "few_cells.txt", "falling.txt", "absent.txt",
+                 "few_mirrors.txt", "twice.txt", "last_code.txt"):
         with pytest.raises(model_bench.BenchError):
             model_bench.run_model(tmp_path, tmp_path / name, 12, 12)
 
@@ -256,7 +399,168 @@ def test_search_circuit_needs_one_ordered_block(text):
         model_bench.search_circuit(text)
 
 
+def test_compared_codes_take_every_running_code_and_the_ends():
+    runs = {code: ({"hz": 1.0} if code < 18 else None) for code in range(32)}
+    assert model_bench.compared_codes(runs, {16: 400, 8: 500}, 5) == list(range(18)) + [31]
+    runs = {code: ({"hz": 1.0} if 3 < code < 10 else None) for code in range(32)}
+    assert model_bench.compared_codes(runs, {16: 400, 28: 500}, 20) == [0, *range(4, 10), *range(16, 25), 28, 31]
+
+
+@pytest.mark.parametrize("first, second", [(500, 510), (510, 500)])
+def test_replica_errors_by_code(first, second):
+    rows = {12: {"replica_hz": 8 * 16e6 / 505}, 13: {"replica_hz": 8 * 16e6 / 505}}
+    errors = model_bench.replica_errors(rows, {12: first, 13: second})
+    assert errors[12] == pytest.approx((505 / first - 1) * 100)
+    assert errors[13] == pytest.approx((505 / second - 1) * 100)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.replica_errors(rows, {14: 500})
+    with pytest.raises(model_bench.BenchError):
+        model_bench.replica_errors(rows, {12: -1})
+
+
 def test_nine_codes_stop_at_the_range_ends():
     assert model_bench.nine_codes(12) == list(range(8, 17))
     assert model_bench.nine_codes(2) == list(range(0, 7))
     assert model_bench.nine_codes(30) == list(range(26, 32))
+
+
+# Parameter sweep: one point's run folder
+def sweep_folder(tmp_path, bench, figures, params_text):
+    folder = tmp_path / bench
+    run = folder / "spec" / bench / "point"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+    (run / "model_params.txt").write_text(params_text)
+    summary = ", ".join(f"{name}={value}" for name, value in figures.items())
+    (folder / "signoff.log").write_text(f"{bench} point: {summary}\n"
+                                        "Not a sign-off. Schematic of gm_kj, trim_dac; runs in x\n")
+    return folder
+
+
+FULL_FIGURES = {"code": 12, "replica_last_code": 31, "mirror_err_pct": 1.35, "replica_err_pct": 0.18,
+                "edge_err_pct": 0.29}
+POINT = model_sweep.crossings.Point("point", "tt", "nominal", 27, 1.8)
+CELLS = ["gm_kj", "trim_dac", "ladder_core"]
+
+
+def params_text(tmp_path, keys=model_fit.KEYS):
+    path = tmp_path / "params.txt"
+    model_fit.write_params(butterworth_params(), path, "point", "test parameters", keys)
+    return path.read_text()
+
+
+def test_sweep_reads_a_point_and_a_field_point(tmp_path):
+    row, text = model_sweep.read_point(sweep_folder(tmp_path, "model", FULL_FIGURES, params_text(tmp_path)),
+                                       POINT, CELLS)
+    assert row["result"] == "measured" and row["kind"] == "trim" and row["netlist"] == "extracted ladder_core"
+    assert row["edge_err_pct"] == "0.29" and row["replica_last_code"] == "31"
+    assert text.count("\nmirror ") == 32
+    field = sweep_folder(tmp_path, "model_field", {"mirror_err_pct": 2.4},
+                         params_text(tmp_path, model_fit.FIELD_KEYS))
+    row, text = model_sweep.read_point(field, POINT, CELLS, field=True)
+    assert row["result"] == "measured" and row["kind"] == "field" and row["mirror_err_pct"] == "2.4"
+    assert "replica_factor" not in text
+
+
+@pytest.mark.parametrize("damage", ["figure", "key", "mirror", "field_keys"])
+def test_sweep_point_with_a_gap_is_a_run_error(tmp_path, damage):
+    figures = dict(FULL_FIGURES)
+    text = params_text(tmp_path)
+    if damage == "figure":
+        del figures["replica_err_pct"]
+    if damage == "key":
+        text = text.replace("replica_factor", "replica_scale")
+    if damage == "mirror":
+        text = text.replace("mirror 7 ", "# mirror 7 ")
+    field = damage == "field_keys"
+    folder = sweep_folder(tmp_path, "model_field" if field else "model", figures, text)
+    row, params = model_sweep.read_point(folder, POINT, CELLS, field=field)
+    assert row["result"] == "run error" and params is None
+
+
+def test_sweep_keeps_other_points_rows(tmp_path):
+    table = tmp_path / "table.csv"
+    old = [dict.fromkeys(model_sweep.COLUMNS, "") | {"point": name, "result": "measured"} for name in ("a", "b")]
+    model_sweep.crossings.write_csv(old, table, model_sweep.COLUMNS, "test table")
+    new = [dict.fromkeys(model_sweep.COLUMNS, "") | {"point": "b", "result": "run error"}]
+    merged = model_sweep.merged_rows(table, new)
+    assert [(row["point"], row["result"]) for row in merged] == [("b", "run error"), ("a", "measured")]
+    table.write_text("# other table\npoint,result\na,measured\n")
+    assert model_sweep.merged_rows(table, new) == new
+
+
+def test_sweep_lists_only_files_that_the_model_reads(tmp_path):
+    (tmp_path / "new.txt").write_text(params_text(tmp_path))
+    (tmp_path / "old.txt").write_text("corner old\nunit_current_a 1e-7\n")
+    assert model_sweep.loads_in_model(tmp_path / "new.txt")
+    assert not model_sweep.loads_in_model(tmp_path / "old.txt")
+    assert not model_sweep.loads_in_model(tmp_path / "absent.txt")
+
+
+# Replica of the model in time
+REPLICA_TB = """
+`timescale 1ns/1ps
+module replica_tb;
+  logic [4:0] trim = 5'd12;
+  logic tune = 1'b0;
+  real vinp = 0.9, vinn = 0.9, voutp, voutn;
+  wire osc;
+  natal_ladder_model #(.STEP_NS(1.0e12)) model (.trim(trim), .tune(tune), .vinp(vinp), .vinn(vinn),
+                                                .voutp(voutp), .voutn(voutn), .osc(osc));
+  always @(posedge osc) $display("edge %.3f", $realtime);
+  initial begin
+    model.load("PARAMS");
+    $display("hz 12 %.6e 20 %.6e", model.replica_hz(12), model.replica_hz(20));
+    #1000 tune = 1'b1;
+    STEPS
+    $finish;
+  end
+endmodule
+"""
+
+
+def run_replica(tmp_path, params, steps):
+    path = tmp_path / "params.txt"
+    model_fit.write_params(params, path, "test", "test parameters")
+    bench = tmp_path / "replica_tb.sv"
+    bench.write_text(REPLICA_TB.replace("PARAMS", str(path)).replace("STEPS", steps))
+    image = tmp_path / "replica.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "model/natal_ladder_model.sv"), str(bench)],
+                   check=True)
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True)
+    rates = result.stdout.split("hz 12 ")[1].split()
+    edges = [float(line.split()[1]) for line in result.stdout.splitlines() if line.startswith("edge ")]
+    return float(rates[0]), float(rates[2]), edges
+
+
+def test_model_replica_starts_and_settles_after_a_code_change(tmp_path):
+    params = butterworth_params() | {"replica_start_periods": 1.5}
+    low, high, edges = run_replica(tmp_path, params, "#200000 trim = 5'd20;\n    #100000;")
+
+    # First edge one and a half periods after TUNE, then the code's own period
+    assert edges[0] == pytest.approx(1000 + 1.5e9 / low, abs=0.1)
+    assert edges[2] - edges[1] == pytest.approx(1e9 / low, rel=1e-4)
+
+    # After the change the frequency relaxes with a 1.1 us time constant, so the
+    # late edges lag an instant change by (high - low) x 1.1 us cycles
+    before = [edge for edge in edges if edge < 201000]
+    phase = (201000 - before[-1]) * 1e-9 * low
+    late = [edge for edge in edges if edge > 260000]
+    count = len([edge for edge in edges if 201000 < edge <= late[0]])
+    instant = 201000 + (count - phase) / high * 1e9
+    lag = (high - low) * 1.1e-6 / high * 1e9
+    assert late[0] - instant == pytest.approx(lag, rel=0.05)
+    assert late[2] - late[1] == pytest.approx(1e9 / high, rel=1e-4)
+
+
+def test_model_replica_dies_above_its_last_code(tmp_path):
+    params = butterworth_params() | {"replica_last_code": 15}
+    # No rising edge after the change to a dead code, even once the code is back
+    _, _, edges = run_replica(tmp_path, params, "#100000 trim = 5'd20;\n    #50000 trim = 5'd12;\n    #50000;")
+    assert len(edges) > 10 and max(edges) < 101000
+
+    # A new rise of TUNE starts it again
+    _, _, edges = run_replica(tmp_path, params,
+                              "#100000 trim = 5'd20;\n    #50000 trim = 5'd12; tune = 1'b0;\n"
+                              "    #1000 tune = 1'b1;\n    #50000;")
+    assert any(edge > 152000 for edge in edges)

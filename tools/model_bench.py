@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: block runs, fit, model in Icarus, ladder AC at nine codes"""
+"""Model bench: block runs, fit, model in Icarus, ladder AC and replica at every code"""
 
 import argparse
 import os
@@ -25,6 +25,11 @@ SEARCHED = re.compile(r"^code = (\d+)\s*$", re.MULTILINE)
 SEARCH_FAILED = re.compile(r"^search_failed = (\d+)\s*$", re.MULTILINE)
 TRIAL = re.compile(r"^trial code (\d+) count (-?\d+)\s*$", re.MULTILINE)
 AC_DONE = re.compile(r"^ladder ac code (\d+)\s*$", re.MULTILINE)
+SWEEP_DONE = re.compile(r"^replica code (\d+)\s*$", re.MULTILINE)
+THRESHOLD = re.compile(r"^replica threshold_v = (\S+)\s*$", re.MULTILINE)
+
+# Window of the replica sweep (benches/model/replica_sweep.inc)
+SWEEP_WINDOW_S = 36e-6
 
 # The ladder's lines in the trim benches' circuit, which the replica search runs without
 LADDER_BEGIN = re.compile(r"^\* ladder begin\b.*$", re.MULTILINE)
@@ -98,10 +103,16 @@ def nine_codes(code):
     return list(range(max(0, code - 4), min(31, code + 4) + 1))
 
 
+def compared_codes(runs, trials, code):
+    """Codes at which the model's edge is held: every code where the replica runs, codes 0
+    and 31, every trial code and the searched code with four either side."""
+    return sorted({each for each, run in runs.items() if run} | {0, 31} | set(trials) | set(nine_codes(code)))
+
+
 def transistor_edges(folder, text, codes):
     done = sorted(int(code) for code in AC_DONE.findall(text))
-    if done != codes:
-        raise BenchError(f"the ladder AC ran codes {done}, not {codes}")
+    if done != list(codes):
+        raise BenchError(f"the ladder AC ran codes {done}, not {list(codes)}")
     edges = {}
     for code in codes:
         table = spice_data.read_table(folder / f"model_ac_{code}.dat")
@@ -111,20 +122,40 @@ def transistor_edges(folder, text, codes):
     return edges
 
 
+def replica_sweep(folder, text):
+    """The replica's run at every code: frequency and start, or None where it is dead."""
+    done = sorted(int(code) for code in SWEEP_DONE.findall(text))
+    if done != list(model_fit.CODES):
+        raise BenchError(f"the replica sweep ran codes {done}, not 0 to 31")
+    thresholds = THRESHOLD.findall(text)
+    if len(thresholds) != 1:
+        raise BenchError("the replica sweep printed no single threshold")
+    threshold = model_fit._number(thresholds[0], "replica threshold")
+    runs = {}
+    for code in model_fit.CODES:
+        name = f"replica_{code}.dat"
+        table = spice_data.read_table(folder / name)
+        edges = model_fit.rising_edges(spice_data.column(table, "time", name),
+                                       spice_data.column(table, "osc_v", name), threshold)
+        runs[code] = model_fit.replica_run(edges, SWEEP_WINDOW_S)
+    return runs
+
+
 def trial_counts(text):
     return {int(code): int(count) for code, count in TRIAL.findall(text)}
 
 
 # Model side
-def run_model(folder, params, first, last):
+def run_model(folder, params, first, last, replica_only=False):
     image = folder / "model.vvp"
     sources = [str(ROOT / source) for source in MODEL_SOURCES]
     result = subprocess.run([IVERILOG, "-g2012", "-Wall", "-o", str(image), *sources],
                             capture_output=True, text=True)
     if result.returncode != 0 or result.stderr.strip():
         raise BenchError(f"iverilog: {result.stderr.strip() or result.returncode}")
-    result = subprocess.run([VVP, "-n", str(image), f"+params={params}", f"+first={first}", f"+last={last}"],
-                            capture_output=True, text=True, cwd=folder)
+    options = ["+replica_only"] if replica_only else []
+    result = subprocess.run([VVP, "-n", str(image), f"+params={params}", f"+first={first}", f"+last={last}",
+                             *options], capture_output=True, text=True, cwd=folder)
     (folder / "model.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise BenchError(f"the model stopped: {(result.stdout + result.stderr).strip()[-300:]}")
@@ -160,65 +191,123 @@ def edge_errors(model_rows, transistor):
     return errors, max(abs(error) for error in errors.values())
 
 
+def model_count(model_rows, code):
+    return COUNT_EDGES * CLOCK_HZ / model_rows[code]["replica_hz"]
+
+
 def replica_errors(model_rows, counts):
     """Model replica count against the search's trial counts, percent."""
     errors = {}
     for code, count in counts.items():
         if count <= 0:
-            continue
-        model_count = COUNT_EDGES * CLOCK_HZ / model_rows[code]["replica_hz"]
-        errors[code] = (model_count / count - 1) * 100
+            raise BenchError(f"trial code {code} gave count {count}")
+        if code not in model_rows:
+            raise BenchError(f"no model replica at trial code {code}")
+        errors[code] = (model_count(model_rows, code) / count - 1) * 100
     return errors
+
+
+def fitted_replica(folder, params, runs):
+    """Replica factor, last running code and start from the sweep, on the model's small-signal figure."""
+    neutral = {"replica_factor": 1.0, "replica_last_code": 31, "replica_start_periods": 1.0}
+    small = run_model(folder, write_fit(folder, params | neutral, "model_small.txt"), 0, 31, replica_only=True)
+    factor = model_fit.replica_factor({code: run["hz"] for code, run in runs.items() if run},
+                                      {code: row["replica_hz"] for code, row in small.items()})
+    starts = [run["start_periods"] for run in runs.values() if run]
+    return {"replica_factor": factor, "replica_last_code": model_fit.last_running_code(runs),
+            "replica_start_periods": sum(starts) / len(starts)}
+
+
+def write_fit(folder, params, name, keys=model_fit.KEYS):
+    path = folder / name
+    model_fit.write_params(params, path, os.environ.get("SIGNOFF_CORNER", "unknown"),
+                           f"Generated by tools/model_bench.py from the block runs in {folder}", keys)
+    return path
+
+
+def field_params(folder, mirror_text, cells_text, env):
+    """Parameters without the replica, whose TUNE stays low in the field."""
+    params, (mirror_error, mirror_code) = model_fit.fit(
+        mirror_text, cells_text, Path(env["SIGNOFF_NETLIST"]).read_text(),
+        (ROOT / "cells/replica_osc.spice").read_text())
+    params_path = write_fit(folder, params, "model_params.txt", model_fit.FIELD_KEYS)
+    rows = run_model(folder, params_path, 0, 31)
+    print(f"model: field parameters in {params_path}")
+    print(f"model: edge {rows[0]['edge_hz'] / 1e3:.3f} kHz at code 0 to {rows[31]['edge_hz'] / 1e3:.3f} kHz "
+          f"at code 31 (model)")
+    print(f"mirror_err_pct = {mirror_error:.4f}")
+    return 0
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.parse_args(argv)
+    parser.add_argument("--field", action="store_true",
+                        help="the ladder's parameters alone, from the mirror and cell runs, for a die in the field")
+    arguments = parser.parse_args(argv)
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
     corner = env["SIGNOFF_CORNER"]
 
-    # Block runs and fit
+    # Block runs
     mirror_text = run_ngspice(folder, "trim_dac_run", deck(
         "natal_ladder model: trim_dac mirror law", env,
         "benches/model/bias_blocks.inc", "benches/model/trim_dac_run.inc"))
     cells_text = run_ngspice(folder, "gm_kj_run", deck(
         "natal_ladder model: gm_kj admittances", env,
         "benches/model/bias_blocks.inc", "benches/model/gm_kj_run.inc"))
-    params, mirror_error = model_fit.fit(mirror_text, cells_text, Path(env["SIGNOFF_NETLIST"]).read_text())
-    params_path = folder / "model_params.txt"
-    model_fit.write_params(params, params_path, corner,
-                           f"Generated by tools/model_bench.py from the block runs at corner {corner}")
-    print(f"model: parameters in {params_path}")
-    print(f"model: mirror law holds within {mirror_error:.2f}% over the 32 codes (block run)")
-
-    # Replica search on the transistors, then the whole ladder's AC around its code
+    if arguments.field:
+        return field_params(folder, mirror_text, cells_text, env)
     circuit = folder / "search_circuit.inc"
     circuit.write_text(search_circuit((ROOT / "benches/include/trim_circuit.inc").read_text()))
+    sweep_text = run_ngspice(folder, "replica_sweep", deck(
+        "natal_ladder model: replica at every code", env,
+        "cells/replica_osc.spice", "benches/trim_target.spice", circuit, "benches/model/replica_sweep.inc"))
+    runs = replica_sweep(folder, sweep_text)
+
+    # Fit
+    params, (mirror_error, mirror_code) = model_fit.fit(
+        mirror_text, cells_text, Path(env["SIGNOFF_NETLIST"]).read_text(),
+        (ROOT / "cells/replica_osc.spice").read_text())
+    params |= fitted_replica(folder, params, runs)
+    params_path = write_fit(folder, params, "model_params.txt")
+    print(f"model: parameters in {params_path}")
+    print(f"model: replica factor {params['replica_factor']:.4f}, runs to code {params['replica_last_code']}, "
+          f"first edge {params['replica_start_periods']:.2f} periods after TUNE (replica sweep)")
+    print(f"model: mirror law departs most at code {mirror_code}, by {mirror_error:.2f}% (block run)")
+
+    # Replica search on the transistors, then the whole ladder's AC at every code
     search_text = run_ngspice(folder, "replica_search", deck(
         "natal_ladder model: replica search", env,
         "cells/replica_osc.spice", "benches/trim_target.spice", circuit, "benches/include/trim_search.inc"))
     code = searched_code(search_text)
-    codes = nine_codes(code)
-    (folder / "searched_code.inc").write_text(f".control\nset code = {code}\n.endc\n")
+    counts = trial_counts(search_text)
+    if code not in counts:
+        raise BenchError(f"the searched code {code} has no trial count")
     ladder_text = run_ngspice(folder, "ladder_ac", deck(
         "natal_ladder model: ladder AC", env,
         "cells/replica_osc.spice", "benches/trim_target.spice", "benches/include/trim_circuit.inc",
-        folder / "searched_code.inc", "benches/model/ladder_ac.inc"))
-    transistor = transistor_edges(folder, ladder_text, codes)
+        "benches/model/ladder_ac.inc"))
+    transistor = transistor_edges(folder, ladder_text, model_fit.CODES)
 
-    # Model at the same codes and at the search's trial codes
-    counts = trial_counts(search_text)
-    model_rows = run_model(folder, params_path, min(codes + list(counts)), max(codes + list(counts)))
-    errors, worst = edge_errors(model_rows, transistor)
-    for each in codes:
+    # Model at every code
+    model_rows = run_model(folder, params_path, 0, 31)
+    codes = compared_codes(runs, counts, code)
+    errors, worst = edge_errors(model_rows, {each: transistor[each] for each in codes})
+    for each in model_fit.CODES:
+        replica = f"replica {runs[each]['hz'] / 1e3:8.3f} kHz" if runs[each] else "replica dead"
+        held = "" if each in codes else " (not held)"
         print(f"model: code {each:2d} transistors {transistor[each] / 1e3:8.3f} kHz "
-              f"model {model_rows[each]['edge_hz'] / 1e3:8.3f} kHz error {errors[each]:+.3f}%")
-    for each, error in sorted(replica_errors(model_rows, counts).items()):
-        print(f"model: replica at trial code {each:2d} count error {error:+.3f}%")
+              f"model {model_rows[each]['edge_hz'] / 1e3:8.3f} kHz error "
+              f"{(model_rows[each]['edge_hz'] / transistor[each] - 1) * 100:+.3f}%, {replica}{held}")
+    replica = replica_errors(model_rows, counts)
+    for each, error in sorted(replica.items()):
+        print(f"model: replica at trial code {each:2d} count {counts[each]} model "
+              f"{model_count(model_rows, each):.1f} error {error:+.3f}%")
     print(f"code = {code}")
+    print(f"replica_last_code = {params['replica_last_code']}")
     print(f"mirror_err_pct = {mirror_error:.4f}")
+    print(f"replica_err_pct = {abs(replica[code]):.4f}")
     print(f"edge_err_pct = {worst:.4f}")
     return 0
 

@@ -17,13 +17,19 @@ UNIT_SIDE_UM = 10.45
 # Next stage on the filter output, 100 fF per side
 LOAD_PER_SIDE_F = 100e-15
 
-# Replica frequency over its small-signal g / 2 pi sqrt(C_out C_q)
-# The limiter holds the replica at about 0.15 V differential peak, where the cells'
-# large-signal g and the limiter's own capacitance slow it. The value is the mean
-# ratio of make code-sweep's replica frequency (doc/code_sweep.csv, point tt, extracted
-# ladder_core, replica schematic) to the model's small-signal figure over the 32 codes;
-# the ratio runs from 0.956 to 1.005 across the codes.
-REPLICA_FACTOR = 0.9854
+# Replica sweep: TUNE rises at 1 us (benches/include/trim_circuit.inc). Periods are
+# taken from the second rising edge on, because the first one follows the kick.
+TUNE_RISE_S = 1e-6
+RUNNING_PERIODS = 2
+
+# A replica whose last period runs this much longer than the one before is dying out,
+# as at the top codes of a slow, hot die, where the periods grow faster and faster
+# until it stops. After TUNE rises the periods also grow, by up to 0.2% a period on a
+# slow, hot die, but each by less than the one before.
+DYING_DRIFT = 0.003
+
+# Replica nodes: the two sides of each node, and the kick plates that TUNE drives
+REPLICA_NODES = {"OUTP": ("out", 1), "OUTN": ("out", -1), "QP": ("q", 1), "QN": ("q", -1)}
 
 # Differential nodes of ladder_core: net -> (node, sign); node 0 is the input
 NODE_NETS = {
@@ -38,9 +44,16 @@ CELL = re.compile(r"^cell code (\d+) current_a (\S+) gm_re (\S+) gm_im (\S+) yin
                   r"yout_re (\S+) yout_im (\S+) unit_im (\S+)\s*$", re.MULTILINE)
 VCM = re.compile(r"^vcm_v = (\S+)\s*$", re.MULTILINE)
 
-KEYS = ("unit_current_a", "gm_delay_s", "unit_cap_f", "vcm_v", "replica_factor",
+KEYS = ("gm_delay_s", "unit_cap_f", "vcm_v", "replica_factor", "replica_last_code", "replica_start_periods",
+        "replica_units_out", "replica_units_q", "replica_wire_out_f", "replica_wire_q_f",
         *(f"mim_units_{pair}" for pair in ("11", "22", "33", "12", "13", "23", "10", "20", "30")),
         *(f"wire_f_{pair}" for pair in ("11", "22", "33", "12", "13", "23", "10", "20", "30")))
+
+
+# Parameters of the replica, which a field point leaves out
+REPLICA_KEYS = ("replica_factor", "replica_last_code", "replica_start_periods", "replica_units_out",
+                "replica_units_q", "replica_wire_out_f", "replica_wire_q_f")
+FIELD_KEYS = tuple(key for key in KEYS if key not in REPLICA_KEYS)
 
 
 class FitError(Exception):
@@ -100,15 +113,19 @@ def parse_cells(text):
     return cells
 
 
-# Fits
-def unit_current(mirror):
-    """Current of one mirror unit, from the always-on units alone (code 0)."""
-    return mirror[0] / ALWAYS_ON_UNITS
+# Mirror law
+def law_unit(mirror):
+    """Unit current of the law unit x (7 + code), by least squares over the 32 codes."""
+    return (sum(mirror[code] * (ALWAYS_ON_UNITS + code) for code in CODES)
+            / sum((ALWAYS_ON_UNITS + code) ** 2 for code in CODES))
 
 
-def mirror_error_pct(mirror, unit):
-    """Largest departure of the block run from the mirror law, percent."""
-    return max(abs(mirror[code] / (unit * (ALWAYS_ON_UNITS + code)) - 1) * 100 for code in CODES)
+def mirror_error(mirror):
+    """Largest departure of the block run from the mirror law in percent, and its code."""
+    unit = law_unit(mirror)
+    errors = {code: (mirror[code] / (unit * (ALWAYS_ON_UNITS + code)) - 1) * 100 for code in CODES}
+    worst = max(CODES, key=lambda code: abs(errors[code]))
+    return abs(errors[worst]), worst
 
 
 # Nodal capacitance of the core
@@ -201,6 +218,94 @@ def _pair_entries(matrix, prefix):
     return entries
 
 
+def replica_capacitance(netlist_text):
+    """MIM units and wiring of the replica's nodes OUT and Q, differential.
+
+    A capacitor across a node counts whole and one from either side to any other net
+    (VSS, or a kick plate that TUNE holds) a quarter, as in the core's matrix.
+    """
+    units = {"out": 0.0, "q": 0.0}
+    wire = {"out": 0.0, "q": 0.0}
+    for line in core_subcircuit(netlist_text, "replica_osc"):
+        if not line or line.startswith("*"):
+            continue
+        fields = line.split()
+        if re.search(r"sky130_fd_pr__cap_mim_m3_1\b", line):
+            sizes = dict(re.findall(r"\b([wl])=([0-9.eE+-]+)", line))
+            if set(sizes) != {"w", "l"}:
+                raise FitError(f"MIM device without w and l: {line}")
+            value, target = float(sizes["w"]) * float(sizes["l"]) / UNIT_SIDE_UM ** 2, units
+        elif fields[0][0] in "cC":
+            if len(fields) < 4:
+                raise FitError(f"capacitor line cannot be read: {line}")
+            value, target = _value(fields[3]), wire
+        else:
+            continue
+        ends = [REPLICA_NODES.get(fields[1]), REPLICA_NODES.get(fields[2])]
+        if ends[0] and ends[1]:
+            if ends[0][0] != ends[1][0] or ends[0][1] == ends[1][1]:
+                raise FitError(f"capacitor between two replica nodes: {line}")
+            target[ends[0][0]] += value
+        else:
+            for end in ends:
+                if end:
+                    target[end[0]] += value / 4
+    if min(units.values()) <= 0:
+        raise FitError("a replica node holds no MIM unit")
+    return {"replica_units_out": units["out"], "replica_units_q": units["q"],
+            "replica_wire_out_f": wire["out"], "replica_wire_q_f": wire["q"]}
+
+
+def rising_edges(time, level, threshold):
+    """Times at which level rises through threshold, interpolated."""
+    edges = []
+    for index in range(1, len(level)):
+        if level[index - 1] < threshold <= level[index]:
+            share = (threshold - level[index - 1]) / (level[index] - level[index - 1])
+            edges.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return edges
+
+
+def replica_run(edges, window_s):
+    """Frequency and start of one code's replica, or None where it does not run.
+
+    It runs when it gives RUNNING_PERIODS rising edges after the first, its last edge
+    lies within two periods of the window's end, and its last period is no more than
+    DYING_DRIFT longer than the one before. The start is the first edge's delay after
+    TUNE, in periods.
+    """
+    if len(edges) < RUNNING_PERIODS + 1:
+        return None
+    period = (edges[-1] - edges[1]) / (len(edges) - 2)
+    if period <= 0 or window_s - edges[-1] > 2 * period:
+        return None
+    if len(edges) > 3 and edges[-1] - edges[-2] > (1 + DYING_DRIFT) * (edges[-2] - edges[-3]):
+        return None
+    return {"hz": 1 / period, "start_periods": (edges[0] - TUNE_RISE_S) / period}
+
+
+def last_running_code(runs):
+    """Code before the first dead code above the lowest running one, -1 where none runs."""
+    running = [code for code in CODES if runs.get(code)]
+    if not running:
+        return -1
+    last = running[0]
+    while last + 1 in running:
+        last += 1
+    return last
+
+
+def replica_factor(transistor_hz, small_signal_hz):
+    """Geometric mean of the replica's frequency over the model's small-signal figure."""
+    codes = [code for code, hz in transistor_hz.items() if hz]
+    if not codes:
+        raise FitError("the replica runs at no code")
+    for code in codes:
+        if not small_signal_hz.get(code, 0) > 0:
+            raise FitError(f"no small-signal replica frequency at code {code}")
+    return math.exp(sum(math.log(transistor_hz[code] / small_signal_hz[code]) for code in codes) / len(codes))
+
+
 def cell_table(cells):
     """Rows of current, g, output conductance, input and output capacitance, by rising current."""
     omega = 2 * math.pi * CHARACTERISATION_HZ
@@ -211,8 +316,9 @@ def cell_table(cells):
     return rows
 
 
-def fit(mirror_text, cells_text, netlist_text):
-    """Every model parameter, and the mirror law's worst departure in percent."""
+def fit(mirror_text, cells_text, netlist_text, replica_text):
+    """Every model parameter but the replica's factor, last code and start, which need
+    the replica sweep, and the mirror law's worst departure in percent with its code."""
     mirror = parse_mirror(mirror_text)
     cells = parse_cells(cells_text)
     omega = 2 * math.pi * CHARACTERISATION_HZ
@@ -223,30 +329,32 @@ def fit(mirror_text, cells_text, netlist_text):
     if unit_cap <= 0:
         raise FitError("the MIM unit's capacitance is not positive")
 
-    unit = unit_current(mirror)
     mim, wire = core_capacitance(netlist_text)
     params = {
-        "unit_current_a": unit,
         "gm_delay_s": delay,
         "unit_cap_f": unit_cap,
         "vcm_v": parse_vcm(mirror_text),
-        "replica_factor": REPLICA_FACTOR,
+        **replica_capacitance(replica_text),
         **_pair_entries(mim, "mim_units"),
         **_pair_entries(wire, "wire_f"),
+        "mirror": [mirror[code] for code in CODES],
         "cell": cell_table(cells),
     }
-    return params, mirror_error_pct(mirror, unit)
+    return params, mirror_error(mirror)
 
 
-def write_params(params, path, corner, header):
-    missing = [key for key in (*KEYS, "cell") if key not in params]
+def write_params(params, path, corner, header, keys=KEYS):
+    missing = [key for key in (*keys, "mirror", "cell") if key not in params]
     if missing:
         raise FitError(f"parameters missing: {missing}")
     with open(path, "w") as out:
         out.write(f"# {header}\n")
         out.write(f"corner {corner}\n")
-        for key in KEYS:
+        for key in keys:
             out.write(f"{key} {params[key]:.9e}\n")
+        out.write("# mirror code cell_a\n")
+        for code, current in enumerate(params["mirror"]):
+            out.write(f"mirror {code} {current:.9e}\n")
         out.write("# cell current_a g_s go_s cin_f cout_f\n")
         for row in params["cell"]:
             out.write("cell " + " ".join(f"{value:.9e}" for value in row) + "\n")

@@ -2,6 +2,7 @@
 """Model bench at the sign-off corners and the crossings, and the model's parameter files"""
 
 import argparse
+import csv
 import sys
 import tomllib
 from pathlib import Path
@@ -11,18 +12,45 @@ sys.path.insert(0, str(ROOT))
 
 from tools import crossings, model_fit  # noqa: E402
 
-FIGURES = ("code", "edge_err_pct", "mirror_err_pct")
-COLUMNS = ("point", "process", "passives", "temp_c", "vdd_v", "netlist", "result", "reason", *FIGURES)
+FIGURES = ("code", "edge_err_pct", "mirror_err_pct", "replica_err_pct", "replica_last_code")
+FIELD_FIGURES = ("mirror_err_pct",)
+COLUMNS = ("point", "kind", "process", "passives", "temp_c", "vdd_v", "netlist", "result", "reason", *FIGURES)
+
+# Production: dies are trimmed at 27 C and 1.8 V, then used from -20 to 85 C at 1.8 V
+TRIM_TEMP = 27
+FIELD_VDD = 1.8
+FIELD_TEMPS = {-20: "cold", 85: "hot"}
+
+# Field points run the model bench's block runs alone, under a bench of their own
+FIELD_BENCH = {"name": "model_field", "command": "python3 tools/model_bench.py --field",
+               "cell": ["gm_kj", "trim_dac", "cgm_ref", "ladder_core", "hyst_comp"], "minutes": 10}
+
+
+def trim_points():
+    """Process and passives at the trim condition, with the replica."""
+    return [crossings.Point(f"{process}_{passives}_room_1v8", process, passives, TRIM_TEMP, FIELD_VDD)
+            for process in crossings.PROCESSES for passives in crossings.PASSIVES]
+
+
+def field_points():
+    """Process and passives at both ends of the temperature range, without the replica."""
+    return [crossings.Point(f"{process}_{passives}_{name}_1v8", process, passives, temp, FIELD_VDD)
+            for process in crossings.PROCESSES for passives in crossings.PASSIVES
+            for temp, name in FIELD_TEMPS.items()]
 
 
 class SweepError(Exception):
     """A run folder that the sweep cannot use."""
 
 
-def read_point(folder, point, cells):
+def read_point(folder, point, cells, field=False):
     """One CSV row and the parameter text from a point's run folder."""
     folder = Path(folder)
-    row = {"point": point.name, "process": point.process, "passives": point.passives,
+    bench = FIELD_BENCH["name"] if field else "model"
+    figures = FIELD_FIGURES if field else FIGURES
+    keys = model_fit.FIELD_KEYS if field else model_fit.KEYS
+    row = {"point": point.name, "kind": "field" if field else "trim", "process": point.process,
+           "passives": point.passives,
            "temp_c": f"{point.temp:g}", "vdd_v": f"{point.vdd:g}", "netlist": "", "result": "run error",
            "reason": ""} | {name: "" for name in FIGURES}
     params = None
@@ -30,21 +58,24 @@ def read_point(folder, point, cells):
         signoff_log = folder / "signoff.log"
         if not signoff_log.is_file():
             raise SweepError("no signoff.log")
-        summary, fault = crossings.bench_summary(signoff_log, "model")
+        summary, fault = crossings.bench_summary(signoff_log, bench)
         row["netlist"] = crossings.netlist_of(signoff_log, cells)
         if summary is None:
             raise SweepError(fault)
-        runs = sorted(path for path in (folder / "spec" / "model").glob("*") if path.is_dir())
+        runs = sorted(path for path in (folder / "spec" / bench).glob("*") if path.is_dir())
         if len(runs) != 1:
             raise SweepError(f"the model bench left {len(runs)} run folders")
         found = crossings._figures((runs[0] / "command.log").read_text(errors="replace"))
-        values = {name: crossings._one_number(found, name, "command.log") for name in FIGURES}
+        values = {name: crossings._one_number(found, name, "command.log") for name in figures}
         params = (runs[0] / "model_params.txt").read_text()
-        keys = [line.split()[0] for line in params.splitlines()
-                if line and not line.startswith(("#", "corner ", "cell "))]
+        found_keys = [line.split()[0] for line in params.splitlines()
+                      if line and not line.startswith(("#", "corner ", "cell ", "mirror "))]
         cells = [line for line in params.splitlines() if line.startswith("cell ")]
-        if sorted(keys) != sorted(model_fit.KEYS) or len(cells) != len(model_fit.CODES):
-            raise SweepError("model_params.txt does not hold every parameter once and a cell row for each code")
+        mirrors = [line for line in params.splitlines() if line.startswith("mirror ")]
+        if (sorted(found_keys) != sorted(keys) or len(cells) != len(model_fit.CODES)
+                or len(mirrors) != len(model_fit.CODES)):
+            raise SweepError("model_params.txt does not hold every parameter once and a cell and mirror row "
+                             "for each code")
     except (SweepError, crossings.CrossingError, OSError) as error:
         row["reason"] = crossings.short(str(error))
         return row, None
@@ -61,6 +92,23 @@ def params_file(point, netlist, params, command):
     return "\n".join([header, *body]) + "\n"
 
 
+def loads_in_model(path):
+    """Whether a parameter file has the mirror rows that the model reads."""
+    return path.is_file() and any(line.startswith("mirror ") for line in path.read_text().splitlines())
+
+
+def merged_rows(path, rows):
+    """This run's rows, then the rows of other points kept from the table's last version."""
+    names = {row["point"] for row in rows}
+    kept = []
+    if path.is_file():
+        lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+        reader = csv.DictReader(lines)
+        if reader.fieldnames and list(reader.fieldnames) == list(COLUMNS):
+            kept = [row for row in reader if row["point"] not in names]
+    return rows + kept
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--config", default="signoff/natal_ladder.toml")
@@ -69,6 +117,7 @@ def main(argv=None):
     parser.add_argument("--params", default="model/params")
     parser.add_argument("--csv", default="doc/model_crossings.csv")
     parser.add_argument("--jobs", type=int, default=8)
+    parser.add_argument("--points", default="", help="point names to run; empty runs every point")
     parser.add_argument("--command", default="make model-params")
     arguments = parser.parse_args(argv)
     if arguments.jobs < 1:
@@ -76,50 +125,77 @@ def main(argv=None):
 
     try:
         corners = list(crossings.configured_points(arguments.config).values())
-        points = corners + crossings.grid()
-        crossings.write_config(arguments.config, arguments.generated, crossings.grid(), bench="model")
+        full = corners + trim_points() + crossings.grid()
+        field = field_points()
+        names = arguments.points.split()
+        if names:
+            chosen = {point.name for point in crossings.select(names, {point.name: point for point in full + field})}
+            full = [point for point in full if point.name in chosen]
+            field = [point for point in field if point.name in chosen]
+        crossings.write_config(arguments.config, arguments.generated, trim_points() + field_points()
+                               + crossings.grid(), benches=[FIELD_BENCH], bench="model")
         cells = crossings.configured_cells(arguments.generated)
-        print(f"model-params: {len(points)} points, {arguments.jobs} at a time", flush=True)
+        print(f"model-params: {len(full)} points with the replica and {len(field)} field points, "
+              f"{arguments.jobs} at a time", flush=True)
         results = {}
 
         def describe(folder, point):
             results[point.name] = read_point(folder, point, cells)
             return results[point.name][0]
 
-        def report(row):
-            if row["result"] == "measured":
-                return f"code {row['code']}, model edge error {row['edge_err_pct']}%"
-            return f"run error: {row['reason']}"
+        def describe_field(folder, point):
+            results[point.name] = read_point(folder, point, cells, field=True)
+            return results[point.name][0]
 
-        rows = crossings.run_points(arguments.generated, "model", points, ROOT / arguments.out, arguments.jobs,
-                                    describe, report)
+        def report(row):
+            if row["result"] != "measured":
+                return f"run error: {row['reason']}"
+            if row["kind"] == "field":
+                return f"mirror law {row['mirror_err_pct']}%"
+            return (f"code {row['code']}, model edge error {row['edge_err_pct']}%, replica count error "
+                    f"{row['replica_err_pct']}%, replica runs to code {row['replica_last_code']}")
+
+        rows = []
+        if full:
+            rows += crossings.run_points(arguments.generated, "model", full, ROOT / arguments.out, arguments.jobs,
+                                         describe, report)
+        if field:
+            rows += crossings.run_points(arguments.generated, FIELD_BENCH["name"], field, ROOT / arguments.out,
+                                         arguments.jobs, describe_field, report)
     except (crossings.CrossingError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"model-params: {error}", file=sys.stderr)
         return 1
 
-    # Parameter files and their list
+    # Parameter files, and the list of those with a replica that the controller's benches read
     folder = ROOT / arguments.params
     folder.mkdir(parents=True, exist_ok=True)
-    written = []
-    for point in points:
+    for point in full + field:
         row, params = results[point.name]
-        if params is None:
-            continue
-        (folder / f"{point.name}.txt").write_text(params_file(point, row["netlist"], params, arguments.command))
-        written.append(point.name)
+        if params is not None:
+            (folder / f"{point.name}.txt").write_text(params_file(point, row["netlist"], params, arguments.command))
+    listed = [point.name for point in corners + trim_points() + crossings.grid()
+              if loads_in_model(folder / f"{point.name}.txt")]
     (folder / "points.txt").write_text(
-        f"# Generated by tools/model_sweep.py with '{arguments.command}': sign-off corners, then crossings\n"
-        + "".join(f"{name}\n" for name in written))
+        "# Generated by tools/model_sweep.py with 'make model-params': sign-off corners, trim points, then "
+        "crossings, each with the replica\n" + "".join(f"{name}\n" for name in listed))
 
-    crossings.write_csv(rows, ROOT / arguments.csv, COLUMNS,
+    table = merged_rows(ROOT / arguments.csv, rows)
+    crossings.write_csv(table, ROOT / arguments.csv, COLUMNS,
                         f"Generated by tools/model_sweep.py with '{arguments.command}'. Model bench at each "
-                        "sign-off corner and crossing: searched code, model edge error against the transistors "
-                        "over the searched code and four codes either side, mirror-law departure over 32 codes.")
-    errors = [float(row["edge_err_pct"]) for row in rows if row["result"] == "measured"]
-    failed = len(rows) - len(errors)
-    print(f"model-params: {len(errors)} measured, {failed} run errors, worst edge error "
-          f"{max(errors) if errors else float('nan'):.2f}%, written to {arguments.csv} and {arguments.params}/",
-          flush=True)
+                        "sign-off corner, trim point (27 C, 1.8 V) and crossing: searched code, worst model edge "
+                        "error against the transistors over every code where the replica runs and codes 0 and 31, "
+                        "mirror-law departure over 32 codes, model replica count error at the searched code, last "
+                        "code at which the transistors' replica runs. Field points (1.8 V, -20 and 85 C) run the "
+                        "block runs alone.")
+    measured = [row for row in rows if row["result"] == "measured"]
+    failed = len(rows) - len(measured)
+
+    def worst(name):
+        return max((float(row[name]) for row in measured if row[name] != ""), default=float("nan"))
+
+    print(f"model-params: {len(measured)} measured, {failed} run errors, worst edge error "
+          f"{worst('edge_err_pct'):.2f}%, replica count error {worst('replica_err_pct'):.2f}%, mirror law "
+          f"{worst('mirror_err_pct'):.2f}%, written to {arguments.csv} and {arguments.params}/", flush=True)
     return 1 if failed else 0
 
 

@@ -1,22 +1,12 @@
-* Ladder response at the searched code and four codes either side
-* The deck sets $code to the replica search's result before this file.
+* Ladder response at every code
 .control
 set wr_vecnames
 set wr_singlescale
 op
 let supply_value = v(vdd)
 set supply = "$&supply_value"
-let low_value = $code - 4
-let high_value = $code + 4
-if low_value < 0
-  let low_value = 0
-end
-if high_value > 31
-  let high_value = 31
-end
-set trial = "$&low_value"
-set last = "$&high_value"
-while $trial <= $last
+set trial = 0
+while $trial < 32
   let rest = $trial
   foreach weight 0 1 2 3 4
     let level = (rest - 2*floor(rest/2))*$supply

@@ -18,19 +18,23 @@ module model_edges_tb;
   );
 
   // Print each code's figures
+  // With +replica_only the edge is left out and printed as 0, for the replica's fit. A
+  // field point's file holds no replica, whose frequency is then printed as 0.
   initial begin
     string params;
     int    first;
     int    last;
+    logic  replica_only;
     if (!$value$plusargs("params=%s", params)) $fatal(1, "model_edges_tb: give +params=FILE");
     if (!$value$plusargs("first=%d", first)) first = 0;
     if (!$value$plusargs("last=%d", last)) last = 31;
+    replica_only = $test$plusargs("replica_only");
     model.load(params);
     $display("model corner %s", model.corner);
     for (int code = first; code <= last; code++)
       $display("model code %0d current_a %.6e gm_s %.6e edge_hz %.6e replica_hz %.6e",
                code, model.cell_current(code), model.cell_gm(model.cell_current(code)),
-               model.edge_hz(code), model.replica_hz(code));
+               replica_only ? 0.0 : model.edge_hz(code), model.has_replica ? model.replica_hz(code) : 0.0);
     $finish;
   end
 
