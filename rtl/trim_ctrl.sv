@@ -91,8 +91,9 @@ module trim_ctrl #(
   // Filter OSC
   // The level follows OSC only after two equal samples, so a pulse shorter than
   // one clock period is never taken for a replica edge. Every edge is delayed
-  // alike, so the counts do not change. The replica's half period is at least
-  // 20 clock periods.
+  // alike, so the counts do not change. The replica's shortest half period is
+  // about 16 clock periods (model, code 31 on a fast, cold die with low passives),
+  // far above the two samples that the filter needs.
   logic osc_level;
   logic osc_level_last;
 

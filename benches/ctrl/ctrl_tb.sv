@@ -9,6 +9,7 @@ module ctrl_tb;
   localparam real CLOCK_NS       = 62.5;
   localparam real CLOCK_HZ       = 16.0e6;
   localparam int  COUNT_EDGES    = 8;
+  localparam int  SKIP_EDGES     = 2;
   localparam int  SETTLE_CYCLES  = 1024;
   localparam int  TIMEOUT_CYCLES = 8192;
   localparam int  NOMINAL_CODE   = 11;
@@ -159,6 +160,7 @@ module ctrl_tb;
     second_distance = 1.0e9;
     best_code = -1;
     for (int code = 0; code < 32; code++) begin
+      if (!macro.replica_runs(code)) continue;
       distance = abs_real(model_count(code) - TARGET);
       if (distance < best_distance) begin
         second_distance = best_distance;
@@ -207,20 +209,110 @@ module ctrl_tb;
   endtask
 
   // Watch the outputs during a search
-  logic watching = 1'b0;
-  logic fail_seen;
-  logic tune_seen;
-  int   trials [$];
+  logic   watching = 1'b0;
+  logic   fail_seen;
+  logic   tune_seen;
+  int     trials [$];
+  longint trial_stamps [$];
+
+  // Stamp each rising edge of OSC with the clock cycle that takes it
+  // OSC counts as high or low after two equal clock samples, as the datasheet asks of
+  // the controller. Its own synchroniser delays every edge alike, so the cycles
+  // between two stamps are the cycles that it counts between the same two edges.
+  longint     sample_cycle = 0;
+  logic [1:0] osc_samples = 2'b00;
+  logic       osc_taken = 1'b0;
+  longint     edge_stamps [$];
+
+  always @(posedge clk) begin
+    sample_cycle++;
+    if (osc_samples == 2'b11 && !osc_taken) begin
+      osc_taken <= 1'b1;
+      if (watching) edge_stamps.push_back(sample_cycle);
+    end else if (osc_samples == 2'b00) begin
+      osc_taken <= 1'b0;
+    end
+    osc_samples <= {osc_samples[0], osc_line};
+  end
 
   always @(negedge clk) begin
     if (watching) begin
       if (fail !== 1'b0) fail_seen = 1'b1;
       if (tune === 1'b1) begin
         tune_seen = 1'b1;
-        if (trials.size() == 0 || trials[$] != int'(trim)) trials.push_back(int'(trim));
+        if (trials.size() == 0 || trials[$] != int'(trim)) begin
+          trials.push_back(int'(trim));
+          trial_stamps.push_back(sample_cycle);
+        end
       end
     end
   end
+
+  // Count of one trial from the stamps
+  // It runs from the edge after SKIP_EDGES edges that follow the code change to
+  // COUNT_EDGES edges later, or is -1 where the replica gave too few edges.
+  function automatic int stamped_count(input int trial);
+    int after;
+    longint first;
+    after = 0;
+    first = -1;
+    foreach (edge_stamps[index]) begin
+      if (edge_stamps[index] <= trial_stamps[trial]) continue;
+      after++;
+      if (after == SKIP_EDGES + 1) first = edge_stamps[index];
+      if (after == SKIP_EDGES + COUNT_EDGES + 1) return int'(edge_stamps[index] - first);
+    end
+    return -1;
+  endfunction
+
+  // Code that the controller's rule gives on the stamped counts
+  // Each trial on TRIM must be the one that the counts before it call for. A trial at
+  // a code where the replica is dead sets dead_trial, after which the search must fail.
+  int   ruled_code;
+  logic dead_trial;
+  int   tolerated = 0;
+  int   searches = 0;
+
+  task automatic rule_on_counts;
+    int best, trial, index, count, code_count, next_count;
+    logic code_measured, next_measured;
+    best = 0;
+    code_measured = 1'b0;
+    next_measured = 1'b0;
+    ruled_code = -1;
+    dead_trial = 1'b0;
+    index = 1;
+    for (int bit_index = 4; bit_index >= -1; bit_index--) begin
+      if (bit_index < 0 && code_measured) break;
+      trial = (bit_index < 0) ? 0 : best | (1 << bit_index);
+      if (index >= trials.size() || trials[index] != trial) begin
+        expect_that(1'b0, $sformatf("trial %0d on TRIM where the counts give trial code %0d", index, trial));
+        return;
+      end
+      if (!macro.replica_runs(trial)) begin
+        dead_trial = 1'b1;
+        return;
+      end
+      count = stamped_count(index);
+      if (count < 0) begin
+        expect_that(1'b0, $sformatf("too few OSC edges to count trial code %0d", trial));
+        return;
+      end
+      index++;
+      if (bit_index < 0 || count > TARGET) begin
+        best = trial;
+        code_count = count;
+        code_measured = 1'b1;
+      end else begin
+        next_count = count;
+        next_measured = 1'b1;
+      end
+    end
+    ruled_code = best;
+    if (next_measured && (next_count > TARGET ? next_count - TARGET : TARGET - next_count)
+                         < (code_count > TARGET ? code_count - TARGET : TARGET - code_count))
+      ruled_code = best + 1;
+  endtask
 
   function automatic logic tried(input int code);
     for (int index = 1; index < trials.size(); index++) if (trials[index] == code) return 1'b1;
@@ -267,6 +359,8 @@ module ctrl_tb;
     fail_seen = 1'b0;
     tune_seen = 1'b0;
     trials.delete();
+    trial_stamps.delete();
+    edge_stamps.delete();
     search_begin = cycles_run;
     search_cycles = 0;
     pulse_start();
@@ -286,13 +380,21 @@ module ctrl_tb;
   task automatic check_search(input int tolerance);
     int held;
     searched = int'(trim);
+    rule_on_counts();
+    if (dead_trial) begin
+      check_dead_trial();
+      return;
+    end
+    searches++;
     if (best_margin >= EXACT_MARGIN) tolerance = 0;
+    else tolerated++;
     expect_that(done === 1'b1, $sformatf("no done in %0d cycles", search_cycles));
     expect_that(!fail_seen, "fail rose");
     expect_that(tune_seen, "TUNE never rose");
     expect_that(!$isunknown(trim) && (searched - best_code <= tolerance)
                 && (best_code - searched <= tolerance),
                 $sformatf("code %0d, best %0d", searched, best_code));
+    expect_that(searched == ruled_code, $sformatf("code %0d, the stamped counts give %0d", searched, ruled_code));
     expect_that(tried(searched), $sformatf("code %0d was never a trial on TRIM", searched));
     held = 0;
     repeat (HOLD_CYCLES) begin
@@ -302,7 +404,21 @@ module ctrl_tb;
     expect_that(held == HOLD_CYCLES, "TRIM, TUNE, done or fail moved after done");
   endtask
 
+  // A trial at a dead code leaves no edge, so the search must fail with the nominal code
+  int dead_searches = 0;
+
+  task automatic check_dead_trial;
+    dead_searches++;
+    expect_that(done === 1'b1, $sformatf("no done in %0d cycles", search_cycles));
+    expect_that(fail === 1'b1, "fail low after a trial at a dead code");
+    expect_that(trim === NOMINAL_CODE[4:0], $sformatf("code %0d, nominal %0d", trim, NOMINAL_CODE));
+  endtask
+
   function automatic string search_details;
+    if (dead_trial)
+      return $sformatf("%s current x%.3f replica x%.3f, trial at dead code %0d, fail %b, %0d cycles",
+                       die_point, macro.die_current_scale, macro.die_replica_scale, trials[$], fail,
+                       search_cycles);
     return $sformatf("%s current x%.3f replica x%.3f, code %0d, best %0d by %.1f counts, %0d cycles",
                      die_point, macro.die_current_scale, macro.die_replica_scale, int'(trim),
                      best_code, best_margin, search_cycles);
@@ -494,6 +610,8 @@ module ctrl_tb;
     expect_that(tune === 1'b1 && done === 1'b0 && trials.size() > 1, "no search running before the restart");
     watching = 1'b0;
     trials.delete();
+    trial_stamps.delete();
+    edge_stamps.delete();
     search_begin = cycles_run;
     pulse_start();
     watching = 1'b1;
@@ -573,6 +691,10 @@ module ctrl_tb;
     mode_change_case("field mode during a search", MODE_FIELD, fuse);
     mode_change_case("forced mode during a search", MODE_FORCED, force_code);
 
+    $display("ctrl_tb: %0d of %0d searches had their best code ahead of the next by under %.0f counts and were",
+             tolerated, searches, EXACT_MARGIN);
+    $display("ctrl_tb: allowed one code either side of it; every search was held to the code of its stamped counts");
+    $display("ctrl_tb: %0d searches met a trial at a dead code and were held to fail", dead_searches);
     $display("ctrl_tb: %0d cases in %0d clock cycles", cases, cycles_run);
     $display("failures = %0d", failures);
     $finish;
