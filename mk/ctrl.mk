@@ -27,15 +27,18 @@ ctrl-reset-bench:
 	  -o $(CTRL_BUILD)/ctrl_reset_tb.vvp $(CTRL_RTL) benches/ctrl/ctrl_reset_tb.sv
 	$(VVP) -n $(CTRL_BUILD)/ctrl_reset_tb.vvp
 
-# Trim yield on the model, outside CI
+# Production trim of a die population on the model, outside CI
+# The mismatch sigmas come from the sample runs of the last sign-off run, or from
+# YIELD_SPREAD (--replica-sigma, --edge-sigma and --sigma-source naming their run).
 YIELD_BUILD := build/ctrl/yield
 YIELD_DIES ?= 2000
+YIELD_SPREAD ?=
 
 trim-yield:
 	@mkdir -p $(YIELD_BUILD)
 	$(IVERILOG) $(CTRL_FLAGS) -s trim_yield_tb -P trim_yield_tb.TARGET=$(TRIM_TARGET) \
 	  -o $(YIELD_BUILD)/trim_yield_tb.vvp $(CTRL_RTL) $(CTRL_MODEL) benches/ctrl/trim_yield_tb.sv
 	$(PYTHON) tools/trim_yield.py --image $(YIELD_BUILD)/trim_yield_tb.vvp --target $(TRIM_TARGET) \
-	  --params $(CTRL_PARAMS) --points $(CTRL_POINTS) --dies $(YIELD_DIES) --work $(YIELD_BUILD) \
+	  --params $(CTRL_PARAMS) --dies $(YIELD_DIES) --work $(YIELD_BUILD) $(YIELD_SPREAD) \
 	  --csv doc/trim_yield.csv
 	$(PYTHON) tools/plot_trim_yield.py doc/trim_yield.csv doc/trim_yield.png

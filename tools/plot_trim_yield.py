@@ -1,4 +1,5 @@
-"""Histograms of the edge after trim and of the codes used, from the trim yield table."""
+"""Histograms of the edge after trim, of the edge in the field with the code frozen, and of the codes used,
+from the trim yield table."""
 
 import argparse
 import csv
@@ -8,6 +9,8 @@ import sys
 
 EDGE_LOW_KHZ = 237.5
 EDGE_HIGH_KHZ = 262.5
+FIELD_LOW_KHZ = 225.0
+FIELD_HIGH_KHZ = 275.0
 
 
 class PlotError(Exception):
@@ -15,7 +18,7 @@ class PlotError(Exception):
 
 
 def read_table(path):
-    """Header lines, edges in kHz and codes of every die."""
+    """Header lines, the passed dies' edges in kHz at 27, -20 and 85 C, and every die's code."""
     try:
         lines = pathlib.Path(path).read_text().splitlines()
     except OSError as error:
@@ -26,18 +29,24 @@ def read_table(path):
     rows = list(csv.DictReader(line for line in lines if not line.startswith("#")))
     if not rows:
         raise PlotError(f"{path} holds no dies")
-    edges = []
+    edges = {"edge_khz": [], "cold_khz": [], "hot_khz": []}
     codes = []
     for row in rows:
         try:
-            edge = float(row["edge_khz"])
+            values = {name: float(row[name]) for name in edges}
             code = int(row["code"])
+            passed = int(row["passed"])
         except (KeyError, TypeError, ValueError) as error:
             raise PlotError(f"{path}: garbled row {row}") from error
-        if not math.isfinite(edge) or edge <= 0 or not 0 <= code <= 31:
-            raise PlotError(f"{path}: edge {edge} or code {code} out of range")
-        edges.append(edge)
+        if any(not math.isfinite(value) or value <= 0 for value in values.values()) or not 0 <= code <= 31 \
+                or passed not in (0, 1):
+            raise PlotError(f"{path}: edge, code {code} or pass mark out of range in {row}")
         codes.append(code)
+        if passed:
+            for name, value in values.items():
+                edges[name].append(value)
+    if not edges["edge_khz"]:
+        raise PlotError(f"{path}: no die passed the test limits")
     return header, edges, codes
 
 
@@ -46,24 +55,37 @@ def plot(edges, codes, output):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, (edge_axis, code_axis) = plt.subplots(1, 2, figsize=(8, 3.2))
+    figure, (edge_axis, field_axis, code_axis) = plt.subplots(1, 3, figsize=(11, 3.2))
 
-    # Edge after trim with the limits
-    low = min(min(edges), EDGE_LOW_KHZ) - 2.0
-    high = max(max(edges), EDGE_HIGH_KHZ) + 2.0
-    edge_axis.hist(edges, bins=60, range=(low, high), color="tab:blue")
+    # Edge after trim at 27 C with the limits
+    low = min(min(edges["edge_khz"]), EDGE_LOW_KHZ) - 2.0
+    high = max(max(edges["edge_khz"]), EDGE_HIGH_KHZ) + 2.0
+    edge_axis.hist(edges["edge_khz"], bins=60, range=(low, high), color="tab:blue")
     for limit in (EDGE_LOW_KHZ, EDGE_HIGH_KHZ):
         edge_axis.axvline(limit, color="tab:red", linestyle="--", linewidth=1)
-    edge_axis.set_xlabel("-3 dB edge after trim (kHz)")
-    edge_axis.set_ylabel("dies")
+    edge_axis.set_xlabel("-3 dB edge after trim, 27 C (kHz)")
+    edge_axis.set_ylabel("dies that pass the test")
+
+    # Edge in the field with the code frozen
+    every = edges["cold_khz"] + edges["edge_khz"] + edges["hot_khz"]
+    low = min(min(every), FIELD_LOW_KHZ) - 2.0
+    high = max(max(every), FIELD_HIGH_KHZ) + 2.0
+    for name, label, color in (("cold_khz", "-20 C", "tab:cyan"), ("edge_khz", "27 C", "tab:blue"),
+                               ("hot_khz", "85 C", "tab:orange")):
+        field_axis.hist(edges[name], bins=80, range=(low, high), color=color, alpha=0.6, label=label)
+    for limit in (FIELD_LOW_KHZ, FIELD_HIGH_KHZ):
+        field_axis.axvline(limit, color="tab:red", linestyle="--", linewidth=1)
+    field_axis.legend(fontsize=7)
+    field_axis.set_xlabel("-3 dB edge, code frozen, 1.8 V (kHz)")
+    field_axis.set_ylabel("dies that pass the test")
 
     # Codes used
     code_axis.hist(codes, bins=range(33), align="left", color="tab:gray")
     code_axis.set_xlim(-1, 32)
-    code_axis.set_xlabel("searched code")
+    code_axis.set_xlabel("searched code, every die")
     code_axis.set_ylabel("dies")
 
-    figure.text(0.01, 0.01, f"tools/plot_trim_yield.py, model, {len(edges)} dies", fontsize=7)
+    figure.text(0.01, 0.01, f"tools/plot_trim_yield.py, model, {len(codes)} dies", fontsize=7)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(output, dpi=120, metadata={"Software": "tools/plot_trim_yield.py"})
     plt.close(figure)
@@ -79,7 +101,7 @@ def main(argv=None):
     except PlotError as error:
         print(f"plot_trim_yield: {error}", file=sys.stderr)
         return 1
-    print(f"plotting {len(edges)} dies from {args.table}")
+    print(f"plotting {len(codes)} dies, {len(edges['edge_khz'])} of them passed, from {args.table}")
     plot(edges, codes, args.output)
     print(f"wrote {args.output}")
     return 0

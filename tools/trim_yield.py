@@ -1,4 +1,5 @@
-"""Trim yield of a die population, searched by the controller's RTL on the model."""
+"""Production trim of a die population on the model: search at 27 C and 1.8 V by the
+controller's RTL, the test limits, then each die's edge in the field with its code frozen."""
 
 import argparse
 import concurrent.futures
@@ -13,8 +14,28 @@ CLOCK_HZ = 16e6
 COUNT_EDGES = 8
 EDGE_LOW_HZ = 237.5e3
 EDGE_HIGH_HZ = 262.5e3
-SIGNOFF_CORNERS = ["tt", "ss_cold", "ff_hot", "slow_lowrc_hot", "fast_highrc_cold"]
 SAMPLE_BENCHES = ["trim", "trim_edge"]
+
+# Stretch window of the edge over temperature with the code frozen
+FIELD_LOW_HZ = 225e3
+FIELD_HIGH_HZ = 275e3
+
+# Test limits of the datasheet's production trim
+DONE_CYCLES = 16000
+CODE_LOW = 2
+CODE_HIGH = 29
+
+# Trim condition and the field's ends, as tools/model_sweep.py names its points
+PROCESSES = ("ss", "tt", "ff")
+PASSIVES = ("low", "nominal", "high")
+
+
+def trim_point(process, passives):
+    return f"{process}_{passives}_room_1v8"
+
+
+def field_point(process, passives, end):
+    return f"{process}_{passives}_{end}_1v8"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -126,38 +147,31 @@ def measured_spread(spec_dir):
     }
 
 
-def read_points(points_file, params_dir):
-    """The sign-off corners, then every listed point, each with its parameter file."""
-    names = list(SIGNOFF_CORNERS)
-    for line in read_text(points_file).splitlines():
-        line = line.strip()
-        if not line or line.startswith("#"):
-            continue
-        name = line.split()[0]
-        if not re.fullmatch(r"[A-Za-z0-9_.+-]+", name):
-            raise YieldError(f"{points_file}: not a point name: {line}")
-        if name not in names:
-            names.append(name)
-    for name in names:
-        if not (pathlib.Path(params_dir) / f"{name}.txt").is_file():
-            raise YieldError(f"no parameter file {params_dir}/{name}.txt")
-    return names
+def production_points(params_dir):
+    """Trim point and the two field points of every process and passives, each with its file."""
+    points = [(trim_point(process, passives), field_point(process, passives, "cold"),
+               field_point(process, passives, "hot")) for process in PROCESSES for passives in PASSIVES]
+    for names in points:
+        for name in names:
+            if not (pathlib.Path(params_dir) / f"{name}.txt").is_file():
+                raise YieldError(f"no parameter file {params_dir}/{name}.txt")
+    return points
 
 
 def draw_dies(points, count, seed, replica_sigma, edge_sigma):
-    """Each die: a parameter set, a scale of the untrimmed edge and a replica scale."""
+    """Each die: its points, a scale of the untrimmed edge and a replica scale."""
     draw = random.Random(seed)
     dies = []
     for die in range(count):
-        point = points[draw.randrange(len(points))]
+        names = points[draw.randrange(len(points))]
         edge_scale = math.exp(edge_sigma * draw.gauss(0.0, 1.0))
         replica_scale = math.exp(replica_sigma * draw.gauss(0.0, 1.0))
-        dies.append((die, point, edge_scale, replica_scale))
+        dies.append((die, names, edge_scale, replica_scale))
     return dies
 
 
 RESULT = re.compile(rf"^die (\d+) point (\S+) current_scale ({NUMBER}) code (\d+) fail ([01]) "
-                    rf"cycles (\d+) edge_hz ({NUMBER})$")
+                    rf"cycles (\d+) edge_hz ({NUMBER}) cold_hz ({NUMBER}) hot_hz ({NUMBER})$")
 
 
 def parse_results(text, dies, target):
@@ -178,8 +192,11 @@ def parse_results(text, dies, target):
         results[die] = {"point": match.group(2),
                         "current_scale": positive(match.group(3), f"current scale of die {die}"),
                         "code": int(match.group(4)), "fail": int(match.group(5)),
-                        "edge_hz": positive(match.group(7), f"edge of die {die}")}
-    expected = {die: point for die, point, _, _ in dies}
+                        "cycles": int(match.group(6)),
+                        "edge_hz": positive(match.group(7), f"edge of die {die}"),
+                        "cold_hz": positive(match.group(8), f"cold edge of die {die}"),
+                        "hot_hz": positive(match.group(9), f"hot edge of die {die}")}
+    expected = {die: names[0] for die, names, _, _ in dies}
     missing = sorted(set(expected) - set(results))
     if missing:
         raise YieldError(f"{len(missing)} dies not reported, first {missing[0]}")
@@ -194,8 +211,8 @@ def parse_results(text, dies, target):
 
 
 def run_share(image, params_dir, dies, path):
-    path.write_text("".join(f"{die} {point} {edge_scale:.6f} {replica_scale:.6f}\n"
-                            for die, point, edge_scale, replica_scale in dies))
+    path.write_text("".join(f"{die} {' '.join(names)} {edge_scale:.6f} {replica_scale:.6f}\n"
+                            for die, names, edge_scale, replica_scale in dies))
     command = ["vvp", "-n", str(image), f"+dies={path}", f"+params={params_dir}"]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
@@ -214,19 +231,65 @@ def run_dies(image, params_dir, target, dies, work, jobs):
     return parse_results("\n".join(outputs), dies, target)
 
 
-def inside(result):
-    return result["fail"] == 0 and EDGE_LOW_HZ <= result["edge_hz"] <= EDGE_HIGH_HZ
+def passes_test(result):
+    """The datasheet's test limits: done within 1 ms, fail low, code 2 to 29."""
+    return result["fail"] == 0 and result["cycles"] <= DONE_CYCLES and CODE_LOW <= result["code"] <= CODE_HIGH
+
+
+def inside(edge_hz, low=EDGE_LOW_HZ, high=EDGE_HIGH_HZ):
+    return low <= edge_hz <= high
+
+
+def summary(results):
+    """Yield to the test limits, and the edges of the dies that pass them."""
+    passed = [result for result in results.values() if passes_test(result)]
+    field = [min(result["cold_hz"], result["edge_hz"], result["hot_hz"]) for result in passed] + \
+            [max(result["cold_hz"], result["edge_hz"], result["hot_hz"]) for result in passed]
+    return {
+        "dies": len(results),
+        "passed": len(passed),
+        "failed_searches": sum(1 for result in results.values() if result["fail"]),
+        "slow_searches": sum(1 for result in results.values() if result["cycles"] > DONE_CYCLES),
+        "code_outside": sum(1 for result in results.values()
+                            if not result["fail"] and not CODE_LOW <= result["code"] <= CODE_HIGH),
+        "trimmed_inside": sum(1 for result in passed if inside(result["edge_hz"])),
+        "field_inside": sum(1 for result in passed
+                            if all(inside(result[key], FIELD_LOW_HZ, FIELD_HIGH_HZ)
+                                   for key in ("cold_hz", "edge_hz", "hot_hz"))),
+        "field_low": min(field, default=float("nan")),
+        "field_high": max(field, default=float("nan")),
+    }
 
 
 def write_csv(path, header, dies, results):
     lines = [f"# {line}" for line in header]
-    lines.append("die,point,edge_scale,current_scale,replica_scale,code,fail,edge_khz")
-    for die, point, edge_scale, replica_scale in dies:
+    lines.append("die,point,edge_scale,current_scale,replica_scale,code,fail,cycles,passed,"
+                 "edge_khz,cold_khz,hot_khz")
+    for die, names, edge_scale, replica_scale in dies:
         result = results[die]
-        lines.append(f"{die},{point},{edge_scale:.6f},{result['current_scale']:.6f},"
-                     f"{replica_scale:.6f},{result['code']},{result['fail']},"
-                     f"{result['edge_hz'] / 1e3:.3f}")
+        lines.append(f"{die},{names[0]},{edge_scale:.6f},{result['current_scale']:.6f},"
+                     f"{replica_scale:.6f},{result['code']},{result['fail']},{result['cycles']},"
+                     f"{int(passes_test(result))},{result['edge_hz'] / 1e3:.3f},"
+                     f"{result['cold_hz'] / 1e3:.3f},{result['hot_hz'] / 1e3:.3f}")
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def spread_of(args):
+    """Mismatch sigmas, measured from the sample runs or given with their source."""
+    given = (args.replica_sigma, args.edge_sigma)
+    if any(value is not None for value in given):
+        if any(value is None or not value > 0 for value in given) or not args.sigma_source:
+            raise YieldError("give --replica-sigma and --edge-sigma, both positive, with --sigma-source")
+        return {"replica_sigma": args.replica_sigma, "edge_sigma": args.edge_sigma,
+                "replica_text": f"given, {args.sigma_source}", "edge_text": f"given, {args.sigma_source}"}
+    print(f"reading the sample runs in {args.runs}", flush=True)
+    spread = measured_spread(args.runs)
+    spread["replica_text"] = (f"pooled standard deviation of ln(edge / replica frequency at the searched code) "
+                              f"over {spread['replica_samples']} transistor-level samples of {args.runs} "
+                              f"({', '.join(spread['replica_groups'])})")
+    spread["edge_text"] = (f"pooled standard deviation of ln(untrimmed edge) over {spread['edge_samples']} "
+                           f"samples ({', '.join(spread['edge_groups'])})")
+    return spread
 
 
 def main(argv=None):
@@ -234,8 +297,10 @@ def main(argv=None):
     parser.add_argument("--image", required=True, help="compiled trim_yield_tb")
     parser.add_argument("--runs", default="build/signoff/natal_ladder/spec",
                         help="spec folder of the last sign-off run")
+    parser.add_argument("--replica-sigma", type=float, help="replica-to-filter mismatch sigma, in place of --runs")
+    parser.add_argument("--edge-sigma", type=float, help="untrimmed edge sigma, in place of --runs")
+    parser.add_argument("--sigma-source", default="", help="the run that gave the two sigmas")
     parser.add_argument("--params", default="model/params")
-    parser.add_argument("--points", default="model/params/points.txt")
     parser.add_argument("--target", type=int, required=True)
     parser.add_argument("--dies", type=int, default=2000)
     parser.add_argument("--seed", type=int, default=1)
@@ -245,45 +310,46 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        print(f"reading the sample runs in {args.runs}", flush=True)
-        spread = measured_spread(args.runs)
-        print(f"replica-to-filter mismatch sigma {spread['replica_sigma']:.5f} "
-              f"over {spread['replica_samples']} samples", flush=True)
-        print(f"untrimmed edge sigma {spread['edge_sigma']:.5f} "
-              f"over {spread['edge_samples']} samples", flush=True)
-
-        points = read_points(args.points, args.params)
-        dies = draw_dies(points, args.dies, args.seed,
-                         spread["replica_sigma"], spread["edge_sigma"])
-        print(f"searching {len(dies)} dies over {len(points)} parameter sets, {args.jobs} at a time",
-              flush=True)
+        spread = spread_of(args)
+        print(f"replica-to-filter mismatch sigma {spread['replica_sigma']:.5f}, untrimmed edge sigma "
+              f"{spread['edge_sigma']:.5f}", flush=True)
+        points = production_points(args.params)
+        dies = draw_dies(points, args.dies, args.seed, spread["replica_sigma"], spread["edge_sigma"])
+        print(f"searching {len(dies)} dies over {len(points)} trim points, {args.jobs} at a time", flush=True)
         results = run_dies(args.image, args.params, args.target, dies, args.work, args.jobs)
     except YieldError as error:
         print(f"trim_yield: {error}", file=sys.stderr)
         return 1
 
-    passing = sum(1 for result in results.values() if inside(result))
-    failed = sum(1 for result in results.values() if result["fail"])
-    edges = [result["edge_hz"] / 1e3 for result in results.values()]
+    figures = summary(results)
+    edges = [result["edge_hz"] / 1e3 for result in results.values() if passes_test(result)]
     codes = [result["code"] for result in results.values()]
-    files = ", ".join(f"{args.params}/{point}.txt" for point in points)
+    names = ", ".join(f"{args.params}/{name}.txt" for name in sorted({name for trio in points for name in trio}))
+    count = figures["dies"]
     header = [
         f"Generated by tools/trim_yield.py (make trim-yield) from the model, "
-        f"model/natal_ladder_model.sv with {files}",
-        f"searched by the controller RTL in Icarus, TARGET {args.target}, {len(dies)} dies, seed {args.seed}",
-        f"replica-to-filter mismatch sigma {spread['replica_sigma']:.5f}: pooled standard deviation of "
-        f"ln(edge / replica frequency at the searched code) over {spread['replica_samples']} "
-        f"transistor-level samples of {args.runs} ({', '.join(spread['replica_groups'])})",
-        f"untrimmed edge sigma {spread['edge_sigma']:.5f}: pooled standard deviation of "
-        f"ln(untrimmed edge) over {spread['edge_samples']} samples ({', '.join(spread['edge_groups'])}), "
-        f"applied as a current scale through the cell's g against current at code 11",
-        f"inside {EDGE_LOW_HZ / 1e3:.1f} to {EDGE_HIGH_HZ / 1e3:.1f} kHz: {passing} of {len(dies)} "
-        f"({100.0 * passing / len(dies):.2f}%), failed searches {failed}",
+        f"model/natal_ladder_model.sv with {names}",
+        f"searched by the controller RTL in Icarus at 27 C and 1.8 V, TARGET {args.target}, {count} dies, "
+        f"seed {args.seed}, each die at one of the {len(points)} trim points of process and passives with equal "
+        f"weight",
+        f"replica-to-filter mismatch sigma {spread['replica_sigma']:.5f}: {spread['replica_text']}",
+        f"untrimmed edge sigma {spread['edge_sigma']:.5f}: {spread['edge_text']}, applied as a current scale "
+        f"through the cell's g against current at code 11",
+        f"test limits: done within {DONE_CYCLES} clock periods (1 ms), fail low, code {CODE_LOW} to {CODE_HIGH}; "
+        f"passed {figures['passed']} of {count} ({100.0 * figures['passed'] / count:.2f}%), failed searches "
+        f"{figures['failed_searches']}, late {figures['slow_searches']}, code outside {figures['code_outside']}",
+        f"edge after trim inside {EDGE_LOW_HZ / 1e3:.1f} to {EDGE_HIGH_HZ / 1e3:.1f} kHz: "
+        f"{figures['trimmed_inside']} of {figures['passed']} passed dies",
+        f"edge with the code frozen at -20, 27 and 85 C (1.8 V) inside {FIELD_LOW_HZ / 1e3:.0f} to "
+        f"{FIELD_HIGH_HZ / 1e3:.0f} kHz: {figures['field_inside']} of {figures['passed']} passed dies, "
+        f"{figures['field_low'] / 1e3:.2f} to {figures['field_high'] / 1e3:.2f} kHz",
     ]
     write_csv(args.csv, header, dies, results)
-    print(f"edge after trim {min(edges):.2f} to {max(edges):.2f} kHz, codes {min(codes)} to {max(codes)}")
-    print(f"inside the limits: {passing} of {len(dies)} ({100.0 * passing / len(dies):.2f}%), "
-          f"failed searches {failed}")
+    if edges:
+        print(f"edge after trim {min(edges):.2f} to {max(edges):.2f} kHz over the passed dies, "
+              f"codes {min(codes)} to {max(codes)}")
+    for line in header[4:]:
+        print(line)
     print(f"wrote {args.csv}")
     return 0
 

@@ -46,21 +46,28 @@ module trim_yield_tb;
     start = 1'b0;
   endtask
 
-  // Search each listed die and print its code and edge
+  // Search each listed die at the trim condition, then freeze its code in the field
   initial begin
     string           dies_file;
     string           params_dir;
     string           line;
-    logic [8*40-1:0] point;
+    logic [8*40-1:0] trim_point;
+    logic [8*40-1:0] cold_point;
+    logic [8*40-1:0] hot_point;
     int              fd;
     int              fields;
     int              die;
     int              cycles;
     int              count;
+    int              code;
     real             edge_scale;
     real             replica_scale;
     real             current;
+    real             current_scale;
     real             slope;
+    real             trimmed_hz;
+    real             cold_hz;
+    real             hot_hz;
 
     if (TARGET <= 0) $fatal(1, "trim_yield_tb: give TARGET");
     if (!$value$plusargs("dies=%s", dies_file)) $fatal(1, "trim_yield_tb: give +dies=FILE");
@@ -78,21 +85,26 @@ module trim_yield_tb;
       line = "";
       void'($fgets(line, fd));
       if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
-      point = '0;
-      fields = $sscanf(line, "%d %s %f %f", die, point, edge_scale, replica_scale);
-      if (fields != 4 || edge_scale <= 0.0 || replica_scale <= 0.0)
+      trim_point = '0;
+      cold_point = '0;
+      hot_point = '0;
+      fields = $sscanf(line, "%d %s %s %s %f %f", die, trim_point, cold_point, hot_point, edge_scale,
+                       replica_scale);
+      if (fields != 6 || edge_scale <= 0.0 || replica_scale <= 0.0)
         $fatal(1, "trim_yield_tb: unparsed line in %s: %s", dies_file, line);
 
       // Scale the current so that g at the nominal code moves as the edge
-      macro.load({params_dir, "/", $sformatf("%0s", point), ".txt"});
+      macro.load({params_dir, "/", $sformatf("%0s", trim_point), ".txt"});
       macro.die_current_scale = 1.0;
       current = macro.cell_current(NOMINAL_CODE);
       slope = $ln(macro.cell_gm(current * 1.02) / macro.cell_gm(current / 1.02)) / $ln(1.02 * 1.02);
       if (!(slope > 0.1 && slope < 2.0))
-        $fatal(1, "trim_yield_tb: g against current has slope %f at %s", slope, point);
-      macro.die_current_scale = $exp($ln(edge_scale) / slope);
+        $fatal(1, "trim_yield_tb: g against current has slope %f at %0s", slope, trim_point);
+      current_scale = $exp($ln(edge_scale) / slope);
+      macro.die_current_scale = current_scale;
       macro.die_replica_scale = replica_scale;
 
+      // Search at the trim condition
       pulse_start();
       cycles = 5;
       while (done !== 1'b1 && cycles < SEARCH_CYCLES) begin
@@ -100,8 +112,19 @@ module trim_yield_tb;
         cycles++;
       end
       if (done !== 1'b1) $fatal(1, "trim_yield_tb: die %0d gave no done in %0d cycles", die, cycles);
-      $display("die %0d point %0s current_scale %.6f code %0d fail %0d cycles %0d edge_hz %.6e",
-               die, point, macro.die_current_scale, trim, fail, cycles, macro.edge_hz(trim));
+      code = int'(trim);
+      trimmed_hz = macro.edge_hz(code);
+
+      // Freeze the code at both ends of the temperature range
+      macro.load({params_dir, "/", $sformatf("%0s", cold_point), ".txt"});
+      macro.die_current_scale = current_scale;
+      cold_hz = macro.edge_hz(code);
+      macro.load({params_dir, "/", $sformatf("%0s", hot_point), ".txt"});
+      macro.die_current_scale = current_scale;
+      hot_hz = macro.edge_hz(code);
+
+      $display("die %0d point %0s current_scale %.6f code %0d fail %0d cycles %0d edge_hz %.6e cold_hz %.6e hot_hz %.6e",
+               die, trim_point, current_scale, code, fail, cycles, trimmed_hz, cold_hz, hot_hz);
       count++;
     end
     $fclose(fd);
