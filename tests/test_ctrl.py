@@ -13,6 +13,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "ctrl"
 FAULT = ROOT / "tests" / "faults" / "ctrl_count_nine_periods.patch"
+BUGS = ROOT / "tests" / "bugs"
 sys.path.insert(0, str(ROOT))
 
 from tools import plot_trim_yield, trim_yield  # noqa: E402
@@ -144,6 +145,8 @@ def test_ctrl_bench():
     assert result.returncode == 0
     cases = case_lines(result.stdout)
     assert len(cases) > 200
+    assert re.search(r"^ctrl_tb: \d+ of \d+ searches had their best code ahead of the next by under 4 counts",
+                     result.stdout, re.MULTILINE)
     misses = [name for verdict, name in cases if verdict == "MISS"]
     assert figure(result.stdout, "failures") == len(misses)
     assert [name for name in misses if name not in KNOWN_MISSES] == []
@@ -170,6 +173,21 @@ def test_fault_patch_caught(tmp_path):
     assert result.returncode == 0
     assert figure(result.stdout, "failures") > 10
     assert len(new_misses(result.stdout)) > 10
+
+
+# Slips in the count that only the stamped counts show, each a patch applied to a copy
+@pytest.mark.parametrize("name", ["ctrl_skip_no_edges", "ctrl_count_one_short"])
+def test_ctrl_bench_catches_count_slips(tmp_path, name):
+    patch = BUGS / f"{name}.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+    work = copy_tree(tmp_path)
+    applied = run(["patch", "-p1", "-d", str(work), "-i", str(patch)])
+    assert applied.returncode == 0
+    result = run(["make", "-s", "ctrl-bench"], cwd=work, env=bench_env())
+    assert result.returncode == 0
+    assert figure(result.stdout, "failures") > 0
+    missed = [line for line in result.stdout.splitlines() if line.startswith("MISS")]
+    assert any("stamped counts give" in line or "where the counts give" in line for line in missed)
 
 
 @pytest.mark.parametrize("name", sorted(BENCH_BUGS))
@@ -276,86 +294,126 @@ def test_measured_spread_without_samples(tmp_path):
 
 
 # Trim yield: points, draws and results
-def test_read_points(tmp_path):
+def test_production_points(tmp_path):
     params = tmp_path / "params"
     params.mkdir()
-    for name in trim_yield.SIGNOFF_CORNERS + ["ss_low_hot_1v7"]:
-        (params / f"{name}.txt").write_text("corner x\n")
-    (tmp_path / "points.txt").write_text("# points\nss_low_hot_1v7\ntt\n\n")
-    assert trim_yield.read_points(tmp_path / "points.txt", params) == \
-        trim_yield.SIGNOFF_CORNERS + ["ss_low_hot_1v7"]
-    (tmp_path / "points.txt").write_text("ss_high_hot_1v7\n")
+    for process in ("ss", "tt", "ff"):
+        for passives in ("low", "nominal", "high"):
+            for end in ("room", "cold", "hot"):
+                (params / f"{process}_{passives}_{end}_1v8.txt").write_text("corner x\n")
+    points = trim_yield.production_points(params)
+    assert len(points) == 9
+    assert ("tt_nominal_room_1v8", "tt_nominal_cold_1v8", "tt_nominal_hot_1v8") in points
+    (params / "ff_high_hot_1v8.txt").unlink()
     with pytest.raises(trim_yield.YieldError):
-        trim_yield.read_points(tmp_path / "points.txt", params)
-    (tmp_path / "points.txt").write_text("tt;ss\n")
-    with pytest.raises(trim_yield.YieldError):
-        trim_yield.read_points(tmp_path / "points.txt", params)
-    with pytest.raises(trim_yield.YieldError):
-        trim_yield.read_points(tmp_path / "absent.txt", params)
+        trim_yield.production_points(params)
+
+
+TT = ("tt_nominal_room_1v8", "tt_nominal_cold_1v8", "tt_nominal_hot_1v8")
+FF = ("ff_low_room_1v8", "ff_low_cold_1v8", "ff_low_hot_1v8")
 
 
 def test_draw_dies_fixed_seed():
-    first = trim_yield.draw_dies(["tt", "ff_hot"], 4000, 1, 0.01, 0.03)
-    assert first == trim_yield.draw_dies(["tt", "ff_hot"], 4000, 1, 0.01, 0.03)
-    assert first != trim_yield.draw_dies(["tt", "ff_hot"], 4000, 2, 0.01, 0.03)
+    first = trim_yield.draw_dies([TT, FF], 4000, 1, 0.01, 0.03)
+    assert first == trim_yield.draw_dies([TT, FF], 4000, 1, 0.01, 0.03)
+    assert first != trim_yield.draw_dies([TT, FF], 4000, 2, 0.01, 0.03)
     edge = [math.log(die[2]) for die in first]
     replica = [math.log(die[3]) for die in first]
     assert math.sqrt(sum(value ** 2 for value in edge) / len(edge)) == pytest.approx(0.03, rel=0.05)
     assert math.sqrt(sum(value ** 2 for value in replica) / len(replica)) == pytest.approx(0.01, rel=0.05)
-    assert 1800 < sum(1 for die in first if die[1] == "tt") < 2200
+    assert 1800 < sum(1 for die in first if die[1] == TT) < 2200
 
 
-DIES = [(0, "tt", 1.0, 1.0), (1, "ff_hot", 1.01, 0.99)]
+DIES = [(0, TT, 1.0, 1.0), (1, FF, 1.01, 0.99), (2, TT, 1.0, 1.0), (3, FF, 1.0, 1.0)]
 GOOD = ("trim_yield_tb: TARGET 494\n"
-        "die 1 point ff_hot current_scale 1.020000 code 6 fail 0 cycles 4300 edge_hz 2.512000e+05\n"
-        "die 0 point tt current_scale 1.000000 code 13 fail 0 cycles 4400 edge_hz 2.380000e+05\n")
+        "die 1 point ff_low_room_1v8 current_scale 1.020000 code 6 fail 0 cycles 4300 edge_hz 2.512000e+05 "
+        "cold_hz 2.600000e+05 hot_hz 2.380000e+05\n"
+        "die 0 point tt_nominal_room_1v8 current_scale 1.000000 code 13 fail 0 cycles 4400 edge_hz 2.370000e+05 "
+        "cold_hz 2.460000e+05 hot_hz 2.240000e+05\n"
+        "die 2 point tt_nominal_room_1v8 current_scale 1.000000 code 30 fail 0 cycles 4400 edge_hz 2.500000e+05 "
+        "cold_hz 2.600000e+05 hot_hz 2.400000e+05\n"
+        "die 3 point ff_low_room_1v8 current_scale 1.000000 code 11 fail 1 cycles 9000 edge_hz 2.900000e+05 "
+        "cold_hz 3.000000e+05 hot_hz 2.800000e+05\n")
 
 
 def test_parse_results_known_answer():
     results = trim_yield.parse_results(GOOD, DIES, 494)
-    assert results[1] == {"point": "ff_hot", "current_scale": 1.02, "code": 6, "fail": 0,
-                          "edge_hz": 251200.0}
+    assert results[1] == {"point": "ff_low_room_1v8", "current_scale": 1.02, "code": 6, "fail": 0,
+                          "cycles": 4300, "edge_hz": 251200.0, "cold_hz": 260000.0, "hot_hz": 238000.0}
     assert results[0]["code"] == 13
-    assert trim_yield.inside(results[0]) and trim_yield.inside(results[1])
-    assert not trim_yield.inside(dict(results[0], edge_hz=237.4e3))
-    assert not trim_yield.inside(dict(results[0], edge_hz=262.6e3))
-    assert not trim_yield.inside(dict(results[0], fail=1))
+    assert trim_yield.inside(results[1]["edge_hz"]) and trim_yield.inside(237.5e3)
+    assert not trim_yield.inside(237.4e3) and not trim_yield.inside(262.6e3)
+
+
+def test_test_limits_and_summary():
+    results = trim_yield.parse_results(GOOD, DIES, 494)
+    assert [trim_yield.passes_test(results[die]) for die in range(4)] == [True, True, False, False]
+    assert not trim_yield.passes_test(dict(results[0], cycles=16001))
+    assert trim_yield.passes_test(dict(results[0], code=2)) and trim_yield.passes_test(dict(results[0], code=29))
+    assert not trim_yield.passes_test(dict(results[0], code=1))
+    figures = trim_yield.summary(results)
+    assert figures["passed"] == 2 and figures["failed_searches"] == 1 and figures["code_outside"] == 1
+    assert figures["trimmed_inside"] == 1
+    # Die 0 reaches 224 kHz at 85 C, under the 225 kHz of the frozen window
+    assert figures["field_inside"] == 1
+    assert figures["field_low"] == pytest.approx(224e3) and figures["field_high"] == pytest.approx(260e3)
 
 
 @pytest.mark.parametrize("text", [
     GOOD.replace("TARGET 494", "TARGET 512"),
     GOOD.replace("trim_yield_tb: TARGET 494\n", ""),
     GOOD.replace("die 0 point tt", "die 1 point tt"),
-    GOOD.replace("die 0 point tt", "die 0 point ss_cold"),
+    GOOD.replace("die 0 point tt_nominal_room_1v8", "die 0 point ss_low_room_1v8"),
     GOOD.replace("code 13", "code x"),
     GOOD.replace("code 13", "code 40"),
-    GOOD.replace("edge_hz 2.380000e+05", "edge_hz nan"),
-    GOOD.splitlines(keepends=True)[0] + GOOD.splitlines(keepends=True)[1],
-    GOOD + "die 2 point tt current_scale 1.0 code 13 fail 0 cycles 4400 edge_hz 2.4e+05\n",
+    GOOD.replace("edge_hz 2.370000e+05", "edge_hz nan"),
+    GOOD.replace("hot_hz 2.240000e+05", "hot_hz -2.2e+05"),
+    GOOD.replace(" cold_hz 2.460000e+05", ""),
+    "".join(GOOD.splitlines(keepends=True)[:2]),
+    GOOD + "die 4 point tt_nominal_room_1v8 current_scale 1.0 code 13 fail 0 cycles 4400 edge_hz 2.4e+05 "
+           "cold_hz 2.5e+05 hot_hz 2.3e+05\n",
 ])
 def test_parse_results_rejects(text):
     with pytest.raises(trim_yield.YieldError):
         trim_yield.parse_results(text, DIES, 494)
 
 
+def test_given_sigmas_need_both_and_a_source():
+    def arguments(**given):
+        values = {"replica_sigma": None, "edge_sigma": None, "sigma_source": "", "runs": "absent"}
+        return type("Arguments", (), values | given)()
+    spread = trim_yield.spread_of(arguments(replica_sigma=0.004, edge_sigma=0.02, sigma_source="run X"))
+    assert spread["replica_sigma"] == 0.004 and spread["edge_sigma"] == 0.02 and "run X" in spread["edge_text"]
+    for given in ({"replica_sigma": 0.004}, {"replica_sigma": 0.004, "edge_sigma": 0.02},
+                  {"replica_sigma": -1.0, "edge_sigma": 0.02, "sigma_source": "run X"}):
+        with pytest.raises(trim_yield.YieldError):
+            trim_yield.spread_of(arguments(**given))
+
+
 # Trim yield: the plot's table reader
+TABLE_HEAD = ("# Generated by tools/trim_yield.py (make trim-yield)\n"
+              "die,point,edge_scale,current_scale,replica_scale,code,fail,cycles,passed,edge_khz,cold_khz,hot_khz\n")
+
+
 def test_plot_reads_table(tmp_path):
     table = tmp_path / "yield.csv"
-    table.write_text("# Generated by tools/trim_yield.py (make trim-yield)\n"
-                     "die,point,edge_scale,current_scale,replica_scale,code,fail,edge_khz\n"
-                     "0,tt,1,1,1,13,0,249.5\n1,ff_hot,1,1,1,6,0,252.0\n")
+    table.write_text(TABLE_HEAD + "0,tt,1,1,1,13,0,4400,1,249.5,259.0,238.0\n"
+                     "1,ff,1,1,1,6,0,4300,1,252.0,262.0,240.0\n2,ff,1,1,1,30,0,4300,0,258.0,268.0,246.0\n")
     header, edges, codes = plot_trim_yield.read_table(table)
-    assert edges == [249.5, 252.0] and codes == [13, 6]
+    assert edges == {"edge_khz": [249.5, 252.0], "cold_khz": [259.0, 262.0], "hot_khz": [238.0, 240.0]}
+    assert codes == [13, 6, 30]
     assert plot_trim_yield.main([str(table), str(tmp_path / "yield.png")]) == 0
     assert (tmp_path / "yield.png").stat().st_size > 1000
 
 
 @pytest.mark.parametrize("text", [
-    "die,point,edge_scale,current_scale,replica_scale,code,fail,edge_khz\n0,tt,1,1,1,13,0,249.5\n",
-    "# Generated by tools/trim_yield.py\ndie,code,edge_khz\n",
-    "# Generated by tools/trim_yield.py\ndie,code,edge_khz\n0,13,2x9\n",
-    "# Generated by tools/trim_yield.py\ndie,code,edge_khz\n0,33,249\n",
-    "# Generated by tools/trim_yield.py\ndie,code\n0,13\n",
+    TABLE_HEAD.split("\n", 1)[1] + "0,tt,1,1,1,13,0,4400,1,249.5,259.0,238.0\n",
+    TABLE_HEAD,
+    TABLE_HEAD + "0,tt,1,1,1,13,0,4400,1,2x9,259.0,238.0\n",
+    TABLE_HEAD + "0,tt,1,1,1,33,0,4400,1,249.5,259.0,238.0\n",
+    TABLE_HEAD + "0,tt,1,1,1,13,0,4400,2,249.5,259.0,238.0\n",
+    TABLE_HEAD + "0,tt,1,1,1,13,1,9000,0,249.5,259.0,238.0\n",
+    "# Generated by tools/trim_yield.py\ndie,code,edge_khz\n0,13,249\n",
 ])
 def test_plot_rejects_table(tmp_path, text):
     table = tmp_path / "yield.csv"
@@ -385,8 +443,9 @@ def test_trim_yield_end_to_end(tmp_path):
                               "--work", str(tmp_path), "--csv", str(table)])
     assert status == 0
     header, edges, codes = plot_trim_yield.read_table(table)
-    assert len(edges) == 3
-    assert all(200.0 < edge < 300.0 for edge in edges)
+    assert len(codes) == 3
+    assert all(200.0 < edge < 300.0 for edge in edges["edge_khz"] + edges["cold_khz"] + edges["hot_khz"])
+    assert all(cold > hot for cold, hot in zip(edges["cold_khz"], edges["hot_khz"]))
     assert any(line.startswith("replica-to-filter mismatch sigma 0.02000") for line in header)
     assert trim_yield.main(["--image", str(image), "--target", str(target + 1),
                             "--runs", str(CASES / "runs"), "--dies", "2", "--jobs", "1",

@@ -104,7 +104,7 @@ The model at first fitted the cell's output conductance as a straight line in cu
 
 ## A glitch on OSC counted as a replica edge
 
-The controller took every rising edge of its synchronised OSC as a replica edge. The ctrl bench drives a 40 ns pulse into a low half of OSC during the trial whose count lies above the target by less than one replica period (code 12 on tt), and the extra edge ended that count one period early, cleared the bit and left the search at code 11 against a best code of 12 (`make ctrl-bench`, case "glitch on OSC"). The controller now filters OSC: its level changes only after two equal samples, so a pulse that two clock samples in a row do not both see is dropped. Every edge is delayed by the same two clock periods, so the counts do not change, and the replica's half period is at least 20 clock periods. The datasheet asks for OSC high and low times of at least two clock periods. The older trim_ctrl testbench drives 70 ns OSC pulses in its case "narrow pulses", which the filter now drops; the comparator's own pulses last about 2 us. That case stays in `make test-rtl` as a listed miss.
+The controller took every rising edge of its synchronised OSC as a replica edge. The ctrl bench drives a 40 ns pulse into a low half of OSC during the trial whose count lies above the target by less than one replica period (code 12 on tt), and the extra edge ended that count one period early, cleared the bit and left the search at code 11 against a best code of 12 (`make ctrl-bench`, case "glitch on OSC"). The controller now filters OSC: its level changes only after two equal samples, so a pulse that two clock samples in a row do not both see is dropped. Every edge is delayed by the same two clock periods, so the counts do not change. The replica's shortest half period is about 16 clock periods (model, code 31 on a fast, cold die with low passives), far above the two samples that the filter needs. The datasheet asks for OSC high and low times of at least two clock periods. The older trim_ctrl testbench drives 70 ns OSC pulses in its case "narrow pulses", which the filter now drops; the comparator's own pulses last about 2 us. That case stays in `make test-rtl` as a listed miss.
 
 ## Noise band short of 250 kHz
 
@@ -113,3 +113,27 @@ The trim bench ran `.noise` on 20 points a decade from 1 kHz to 250 kHz. A decad
 ## Replica dead at the top codes on a slow, hot die at 1.7 V
 
 On ss transistors with low passives at 85 C and 1.7 V the replica stops from code 18 upwards and the filter's edge peaks at code 20 (`make code-sweep`, `doc/code_sweep.csv`). The constant-gm reference raises the current there, and at code 18 each cell carries 25/12 of the current at the searched code 5, so the loads, the pairs and the tails share too little of the supply. The search is not hurt: its first trial, code 16, runs at 346.9 kHz, far above the target, so the top bit clears and no code above 16 is tried. Three attempts are recorded. (1) The g/I change of the section on the dead replica at trial code 16, with 32/6 um loads and a 2 x 8 um VCM pair, moved the first dead code from 16 to 18; it is the design as built. (2) A lower g/I still (M1 6/6 um at 1.3 uA) gave more headroom but THD at 450 mVpp of -33 dBc at tt. (3) Every 32 um PMOS of the cell loads, the mirror's diode and the BN and VCM stacks widened to 48 um, in a copy of the design, moved the first dead code to 21 and the edge's peak to code 24, at searched code 5 with edge over replica 0.9626 (`make code-sweep CODE_SWEEP_POINTS=ss_low_hot_1v7`). One and a half times the load width bought three codes, 28 against 25 units of current, because the pairs and tails share the drop; code 31 asks for 38 units. A design that runs to code 31 there needs another bias law, such as a reference whose current stops rising on a low-resistor die, not wider devices. Attempt 3 was not taken in, since it adds load capacitance and area for no change to any row; the row stands unmet with the built design's figure, first dead code 18.
+
+## Model's mirror law anchored at code 0
+
+The model gave each cell 7 + code mirror units, with the unit taken as the code-0 current of the trim_dac block run divided by 7. On a slow die with low passives at 85 C and 1.7 V the cell current falls below that law from about code 16 (3.0% at code 24, 5.2% at code 31), because the cells' loads and tails run out of headroom, and the model's edge came out 3.3 to 5.1% high at codes 29 to 31 against `doc/code_sweep.csv`. The model bench compared only the searched code and four codes either side, so model_edge passed. The model now takes the cell current at every code from the trim_dac block run at its own corner. The bench runs the ladder's AC and the replica at all 32 codes and holds the edge at every code where the transistors' replica runs, and at codes 0 and 31, every trial code and the searched code with four either side. Its worst edge error over the five sign-off corners and the nine trim points is 0.34%, at slow_lowrc_hot, where codes 18 to 30 are not held because the replica is dead there and every code reads within 0.31% (`make model-params`, ladder_core extracted, the other blocks schematic, `doc/model_crossings.csv`).
+
+The row model_mirror holds the law itself, with the unit fitted by least squares over the 32 codes, to 5%. It reads 1.35% at tt and 3.03% at slow_lowrc_hot, where the top codes pull the fitted unit down and code 0 lies 3.03% above the line. The planted fault of an always-on bank one unit short reads about 11% there and is now aimed at this row, because the model follows the mirror's block run and its edge no longer departs.
+
+## Replica factor taken from one corner
+
+The replica's frequency over the model's small-signal g / 2 pi C was one constant, 0.9854, described as the mean over 32 codes at tt, and the same value served every parameter set. The code sweep gives 0.968 to 0.984 at tt, so the model's replica ran 0.1 to 2.6% fast. The model bench now runs the replica with its bias and comparator at all 32 codes from TUNE (benches/model/replica_sweep.inc, 36 us a code) and fits the factor at each corner as the geometric mean over the running codes. The fitted factors run from 0.9765 (ss, low passives, 27 C, 1.8 V) to 0.9871 (ss, high passives, 27 C, 1.8 V). The row model_replica compares the model's count with the transistors' search count at the searched code, to 1%. It reads 0.18% at tt and at most 0.76% (ss, low passives, 27 C, 1.8 V), where the ratio drifts with code by more than at the other points. The replica's node capacitances are now read from cells/replica_osc.spice by the fit, in place of a constant of 150 fF in the model.
+
+The sweep also gives each corner's last running code. A code counts as dead when the comparator gives fewer than three edges, stops before the end of the window, or its last period runs 0.3% longer than the one before, since a dying replica's periods grow faster and faster, while those after TUNE rises on a hot die grow by less each period. The replica runs to code 17 at slow_lowrc_hot, as in the code sweep, and to code 27 on a slow die with low passives at the trim condition (27 C, 1.8 V), where the search lands on code 4. The model's replica stops above the current halfway between the last running code and the next.
+
+## Controller bench blind to the replica's settling
+
+The model's replica took a new code at its next half period with no transient, and the ctrl bench held each search only to the model's best code, within one code where the two best codes lay within 4 counts of each other. A controller that skipped no edges after a code change, or counted one clock period short, passed with no failure. The whole circuit at tt shows how the replica follows a code change (`signoff sim signoff/natal_ladder.toml function --corner tt --samples 0`, ladder_core extracted, replica schematic). Over the search's five changes the frequency moves to its new value with a time constant of 0.8 to 1.5 us, the longer ones after the current fell, and after the change from code 16 to 8 the first whole period still ran 0.86% short. The model now relaxes its replica's frequency with a time constant of 1.1 us, places its first edge the fitted number of periods after TUNE rises, and stops its replica above the corner's last running code until TUNE rises again.
+
+The bench now stamps each OSC edge with the clock cycle that takes it, by the same two-sample rule as the controller, and holds each search exactly to the code that the controller's rule gives on the counts between those stamps, trial by trial. Both slips are caught in copies of the RTL (`make ctrl-bench`): tests/bugs/ctrl_skip_no_edges.patch fails all 218 searches and tests/bugs/ctrl_count_one_short.patch fails 21 of them. The tolerance of one code against the model's steady counts stays, and the bench prints how many searches used it (60 of 218 with the parameter sets of this revision). A die whose search meets a trial at a dead code must end with fail high and the nominal code, which the controller's datasheet gives for a replica with no edge. Two dies of the bench's spread do so, both at slow_lowrc_hot with a current 7% and 18% above the point's own (`make ctrl-bench`).
+
+## Trim yield drawn away from the trim condition
+
+`make trim-yield` drew its dies evenly over the sign-off corners and the crossings at -20 and 85 C and 1.7 and 1.9 V, while production trims at 27 C and 1.8 V, and it counted a die at code 30 as inside, outside the test limit of 2 to 29. It now draws each die at one of the nine trim points of process and passives (27 C, 1.8 V) with the measured untrimmed and replica mismatch, searches it with the controller's RTL, applies the test limits (done within 1 ms, fail low, code 2 to 29), and then gives the edge with the code frozen at -20, 27 and 85 C at 1.8 V from the field points. Each point has equal weight, which is harsher than production, where most dies lie near typical. The mismatch sigmas (0.362% replica to filter, 1.806% untrimmed) were not measured again and are those that the previous `make trim-yield` read from the sign-off run's samples.
+
+Of 2000 dies all pass the test limits, with codes 3 to 27 and searches of at most 4693 clock periods (`make trim-yield`, model, `doc/trim_yield.csv`). The edge after trim spans 245.0 to 259.7 kHz (mean 251.6 kHz, sigma 2.7 kHz). With the code frozen it spans 251.1 to 268.4 kHz at -20 C and 231.4 to 250.1 kHz at 85 C, inside the stretch window of 225 to 275 kHz for every die.
