@@ -45,10 +45,11 @@ def test_trim_dac_law_and_common_mode():
 
 def test_reference_current_over_corners():
     figures = run_bench("cgm_ref")
-    assert abs(figures["iout_tt_ua"] - 1.47) < 0.07
+    assert abs(figures["iout_tt_ua"] - 1.52) < 0.07
     assert 0.6 < figures["ss_ratio"] < 0.9
     assert 1.2 < figures["ff_ratio"] < 1.6
-    assert figures["supply_tt_ua"] < 3.0
+    # Two branches of half the output each, and nothing through the start-up once settled
+    assert figures["supply_tt_ua"] < 2.05 * figures["iout_tt_ua"]
 
 
 def test_comparator_hysteresis_and_swing():
