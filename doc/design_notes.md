@@ -80,19 +80,19 @@ Two figures meet their rows with little to spare in the sign-off run of this rev
 
 ## Crossings and code sweep of this revision
 
-`make crossings` (36 points, ladder_core extracted) searched every point, with codes from 4 to 27 and edges from 247.1 to 257.1 kHz. The worst figures there are a stopband of 36.9 dB, THD of -51.0 dBc at 300 mVpp and a common-mode phase margin of 77.0 deg (`doc/crossings.csv`).
+`make crossings` (36 points, the redrawn ladder_core extracted, reference resistor 287 um) searched every point, with codes from 4 to 27 and edges from 246.9 to 257.0 kHz. The worst figures there are a stopband of 37.05 dB, THD of -51.4 dBc at 300 mVpp and a common-mode phase margin of 80.0 deg (`doc/crossings.csv`). THD at 450 mVpp, a stretch row, reaches -39.5 dBc on a fast die with low passives at -20 C and 1.9 V.
 
-`make code-sweep` gives the ratio of the edge to the replica's frequency at the searched code. The target of 494 counts corresponds to 0.9648.
+`make code-sweep` gives the ratio of the edge to the replica's frequency at the searched code (`doc/code_sweep.csv`, same revision). The target of 495 counts corresponds to 0.9668.
 
 | Point | Code | Replica (kHz) | Edge (kHz) | Edge / replica | Against tt |
 |---|---|---|---|---|---|
-| tt | 12 | 257.45 | 248.77 | 0.9663 | 0 |
-| ss_cold | 20 | 257.95 | 250.33 | 0.9704 | +0.42% |
-| ff_hot | 6 | 263.69 | 255.04 | 0.9672 | +0.09% |
-| ss, low passives, 85 C, 1.7 V | 5 | 257.08 | 247.70 | 0.9635 | -0.29% |
-| ss, high passives, 85 C, 1.7 V | 27 | 258.34 | 249.37 | 0.9653 | -0.10% |
+| tt | 12 | 257.04 | 248.88 | 0.9683 | 0 |
+| ss_cold | 20 | 258.02 | 250.89 | 0.9723 | +0.41% |
+| ff_hot | 6 | 262.65 | 254.61 | 0.9694 | +0.11% |
+| ss, low passives, 85 C, 1.7 V | 5 | 256.47 | 247.60 | 0.9654 | -0.30% |
+| ss, high passives, 85 C, 1.7 V | 27 | 257.82 | 248.97 | 0.9657 | -0.27% |
 
-The replica's frequency rises with code at every point where the search window can time it, with two exceptions. The first stands in signoff/pending (replica_top_codes). On a slow die with low passives at 85 C and 1.7 V the replica stops from code 18 upwards, two codes above the first trial code, and the filter's edge falls from code 21 to 26, so the cells run out of headroom there. The search lands on code 5 on that die and never tries a code above 16. At ss_cold and on the slow, hot die with high passives, codes 0 to 2 give fewer than nine edges in the 65 us window, because the replica runs below 140 kHz. This is the sweep's window, not the replica's, and the search tries code 0 only after every bit was cleared, which only a fast die does.
+The replica's frequency rises with code at every point where the search window can time it, with two exceptions. The first stands in signoff/pending (replica_top_codes). On a slow die with low passives at 85 C and 1.7 V the replica stops from code 17 upwards, one code above the first trial code, and the filter's edge peaks at code 18, so the cells run out of headroom there. The search lands on code 5 on that die and never tries a code above 16. At ss_cold and on the slow, hot die with high passives, codes 0 to 2 give fewer than nine edges in the 65 us window, because the replica runs below 140 kHz. This is the sweep's window, not the replica's, and the search tries code 0 only after every bit was cleared, which only a fast die does.
 
 ## Model cells biased at VCM
 
@@ -182,7 +182,7 @@ The code sweep at tt on the redrawn core (ladder_core extracted, replica schemat
 | 13 | 258.33 | 495 | 250.25 | 0.9687 |
 | 14 | 264.92 | 483 | 256.58 | 0.9685 |
 
-The count at a 250 kHz edge is 512 times the ratio, 495.97 at code 13, and the controller counts whole clock periods, so the target is 495 (the landed core's ratio of 0.9663 gave 494 by the same rule). Only tt was swept again. The table of the section "Crossings and code sweep of this revision" and doc/code_sweep.csv are of the landed core, and the crossings were not run on the redrawn one.
+The count at a 250 kHz edge is 512 times the ratio, 495.97 at code 13, and the controller counts whole clock periods, so the target is 495 (the landed core's ratio of 0.9663 gave 494 by the same rule). Only tt was swept again at this step. The crossings and the code sweep at all five points were run again after the reference resistor was shortened (section "Crossings and code sweep of this revision").
 
 `signoff run signoff/ladder_core.toml -j 2` ends SIGNOFF PASS on the redrawn core, with DRC clean in KLayout and Magic, LVS matched, and the plate-order fault caught by LVS. Its trim bench (ladder_core extracted, code searched at each corner) gives these figures.
 
