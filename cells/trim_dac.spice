@@ -11,7 +11,7 @@ XMS TOP EN MID VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58
 .subckt trim_dac VDD VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 BN BP VCM
 
 * Reference diode, twelve units, so a unit carries IREF/12 and code 12 gives the
-* typical cell current of 2.3 uA
+* typical cell current of 2.4 uA
 XR0 IREF VDD IREF VSS trim_dac_unit
 XR1 IREF VDD IREF VSS trim_dac_unit
 XR2 IREF VDD IREF VSS trim_dac_unit

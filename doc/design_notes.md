@@ -204,21 +204,21 @@ The redrawn core carries about 120 fF more on each node side than the first one,
 
 ## Model's mirror law anchored at code 0
 
-The model gave each cell 7 + code mirror units, with the unit taken as the code-0 current of the trim_dac block run divided by 7. On a slow die with low passives at 85 C and 1.7 V the cell current falls below that law from about code 16 (3.0% at code 24, 5.2% at code 31), because the cells' loads and tails run out of headroom, and the model's edge came out 3.3 to 5.1% high at codes 29 to 31 against `doc/code_sweep.csv`. The model bench compared only the searched code and four codes either side, so model_edge passed. The model now takes the cell current at every code from the trim_dac block run at its own corner. The bench runs the ladder's AC and the replica at all 32 codes and holds the edge at every code where the transistors' replica runs, and at codes 0 and 31, every trial code and the searched code with four either side. Its worst edge error over the five sign-off corners and the nine trim points is 0.34%, at slow_lowrc_hot, where codes 18 to 30 are not held because the replica is dead there and every code reads within 0.31% (`make model-params`, ladder_core extracted, the other blocks schematic, `doc/model_crossings.csv`).
+The model gave each cell 7 + code mirror units, with the unit taken as the code-0 current of the trim_dac block run divided by 7. On a slow die with low passives at 85 C and 1.7 V the cell current falls below that law from about code 16 (3.0% at code 24, 5.2% at code 31), because the cells' loads and tails run out of headroom, and the model's edge came out 3.3 to 5.1% high at codes 29 to 31 against `doc/code_sweep.csv`. The model bench compared only the searched code and four codes either side, so model_edge passed. The model now takes the cell current at every code from the trim_dac block run at its own corner. The bench runs the ladder's AC and the replica at all 32 codes and holds the edge at every code where the transistors' replica runs, and at codes 0 and 31, every trial code and the searched code with four either side. Its worst edge error over the 50 points with a replica (the five sign-off corners, the nine trim points and the 36 crossings) is 0.92%, on a slow die with low passives at 85 C and 1.9 V, and 0.89% at slow_lowrc_hot, where codes 17 to 30 are not held because the replica is dead there (`make model-params` on the redrawn core with the 287 um reference resistor, ladder_core extracted, the other blocks schematic, `doc/model_crossings.csv`). The file was written by two runs of the same revision, the sign-off corners, trim points and field points first and the 36 crossings second, and its first line names the second.
 
-The row model_mirror holds the law itself, with the unit fitted by least squares over the 32 codes, to 5%. It reads 1.35% at tt and 3.03% at slow_lowrc_hot, where the top codes pull the fitted unit down and code 0 lies 3.03% above the line. The planted fault of an always-on bank one unit short reads about 11% there and is now aimed at this row, because the model follows the mirror's block run and its edge no longer departs.
+The row model_mirror holds the law itself, with the unit fitted by least squares over the 32 codes, to 5%. It reads 1.35% at tt and 3.38% at slow_lowrc_hot, where the top codes pull the fitted unit down and code 0 lies above the line. The planted fault of an always-on bank one unit short reads about 11% there and is now aimed at this row, because the model follows the mirror's block run and its edge no longer departs.
 
 ## Replica factor taken from one corner
 
-The replica's frequency over the model's small-signal g / 2 pi C was one constant, 0.9854, described as the mean over 32 codes at tt, and the same value served every parameter set. The code sweep gives 0.968 to 0.984 at tt, so the model's replica ran 0.1 to 2.6% fast. The model bench now runs the replica with its bias and comparator at all 32 codes from TUNE (benches/model/replica_sweep.inc, 36 us a code) and fits the factor at each corner as the geometric mean over the running codes. The fitted factors run from 0.9765 (ss, low passives, 27 C, 1.8 V) to 0.9871 (ss, high passives, 27 C, 1.8 V). The row model_replica compares the model's count with the transistors' search count at the searched code, to 1%. It reads 0.18% at tt and at most 0.76% (ss, low passives, 27 C, 1.8 V), where the ratio drifts with code by more than at the other points. The replica's node capacitances are now read from cells/replica_osc.spice by the fit, in place of a constant of 150 fF in the model.
+The replica's frequency over the model's small-signal g / 2 pi C was one constant, 0.9854, described as the mean over 32 codes at tt, and the same value served every parameter set. The code sweep gives 0.968 to 0.984 at tt, so the model's replica ran 0.1 to 2.6% fast. The model bench now runs the replica with its bias and comparator at all 32 codes from TUNE (benches/model/replica_sweep.inc, 36 us a code) and fits the factor at each corner as the geometric mean over the running codes. The fitted factors run from 0.973 to 0.989 over the 50 points. The row model_replica compares the model's count with the transistors' search count at the searched code, to 1%. It reads 0.33% at tt and at most 0.45% at the sign-off corners. On a slow die with low passives the ratio drifts with code by more than elsewhere, and the error reaches 0.95% at 27 C and 1.8 V and 1.01% at -20 C and 1.7 V, over the row's 1% at that crossing. That crossing stands in signoff/pending. A factor that follows the current, rather than one constant a corner, is the fix, and it was not made here. The replica's node capacitances are now read from cells/replica_osc.spice by the fit, in place of a constant of 150 fF in the model.
 
-The sweep also gives each corner's last running code. A code counts as dead when the comparator gives fewer than three edges, stops before the end of the window, or its last period runs 0.3% longer than the one before, since a dying replica's periods grow faster and faster, while those after TUNE rises on a hot die grow by less each period. The replica runs to code 17 at slow_lowrc_hot, as in the code sweep, and to code 27 on a slow die with low passives at the trim condition (27 C, 1.8 V), where the search lands on code 4. The model's replica stops above the current halfway between the last running code and the next.
+The sweep also gives each corner's last running code. A code counts as dead when the comparator gives fewer than three edges, stops before the end of the window, or its last period runs 0.3% longer than the one before, since a dying replica's periods grow faster and faster, while those after TUNE rises on a hot die grow by less each period. The replica runs to code 16 at slow_lowrc_hot, as in the code sweep, and to code 26 on a slow die with low passives at the trim condition (27 C, 1.8 V), where the search lands on code 4. The model's replica stops above the current halfway between the last running code and the next.
 
 ## Controller bench blind to the replica's settling
 
 The model's replica took a new code at its next half period with no transient, and the ctrl bench held each search only to the model's best code, within one code where the two best codes lay within 4 counts of each other. A controller that skipped no edges after a code change, or counted one clock period short, passed with no failure. The whole circuit at tt shows how the replica follows a code change (`signoff sim signoff/natal_ladder.toml function --corner tt --samples 0`, ladder_core extracted, replica schematic). Over the search's five changes the frequency moves to its new value with a time constant of 0.8 to 1.5 us, the longer ones after the current fell, and after the change from code 16 to 8 the first whole period still ran 0.86% short. The model now relaxes its replica's frequency with a time constant of 1.1 us, places its first edge the fitted number of periods after TUNE rises, and stops its replica above the corner's last running code until TUNE rises again.
 
-The bench now stamps each OSC edge with the clock cycle that takes it, by the same two-sample rule as the controller, and holds each search exactly to the code that the controller's rule gives on the counts between those stamps, trial by trial. Both slips are caught in copies of the RTL (`make ctrl-bench`): tests/bugs/ctrl_skip_no_edges.patch fails all 218 searches and tests/bugs/ctrl_count_one_short.patch fails 21 of them. The tolerance of one code against the model's steady counts stays, and the bench prints how many searches used it (60 of 218 with the parameter sets of this revision). A die whose search meets a trial at a dead code must end with fail high and the nominal code, which the controller's datasheet gives for a replica with no edge. Two dies of the bench's spread do so, both at slow_lowrc_hot with a current 7% and 18% above the point's own (`make ctrl-bench`).
+The bench now stamps each OSC edge with the clock cycle that takes it, by the same two-sample rule as the controller, and holds each search exactly to the code that the controller's rule gives on the counts between those stamps, trial by trial. Both slips are caught in copies of the RTL (`make ctrl-bench`): tests/bugs/ctrl_skip_no_edges.patch failed all 218 searches and tests/bugs/ctrl_count_one_short.patch 21 of them, with the 14 parameter sets of the first run of this bench. The tolerance of one code against the model's steady counts stays, and the bench prints how many searches used it (65 of 251 with the 50 parameter sets of this revision, `make ctrl-bench`). A die whose search meets a trial at a dead code must end with fail high and the nominal code, which the controller's datasheet gives for a replica with no edge. With the 50 parameter sets of this revision, 5 searches of the bench's spread of dies meet a dead trial and are held to fail (`make ctrl-bench`, 267 cases, no failure).
 
 ## Trim yield drawn away from the trim condition
 
