@@ -34,7 +34,7 @@ Serious findings
      - Codes far from the searched one have no operating point (code 31 at ff_hot, untrimmed code 11 at ff_hot).
      - Blocks model_edge, and makes the untrimmed spread meaningless.
      - VCM follows the coded current; the model is to be compared at the searched code and four codes either side.
-     - Trim bench prints the untrimmed edge beside the trimmed one (row edge_untrimmed). Row model_edge: the model bench compares the model with the whole ladder's AC at the searched code and four codes either side, at every corner. ``make code-sweep`` (``doc/code_sweep.csv``) and ``make model-params`` (``doc/model_crossings.csv``, worst model error 1.08% over the corners and 36 crossings).
+     - Trim bench prints the untrimmed edge beside the trimmed one (row edge_untrimmed). Row model_edge: the model bench compares the model with the whole ladder's AC at every code where the transistors' replica runs, and at codes 0 and 31, at every corner (see R4). ``make code-sweep`` (``doc/code_sweep.csv``) and ``make model-params`` (``doc/model_crossings.csv``).
    * - 5
      - Common-mode loop cannot be broken in one cell, because node 1 carries four cells.
      - Blocks cm_pm.
@@ -190,7 +190,7 @@ These cases came from the model bench, the ctrl bench and the datasheet's curves
      - Cell output conductance fitted as a line in current: negative at low codes on a slow, hot die with low passives, model edge 6.2% high at code 3.
      - False model figures at that crossing.
      - The model interpolates the block run's table at the mirror's 32 currents.
-     - ``make model-params`` (worst error 1.08%); ``tests/test_model.py``.
+     - ``make model-params`` (``doc/model_crossings.csv``); ``tests/test_model.py``.
    * - M3
      - A 40 ns glitch on OSC during a count near the target ends the count one period early and leaves the search one code off.
      - Wrong code on a noisy tester.
@@ -201,3 +201,78 @@ These cases came from the model bench, the ctrl bench and the datasheet's curves
      - Noise figure low by 8%.
      - The sweep runs to 300 kHz and the density is integrated over exactly 1 kHz to 250 kHz (140.65 uVrms at tt).
      - Row noise; ``tests/test_trim_post.py`` (white and 1/f densities with known integrals, a band that must end at 250 kHz and not at a grid point beside it).
+
+Review of the landed design
+---------------------------
+
+These cases came from a review of the landed design that read the cells, benches, drawn core, model and logic, and ran DRC, LVS, extraction and single benches. Runs named ``make ...`` are outside CI, and their files name the revision that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - The eight cells sit unmirrored in netlist order with every P device on the left, so a gradient along the row moves every node the same way.
+     - Systematic offset and edge error on every die with a gradient.
+     - A floorplan table places the cells with orientations that follow their wiring (XG23, XG12 mirrored, XIN1, XT1 mirrored, XT3 mirrored, XIN2 mirrored, XG21, XG32). Every node's P and N centroids coincide and its centroid lies within 0.5 um of the row's centre. An order of two mirrored halves leaves node 1 unbalanced, since four of its cells take the N side on INP.
+     - The layout script prints each node's centroids and its terminals left and right of their twins; ``tests/test_layout.py``.
+   * - R2
+     - M1P's fingers are lone islands while M1N's share their drain, so the kit's stress model gives 1.71 mV of VGS difference, the same sign in every cell, which the extraction cannot show.
+     - Offset common to every cell, unseen by any row.
+     - Every finger of M1 and M2 has an island of its own with a dummy gate at each end (sa = sb = 1.37 um), M1 in the top row away from the well. M2 keeps one finger a side in the schematic and is drawn AB, paired across the row by the mirrored cells.
+     - The layout script prints every finger's sa and sb; ``tests/test_layout.py`` checks that the two sides of every pair see the same set.
+   * - R3
+     - The P and N tracks are ordered alike: node 1 couples 19.5 fF to BN and BP on one side and 41.2 fF on the other, and BN couples 26.5 fF to S1N against 0.7 fF to S1P.
+     - Common-mode to differential conversion on the bias lines.
+     - Every channel keeps each P net beside its twin with VSS shields between pairs, BN runs with the other bias lines, and every row track spans the row. The largest P/N difference fell from 10.5% to 0.9% of a node's wiring.
+     - ``make coupling`` (``tools/coupling.py`` on the extracted core, before and after in the design notes); ``tests/test_coupling.py``. The replica's wire loads and the target (495) were taken again from the redrawn core, and the reference resistor was shortened to re-centre the codes.
+   * - R4
+     - The model's mirror law is anchored at code 0 and runs 5.2% high at code 31 on a slow, hot die with low passives, so the model's edge is 3.3 to 5.1% high at codes 29 to 31 and its replica runs where the transistors' stops. model_edge saw only nine codes.
+     - False model figures at the top codes.
+     - The model takes the cell current at every code from the trim_dac block run at its corner. The model bench runs the transistors' replica and the ladder's AC at all 32 codes and compares the edge at every code where the replica runs. The mirror's departure from its law is printed on its own, and each corner gives the last code at which the replica runs, above which the model's replica stops.
+     - Rows model_edge (every code where the replica runs, and codes 0, 31, the trial codes and the searched code with four either side) and model_mirror (at most 5%), at every corner; the planted fault trim_dac_always_on_unit, now caught by model_mirror; ``make model-params`` (``doc/model_crossings.csv``); ``tests/test_model.py``.
+   * - R5
+     - One replica factor, taken at tt, serves every corner, so the model's replica runs 0.1 to 2.6% fast.
+     - Trim yield and controller cases drawn on a biased replica.
+     - The factor is fitted at each corner as the geometric mean over the codes at which the transistors' replica runs, from the replica's own block run, and the replica's node capacitances are read from its netlist.
+     - Row model_replica (at most 1%) at every corner; ``make model-params``; ``tests/test_model.py``.
+   * - R6
+     - The model's replica takes a new code at its next half period with no settling, so the ctrl bench passes a controller with no skipped edges or with a count one clock short.
+     - Two real controller faults uncaught.
+     - The model's replica relaxes to each new code's frequency with a time constant of 1.1 us, taken from the whole circuit's replica at tt (function bench), and starts after the fitted number of periods. The ctrl bench stamps every OSC edge with the clock cycle that samples it and holds each search to the code that the controller's rule gives on those counts. The tolerance of one code where two codes lie within 4 counts stays, and the bench prints how often it was used.
+     - Row ctrl_bench; the test bugs tests/bugs/ctrl_skip_no_edges.patch and tests/bugs/ctrl_count_one_short.patch, applied to copies of the RTL by ``tests/test_ctrl.py``; the planted fault ctrl_count_nine_periods.
+   * - R7
+     - make trim-yield draws dies at the ends of the temperature and supply ranges rather than at the trim condition, and counts code 30 as inside.
+     - Yield figure of the wrong population.
+     - Dies are drawn at the nine trim points of process and passives at 27 C and 1.8 V with the measured mismatch, searched by the controller's RTL on the model, held to the test limits (done within 1 ms, fail low, code 2 to 29), and then given their edge with the code frozen at -20, 27 and 85 C from the field points.
+     - ``make trim-yield`` (``doc/trim_yield.csv``, ``doc/trim_yield.png``); ``tests/test_ctrl.py``.
+   * - R8
+     - The flow times both corners with one extraction at typical RC, and hold slack (0.092 ns) lies under the flow's own margin of 0.1 ns. The 6.0 ns setup figure is the bound on the asynchronous inputs.
+     - Timing judged on the wrong parasitics.
+     - Each corner is extracted with its own rules (max at slow, min at fast) and read for that corner alone. Hold is repaired 0.05 ns above the margin, because the flow's estimate read the reset synchroniser's net 30 ps slower than the extraction. The worst register-to-register setup slack is printed beside the input bound.
+     - Rows flow_hold, flow_hold_margin (at least 0.1 ns) and flow_register_setup; ``tests/test_flow_report.py``.
+   * - R9
+     - The common-mode margin is judged on the extracted core, whose bottom plates add margin, while the specification names the schematic. On a fast, hot die node 2's loop changes sign at code 2, where one node broken alone shows nothing.
+     - cm_pm judged on the wrong netlist; stability at low codes unshown.
+     - The bench cm_schematic runs the schematic core with its stated wire estimates at the searched code, breaks each node alone, and breaks the three sense lines together on a fast die at codes 0 to 3, counting closed-loop poles in the right half plane.
+     - Rows cm_pm_schematic (at least 55 deg) and cm_poles_schematic (none) at every corner; ``tests/test_cm_bench.py``.
+   * - R10
+     - The start-up bench loads the reference with trim_dac alone. With the whole macro's load the bias lines settle in 19.1 us on a fast, cold die with high passives at 1.7 V, against 20 us.
+     - reference_start with no margin.
+     - trim_dac pulls BP down while BN is still low, so every stack starts hard. The bench simulates natal_ladder with TUNE low at the searched code and at code 11, and settles in 3.7 to 4.5 us at the five sign-off corners (CI on revision 69a2730) and in 3.4 to 4.8 us at the 36 crossings (revision 9af0f9d, before the core's redraw and the shorter reference resistor).
+     - Rows reference_start and startup_margin (at most 8 us, which also catches the planted start-up fault); ``make startup-crossings`` (``doc/startup_crossings.csv``); ``tests/test_settle.py``.
+   * - R11
+     - Stale reasons in ladder_core (capacitors sized for 4.74 uA/V at 2.7 uA), hyst_comp (drains 0.06 to 0.14 V above the tail at ss_cold, where the operating point shows 0.29 V) and trim_ctrl (a half period of at least 20 clocks, where the model gives about 16).
+     - Misleading sizing notes.
+     - The comments state the figures as run (hyst_comp's operating point at ss_cold in its block testbench, the model's shortest half period).
+     - Reading of the cells and the logic.
+   * - R12
+     - .ci/run installs Python packages with pip into the system's Python, which a distribution's Python refuses as externally managed.
+     - CI stops at its first step on a fresh machine.
+     - .ci/run makes a virtual environment of its own, installs the packages there and puts it first on PATH.
+     - .ci/run, run with PATH limited to /usr/local/bin, /usr/bin and /bin and an empty HOME through its installation and tool check.

@@ -27,8 +27,8 @@ The code is found once, on the tester. A two-integrator replica of the same cell
 | VDD, VSS | supply | 1.7 to 1.9 V | |
 | INP, INN | input | common mode at VCM, 300 mVpp differential for -40 dBc | differential input, from a source of up to 1 kohm per side |
 | OUTP, OUTN | output | common mode near VCM - 0.1 V | differential output (node 3 of the ladder), load up to 100 fF per side |
-| VCM | output | about 1.14 V at tt and code 12, rises with the code | common-mode reference for the preceding stage |
-| IREF | input | 0.96 to 2.42 uA from cgm_ref over the sign-off corners, 1.45 uA at tt | reference current sunk by the macro |
+| VCM | output | about 1.16 V at tt and code 12, rises with the code | common-mode reference for the preceding stage |
+| IREF | input | 1.00 to 2.54 uA from cgm_ref over the sign-off corners, 1.52 uA at tt | reference current sunk by the macro |
 | TRIM0 to TRIM4 | input | 0 / VDD | trim code, TRIM4 the MSB |
 | TUNE | input | 0 / VDD | enables the replica and the comparator; tester only |
 | OSC | output | 0 / VDD | squared replica output, to the controller |
@@ -42,7 +42,7 @@ The controller and the code source are synthesisable SystemVerilog (`rtl/trim_ct
 | clk | input | 16 MHz reference |
 | rst_n | input | asynchronous reset, active low, released through two flip-flops |
 | start | input | a rising edge starts a search, or restarts one in progress; synchronised inside |
-| osc | input | OSC from the macro, synchronised and filtered inside: a level counts only after two equal clock samples, so OSC must stay high and low for at least two clock periods (125 ns) each; shorter pulses are dropped as glitches. The replica's half period is at least 20 clock periods |
+| osc | input | OSC from the macro, synchronised and filtered inside: a level counts only after two equal clock samples, so OSC must stay high and low for at least two clock periods (125 ns) each; shorter pulses are dropped as glitches. The replica's shortest half period is about 16 clock periods (model, code 31 on a fast, cold die with low passives) |
 | mode[1:0] | input | static strap: 00 field (fuses), 01 search, 10 forced, 11 as field |
 | fuse[4:0] | input | fused code |
 | force_code[4:0] | input | code for characterisation |
@@ -53,7 +53,7 @@ The controller and the code source are synthesisable SystemVerilog (`rtl/trim_ct
 
 | Parameter | Value | Description |
 |---|---|---|
-| TARGET | 494 | clock periods over eight replica periods at the searched code, from the extracted core at tt |
+| TARGET | 495 | clock periods over eight replica periods at the searched code, from the extracted core at tt |
 | SETTLE_CYCLES | 1024 | wait after TUNE rises (64 us) |
 | TIMEOUT_CYCLES | 8192 | longest time without a replica edge (512 us) |
 | NOMINAL_CODE | 11 | code after reset and after a failed search |
@@ -62,47 +62,49 @@ The controller and the code source are synthesisable SystemVerilog (`rtl/trim_ct
 
 Each figure below comes from a run named in the last column. Unless the row says otherwise, the analog figures come from `signoff run signoff/natal_ladder.toml`, in which ladder_core is the extracted layout (Magic, capacitance only) and every other block is the schematic. Conditions are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high), ff_hot (ff, 1.9 V, 85 C, low), slow_lowrc_hot (ss, 1.7 V, 85 C, low) and fast_highrc_cold (ff, 1.7 V, -20 C, high). Every figure is after trim, with the code searched at the same condition.
 
-The sign-off run here is CI's `signoff run` on a clean clone of revision e2c1a43 (2026-12-22), except for the rows whose run is `signoff sim`: those come from `signoff sim signoff/natal_ladder.toml BENCH --corner CORNER --samples 0` on the revision that added them (the flow at its one corner). Its report labels the natal_ladder figures "schematic" because every block but ladder_core is the schematic there; ladder_core is the Magic extraction in both configurations, and the edges of the two runs agree to the last digit at tt, ss_cold and ff_hot.
+The sign-off run here is CI's `signoff run` on a clean clone of revision 69a2730 (2026-12-23). Its report labels the natal_ladder figures "schematic" because every block but ladder_core is the schematic there; ladder_core is the Magic extraction in both configurations, and the edges of the two runs agree to the last digit at tt, ss_cold and ff_hot. The common-mode rows marked schematic core run the schematic ladder_core with the wire estimates below.
 
 | Figure | Limit | tt | ss_cold | ff_hot | slow_lowrc_hot | fast_highrc_cold | Source | Run (bench) |
 |---|---|---|---|---|---|---|---|---|
-| Edge (-3 dB) after trim, kHz | 237.5 to 262.5 | 248.8 | 250.3 | 255.0 | 247.7 | 251.3 | extracted core | sign-off (trim) |
-| Edge, ladder_core's own configuration, kHz | 237.5 to 262.5 | 248.8 | 250.3 | 255.0 | | | extracted core | ladder_core sign-off (trim) |
-| Edge, 12 mismatch samples each, kHz | 237.5 to 262.5 | 246.3 to 254.8 | 248.6 to 253.7 | 247.5 to 256.2 | | | extracted core | sign-off (trim, trim_edge) |
-| Edge on a fast, hot die at 1.7 V, kHz | 237.5 to 262.5 | | | 252.7 | | | extracted core | sign-off (trim) |
-| Edge and code on a slow die, high passives, 85 C, 1.7 V | 237.5 to 262.5 kHz, code 2 to 29 | | 249.4 kHz, code 27 | | | | extracted core | sign-off (trim) |
+| Edge (-3 dB) after trim, kHz | 237.5 to 262.5 | 248.9 | 250.9 | 254.6 | 247.6 | 251.7 | extracted core | sign-off (trim) |
+| Edge, ladder_core's own configuration, kHz | 237.5 to 262.5 | 248.9 | 250.9 | 254.6 | | | extracted core | ladder_core sign-off (trim) |
+| Edge, 12 mismatch samples each, kHz | 237.5 to 262.5 | 245.3 to 254.5 | 248.5 to 254.1 | 247.2 to 255.6 | | | extracted core | sign-off (trim, trim_edge) |
+| Edge on a fast, hot die at 1.7 V, kHz | 237.5 to 262.5 | | | 252.3 | | | extracted core | sign-off (trim) |
+| Edge and code on a slow die, high passives, 85 C, 1.7 V | 237.5 to 262.5 kHz, code 2 to 29 | | 249.0 kHz, code 27 | | | | extracted core | sign-off (trim) |
 | Edge and code on a fast die, low passives, -20 C, 1.9 V | 237.5 to 262.5 kHz, code 2 to 29 | | | 248.6 kHz, code 4 | | | extracted core | sign-off (trim) |
-| Attenuation, 625 kHz to 10 MHz, dB | at least 30 | 37.3 | 37.1 | 37.4 | 37.4 | 37.1 | extracted core | sign-off (trim) |
-| THD, 300 mVpp at 50 kHz, dBc | at most -40 | -58.3 | -56.1 | -55.1 | -55.3 | -54.4 | extracted core | sign-off (trim) |
-| Input-referred noise, 1 to 250 kHz (.noise), uVrms | at most 300 at tt | 140.7 | | | | | extracted core | sign-off (trim) |
-| Common-mode loop phase margin, worst node, deg | at least 55 | 84.4 | 85.6 | 77.0 | 84.3 | 85.0 | extracted core | sign-off (trim) |
-| Common-mode loop phase margin, worst node, schematic core with wire estimates, deg | at least 55 | 84.5 | 86.1 | 76.3 | 84.9 | 85.3 | schematic | signoff sim (cm_schematic) |
-| Common-mode poles in the right half plane, three sense lines broken together | 0 | 0 | 0 | 0 at codes 0 to 3 and 6 | 0 | 0 at codes 0 to 3 and 21 | schematic | signoff sim (cm_schematic) |
-| Power, replica and comparator off, uW | at most 110 at tt | 77.0 | | | | | extracted core | sign-off (trim) |
+| Attenuation, 625 kHz to 10 MHz, dB | at least 30 | 37.5 | 37.3 | 37.7 | 37.6 | 37.4 | extracted core | sign-off (trim) |
+| THD, 300 mVpp at 50 kHz, dBc | at most -40 | -58.7 | -56.3 | -55.7 | -55.9 | -54.6 | extracted core | sign-off (trim) |
+| Input-referred noise, 1 to 250 kHz (.noise), uVrms | at most 300 at tt | 139.9 | | | | | extracted core | sign-off (trim) |
+| Common-mode loop phase margin, worst node, deg | at least 55 | 86.3 | 87.6 | 80.1 | 86.1 | 86.7 | extracted core | sign-off (trim) |
+| Common-mode loop phase margin, worst node, schematic core with wire estimates, deg | at least 55 | 88.3 | 88.8 | 83.1 | 88.5 | 89.2 | schematic core | sign-off (cm_schematic) |
+| Common-mode poles in the right half plane, three sense lines broken together (searched code; on a fast die also codes 0 to 3) | 0 | 0 | 0 | 0 | 0 | 0 | schematic core | sign-off (cm_schematic) |
+| Power, replica and comparator off, uW | at most 110 at tt | 80.2 | | | | | extracted core | sign-off (trim) |
 | Searched code, replica search | 2 to 29 | 12 | 20 | 6 | 5 | 21 | extracted core | sign-off (trim) |
-| Gain at 250 kHz against 50 kHz, controller acting, dB | -4.3 to -1.65 | -2.72 | -2.65 | -2.12 | -2.78 | -2.55 | extracted core, RTL through d_cosim | sign-off (function) |
+| Gain at 250 kHz against 50 kHz, controller acting, dB | -4.3 to -1.65 | -2.72 | -2.61 | -2.18 | -2.81 | -2.53 | extracted core, RTL through d_cosim | sign-off (function) |
 | Searched code, controller | 1 to 30 | 12 | 20 | 6 | 5 | 21 | extracted core, RTL through d_cosim | sign-off (function) |
-| Replica settled after TUNE, us | at most 50 | 7.9 | 10.2 | 12.5 | 15.4 | 25.5 | extracted core | sign-off (function) |
-| Reference settled after the supply ramp, us | at most 20 | 12.9 | 17.4 | 9.2 | 8.9 | 18.5 | schematic | sign-off (startup) |
-| Reference current settled, uA | 0.85 to 2.95 | 1.45 | 1.08 | 2.07 | 2.42 | 0.96 | schematic | sign-off (startup) |
-| Model edge against the transistors, worst of nine codes, % | at most 3 | 0.79 | 0.79 | 0.74 | 0.67 | 0.82 | model against extracted core | sign-off (model) |
+| Replica settled after TUNE, us | at most 50 | 7.9 | 10.2 | 12.5 | 15.5 | 25.4 | extracted core | sign-off (function) |
+| Reference and bias lines settled after the supply ramp, searched code and code 11, us | at most 20 (at most 8, project row) | 3.7 | 4.2 | 3.8 | 4.1 | 4.5 | extracted core in the whole macro | sign-off (startup) |
+| Reference current settled, uA | 0.85 to 2.95 | 1.52 | 1.13 | 2.17 | 2.54 | 1.00 | schematic | sign-off (startup) |
+| Model edge against the transistors, worst over every code where the replica runs, % | at most 3 | 0.74 | 0.66 | 0.77 | 0.89 | 0.60 | model against extracted core | sign-off (model) |
+| Mirror's departure from its law of 7 + code units, % | at most 5 | 1.35 | 1.04 | 1.63 | 3.38 | 1.08 | trim_dac block run | sign-off (model) |
+| Model's replica count against the transistors' at the searched code, % | at most 1 | 0.33 | 0.22 | 0.45 | 0.36 | 0.18 | model against schematic replica | sign-off (model) |
 | Controller bench failures | 0 | 0 | | | | | RTL and model in Icarus | sign-off (ctrl) |
 | Unknown output bits after reset | 0 | 0 | | | | | RTL in Icarus | sign-off (ctrl_reset) |
 | Routing violations | 0 | 0 | | | | | OpenROAD, sky130_fd_sc_hd | sign-off (flow) |
-| Worst setup slack, slow and fast, 5% derate (bound on the asynchronous inputs), ns | at least 0 | 5.98 | | | | | OpenROAD, sky130_fd_sc_hd | signoff sim (flow) |
-| Worst register-to-register setup slack, slow and fast, ns | at least 0 | 51.07 | | | | | OpenROAD, sky130_fd_sc_hd | signoff sim (flow) |
-| Worst hold slack, slow and fast, 5% derate, ns | at least 0.1 (the flow's hold margin) | 0.160 | | | | | OpenROAD, sky130_fd_sc_hd | signoff sim (flow) |
-| Edge with the code frozen at 27 C, at -20 / 85 C, kHz (stretch) | 225 to 275 | 259.3 / 236.3 | 265.1 / 235.4 | 261.5 / 245.0 | 252.6 / 237.0 | 260.8 / 234.4 | extracted core | sign-off (frozen) |
-| THD, 450 mVpp at 50 kHz, dBc (stretch) | at most -40 | -47.5 | -45.0 | -49.2 | -52.7 | -43.3 | extracted core | sign-off (trim) |
-| Edge before trim, code 11, kHz (printed beside the trimmed one) | 237.5 to 262.5 | 241.8 | 199.4 | 298.7 | 302.3 | 195.7 | extracted core | sign-off (trim) |
+| Worst setup slack, slow and fast, 5% derate (bound on the asynchronous inputs), ns | at least 0 | 5.99 | | | | | OpenROAD, sky130_fd_sc_hd | sign-off (flow) |
+| Worst register-to-register setup slack, slow and fast, ns | at least 0 | 51.52 | | | | | OpenROAD, sky130_fd_sc_hd | sign-off (flow) |
+| Worst hold slack, slow and fast, 5% derate, ns | at least 0.1 (the flow's hold margin) | 0.137 | | | | | OpenROAD, sky130_fd_sc_hd | sign-off (flow) |
+| Edge with the code frozen at 27 C, at -20 / 85 C, kHz (stretch) | 225 to 275 | 259.5 / 236.2 | 265.5 / 235.5 | 261.3 / 244.7 | 252.6 / 236.9 | 261.2 / 234.3 | extracted core | sign-off (frozen) |
+| THD, 450 mVpp at 50 kHz, dBc (stretch) | at most -40 | -47.8 | -45.2 | -50.1 | -53.2 | -43.6 | extracted core | sign-off (trim) |
+| Edge before trim, code 11, kHz (printed beside the trimmed one) | 237.5 to 262.5 | 241.9 | 200.0 | 298.0 | 301.5 | 196.2 | extracted core | sign-off (trim) |
 
-Stretch rows gate nothing. The edge with the code frozen holds its window at every corner. The untrimmed edge lies outside 237.5 to 262.5 kHz at four of the five corners, which is the spread that trim removes. THD at 450 mVpp meets its limit at these corners but reaches -39.0 dBc on a fast die with low passives at -20 C and 1.9 V (`make crossings`, `doc/crossings.csv`). The five logic figures have no analog corner. The model bench runs at every corner, and the controller bench drives the replica of every corner and crossing from the model's parameters.
+Stretch rows gate nothing. The edge with the code frozen holds its window at every corner. The untrimmed edge lies outside 237.5 to 262.5 kHz at four of the five corners, which is the spread that trim removes. THD at 450 mVpp meets its limit at these corners but reaches -39.5 dBc on a fast die with low passives at -20 C and 1.9 V (`make crossings`, `doc/crossings.csv`). The logic figures have no analog corner. The model bench runs at every corner, and the controller bench drives the replica of every corner, trim point and crossing from the model's parameters (50 sets).
 
-The common-mode loops are judged on the extracted core (row cm_pm) and on the schematic core (row cm_pm_schematic). The schematic's MIM model has no bottom plate, so the bench `cm_schematic` adds the wire loads of `benches/cm/core_wires.inc` to the schematic core: 180 fF on each side of node 1, 130 fF on each side of nodes 2 and 3, and 55, 25 and 25 fF on the sense lines. They are the extraction's wiring less the bottom plates. The bench searches the code on the schematic replica by the trim bench's rule and breaks each node's loop by Tian's method with the other two closed. The schematic with no wire loads at all reads 61.9 deg on node 2 at ff_hot (code 6) and 69.3 deg at tt (code 12), from the same bench's deck run without that file. On a fast die node 2 broken alone is positive feedback at low frequency at codes 0 to 2, so no one-node margin exists there. The bench therefore also breaks the three sense lines together. From the six injection runs of a code it forms the admittance of the nodes and their sense lines and counts the closed-loop common-mode poles in the right half plane, at the searched code at every corner and at codes 0 to 3 on a fast die. It finds none. With the three lines broken, det(I + L) circles the origin once counter-clockwise at every code, because the nodes' common mode with no sense transmission has one unstable pole, which the closed loops remove. The same holds on ff_hot at 1.7 V, where node 2 reads 76.3 deg at code 6.
+The common-mode loops are judged on the extracted core (row cm_pm) and on the schematic core (rows cm_pm_schematic and cm_poles_schematic). The schematic's MIM model has no bottom plate, so the bench `cm_schematic` adds the wire loads of `benches/cm/core_wires.inc` to the schematic core: 250, 205 and 200 fF on each side of nodes 1, 2 and 3, and 75, 75 and 50 fF on their sense lines. They are the drawn core's extracted wiring less the bottom plates. The bench searches the code on the schematic replica by the trim bench's rule and breaks each node's loop by Tian's method with the other two closed. The schematic with no wire loads at all reads 61.9 deg on node 2 at ff_hot (code 6) on the first drawn core's revision, from the same bench's deck run without that file. On a fast die node 2 broken alone is positive feedback at low frequency at codes 0 to 2, so no one-node margin exists there. The bench therefore also breaks the three sense lines together. From the six injection runs of a code it forms the admittance of the nodes and their sense lines and counts the closed-loop common-mode poles in the right half plane, at the searched code at every corner and at codes 0 to 3 on a fast die. It finds none. With the three lines broken, det(I + L) circles the origin once counter-clockwise at every code, because the nodes' common mode with no sense transmission has one unstable pole, which the closed loops remove.
 
 The controller's flow extracts the routed layout once for each corner, the slow corner with the kit's max RC rules and the fast corner with its min rules, and times each corner with its own parasitics. The setup row reads the bound on the asynchronous inputs (set_max_delay of 20 ns), and the register-to-register row reads the clocked paths. Hold must keep the flow's margin of 0.1 ns.
 
-One item of the design stands open: on a slow die with low passives at 85 C and 1.7 V the replica stops from code 18 upwards (`make code-sweep`). The search there lands on code 5 and never tries a code above 16, so the die trims, but the code range above 17 is not usable on such a die. Three attempts to widen the headroom are recorded in the design notes (section "Replica dead at the top codes on a slow, hot die at 1.7 V").
+One item of the design stands open: on a slow die with low passives at 85 C and 1.7 V the replica stops from code 17 upwards (`make code-sweep`). The search there lands on code 5 and its first trial, code 16, still runs, so the die trims, but the code range above 16 is not usable on such a die, and a die of that kind whose current lies a few percent higher meets a dead first trial and fails its search (the ctrl bench's dies at slow_lowrc_hot). Three attempts to widen the headroom are recorded in the design notes (section "Replica dead at the top codes on a slow, hot die at 1.7 V").
 
 ## Curves
 
@@ -116,7 +118,7 @@ One item of the design stands open: on a slow die with low passives at 85 C and 
 
 ![Edge and replica frequency against code](code_sweep.png)
 
-`make code-sweep` runs the replica and the filter at all 32 codes at tt, ss_cold, ff_hot and two slow, hot crossings at 1.7 V (`doc/code_sweep.csv`, extracted ladder_core). One code step moves the edge by 2.9% near code 12 at tt.
+`make code-sweep` runs the replica and the filter at all 32 codes at tt, ss_cold, ff_hot and two slow, hot crossings at 1.7 V (`doc/code_sweep.csv`, extracted ladder_core). One code step moves the edge by 2.7 to 2.9% near code 12 at tt and by 4.1 to 4.4% near code 5 on ff_hot. The replica on a slow die with low passives at 85 C and 1.7 V stops from code 17 (the open item above).
 
 ### Distortion against amplitude
 
@@ -140,7 +142,7 @@ One item of the design stands open: on a slow die with low passives at 85 C and 
 
 ![ladder_core layout](ladder_core.png)
 
-`make layout` draws ladder_core (75,708 um2): eight cells with their input pairs in ABBA, and 66 unit capacitors of 10.45 um in a 4 x 17 common-centroid array inside a ring of dummies. `signoff run signoff/ladder_core.toml` requires zero DRC errors in KLayout and Magic and an LVS match.
+`make layout` draws ladder_core (84,664 um2, 472 x 179 um). The eight cells sit in one row by a floorplan table (XG23, XG12 mirrored, XIN1, XT1 mirrored, XT3 mirrored, XIN2 mirrored, XG21, XG32), whose orientations follow each cell's wiring, so every node's P and N devices share one centroid within 0.5 um of the row's centre. Every finger of the input and degeneration pairs has its own diffusion with a dummy gate at each end, and the input pair lies farthest from the load well. Every routing channel keeps each P net beside its twin, with VSS shields between pairs. The 66 unit capacitors of 10.45 um form a common-centroid array of two rows of 33 under the cells, inside a ring of dummies. `make coupling` reads the extracted core and prints each node's P and N capacitance to every other net; the largest difference is 0.9% of a node's wiring. `signoff run signoff/ladder_core.toml` requires zero DRC errors in KLayout and Magic and an LVS match.
 
 ## Production trim
 
@@ -161,7 +163,7 @@ You run the search once per die at wafer or final test. The filter's edge follow
 1. Ramp VDD and wait at least 20 us for the reference to settle.
 2. Hold rst_n low for at least two clock periods with the clock running, then release it.
 3. Set mode to search and raise start. A rising edge of start begins a search, and a second one restarts it; no reset is needed between attempts.
-4. The controller raises TUNE, waits 1024 clock periods (64 us) for the replica to settle, and applies trial code 16 on a replica edge. For each bit from the MSB it lets two replica periods pass, counts clock periods over the next eight, and keeps the bit when the count exceeds the target (494). It ends by keeping code + 1 where that count lies nearer the target, never past 31.
+4. The controller raises TUNE, waits 1024 clock periods (64 us) for the replica to settle, and applies trial code 16 on a replica edge. For each bit from the MSB it lets two replica periods pass, counts clock periods over the next eight, and keeps the bit when the count exceeds the target (495). It ends by keeping code + 1 where that count lies nearer the target, never past 31.
 5. Wait for done. A search takes 4530 clock periods (283 us) at tt, and the longest search of the ctrl bench, over the sign-off corners, the crossings and a spread of dies, took 5108 (319 us). Allow 1 ms.
 6. Read TRIM (it carries the searched code while mode is search) and fail.
 
@@ -185,9 +187,9 @@ Blow the five fuses with the searched code, then set mode to field. TRIM then fo
 
 ## Using the model
 
-`model/natal_ladder_model.sv` is a real-number SystemVerilog model of the macro in one file. Its equations are the mirror law (a cell carries 7 + code units of one mirror current), the cell's transconductance, output conductance and capacitances against its current (tabulated by the gm_kj block run at the mirror's 32 currents), the node capacitances (drawn MIM units plus the extracted core's wiring and the 100 fF load), and the ladder's nodal equations, from which it takes the response and the -3 dB edge. The replica's frequency is g / (2 pi C) of its two equal nodes, scaled by a factor taken once from `make code-sweep` at tt.
+`model/natal_ladder_model.sv` is a real-number SystemVerilog model of the macro in one file. Its equations are the cell current at each code (tabulated by the trim_dac block run at all 32 codes), the cell's transconductance, output conductance and capacitances against its current (tabulated by the gm_kj block run at the mirror's 32 currents), the node capacitances (drawn MIM units plus the extracted core's wiring and the 100 fF load), and the ladder's nodal equations, from which it takes the response and the -3 dB edge. The replica's frequency is g / (2 pi C) of its two nodes, whose MIM units and wire loads are read from the replica's netlist, scaled by a factor fitted at each corner over the codes at which the transistors' replica runs. Each corner also gives the last code at which the replica runs.
 
-Each corner's parameters come from block runs of gm_kj and trim_dac at that corner, with the core's capacitances read from the extracted netlist. The files in `model/params/` are written by `make model-params` for the five sign-off corners and the 36 crossings. Load one and call the model's functions:
+Each corner's parameters come from block runs of gm_kj and trim_dac at that corner, with the core's capacitances read from the extracted netlist. The files in `model/params/` are written by `make model-params` for the five sign-off corners, the nine trim points of process and passives at 27 C and 1.8 V, and the 36 crossings, each with the replica, and for the 18 field points at -20 and 85 C and 1.8 V, which hold the ladder alone. Load one and call the model's functions:
 
 ```systemverilog
 natal_ladder_model model (.trim(trim), .tune(tune), .vinp(vinp), .vinn(vinn),
@@ -200,6 +202,6 @@ initial begin
 end
 ```
 
-Compile with `iverilog -g2012`. With the parameters loaded, voutp and voutn follow vinp and vinn in the time domain (forward Euler at STEP_NS, default 10 ns) at the code on trim, and osc toggles at the replica's frequency from 5 us after TUNE rises. The variables die_current_scale, die_replica_scale and replica_dead let a testbench draw a die.
+Compile with `iverilog -g2012`. With the parameters loaded, voutp and voutn follow vinp and vinn in the time domain (forward Euler at STEP_NS, default 10 ns) at the code on trim, and osc toggles at the replica's frequency from the fitted number of periods after TUNE rises. After a code change the replica's frequency moves to its new value with a time constant of 1.1 us, as the whole circuit's replica does at tt (function bench). Above the corner's last running code the replica stops, and it starts again only when TUNE rises. The variables die_current_scale, die_replica_scale and replica_dead let a testbench draw a die.
 
-The model is compared with the transistors in every sign-off run: the bench model runs the block runs at its corner, fits the parameters, and compares the model's edge with the AC of the whole ladder (extracted core) at the searched code and four codes either side. In the sign-off run above, the worst error over the nine codes was 0.82% (fast_highrc_cold) and the mirror law held within 1.67% of the block run at tt. `make model-params` writes the parameters at all 41 points and compares the model with the transistors there too (`doc/model_crossings.csv`), and its worst error is 1.08%. The model bench finds the searched code on the transistors with the trim benches' circuit without the ladder, since the ladder's cells hang on the bias lines by their gates alone, and then runs the AC of the whole ladder at the nine codes.
+The model is compared with the transistors in every sign-off run. The bench model runs the block runs at its corner, fits the parameters, runs the transistors' replica at all 32 codes and the AC of the whole ladder (extracted core) at all 32 codes, and compares the model's edge at every code where the transistors' replica runs, and at codes 0 and 31, every trial code and the searched code with four codes either side (row model_edge). It also prints the mirror's departure from its law of 7 + code units (row model_mirror) and the model's replica count against the transistors' at the searched code (row model_replica). In the sign-off run above the worst edge error was 0.89% (slow_lowrc_hot), the mirror law held within 3.38% (slow_lowrc_hot, 1.35% at tt) and the replica count within 0.45% (ff_hot). `make model-params` writes the parameters at all 59 points and compares the model with the transistors at the 50 points with a replica (`doc/model_crossings.csv`): its worst edge error is 0.92%, the mirror's worst departure 3.38%, and the replica count error reaches 1.01% on a slow die with low passives at -20 C and 1.7 V, over the 1% of row model_replica, which signoff/pending lists.

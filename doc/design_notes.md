@@ -116,7 +116,7 @@ On ss transistors with low passives at 85 C and 1.7 V the replica stops from cod
 
 ## Bias lines slow to start under the whole macro's load
 
-The start-up bench loaded cgm_ref with trim_dac and eight cells alone. With the whole macro on the bias lines (ladder_core extracted, the replica's and the comparator's tails, the wire loads, TUNE low) the lines settled 19.1 us after the supply ramp on a fast die with high passives at -20 C and 1.7 V, against the 20 us of reference_start (`signoff sim signoff/natal_ladder.toml startup --corner fast_highrc_cold`, searched code 21). The reference itself settled in 0.3 us. The supply ramp lifts BP with VDD through the gates of every PMOS load, about 17 pF, and the mirror's 2 uA pulled it down at 0.13 V/us. Only then did the BN and VCM stacks start to charge their own lines at a quarter of the cell current. trim_dac now has a start-up for its lines. An inverter with a strong NMOS senses BN, and while BN is under about 0.45 V it turns on XSUP, which pulls BP low. Every stack then runs hard, BN and VCM rise within a few hundred nanoseconds, the inverter lets go, and the three lines settle from the side on which their diodes conduct strongly. The bench now simulates natal_ladder itself at the code that the replica search finds and at code 11. Settling fell to 3.7 to 4.6 us at the five sign-off corners, and power at tt stayed at 77.0 uW (trim bench). `make startup-crossings` runs the bench at the 36 crossings (`doc/startup_crossings.csv`).
+The start-up bench loaded cgm_ref with trim_dac and eight cells alone. With the whole macro on the bias lines (ladder_core extracted, the replica's and the comparator's tails, the wire loads, TUNE low) the lines settled 19.1 us after the supply ramp on a fast die with high passives at -20 C and 1.7 V, against the 20 us of reference_start (`signoff sim signoff/natal_ladder.toml startup --corner fast_highrc_cold`, searched code 21). The reference itself settled in 0.3 us. The supply ramp lifts BP with VDD through the gates of every PMOS load, about 17 pF, and the mirror's 2 uA pulled it down at 0.13 V/us. Only then did the BN and VCM stacks start to charge their own lines at a quarter of the cell current. trim_dac now has a start-up for its lines. An inverter with a strong NMOS senses BN, and while BN is under about 0.45 V it turns on XSUP, which pulls BP low. Every stack then runs hard, BN and VCM rise within a few hundred nanoseconds, the inverter lets go, and the three lines settle from the side on which their diodes conduct strongly. The bench now simulates natal_ladder itself at the code that the replica search finds and at code 11. Settling fell to 3.7 to 4.6 us at the five sign-off corners, and power at tt stayed at 77.0 uW (trim bench). `make startup-crossings` runs the bench at the 36 crossings (`doc/startup_crossings.csv`, made on revision 9af0f9d, before the core's redraw and the shorter reference resistor, and not run again since): every point searched, and the lines settled in 3.4 to 4.8 us. With the redrawn core and the 287 um resistor the sign-off corners settle in 3.7 to 4.5 us (CI on revision 69a2730).
 
 The planted fault on the reference's start-up device (its source on NG) took 26.8 us at ss_cold with the old bias lines, and takes 14.9 us with the new ones, inside reference_start. The project row startup_margin (at most 8 us at every corner) now catches it, and it also fails if the bias lines' start-up stops acting.
 ## Hold under the flow's margin at the fast corner
