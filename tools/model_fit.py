@@ -190,21 +190,29 @@ def core_capacitance(netlist_text, load_per_side_f=LOAD_PER_SIDE_F):
             continue
         fields = line.split()
         if re.search(r"sky130_fd_pr__cap_mim_m3_1\b", line):
-            sizes = dict(re.findall(r"\b([wl])=([0-9.eE+-]+)", line))
-            if set(sizes) != {"w", "l"}:
-                raise FitError(f"MIM device without w and l: {line}")
-            units = float(sizes["w"]) * float(sizes["l"]) / UNIT_SIDE_UM ** 2
-            _stamp(mim, fields[1], fields[2], units)
+            _stamp(mim, fields[1], fields[2], _mim_units(line))
             devices += 1
         elif fields[0][0] in "cC":
-            if len(fields) < 4:
-                raise FitError(f"capacitor line cannot be read: {line}")
-            _stamp(wire, fields[1], fields[2], _value(fields[3]))
+            _stamp(wire, fields[1], fields[2], _capacitor_value(line, fields))
     if devices == 0:
         raise FitError("the core holds no MIM device")
     _stamp(wire, "OUTP", "VSS", load_per_side_f)
     _stamp(wire, "OUTN", "VSS", load_per_side_f)
     return mim, wire
+
+
+def _mim_units(line):
+    """A MIM device's area in units of the drawn 10.45 um square."""
+    sizes = dict(re.findall(r"\b([wl])=([0-9.eE+-]+)", line))
+    if set(sizes) != {"w", "l"}:
+        raise FitError(f"MIM device without w and l: {line}")
+    return float(sizes["w"]) * float(sizes["l"]) / UNIT_SIDE_UM ** 2
+
+
+def _capacitor_value(line, fields):
+    if len(fields) < 4:
+        raise FitError(f"capacitor line cannot be read: {line}")
+    return _value(fields[3])
 
 
 def _pair_entries(matrix, prefix):
@@ -231,14 +239,9 @@ def replica_capacitance(netlist_text):
             continue
         fields = line.split()
         if re.search(r"sky130_fd_pr__cap_mim_m3_1\b", line):
-            sizes = dict(re.findall(r"\b([wl])=([0-9.eE+-]+)", line))
-            if set(sizes) != {"w", "l"}:
-                raise FitError(f"MIM device without w and l: {line}")
-            value, target = float(sizes["w"]) * float(sizes["l"]) / UNIT_SIDE_UM ** 2, units
+            value, target = _mim_units(line), units
         elif fields[0][0] in "cC":
-            if len(fields) < 4:
-                raise FitError(f"capacitor line cannot be read: {line}")
-            value, target = _value(fields[3]), wire
+            value, target = _capacitor_value(line, fields), wire
         else:
             continue
         ends = [REPLICA_NODES.get(fields[1]), REPLICA_NODES.get(fields[2])]
