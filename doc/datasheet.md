@@ -112,7 +112,7 @@ One item of the design stands open: on a slow die with low passives at 85 C and 
 
 ![Response before and after trim](response.png)
 
-`make curves` runs the response bench of `mk/curves.toml` at tt, ss_cold, ff_hot, slow_lowrc_hot and fast_highrc_cold, with ladder_core extracted, and `tools/plot_response.py` draws the differential gain from node 3. Solid lines are after trim, at the code searched at that corner; dotted lines are at code 11, before trim. Before trim the edge spreads from 195.7 to 302.3 kHz over these corners, and after trim it lies within 247.7 to 255.0 kHz (rows edge_untrimmed and edge of the specification table).
+`make curves` runs the response bench of `mk/curves.toml` at tt, ss_cold, ff_hot, slow_lowrc_hot and fast_highrc_cold, with ladder_core extracted, and `tools/plot_response.py` draws the differential gain from node 3. Solid lines are after trim, at the code searched at that corner; dotted lines are at code 11, before trim. Before trim the edge spreads from 196.2 to 301.5 kHz over these corners, and after trim it lies within 247.6 to 254.6 kHz (rows edge_untrimmed and edge of the specification table).
 
 ### Edge and replica against code
 
@@ -124,19 +124,19 @@ One item of the design stands open: on a slow die with low passives at 85 C and 
 
 ![THD against input amplitude](thd_amplitude.png)
 
-`make curves` runs the trim bench's distortion measurement at tt (extracted ladder_core, searched code 12) for a 50 kHz differential tone from 100 to 600 mVpp, harmonics 2 to 9 (`doc/thd_amplitude.csv`). THD stays below -55 dBc up to 350 mVpp and reaches -47.5 dBc at 450 mVpp and -40.4 dBc at 600 mVpp. The passband gain at 50 kHz is -0.6 dB (279.8 mVpp out for 300 mVpp in).
+`make curves` runs the trim bench's distortion measurement at tt (extracted ladder_core, searched code 12) for a 50 kHz differential tone from 100 to 600 mVpp, harmonics 2 to 9 (`doc/thd_amplitude.csv`). THD stays below -55 dBc up to 350 mVpp and reaches -47.8 dBc at 450 mVpp and -40.8 dBc at 600 mVpp. The passband gain at 50 kHz is -0.6 dB (279.8 mVpp out for 300 mVpp in).
 
 ### Noise density
 
 ![Input-referred noise density](noise_density.png)
 
-`make curves` runs `.noise` at tt (extracted ladder_core, searched code 12) from 1 kHz to 1 MHz at 50 points a decade (`doc/noise_density.csv`). The input-referred density is 765 nV/rtHz at 1 kHz, 345 nV/rtHz at 10 kHz and 239 nV/rtHz at 100 kHz. Integrated from 1 kHz to 250 kHz it gives 140.5 uVrms, against 140.7 uVrms from the trim bench's own sweep of the sign-off run (row noise). Above the edge the input-referred density rises as the gain falls.
+`make curves` runs `.noise` at tt (extracted ladder_core, searched code 12) from 1 kHz to 1 MHz at 50 points a decade (`doc/noise_density.csv`). The input-referred density is 769 nV/rtHz at 1 kHz, 346 nV/rtHz at 10 kHz and 238 nV/rtHz at 100 kHz. Integrated from 1 kHz to 250 kHz it gives 139.8 uVrms, against 139.9 uVrms from the trim bench's own sweep of the sign-off run (row noise). Above the edge the input-referred density rises as the gain falls.
 
 ### Edge after trim over a population of dies
 
 ![Edge after trim and codes used, model](trim_yield.png)
 
-`make trim-yield` (outside CI) trims 2000 dies with the controller's RTL on the model in Icarus, with a fixed seed (`doc/trim_yield.csv`). Each die takes the parameters of one of the five sign-off corners or 36 crossings, an untrimmed spread of its current (sigma 1.8%, from the 12 mismatch samples of the trim bench at tt) and a mismatch between the replica and the filter (sigma 0.36%, from the 36 mismatch samples at tt, ss_cold and ff_hot). All 2000 searches ended with fail low; the edge after trim spans 242.1 to 258.1 kHz (mean 250.6 kHz, sigma 2.5 kHz), all inside 237.5 to 262.5 kHz. The codes used span 3 to 30: 2 dies (0.1%) land on code 30, outside the test limit of 2 to 29, and would be rejected.
+`make trim-yield` (outside CI) runs the production trim on 2000 dies with the controller's RTL on the model in Icarus, with a fixed seed (`doc/trim_yield.csv`). Each die takes the parameters of one of the nine trim points of process and passives at 27 C and 1.8 V, with equal weight, an untrimmed spread of its current (sigma 1.8%, from the 12 mismatch samples of the trim bench at tt) and a mismatch between the replica and the filter (sigma 0.38%, from the 36 mismatch samples at tt, ss_cold and ff_hot), both read from the CI run of revision 69a2730. Each die is held to the test limits below, and its code is then frozen and its edge taken at -20, 27 and 85 C at 1.8 V. All 2000 dies pass the test limits, with codes 3 to 27 and searches of at most 4699 clock periods. The edge after trim spans 246.7 to 261.2 kHz (mean 252.8 kHz, sigma 2.8 kHz). With the code frozen it spans 253.3 to 269.5 kHz at -20 C and 231.7 to 251.6 kHz at 85 C, inside 225 to 275 kHz for every die. Equal weight on the nine points is harsher than production, where most dies lie near typical.
 
 ### Layout of the core
 
@@ -164,7 +164,7 @@ You run the search once per die at wafer or final test. The filter's edge follow
 2. Hold rst_n low for at least two clock periods with the clock running, then release it.
 3. Set mode to search and raise start. A rising edge of start begins a search, and a second one restarts it; no reset is needed between attempts.
 4. The controller raises TUNE, waits 1024 clock periods (64 us) for the replica to settle, and applies trial code 16 on a replica edge. For each bit from the MSB it lets two replica periods pass, counts clock periods over the next eight, and keeps the bit when the count exceeds the target (495). It ends by keeping code + 1 where that count lies nearer the target, never past 31.
-5. Wait for done. A search takes 4530 clock periods (283 us) at tt, and the longest search of the ctrl bench, over the sign-off corners, the crossings and a spread of dies, took 5108 (319 us). Allow 1 ms.
+5. Wait for done. A search takes 4490 clock periods (281 us) at tt, and the longest search of the ctrl bench that ends with fail low, over the sign-off corners, the trim points, the crossings and a spread of dies, took 5105 (319 us), for a search that ends at code 31 (`make ctrl-bench`). A search that meets a dead replica ends with fail high about 8200 clock periods after the last edge. Allow 1 ms.
 6. Read TRIM (it carries the searched code while mode is search) and fail.
 
 ### Test limits

@@ -222,8 +222,8 @@ The bench now stamps each OSC edge with the clock cycle that takes it, by the sa
 
 ## Trim yield drawn away from the trim condition
 
-`make trim-yield` drew its dies evenly over the sign-off corners and the crossings at -20 and 85 C and 1.7 and 1.9 V, while production trims at 27 C and 1.8 V, and it counted a die at code 30 as inside, outside the test limit of 2 to 29. It now draws each die at one of the nine trim points of process and passives (27 C, 1.8 V) with the measured untrimmed and replica mismatch, searches it with the controller's RTL, applies the test limits (done within 1 ms, fail low, code 2 to 29), and then gives the edge with the code frozen at -20, 27 and 85 C at 1.8 V from the field points. Each point has equal weight, which is harsher than production, where most dies lie near typical. The mismatch sigmas (0.362% replica to filter, 1.806% untrimmed) were not measured again and are those that the previous `make trim-yield` read from the sign-off run's samples.
+`make trim-yield` drew its dies evenly over the sign-off corners and the crossings at -20 and 85 C and 1.7 and 1.9 V, while production trims at 27 C and 1.8 V, and it counted a die at code 30 as inside, outside the test limit of 2 to 29. It now draws each die at one of the nine trim points of process and passives (27 C, 1.8 V) with the measured untrimmed and replica mismatch, searches it with the controller's RTL, applies the test limits (done within 1 ms, fail low, code 2 to 29), and then gives the edge with the code frozen at -20, 27 and 85 C at 1.8 V from the field points. Each point has equal weight, which is harsher than production, where most dies lie near typical. 
 
-Of 2000 dies all pass the test limits, with codes 3 to 27 and searches of at most 4693 clock periods (`make trim-yield`, model, `doc/trim_yield.csv`). The edge after trim spans 245.0 to 259.7 kHz (mean 251.6 kHz, sigma 2.7 kHz). With the code frozen it spans 251.1 to 268.4 kHz at -20 C and 231.4 to 250.1 kHz at 85 C, inside the stretch window of 225 to 275 kHz for every die.
+Of 2000 dies all pass the test limits, with codes 3 to 27 and searches of at most 4699 clock periods (`make trim-yield` on the redrawn core with the 287 um reference resistor, model, `doc/trim_yield.csv`). The edge after trim spans 246.7 to 261.2 kHz (mean 252.8 kHz, sigma 2.8 kHz). With the code frozen it spans 253.3 to 269.5 kHz at -20 C and 231.7 to 251.6 kHz at 85 C, inside the stretch window of 225 to 275 kHz for every die. The mismatch sigmas (0.377% replica to filter, 1.799% untrimmed) were read from the sample runs of the clean-clone CI run of revision 69a2730.
 
 The shorter resistor moves the replica's first dead code on a slow die with low passives at 85 C and 1.7 V from 18 to 17, one code above the first trial (`make code-sweep`). The nominal die there still trims, but in the ctrl bench's spread of dies, one at slow_lowrc_hot with 2.1% more current than the point's own meets a dead first trial and fails its search, as the controller's datasheet gives for a replica with no edge (`make ctrl-bench`, five such dies over slow_lowrc_hot and ss_low_hot_1v7). With the 294 um resistor the same die searched code 29 on the slow, hot die with high passives instead, the top of what code_slow_hot accepts. Production trims at 27 C and 1.8 V, where the replica runs to code 26 on a slow die with low passives (`make model-params`), so neither case meets a production die. The item stays in signoff/pending (replica_top_codes).
