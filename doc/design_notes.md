@@ -76,7 +76,7 @@ With the target at 494 counts, the controller testbench's case with 70 ns replic
 
 ## Margins left thin
 
-Two figures meet their rows with little to spare in the sign-off run of this revision (ladder_core extracted). The reference settles in 18.5 us of the 20 us allowed at fast_highrc_cold and in 17.4 us at ss_cold, where the first cut took 12.3 us. This revision loads the reference with a twelve-unit diode in place of ten and puts 32 um loads on BP. Which of the two slowed the start was not simulated apart. THD at 450 mVpp (a stretch row) reaches -43.3 dBc at fast_highrc_cold and -39.0 dBc on a fast die with low passives at -20 C and 1.9 V (trim bench at that crossing), because a cold die needs the least current for its transconductance. The controller's routed netlist meets hold by 0.092 ns at the fast corner with the 5% derate (`bash flow/run.sh` in the sign-off run), so a change to the flow's settings or to the controller's clock tree must be timed again before it lands.
+Two figures meet their rows with little to spare in the sign-off run of this revision (ladder_core extracted). The reference settles in 18.5 us of the 20 us allowed at fast_highrc_cold and in 17.4 us at ss_cold, where the first cut took 12.3 us. This revision loads the reference with a twelve-unit diode in place of ten and puts 32 um loads on BP. Which of the two slowed the start was not simulated apart. THD at 450 mVpp (a stretch row) reaches -43.3 dBc at fast_highrc_cold and -39.0 dBc on a fast die with low passives at -20 C and 1.9 V (trim bench at that crossing), because a cold die needs the least current for its transconductance. The controller's routed netlist meets hold by 0.092 ns at the fast corner with the 5% derate (`bash flow/run.sh` in the sign-off run), so a change to the flow's settings or to the controller's clock tree must be timed again before it lands. The start-up and the hold margin were mended later (sections "Bias lines slow to start under the whole macro's load" and "Hold under the flow's margin at the fast corner").
 
 ## Crossings and code sweep of this revision
 
