@@ -17,7 +17,7 @@ XMN4 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.5
 XMN5 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Reference resistor
-* 416 squares, 135 kohm at tt, for 1.54 uA out. MN1 runs near 0.23 V overdrive with gm near 1/R.
+* 416 squares, 135 kohm at tt, for 1.52 uA out. MN1 runs near 0.23 V overdrive with gm near 1/R.
 * The length centres the crossings' searched codes in the code range with the drawn core's wiring.
 XR1 RS VSS VSS sky130_fd_pr__res_high_po w=0.69 l=287
 
