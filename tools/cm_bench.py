@@ -117,11 +117,8 @@ def analyse(folder, codes, searched):
 
 # Decks
 def run_decks(env, folder):
-    circuit = folder / "search_circuit.inc"
-    circuit.write_text(model_bench.search_circuit((ROOT / "benches/include/trim_circuit.inc").read_text()))
-    search_text = model_bench.run_ngspice(folder, "replica_search", model_bench.deck(
-        "natal_ladder schematic common mode: replica search", env,
-        "cells/replica_osc.spice", "benches/trim_target.spice", circuit, "benches/include/trim_search.inc"))
+    search_text = model_bench.run_ngspice(folder, "replica_search", model_bench.search_deck(
+        "natal_ladder schematic common mode: replica search", env, model_bench.write_search_circuit(folder)))
     code = model_bench.searched_code(search_text)
     print(f"cm: replica search on the schematic blocks: code {code}", flush=True)
 

@@ -34,6 +34,8 @@ SWEEP_WINDOW_S = 36e-6
 # The ladder's lines in the trim benches' circuit, which the replica search runs without
 LADDER_BEGIN = re.compile(r"^\* ladder begin\b.*$", re.MULTILINE)
 LADDER_END = re.compile(r"^\* ladder end\s*$", re.MULTILINE)
+TRIM_CIRCUIT = "benches/include/trim_circuit.inc"
+SEARCH_INCLUDES = ("benches/include/trim_rule.inc", "benches/include/trim_search.inc")
 
 CLOCK_HZ = 16e6
 COUNT_EDGES = 8
@@ -87,6 +89,18 @@ def search_circuit(text):
     if len(begins) != 1 or len(ends) != 1 or ends[0] < begins[0]:
         raise BenchError("trim_circuit.inc needs one '* ladder begin' line and one '* ladder end' line after it")
     return text[:begins[0]] + text[ends[0]:]
+
+
+def write_search_circuit(folder):
+    circuit = Path(folder) / "search_circuit.inc"
+    circuit.write_text(search_circuit((ROOT / TRIM_CIRCUIT).read_text()))
+    return circuit
+
+
+def search_deck(title, env, circuit, *before):
+    """The replica search by the controller's rule, every trial in one transient, on the circuit
+    without its ladder; before names includes that go ahead of the search."""
+    return deck(title, env, "cells/replica_osc.spice", "benches/trim_target.spice", circuit, *before, *SEARCH_INCLUDES)
 
 
 def searched_code(text):
@@ -258,8 +272,7 @@ def main(argv=None):
         "benches/model/bias_blocks.inc", "benches/model/gm_kj_run.inc"))
     if arguments.field:
         return field_params(folder, mirror_text, cells_text, env)
-    circuit = folder / "search_circuit.inc"
-    circuit.write_text(search_circuit((ROOT / "benches/include/trim_circuit.inc").read_text()))
+    circuit = write_search_circuit(folder)
     sweep_text = run_ngspice(folder, "replica_sweep", deck(
         "natal_ladder model: replica at every code", env,
         "cells/replica_osc.spice", "benches/trim_target.spice", circuit, "benches/model/replica_sweep.inc"))
@@ -277,9 +290,7 @@ def main(argv=None):
     print(f"model: mirror law departs most at code {mirror_code}, by {mirror_error:.2f}% (block run)")
 
     # Replica search on the transistors, then the whole ladder's AC at every code
-    search_text = run_ngspice(folder, "replica_search", deck(
-        "natal_ladder model: replica search", env,
-        "cells/replica_osc.spice", "benches/trim_target.spice", circuit, "benches/include/trim_search.inc"))
+    search_text = run_ngspice(folder, "replica_search", search_deck("natal_ladder model: replica search", env, circuit))
     code = searched_code(search_text)
     counts = trial_counts(search_text)
     if code not in counts:

@@ -14,7 +14,24 @@ RT3 TS3 TRIM3 1k
 RT4 TS4 TRIM4 1k
 XDAC VDD 0 IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 BN BP VCM trim_dac
 
+* Replica and comparator, enabled through the tester's TUNE line
+VTUNE TUNES 0 pulse(0 {vdd} 1u 2n 2n 1 2)
+RTUNE TUNES TUNE 1k
+XREP VDD 0 ROP RON BN BP TUNE replica_osc
+XCOMP VDD 0 ROP RON OSC TUNE BN BP hyst_comp
+COSC OSC 0 20f
+
+* Bias wire loads as in natal_ladder
+CWBN BN 0 40f
+CWBP BP 0 40f
+CWVCM VCM 0 30f
+
+* Reference values for the control script
+VTARGET TARGET 0 {trim_target}
+
 * ladder begin: the filter with its source and load, which the replica search does not need
+* The ladder comes last, because a mismatch sample draws its devices in netlist order:
+* with the ladder taken out, every other block keeps the draws it has in the whole circuit.
 * Input from VCM through the driving stage's 1 kohm per side
 VINAC INAC 0 dc 0 ac 1
 VINSIN INS INAC sin(0 0 50k)
@@ -42,18 +59,3 @@ IB3N 0 S3N dc 0 ac 0
 COUTP N3P 0 100f
 COUTN N3N 0 100f
 * ladder end
-
-* Replica and comparator, enabled through the tester's TUNE line
-VTUNE TUNES 0 pulse(0 {vdd} 1u 2n 2n 1 2)
-RTUNE TUNES TUNE 1k
-XREP VDD 0 ROP RON BN BP TUNE replica_osc
-XCOMP VDD 0 ROP RON OSC TUNE BN BP hyst_comp
-COSC OSC 0 20f
-
-* Bias wire loads as in natal_ladder
-CWBN BN 0 40f
-CWBP BP 0 40f
-CWVCM VCM 0 30f
-
-* Reference values for the control script
-VTARGET TARGET 0 {trim_target}

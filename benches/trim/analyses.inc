@@ -1,11 +1,12 @@
-natal_ladder trim search, response, distortion, noise, common-mode loops and power
-.include cells/replica_osc.spice
-.include benches/trim_target.spice
-.include benches/include/trim_circuit.inc
-.include benches/include/trim_search.inc
+* Filter at the searched code: response, distortion, power, noise, common-mode loops
 .options sparse
 
 .control
+set wr_vecnames
+set wr_singlescale
+save v(vdd) v(n3p) v(n3n) i(vdd) v(n1p) v(n1n) v(n2p) v(n2n) v(s1p) v(s1n) v(s2p) v(s2n) v(s3p) v(s3n)
+save i(vb1p) i(vb1n) i(vb2p) i(vb2n) i(vb3p) i(vb3n)
+
 * Response
 ac dec 50 1k 20Meg
 let gain_db = vdb(n3p,n3n)
@@ -77,4 +78,3 @@ ac dec 50 1k 20Meg
 let gain_db = vdb(n3p,n3n)
 wrdata trim_ac_untrimmed.dat gain_db
 .endc
-.end

@@ -1,0 +1,9 @@
+* Response at the row's temperature with the code of the 27 C search
+.control
+set wr_vecnames
+set wr_singlescale
+save v(n3p) v(n3n)
+ac dec 50 1k 20Meg
+let gain_db = vdb(n3p,n3n)
+wrdata frozen_ac.dat gain_db
+.endc
