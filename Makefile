@@ -23,6 +23,7 @@ include mk/model.mk
 include mk/ctrl.mk
 include mk/flow.mk
 include mk/curves.mk
+include mk/report.mk
 
 # Kit model headers for plain block benches: process alone, and the sign-off
 # corners with their resistor and capacitor corners

@@ -1,9 +1,8 @@
 natal-ladder reference start-up under the whole macro's load
 .include cells/natal_ladder.spice
 .include cells/replica_osc.spice
-.include benches/trim_target.spice
 
-* Supply, flat for the replica search and ramped from zero for the start-up
+* Supply, ramped from zero in the control script
 VDD VDD 0 PWL(0 {vdd} 1 {vdd})
 
 * Reference into the macro, with an ammeter between them
@@ -21,7 +20,7 @@ RT1 TS1 TRIM1 1k
 RT2 TS2 TRIM2 1k
 RT3 TS3 TRIM3 1k
 RT4 TS4 TRIM4 1k
-VTUNE TUNES 0 pulse(0 {vdd} 1u 2n 2n 1 2)
+VTUNE TUNES 0 0
 RTUNE TUNES TUNE 1k
 
 * Macro with its input at VCM through the driving stage's 1 kohm per side
@@ -34,32 +33,31 @@ COUTP OUTP 0 100f
 COUTN OUTN 0 100f
 COSC OSC 0 20f
 
-* Reference values for the control script
-VTARGET TARGET 0 {trim_target}
-.include benches/include/trim_search.inc
-
-* Ramp the supply with TUNE low, at the searched code and at the reset code 11
+* Ramp the supply with TUNE low at codes 0, 11 and 31
+* Code 0 runs the least current and starts slowest, code 31 the most, and 11 is the
+* controller's reset code, which the macro holds until the first trim.
 .control
-let searched_value = $code
-set searched = "$&searched_value"
+set wr_vecnames
+set wr_singlescale
+
+* Read the supply
+op
+let supply_value = v(vdd)
+set supply = "$&supply_value"
 alter @vdd[pwl] = [ 0 0 5u $supply ]
-save i(viref) v(x1.bn) v(x1.bp) v(vcm)
-foreach run 1 2
-  if $run = 1
-    let rest = $searched
-    set name = searched
-  else
-    let rest = 11
-    set name = nominal
-  end
-  echo "start-up at code $&rest"
+save v(vdd) i(viref) v(x1.bn) v(x1.bp) v(vcm)
+
+* Start from the ramp at each code
+foreach code 0 11 31
+  echo "start-up at code $code"
+  let rest = $code
   foreach weight 0 1 2 3 4
     let level = (rest - 2*floor(rest/2))*$supply
     alter vt{$weight} dc = $&level
     let rest = floor(rest/2)
   end
   tran 10n 60u uic
-  wrdata startup_{$name}.txt v(vdd) i(viref) v(x1.bn) v(x1.bp) v(vcm)
+  wrdata startup_code{$code}.txt v(vdd) i(viref) v(x1.bn) v(x1.bp) v(vcm)
 end
 .endc
 .end

@@ -43,11 +43,15 @@ def run(path, *options):
     return result
 
 
-def figure(result, name):
+def printed(result, name):
     assert result.returncode == 0, result.stderr
-    lines = [line for line in result.stdout.splitlines() if line.startswith(name + " = ")]
-    assert len(lines) == 1
-    return float(lines[0].split("=")[1])
+    return [float(line.split("=")[1]) for line in result.stdout.splitlines() if line.startswith(name + " = ")]
+
+
+def figure(result, name):
+    values = printed(result, name)
+    assert len(values) == 1
+    return values[0]
 
 
 def settle_us(result):
@@ -166,7 +170,7 @@ def test_no_supply_column(tmp_path):
 # Check that the file is found in $SIGNOFF_DIR
 def test_reads_signoff_dir(tmp_path):
     write_table(tmp_path / "startup.txt", transient({"v(bn)": lambda t: 0.76 * (1 - math.exp(-t / 1e-6))}))
-    result = subprocess.run([sys.executable, str(TOOL)], capture_output=True, text=True, timeout=60,
+    result = subprocess.run([sys.executable, str(TOOL), "startup.txt"], capture_output=True, text=True, timeout=60,
                             env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
     assert settle_us(result) == pytest.approx(math.log(100), abs=0.02)
 
@@ -245,52 +249,94 @@ def test_garbled_current_value(tmp_path):
     assert "iref_ua" not in result.stdout
 
 
-# Several runs, one a code, and the replica search's result
-def two_runs(tmp_path, order):
-    """A fast run (tau 1 us, 1.2 uA) and a slow one (tau 3 us, 1.5 uA), written in the given order."""
-    shapes = {"fast": (1e-6, 1.2e-6), "slow": (3e-6, 1.5e-6)}
+# Check that no file is refused
+def test_no_file_fails():
+    result = subprocess.run([sys.executable, str(TOOL)], capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "settle_us" not in result.stdout
+
+
+# Three runs, one a code
+RUNS = {"startup_code0": (3e-6, 1.10e-6), "startup_code11": (1e-6, 1.52e-6), "startup_code31": (2e-6, 1.31e-6)}
+
+
+def three_runs(tmp_path, order, current=None):
+    """Each run settles with its own time constant and reference current, unless one current is
+    given for all, written in the given order."""
     paths = []
     for name in order:
-        tau, reference = shapes[name]
+        tau, reference = RUNS[name]
+        reference = current or reference
         paths.append(write_table(tmp_path / f"{name}.txt",
                                  transient({"v(bn)": lambda t, tau=tau: 0.76 * (1 - math.exp(-t / tau))},
                                            reference=reference)))
     return paths
 
 
-@pytest.mark.parametrize("order", [("fast", "slow"), ("slow", "fast")])
-def test_slowest_run_wins_and_current_comes_from_the_first(tmp_path, order):
-    first, second = two_runs(tmp_path, order)
-    result = run(first, str(second))
+ORDERS = [("startup_code0", "startup_code11", "startup_code31"), ("startup_code31", "startup_code11", "startup_code0"),
+          ("startup_code11", "startup_code0", "startup_code31")]
+
+
+# Check that the slowest run gives settle_us, whichever file comes first
+@pytest.mark.parametrize("order", ORDERS)
+def test_slowest_run_wins(tmp_path, order):
+    result = run(*three_runs(tmp_path, order))
     assert settle_us(result) == pytest.approx(3e-6 * math.log(100) * 1e6, abs=0.02)
-    assert iref_ua(result) == pytest.approx(1.2 if order[0] == "fast" else 1.5, rel=1e-3)
 
 
-def test_search_result_gives_the_code(tmp_path):
-    first, second = two_runs(tmp_path, ("fast", "slow"))
-    (tmp_path / "search.txt").write_text("code = 21\nsearch_failed = 0\n")
-    result = run(first, str(second), "--search", str(tmp_path / "search.txt"))
-    assert figure(result, "code") == 21
+# Check that iref_ua carries the lowest and the highest current, whichever file comes first
+@pytest.mark.parametrize("order", ORDERS)
+def test_lowest_and_highest_current(tmp_path, order):
+    result = run(*three_runs(tmp_path, order))
+    assert sorted(printed(result, "iref_ua")) == pytest.approx([1.10, 1.52], abs=1e-4)
 
 
-@pytest.mark.parametrize("text", ["code = 11\nsearch_failed = 1\n", "code = 21\n", "code = twelve\nsearch_failed = 0\n",
-                                  "code 21\nsearch_failed = 0\n"])
-def test_failed_or_garbled_search_fails(tmp_path, text):
-    first, second = two_runs(tmp_path, ("fast", "slow"))
-    (tmp_path / "search.txt").write_text(text)
-    result = run(first, str(second), "--search", str(tmp_path / "search.txt"))
+# Check that every run prints its own figures under its file name
+@pytest.mark.parametrize("order", ORDERS[:2])
+def test_each_run_printed(tmp_path, order):
+    result = run(*three_runs(tmp_path, order))
+    for name, (tau, reference) in RUNS.items():
+        assert figure(result, f"{name}_settle_us") == pytest.approx(tau * math.log(100) * 1e6, abs=0.02)
+        assert figure(result, f"{name}_iref_ua") == pytest.approx(reference * 1e6, abs=1e-4)
+
+
+# Check that runs with one current, to the printed digits, print it once
+def test_equal_currents_print_once(tmp_path):
+    result = run(*three_runs(tmp_path, ORDERS[0], current=1.35e-6))
+    assert printed(result, "iref_ua") == pytest.approx([1.35], abs=1e-4)
+    paths = three_runs(tmp_path, ORDERS[0], current=1.35e-6)
+    three_runs(tmp_path, ORDERS[0][1:2], current=1.35000001e-6)
+    assert printed(run(*paths), "iref_ua") == pytest.approx([1.35], abs=1e-4)
+
+
+# Check that a missing or garbled run fails the others too
+@pytest.mark.parametrize("position", [0, 2])
+def test_one_missing_run_fails(tmp_path, position):
+    paths = three_runs(tmp_path, ORDERS[0])
+    paths[position].unlink()
+    result = run(*paths)
     assert result.returncode == 1
-    assert "settle_us" not in result.stdout
+    assert "no such file" in result.stderr
+    assert "settle_us" not in result.stdout and "iref_ua" not in result.stdout
 
 
-def test_missing_search_file_fails(tmp_path):
-    first, second = two_runs(tmp_path, ("fast", "slow"))
-    result = run(first, str(second), "--search", str(tmp_path / "absent.txt"))
+@pytest.mark.parametrize("position", [0, 2])
+def test_one_garbled_run_fails(tmp_path, position):
+    paths = three_runs(tmp_path, ORDERS[0])
+    lines = paths[position].read_text().splitlines()
+    lines[700] = lines[700].rsplit(" ", 1)[0]
+    paths[position].write_text("\n".join(lines) + "\n")
+    result = run(*paths)
     assert result.returncode == 1
+    assert "settle_us" not in result.stdout and "iref_ua" not in result.stdout
 
 
-def test_one_missing_run_fails(tmp_path):
-    first, _ = two_runs(tmp_path, ("fast", "slow"))
-    result = run(first, str(tmp_path / "absent.txt"))
+# Check that two runs with one name fail
+def test_runs_with_one_name_fail(tmp_path):
+    first, _, _ = three_runs(tmp_path, ORDERS[0])
+    other = tmp_path / "other"
+    other.mkdir()
+    second = write_table(other / first.name, transient({"v(bn)": lambda t: 0.76}))
+    result = run(first, second)
     assert result.returncode == 1
-    assert "settle_us" not in result.stdout
+    assert "two files are named startup_code0" in result.stderr

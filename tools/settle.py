@@ -4,6 +4,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -75,29 +76,6 @@ def settle_time(time, signal, start, tolerance=0.01, hold=0.2):
     return max(entered - start, 0.0), final
 
 
-def read_search(path):
-    """The replica search's result file: the code, and whether the search failed."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise SettleError(f"cannot read the search result {path}: {error}")
-    fields = {}
-    for line in text.splitlines():
-        if not line.strip():
-            continue
-        name, equals, value = line.partition("=")
-        if not equals:
-            raise SettleError(f"{path}: unparsed line '{line}'")
-        fields[name.strip()] = value.strip()
-    try:
-        code, failed = int(fields["code"]), int(fields["search_failed"])
-    except (KeyError, ValueError):
-        raise SettleError(f"{path} holds no integer code and search_failed")
-    if failed:
-        raise SettleError(f"{path}: the replica search failed, so no searched code was started")
-    return code
-
-
 def settle_file(path, arguments):
     """Worst settling time over a file's signals, and the settled reference current."""
     columns = read_table(path)
@@ -127,12 +105,19 @@ def settle_file(path, arguments):
     return worst, finals[arguments.current]
 
 
+def label(path):
+    """A run's name in the printed figures, from its file name."""
+    return re.sub(r"\W", "_", Path(path).stem)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Settling time after a supply ramp, from wrdata files.")
-    parser.add_argument("files", nargs="*", default=["startup.txt"],
-                        help="wrdata files, one a start-up run; the reference current is taken from the first; "
-                             "a relative path is taken in $SIGNOFF_DIR when that is set")
-    parser.add_argument("--search", help="the replica search's result file, which must hold a search that did not fail")
+    parser = argparse.ArgumentParser(
+        description="Settling time and settled reference current after a supply ramp, from wrdata files. "
+                    "Each file is one start-up run, printed as NAME_settle_us and NAME_iref_ua after its file name. "
+                    "settle_us is the slowest run's. iref_ua is printed twice, as the lowest and the highest "
+                    "of the runs (once where they are equal), so that a row with both limits judges every run.")
+    parser.add_argument("files", nargs="+",
+                        help="wrdata files, one a start-up run; a relative path is taken in $SIGNOFF_DIR when that is set")
     parser.add_argument("--supply", default="v(vdd)", help="supply column that gives the ramp end")
     parser.add_argument("--ramp-end", type=float, help="ramp end in seconds, in place of the supply column")
     parser.add_argument("--current", default="i(viref)",
@@ -147,25 +132,27 @@ def main(argv=None):
             return os.path.join(os.environ["SIGNOFF_DIR"], path)
         return path
 
+    # Settle every run before any figure is printed
+    runs = {}
     try:
-        if arguments.search:
-            code = read_search(located(arguments.search))
-            print(f"settle: searched code {code}")
-        worst, current = 0.0, None
         for path in arguments.files:
-            delay, final = settle_file(located(path), arguments)
-            worst = max(worst, delay)
-            if current is None:
-                current = final
+            name = label(path)
+            if name in runs:
+                raise SettleError(f"two files are named {name}")
+            runs[name] = settle_file(located(path), arguments)
     except SettleError as error:
         print(f"settle: error: {error}", file=sys.stderr)
         return 1
 
-    # Keep the sign, so that a current drawn the wrong way reads negative
-    if arguments.search:
-        print(f"code = {code}")
-    print(f"iref_ua = {current * 1e6:.4f}")
-    print(f"settle_us = {worst * 1e6:.4f}")
+    # Print each run and the worst for each limit
+    # The current keeps its sign, so that one drawn the wrong way reads negative.
+    for name, (delay, current) in runs.items():
+        print(f"{name}_settle_us = {delay * 1e6:.4f}")
+        print(f"{name}_iref_ua = {current * 1e6:.4f}")
+    currents = [current for _, current in runs.values()]
+    for text in dict.fromkeys(f"{current * 1e6:.4f}" for current in (min(currents), max(currents))):
+        print(f"iref_ua = {text}")
+    print(f"settle_us = {max(delay for delay, _ in runs.values()) * 1e6:.4f}")
     return 0
 
 

@@ -227,3 +227,25 @@ The bench now stamps each OSC edge with the clock cycle that takes it, by the sa
 Of 2000 dies all pass the test limits, with codes 3 to 27 and searches of at most 4699 clock periods (`make trim-yield` on the redrawn core with the 287 um reference resistor, model, `doc/trim_yield.csv`). The edge after trim spans 246.7 to 261.2 kHz (mean 252.8 kHz, sigma 2.8 kHz). With the code frozen it spans 253.3 to 269.5 kHz at -20 C and 231.7 to 251.6 kHz at 85 C, inside the stretch window of 225 to 275 kHz for every die. The mismatch sigmas (0.377% replica to filter, 1.799% untrimmed) were read from the sample runs of the clean-clone CI run of revision 69a2730.
 
 The shorter resistor moves the replica's first dead code on a slow die with low passives at 85 C and 1.7 V from 18 to 17, one code above the first trial (`make code-sweep`). The nominal die there still trims, but in the ctrl bench's spread of dies, one at slow_lowrc_hot with 2.1% more current than the point's own meets a dead first trial and fails its search, as the controller's datasheet gives for a replica with no edge (`make ctrl-bench`, five such dies over slow_lowrc_hot and ss_low_hot_1v7). With the 294 um resistor the same die searched code 29 on the slow, hot die with high passives instead, the top of what code_slow_hot accepts. Production trims at 27 C and 1.8 V, where the replica runs to code 26 on a slow die with low passives (`make model-params`), so neither case meets a production die. The item stays in signoff/pending (replica_top_codes).
+
+## Start-up slowest at code 0
+
+The start-up bench searched the code on the replica with the whole macro before its two supply ramps, and took 130 s at tt (the same command on the previous revision). It now ramps the supply at codes 0 and 31, the ends of the range, and at code 11, the controller's reset code, with TUNE low and no search. At each corner it prints every code's settling time and reference current, the slowest settling time as settle_us, and the lowest and highest reference current as iref_ua, so that reference_current judges every code.
+
+| Corner | Code 0, us | Code 11, us | Code 31, us | iref_ua | Run, s |
+|---|---|---|---|---|---|
+| tt | 6.99 | 3.69 | 2.14 | 1.516 | 34.6 |
+| ss_cold | 7.70 | 4.20 | 2.58 | 1.126 | 37.6 |
+| ff_hot | 6.03 | 2.96 | 1.61 | 2.171 | 38.6 |
+| slow_lowrc_hot | 5.91 | 3.22 | 2.36 | 2.543 | 39.6 |
+| fast_highrc_cold | 8.34 | 4.52 | 2.72 | 0.999 | 36.2 |
+
+These are `signoff sim signoff/natal_ladder.toml startup --corner X --samples 0`, one corner at a time, with ladder_core extracted and every other block the schematic. The run times are taken from the run folders' files as `make bench-time` takes them. The reference current does not move with the code to four digits. At code 0 the coded bias runs its stacks at 7 mirror units, the least current of the range, and BN is the slowest line to settle. On a fast die with high passives at -20 C and 1.7 V it settles 8.34 us after the ramp, which misses startup_margin (at most 8 us). The searched code and code 11 never showed this. It needs a change in trim_dac, which was not made here, so the row stands missed at fast_highrc_cold. The planted fault on the reference's start-up device reads 18.17 us at ss_cold with the new bench (code 0 slowest, code 11 at 15.26 us) and fails startup_margin.
+
+## Mirror law from its own bench
+
+The row model_mirror read its figure from the model bench, which also runs the replica sweep, the replica search and the ladder's AC at all 32 codes, and the planted fault of the always-on bank reran that whole bench at every corner. The mirror bench (tools/mirror_bench.py) runs the trim_dac block run of the model bench alone and fits the same law. It reads 1.354% at tt as the model bench does, 1.04 to 3.38% over the five sign-off corners, and 7.98 to 9.89% with the fault planted (9.59% at tt), in 2.2 s a corner (`signoff sim signoff/natal_ladder.toml mirror`, schematic blocks).
+
+## Core-seconds of the start-up and mirror rows
+
+`make bench-time` prints each bench's runs, core-seconds and longest run from the folders of a whole `signoff run`, estimated from the times of the files in each run's folder. From the single runs above, the start-up bench takes about 190 core-seconds over the five sign-off corners, where the search took about 130 a corner, and its planted fault reruns it at every corner, so the sign-off spends about 1,000 core-seconds less on it. The fault of the mirror law now reruns 2.2 s a corner in place of the model bench, about 1,000 core-seconds less again. These are estimates from single runs at one corner each, not from a whole sign-off run, which was not run here.
