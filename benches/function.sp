@@ -22,21 +22,21 @@ RINN INNS INN 1k
 COUTP OUTP 0 100f
 COUTN OUTN 0 100f
 
-* Tester clock, reset and start through 50 ohm with 2 ns edges
-VCLK CLKS 0 pulse(0 {vdd} 0 2n 2n 29.25n 62.5n)
-RCLK CLKS CLK 50
+* Tester reset and start through 50 ohm with 2 ns edges
 VRST RSTS 0 pwl(0 0 1u 0 1.002u {vdd})
 RRST RSTS RST_N 50
 VSTART STARTS 0 pwl(0 0 2u 0 2.002u {vdd} 3u {vdd} 3.002u 0)
 RSTART STARTS START 50
 
-* Controller in Icarus through d_cosim
-* One threshold for both levels, because a band between them gives X and an X on clk clocks the logic twice.
-AIN [CLK RST_N START OSC] [CLK_D RST_N_D START_D OSC_D] to_logic
-ATRIM [CLK_D RST_N_D START_D OSC_D] [T4_D T3_D T2_D T1_D T0_D TUNE_D DONE_D FAIL_D] trim_ctrl_cosim
+* Controller in Icarus through d_cosim, with the 16 MHz tester clock on the logic side
+* One threshold for both levels, because a band between them gives X.
+AIN [RST_N START OSC] [RST_N_D START_D OSC_D] to_logic
+ATRIM [RST_N_D START_D OSC_D] [T4_D T3_D T2_D T1_D T0_D TUNE_D DONE_D FAIL_D] trim_ctrl_cosim
 AOUT [T4_D T3_D T2_D T1_D T0_D TUNE_D DONE_D FAIL_D] [T4B T3B T2B T1B T0B TUNEB DONE FAIL] to_analog
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.5n fall_delay=0.5n
-.model trim_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_ctrl.vvp"]
+* Outputs leave 25 ns after their clock edge, longer than the 20 ns step limit of the transient.
+* A shorter delay lets d_cosim cut back a step that Icarus has already run past, and the Icarus shim then prints time reversal errors.
+.model trim_ctrl_cosim d_cosim delay=25n simulation="ivlng" sim_args=["$ROOT/build/rtl/clocked_trim_ctrl.vvp"]
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 
 * Kit inverter pairs from the controller's outputs to the macro
@@ -60,10 +60,22 @@ set wr_singlescale
 save v(vdd) v(tune) v(done) v(fail) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 save v(x1.rop) v(x1.ron) v(inp) v(inn) v(outp) v(outn)
 
-* Trim, then hold the code and read the tones
-tran 20n 460u 0 50n
-meas tran fail_level find v(fail) at=459u
-echo "search_fail = $&fail_level"
+* Trim until DONE rises
+* The step limit keeps the tones' integration error near 0.001 dB at 250 kHz.
+stop when v(done) > 0.9
+tran 20n 460u 0 20n
+
+* Run on through the tone window, 30 to 50 us after DONE
+let last = length(time) - 1
+let done_level = v(done)[last]
+if done_level > 0.9
+  let window_end = time[last] + 52u
+  delete all
+  stop when time > $&window_end
+  resume
+end
+
+* Write the simulator's own points
 let supply = v(vdd)
 let tune = v(tune)
 let done = v(done)
@@ -76,7 +88,6 @@ let trim4 = v(trim4)
 let replica = v(x1.rop) - v(x1.ron)
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
-linearize supply tune done fail trim0 trim1 trim2 trim3 trim4 replica vin vout
 wrdata function_tran.dat supply tune done fail trim0 trim1 trim2 trim3 trim4 replica vin vout
 .endc
 .end

@@ -14,8 +14,8 @@ IVERILOG_FLAGS := -g2012 -Wall
 
 .PHONY: rtl test-rtl synth-rtl rtl-target-stamp
 
-# Image that d_cosim loads through ivlng
-rtl: $(RTL_BUILD)/trim_ctrl.vvp
+# Images that d_cosim loads through ivlng
+rtl: $(RTL_BUILD)/trim_ctrl.vvp $(RTL_BUILD)/clocked_trim_ctrl.vvp
 
 # Rewrite the stamp only when the target changes, so images rebuild then
 $(RTL_BUILD)/trim_target: rtl-target-stamp
@@ -24,6 +24,10 @@ $(RTL_BUILD)/trim_target: rtl-target-stamp
 
 $(RTL_BUILD)/trim_ctrl.vvp: $(RTL_SOURCES) $(RTL_BUILD)/trim_target
 	$(IVERILOG) $(IVERILOG_FLAGS) -s trim_ctrl -P trim_ctrl.TARGET=$(TRIM_TARGET) -o $@ $(RTL_SOURCES)
+
+# Controller with the tester clock on the logic side, for the whole-circuit bench
+$(RTL_BUILD)/clocked_trim_ctrl.vvp: $(RTL_SOURCES) benches/function/clocked_trim_ctrl.sv $(RTL_BUILD)/trim_target
+	$(IVERILOG) $(IVERILOG_FLAGS) -s clocked_trim_ctrl -P clocked_trim_ctrl.TARGET=$(TRIM_TARGET) -o $@ $(RTL_SOURCES) benches/function/clocked_trim_ctrl.sv
 
 # Testbenches
 $(RTL_BUILD)/trim_ctrl_tb.vvp: $(RTL_SOURCES) tests/rtl/trim_ctrl_tb.sv $(RTL_BUILD)/trim_target

@@ -58,7 +58,7 @@ def settle_time(time, replica, start, stop):
 
 def logic_level(name, level, supply):
     """True for a high level, False for a low one, and an error for anything between or outside."""
-    if not 0 <= level <= 1.1 * supply or abs(level - supply / 2) < 0.25 * supply:
+    if not -0.1 * supply <= level <= 1.1 * supply or abs(level - supply / 2) < 0.25 * supply:
         raise FunctionError(f"{name} ends at {level:.3f} V, not a logic level")
     return level > supply / 2
 
@@ -72,6 +72,8 @@ def main(folder):
     path = Path(folder) / "function_tran.dat"
     table = spice_data.read_table(path)
     time = spice_data.column(table, "time", path)
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise FunctionError(f"{path}: time runs backwards between rows")
     supply = spice_data.column(table, "supply", path)[-1]
     half = supply / 2
 

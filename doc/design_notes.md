@@ -249,3 +249,31 @@ The row model_mirror read its figure from the model bench, which also runs the r
 ## Core-seconds of the start-up and mirror rows
 
 `make bench-time` prints each bench's runs, core-seconds and longest run from the folders of a whole `signoff run`, estimated from the times of the files in each run's folder. From the single runs above, the start-up bench takes about 190 core-seconds over the five sign-off corners, where the search took about 130 a corner, and its planted fault reruns it at every corner, so the sign-off spends about 1,000 core-seconds less on it. The fault of the mirror law now reruns 2.2 s a corner in place of the model bench, about 1,000 core-seconds less again. These are estimates from single runs at one corner each, not from a whole sign-off run, which was not run here.
+
+## Whole-circuit bench time
+
+The function bench ran 460 us of the whole macro with the controller in Icarus, and took 512 core-seconds at tt (`signoff sim signoff/natal_ladder.toml function --corner tt --samples 0`, ladder_core extracted, the other blocks schematic). The 16 MHz tester clock entered as a pulse source with 2 ns edges, through 50 ohm and an adc_bridge. Each of its 14,720 edges was a pair of breakpoints, after which ngspice restarts at a tenth of its previous step. A 40 us piece of that deck took 16,152 time steps, about 12.6 a clock edge, at 2.9 ms each, two thirds of it in device evaluation. The search ends at 279 us at tt, while the transient went on to 460 us and the post script reads the tones only from 30 to 50 us after DONE.
+
+The bench now differs in three ways:
+
+- The clock runs inside the co-simulation. The wrapper benches/function/clocked_trim_ctrl.sv (built by `make rtl`) holds trim_ctrl with its own parameters and TARGET from benches/trim_target.spice, and places the rising edges a quarter period after each 62.5 ns boundary. The tester's RST_N and START ramps begin on boundaries, so each is sampled 14 ns after it crosses. OSC still comes from the comparator, and TRIM and TUNE still reach the macro through the kit's inverter pairs.
+- The transient stops when DONE rises and runs on to 52 us after it. The deck writes the simulator's own time points, because linearize fills its grid out to the transient's stop time of 460 us.
+- The step limit is 20 ns in place of 50 ns.
+
+| Run (ladder_core extracted) | Core-seconds | Code | replica_start_us | edge_gain_db | DONE |
+|---|---|---|---|---|---|
+| tt, clock as a source | 512 | 12 | 7.9014 | -2.72166 | 278.87 us |
+| tt, clock in Icarus | 91 | 12 | 7.9022 | -2.72277 | 278.98 us |
+| ss_cold, clock in Icarus | 99 | 20 | 10.1734 | -2.61078 | 278.10 us |
+| ff_hot, clock in Icarus | 99 | 6 | 12.5281 | -2.18200 | 268.67 us |
+
+Core-seconds are the user and system time of each `signoff sim signoff/natal_ladder.toml function --corner X --samples 0` command, which includes the core's extraction and the post script. At tt the replica's start moved by 0.001 us against its limit of 50 us, and the edge gain by 0.0011 dB against the nearer limit, 1.07 dB away. DONE rises 0.11 us later. Of that, 38 ns come from the clock's phase and the longer output delay, and about one clock period from replica edges taken on a neighbouring clock edge. The bench was not run at slow_lowrc_hot or fast_highrc_cold. With those two taken at 99 core-seconds, the five corners of a whole sign-off need about 490 core-seconds, against about 2,560 with every corner taken at the 512 of tt before.
+
+Four failures were met on the way:
+
+- With the clock in Icarus and d_cosim's default output delay of 1 ns, every code change made d_cosim cut the current step back to the change. Where the repeated step fell short of it, the Icarus shim printed "Error: time reversal" (11 lines at tt), which voids a sign-off run. The outputs now leave d_cosim 25 ns after their clock edge, longer than the 20 ns step limit, so no step is ever cut back.
+- With 50 ns steps the edge gain read -2.73344 dB at tt. The analog clock's breakpoints had kept every step to a few nanoseconds, and without them the step limit governs the tones, since the trapezoidal rule shifts the ladder's response in frequency by about the square of the step. With 20 ns the gain reads -2.72277 dB in 88 core-seconds of ngspice, and with 10 ns -2.72167 dB in 123 (the generated deck run by hand at tt).
+- The option interp, which stores a 20 ns grid while the run goes on, wrote rows of -69 V on DONE around the stop and garbage at the end of the run. It was dropped.
+- The post script took a final TRIM0 level of -13 nV for something other than a logic level, since it allowed 10% above the supply but nothing below 0 V. The lower bound is now 10% of the supply below 0 V.
+
+Raising trtol back to 7 (ngspice lowers it to 1 in any deck with XSPICE devices) saved another 10% at tt and moved the edge gain by 0.0005 dB. It was not taken, because the search's remaining time goes to integrating the running replica, whose edges the counts rest on.
