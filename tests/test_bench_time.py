@@ -139,7 +139,7 @@ def test_two_configurations(tmp_path):
 
 # Check that a missing or empty folder fails, and prints no total
 @pytest.mark.parametrize("damage", ["no_configuration_folder", "no_spec", "empty_spec", "empty_bench", "empty_run",
-                                    "no_cells", "cells_alone", "no_fault_folder", "fault_without_spec"])
+                                    "no_cells", "cells_alone", "nothing_after_cells", "no_fault_folder", "fault_without_spec"])
 def test_missing_or_empty_fails(tmp_path, damage):
     top = tmp_path / "build" / "natal_ladder"
     write_run(top / "spec" / "startup" / "tt", START, 36.0)
@@ -161,6 +161,9 @@ def test_missing_or_empty_fails(tmp_path, damage):
     if damage == "cells_alone":
         (top / "spec" / "startup" / "ss_cold").mkdir()
         (top / "spec" / "startup" / "ss_cold" / "cells.spice").write_text("* cells\n")
+    if damage == "nothing_after_cells":
+        folder = top / "spec" / "startup" / "tt"
+        os.utime(folder / "cells.spice", (START + 3600, START + 3600))
     if damage == "no_fault_folder":
         faults = [("cgm_ref_start_source", "spec:startup_margin")]
         write_run(top / "faults" / "other" / "run" / "spec" / "startup" / "tt", START, 10.0)

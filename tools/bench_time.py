@@ -43,9 +43,10 @@ def run_time(folder):
     start = found.pop(folder / "cells.spice", None)
     if start is None:
         raise TimeError(f"{folder} has no cells.spice, which signoff writes first in every run")
-    if not found:
-        raise TimeError(f"{folder} holds no file after cells.spice, so the run never started")
-    return (max(max(found.values()), start) - start) / 1e9
+    later = [stamp for stamp in found.values() if stamp >= start]
+    if not later:
+        raise TimeError(f"{folder} holds no file written after cells.spice, so the run never started")
+    return (max(later) - start) / 1e9
 
 
 def span(folder):
@@ -111,9 +112,12 @@ def report(name, folder, faults):
     """Print one configuration's table and return its runs and core-seconds."""
     if not folder.is_dir():
         raise TimeError(f"no folder {folder}: run 'signoff run' on {name} first")
+    # Time every run before printing
     stages = {"spec": bench_runs(folder / "spec")}
     if faults:
         stages["faults"] = fault_runs(folder / "faults", faults)
+
+    # Print each stage's benches and totals
     print(f"{name} ({folder})")
     print(f"  {'stage':<8} {'bench':<28} {'runs':>5} {'core-s':>9} {'longest-s':>10}")
     count, total = 0, 0.0
@@ -138,6 +142,7 @@ def main(argv=None):
                         help="folder that holds each configuration's run folder")
     arguments = parser.parse_args(argv)
 
+    # Report each configuration
     configs = arguments.configs or sorted(str(path) for path in (ROOT / "signoff").glob("*.toml")
                                           if not path.name.endswith(".limits.toml"))
     count = total = 0

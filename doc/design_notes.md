@@ -244,11 +244,11 @@ These are `signoff sim signoff/natal_ladder.toml startup --corner X --samples 0`
 
 ## Mirror law from its own bench
 
-The row model_mirror read its figure from the model bench, which also runs the replica sweep, the replica search and the ladder's AC at all 32 codes, and the planted fault of the always-on bank reran that whole bench at every corner. The mirror bench (tools/mirror_bench.py) runs the trim_dac block run of the model bench alone and fits the same law. It reads 1.354% at tt as the model bench does, 1.04 to 3.38% over the five sign-off corners, and 7.98 to 9.89% with the fault planted (9.59% at tt), in 2.2 s a corner (`signoff sim signoff/natal_ladder.toml mirror`, schematic blocks).
+The row model_mirror read its figure from the model bench, which also runs the replica sweep, the replica search and the ladder's AC at all 32 codes, and the planted fault of the always-on bank reran that whole bench at every corner. The mirror bench (tools/mirror_bench.py) runs the trim_dac block run of the model bench alone and fits the same law. It reads 1.354% at tt, as the model bench does (193 s at tt on the previous revision), 1.04 to 3.38% over the five sign-off corners, and 7.98 to 9.89% with the fault planted (9.59% at tt), in 2.2 s a corner (`signoff sim signoff/natal_ladder.toml mirror`, schematic blocks).
 
 ## Core-seconds of the start-up and mirror rows
 
-`make bench-time` prints each bench's runs, core-seconds and longest run from the folders of a whole `signoff run`, estimated from the times of the files in each run's folder. From the single runs above, the start-up bench takes about 190 core-seconds over the five sign-off corners, where the search took about 130 a corner, and its planted fault reruns it at every corner, so the sign-off spends about 1,000 core-seconds less on it. The fault of the mirror law now reruns 2.2 s a corner in place of the model bench, about 1,000 core-seconds less again. These are estimates from single runs at one corner each, not from a whole sign-off run, which was not run here.
+`make bench-time` prints each bench's runs, core-seconds and longest run from the folders of a whole `signoff run`, estimated from the times of the files in each run's folder. From the single runs above, the start-up bench takes about 190 core-seconds over the five sign-off corners, where the search took about 130 a corner, and its planted fault reruns it at every corner, so the sign-off spends about 1,000 core-seconds less on it. The fault of the mirror law now reruns 2.2 s a corner in place of about 190 s, about 950 core-seconds less again. These are estimates from single runs at one corner each, not from a whole sign-off run, which was not run here.
 
 ## Whole-circuit bench time
 
