@@ -248,7 +248,7 @@ The row model_mirror read its figure from the model bench, which also runs the r
 
 ## Core-seconds of the start-up and mirror rows
 
-`make bench-time` prints each bench's runs, core-seconds and longest run from the folders of a whole `signoff run`, estimated from the times of the files in each run's folder. From the single runs above, the start-up bench takes about 190 core-seconds over the five sign-off corners, where the search took about 130 a corner, and its planted fault reruns it at every corner, so the sign-off spends about 1,000 core-seconds less on it. The fault of the mirror law now reruns 2.2 s a corner in place of about 190 s, about 950 core-seconds less again. These are estimates from single runs at one corner each, not from a whole sign-off run, which was not run here.
+`make bench-time` prints each bench's runs, core-seconds and longest run from the folders of a whole `signoff run`, estimated from the times of the files in each run's folder. From the single runs above, the start-up bench takes about 190 core-seconds over the five sign-off corners, where the search took about 130 a corner, and its planted fault reruns it at every corner, so the sign-off spends about 900 core-seconds less on it (460 in the rows and 460 in the fault). The fault of the mirror law now reruns 2.2 s a corner in place of about 190 s, about 950 core-seconds less again. These are estimates from single runs at one corner each, not from a whole sign-off run, which was not run here.
 
 ## Whole-circuit bench time
 
