@@ -18,7 +18,8 @@ SEARCHED = crossings.crossing("ss", "nominal", 85, 1.7)
 FAILED = crossings.crossing("ss", "low", 85, 1.7)
 BROKEN = crossings.crossing("ss", "high", 85, 1.7)
 CELLS = ["gm_kj", "ladder_core", "trim_dac", "hyst_comp", "cgm_ref"]
-CLOSING = "Not a sign-off. Schematic of cgm_ref, trim_dac, ladder_core, hyst_comp, gm_kj; runs in build/x/spec"
+CLOSING = "Not a sign-off. Schematic of gm_kj, trim_dac, hyst_comp, cgm_ref; runs in build/x/spec"
+TRIALS = "16:495 8:590 12:533 14:511 15:502"
 
 
 def copy_case(tmp_path, name):
@@ -27,8 +28,15 @@ def copy_case(tmp_path, name):
     return folder
 
 
-def run_log(folder):
-    return next((folder / "spec" / "trim").glob("*/run.log"))
+def run_file(folder, name, bench="trim"):
+    return next((folder / "spec" / bench).glob(f"*/{name}"))
+
+
+def edit(folder, name, old, new, bench="trim"):
+    path = run_file(folder, name, bench)
+    text = path.read_text()
+    assert old in text, f"{old!r} not in {name}"
+    path.write_text(text.replace(old, new))
 
 
 # Grid
@@ -148,61 +156,102 @@ def test_searched_point_gives_its_figures():
     print(row)
     assert row["result"] == "searched" and row["reason"] == ""
     assert row["code"] == "15"
-    assert row["trials"] == "16:495 8:590 12:533 14:511 15:502"
+    assert row["trials"] == TRIALS
     assert float(row["edge_khz"]) == pytest.approx(253.82)
     assert float(row["edge_untrimmed_khz"]) == pytest.approx(234.43)
     assert float(row["stopband_db"]) == pytest.approx(36.26)
     assert float(row["thd_dbc"]) == pytest.approx(-48.42)
     assert float(row["thd450_dbc"]) == pytest.approx(-40.43)
     assert float(row["cm_pm_deg"]) == pytest.approx(86.61)
+    assert float(row["noise_uvrms"]) == pytest.approx(169.40)
+    assert float(row["power_uw"]) == pytest.approx(120.356)
     assert (row["temp_c"], row["vdd_v"], row["passives"]) == ("85", "1.7", "nominal")
-    assert row["netlist"] == "schematic"
+    assert row["netlist"] == "extracted ladder_core"
+    assert list(row) == list(crossings.COLUMNS)
 
 
 def test_failed_search_keeps_its_trials_and_no_figures():
     row = crossings.read_point(CASES / "failed", FAILED, CELLS)
     print(row)
     assert row["result"] == "failed"
-    assert row["trials"] == "16:0 8:455 4:516 6:482 5:498"
+    assert row["trials"] == "16:none"
     assert row["code"] == ""
     assert all(row[name] == "" for name in crossings.FIGURES["trim"])
 
 
-def test_failed_search_stays_a_failed_search_when_the_post_fails(tmp_path):
+def test_failed_search_after_counted_trials_keeps_them(tmp_path):
     folder = copy_case(tmp_path, "failed")
-    (folder / "signoff.log").write_text("trim ss_low_hot_1v7: the post of bench trim exited 1: trim_post: "
-                                        "search_failed = 1; see build/crossings/ss_low_hot_1v7/spec/trim\n"
-                                        f"{CLOSING}\n")
+    edit(folder, "replica_search.log", "trial code 16 applied at 6.51906E-05 s\n",
+         "trial code 16 applied at 6.51906E-05 s\ntrial code 16 count 373\n"
+         "trial code 8 applied at 0.000104035 s\ntrial code 8 count 448\ntrial code 4 applied at 0.000152904 s\n")
+    row = crossings.read_point(folder, FAILED, CELLS)
+    print(row)
+    assert row["result"] == "failed"
+    assert row["trials"] == "16:373 8:448 4:none"
+
+
+def test_failed_search_stays_failed_whatever_signoff_said(tmp_path):
+    folder = copy_case(tmp_path, "failed")
+    (folder / "signoff.log").write_text(f"trim ss_low_hot_1v7: code=11\n{CLOSING}\n")
     row = crossings.read_point(folder, FAILED, CELLS)
     assert row["result"] == "failed"
-    assert row["trials"] == "16:0 8:455 4:516 6:482 5:498"
+    assert row["trials"] == "16:none"
+    assert row["edge_khz"] == ""
 
 
 def test_ngspice_error_is_a_run_error_with_its_reason():
     row = crossings.read_point(CASES / "ngspice_error", BROKEN, CELLS)
     print(row)
     assert row["result"] == "run error"
+    assert "ngspice stopped with 1 on replica_search" in row["reason"]
     assert "Timestep too small" in row["reason"]
+    assert row["trials"] == "16:511 24:none"
     assert row["edge_khz"] == "" and row["code"] == ""
 
 
+def test_filter_failure_after_a_search_is_a_run_error(tmp_path):
+    folder = copy_case(tmp_path, "searched")
+    run = run_file(folder, "command.log").parent
+    (run / "filter.err").write_text("Error: no such vector n3p\n")
+    (folder / "signoff.log").write_text(
+        "trim ss_nominal_hot_1v7: the command of bench trim exited with 1: trim_bench: error: ngspice reported an "
+        f"error on filter; see {run}/filter.log; see {run}/command.log\n{CLOSING}\n")
+    row = crossings.read_point(folder, SEARCHED, CELLS)
+    print(row)
+    assert row["result"] == "run error"
+    assert row["reason"] == ("the command of bench trim exited with 1: trim_bench: error: ngspice reported an error "
+                             "on filter (ngspice on filter: Error: no such vector n3p)")
+    assert row["trials"] == TRIALS
+    assert row["code"] == "" and row["edge_khz"] == ""
+
+
 @pytest.mark.parametrize("damage, reason", [
-    (lambda folder: run_log(folder).unlink(), "no run.log"),
+    (lambda folder: run_file(folder, "replica_search.log").unlink(), "no replica_search.log"),
     (lambda folder: (folder / "signoff.log").unlink(), "no signoff.log"),
-    (lambda folder: next((folder / "spec" / "trim").glob("*/post.log")).unlink(), "no post.log"),
-    (lambda folder: run_log(folder).write_text(run_log(folder).read_text().replace("count 533", "count")),
+    (lambda folder: run_file(folder, "command.log").unlink(), "no command.log"),
+    (lambda folder: edit(folder, "replica_search.log", "count 533", "count"), "unparsed search line"),
+    (lambda folder: edit(folder, "replica_search.log", "code 12 applied at", "code 12 applied"),
      "unparsed search line"),
-    (lambda folder: run_log(folder).write_text(run_log(folder).read_text().replace("code = 15", "code = 15.5")),
-     "not a code"),
-    (lambda folder: run_log(folder).write_text(run_log(folder).read_text().replace("search_failed = 0\n", "")),
-     "no result"),
-    (lambda folder: next((folder / "spec" / "trim").glob("*/post.log")).write_text("edge_khz = 253.820\n"),
-     "stopband_db printed 0 times"),
-    (lambda folder: next((folder / "spec" / "trim").glob("*/post.log")).write_text(
-        "edge_khz = 253.820\nedge_khz = 253.820\n"), "edge_khz printed 2 times"),
-    (lambda folder: next((folder / "spec" / "trim").glob("*/post.log")).write_text(
-        next((folder / "spec" / "trim").glob("*/post.log")).read_text().replace("36.26", "nan")), "not a finite"),
-    (lambda folder: shutil.copytree(run_log(folder).parent, folder / "spec" / "trim" / "again"), "ran 2 times"),
+    (lambda folder: edit(folder, "replica_search.log", "trial code 14 count 511", "trial code 13 count 511"),
+     "out of order"),
+    (lambda folder: edit(folder, "replica_search.log", "trial code 15 count 502\n", ""), "never counted"),
+    (lambda folder: edit(folder, "replica_search.log", "code = 15", "code = 15.5"), "not a code"),
+    (lambda folder: edit(folder, "replica_search.log", "search_failed = 0\n", ""), "no result"),
+    (lambda folder: edit(folder, "replica_search.log", "search_failed = 0\n", "search_failed = 0\ncode = 14\n"),
+     "code printed 2 times in replica_search.log"),
+    (lambda folder: edit(folder, "command.log", "\ncode = 15\n", "\ncode = 14\n"), "the search chose code 15"),
+    (lambda folder: edit(folder, "command.log", "trim: trial code 8 count 590", "trim: trial code 8 count 589"),
+     "trials in command.log differ"),
+    (lambda folder: run_file(folder, "command.log").write_text("code = 15\nedge_khz = 253.820\n"),
+     "trials in command.log differ"),
+    (lambda folder: edit(folder, "command.log", "stopband_db = 36.26\n", ""), "stopband_db printed 0 times"),
+    (lambda folder: edit(folder, "command.log", "power_uw = 120.356\n", ""), "power_uw printed 0 times"),
+    (lambda folder: edit(folder, "command.log", "edge_khz = 253.820\n", "edge_khz = 253.820\nedge_khz = 253.820\n"),
+     "edge_khz printed 2 times"),
+    (lambda folder: edit(folder, "command.log", "36.26", "nan"), "not a finite"),
+    (lambda folder: edit(folder, "command.log", "noise_uvrms = 169.40", "noise_uvrms = 169.4uV"), "not a number"),
+    (lambda folder: shutil.copytree(run_file(folder, "command.log").parent, folder / "spec" / "trim" / "again"),
+     "ran 2 times"),
 ])
 def test_missing_or_garbled_run_is_a_run_error(tmp_path, damage, reason):
     folder = copy_case(tmp_path, "searched")
@@ -211,7 +260,7 @@ def test_missing_or_garbled_run_is_a_run_error(tmp_path, damage, reason):
     print(row["reason"])
     assert row["result"] == "run error"
     assert reason in row["reason"]
-    assert row["edge_khz"] == ""
+    assert row["edge_khz"] == "" and row["code"] == ""
 
 
 def test_csv_starts_with_its_generator_and_keeps_every_row(tmp_path):
@@ -231,15 +280,16 @@ def test_unknown_point_names_fail():
         crossings.select(["ss_low_hot_1v7", "nokit_corner"], {point.name: point for point in crossings.grid()})
 
 
-def test_post_failure_reason_drops_the_run_folder(tmp_path):
+def test_command_failure_reason_drops_the_run_folder(tmp_path):
     folder = copy_case(tmp_path, "searched")
     (folder / "signoff.log").write_text(
-        "trim ss_nominal_hot_1v7: the post of bench trim exited with 1: trim_post: /work/build/crossings/"
-        f"ss_nominal_hot_1v7/spec/trim/ss_nominal_hot_1v7/trim_ac.dat: no such file; see post.log\n{CLOSING}\n")
+        "trim ss_nominal_hot_1v7: the command of bench trim exited with 1: trim_bench: error: /work/build/crossings/"
+        "ss_nominal_hot_1v7/spec/trim/ss_nominal_hot_1v7/trim_ac.dat: no such file; see command.log\n"
+        f"{CLOSING}\n")
     row = crossings.read_point(folder, SEARCHED, CELLS)
     assert row["result"] == "run error"
-    assert row["reason"] == "the post of bench trim exited with 1: trim_post: trim_ac.dat: no such file"
-    assert row["trials"] == "16:495 8:590 12:533 14:511 15:502"
+    assert row["reason"] == "the command of bench trim exited with 1: trim_bench: error: trim_ac.dat: no such file"
+    assert row["trials"] == TRIALS
 
 
 def test_inputs_changed_under_a_run_are_named(tmp_path):
@@ -288,28 +338,62 @@ def test_configured_cells_take_library_and_drawn_cells():
 def test_startup_point_reads_settling_and_reference():
     row = crossings.read_point(CASES / "startup", SEARCHED, CELLS, "startup")
     print(row)
-    assert row["result"] == "searched"
-    assert row["code"] == "20"
-    assert row["trials"] == "16:541 24:461 20:496 22:477 21:486"
-    assert float(row["settle_us"]) == pytest.approx(4.2711)
-    assert float(row["iref_ua"]) == pytest.approx(1.0831)
+    assert row["result"] == "ran" and row["reason"] == ""
+    assert "code" not in row and "trials" not in row
+    assert float(row["settle_us"]) == pytest.approx(6.1742)
+    assert float(row["iref_min_ua"]) == pytest.approx(1.0831)
+    assert float(row["iref_max_ua"]) == pytest.approx(1.0831)
+    assert [float(row[f"code{code}_settle_us"]) for code in (0, 11, 31)] == pytest.approx([6.1742, 4.2711, 2.3318])
     assert "edge_khz" not in row
 
 
-def test_startup_point_without_its_settling_time_is_a_run_error(tmp_path):
+def test_startup_reference_printed_as_its_lowest_and_highest(tmp_path):
     folder = copy_case(tmp_path, "startup")
-    post = next((folder / "spec" / "startup").glob("*/post.log"))
-    post.write_text("\n".join(line for line in post.read_text().splitlines() if not line.startswith("settle_us")))
+    edit(folder, "post.log", "\niref_ua = 1.0831\n", "\niref_ua = 1.0829\niref_ua = 1.0834\n", "startup")
+    row = crossings.read_point(folder, SEARCHED, CELLS, "startup")
+    print(row)
+    assert (float(row["iref_min_ua"]), float(row["iref_max_ua"])) == (1.0829, 1.0834)
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ("\nsettle_us = 6.1742\n", "\n", "settle_us printed 0 times"),
+    ("startup_code11_settle_us = 4.2711\n", "", "startup_code11_settle_us printed 0 times"),
+    ("\niref_ua = 1.0831\n", "\n", "iref_ua printed 0 times"),
+    ("\niref_ua = 1.0831\n", "\niref_ua = 1.0834\niref_ua = 1.0829\n", "not lowest then highest"),
+    ("\niref_ua = 1.0831\n", "\niref_ua = 1.0829\niref_ua = 1.0831\niref_ua = 1.0834\n", "iref_ua printed 3 times"),
+    ("\niref_ua = 1.0831\n", "\niref_ua = 1.0831\niref_ua = inf\n", "not a finite"),
+])
+def test_startup_point_with_a_missing_or_garbled_figure_is_a_run_error(tmp_path, old, new, reason):
+    folder = copy_case(tmp_path, "startup")
+    edit(folder, "post.log", old, new, "startup")
     row = crossings.read_point(folder, SEARCHED, CELLS, "startup")
     print(row)
     assert row["result"] == "run error"
-    assert "settle_us printed 0 times" in row["reason"]
+    assert reason in row["reason"]
+    assert row["settle_us"] == ""
+
+
+@pytest.mark.parametrize("damage, reason", [
+    (lambda folder: run_file(folder, "run.log", "startup").unlink(), "no run.log"),
+    (lambda folder: run_file(folder, "post.log", "startup").unlink(), "no post.log"),
+    (lambda folder: (folder / "signoff.log").write_text(
+        f"startup ss_nominal_hot_1v7: ngspice: doAnalyses: TRAN:  Timestep too small; see run.log\n{CLOSING}\n"),
+     "Timestep too small"),
+])
+def test_startup_run_without_its_logs_is_a_run_error(tmp_path, damage, reason):
+    folder = copy_case(tmp_path, "startup")
+    damage(folder)
+    row = crossings.read_point(folder, SEARCHED, CELLS, "startup")
+    print(row["reason"])
+    assert row["result"] == "run error"
+    assert reason in row["reason"]
 
 
 def test_startup_csv_has_the_startup_columns(tmp_path):
     rows = [crossings.read_point(CASES / "startup", SEARCHED, CELLS, "startup")]
     path = tmp_path / "startup.csv"
-    crossings.write_csv(rows, path, (*crossings.POINT_COLUMNS, *crossings.FIGURES["startup"]), "startup case")
+    crossings.write_csv(rows, path, crossings.columns("startup"), "startup case")
     header = path.read_text().splitlines()[1].split(",")
     print(header)
-    assert header[-2:] == ["settle_us", "iref_ua"]
+    assert header == ["point", "process", "passives", "temp_c", "vdd_v", "netlist", "result", "reason", "settle_us",
+                      "iref_min_ua", "iref_max_ua", "code0_settle_us", "code11_settle_us", "code31_settle_us"]

@@ -4,6 +4,7 @@ import math
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -338,3 +339,27 @@ def test_response_refuses_a_bad_corner(tmp_path, damage):
     assert not output.exists()
     with pytest.raises((plot_response.PlotError, trim_post.SearchError, spice_data.DataError)):
         plot_response.read_corners(runs, plot_response.CORNERS)
+
+
+# Benches of make curves
+def benches(config):
+    return {bench["name"]: bench for bench in tomllib.loads((ROOT / config).read_text())["bench"]}
+
+
+def test_response_bench_runs_the_trim_bench():
+    response = benches("mk/curves.toml")["response"]
+    trim = benches("signoff/natal_ladder.toml")["trim"]
+    print(response, trim)
+    assert response["command"] == trim["command"] == "python3 tools/trim_bench.py trim"
+    assert response["cell"] == trim["cell"]
+    assert "deck" not in response and "post" not in response
+
+
+@pytest.mark.parametrize("name", ["thd_amplitude", "noise_density"])
+def test_curve_decks_set_the_search_rule_before_the_search(name):
+    deck = ROOT / benches("mk/curves.toml")[name]["deck"]
+    includes = [line.split()[1] for line in deck.read_text().splitlines() if line.startswith(".include")]
+    print(includes)
+    circuit, rule, search = (includes.index(f"benches/include/{part}.inc")
+                             for part in ("trim_circuit", "trim_rule", "trim_search"))
+    assert circuit < rule < search

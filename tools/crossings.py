@@ -24,17 +24,36 @@ SUPPLIES = (1.7, 1.9)
 
 INPUTS = ("cells", "benches", "tools")
 
-# Figures that each bench's post script prints, and the CSV's columns
+# Figures that each bench prints, and the CSV's columns
 FIGURES = {
-    "trim": ("edge_khz", "stopband_db", "thd_dbc", "thd450_dbc", "cm_pm_deg", "edge_untrimmed_khz"),
-    "startup": ("settle_us", "iref_ua"),
+    "trim": ("edge_khz", "stopband_db", "thd_dbc", "thd450_dbc", "cm_pm_deg", "edge_untrimmed_khz", "noise_uvrms",
+             "power_uw"),
+    "startup": ("settle_us", "iref_min_ua", "iref_max_ua", "code0_settle_us", "code11_settle_us", "code31_settle_us"),
 }
 POINT_COLUMNS = ("point", "process", "passives", "temp_c", "vdd_v", "netlist", "result", "reason", "code", "trials")
-COLUMNS = (*POINT_COLUMNS, *FIGURES["trim"])
+SEARCH_COLUMNS = ("code", "trials")
+
+# Results that a row can hold for each bench
+RESULTS = {"trim": ("searched", "failed", "run error"), "startup": ("ran", "run error")}
+
+# Codes that the start-up bench ramps the supply at
+STARTUP_CODES = (0, 11, 31)
 
 TRIAL = re.compile(r"trial code (\d+) count (-?\d+)")
+APPLIED = re.compile(r"trial code (\d+) applied at (\S+) s")
+COMMAND_TRIAL = re.compile(r"trim: trial code (\d+) count (-?\d+)")
 FIGURE = re.compile(r"\s*([A-Za-z_]\w*) = (\S+)\s*")
 SUMMARY_VALUES = re.compile(r"\w+=\S+(, \w+=\S+)*")
+NGSPICE_CAUSE = re.compile(r"^\s*(Error\b.*|.*Timestep too small.*|.*simulation\(s\) aborted.*)$", re.MULTILINE)
+
+
+def columns(bench):
+    """The CSV's columns for a bench; the start-up bench runs no search, so it has no code or trials."""
+    kept = POINT_COLUMNS if bench == "trim" else tuple(name for name in POINT_COLUMNS if name not in SEARCH_COLUMNS)
+    return (*kept, *FIGURES[bench])
+
+
+COLUMNS = columns("trim")
 
 
 class CrossingError(Exception):
@@ -197,26 +216,48 @@ def _one_number(found, name, where):
 
 
 def _trials(text):
-    trials = []
+    """Counted trials in order, and the code of a trial that was applied but never counted."""
+    applied, counted = [], []
     for line in text.splitlines():
-        if line.startswith("trial code"):
-            match = TRIAL.fullmatch(line.strip())
-            if not match:
-                raise CrossingError(f"unparsed search line '{line.strip()}'")
-            trials.append((int(match[1]), int(match[2])))
-    return trials
+        if not line.startswith("trial code"):
+            continue
+        if match := APPLIED.fullmatch(line.strip()):
+            applied.append(int(match[1]))
+        elif match := TRIAL.fullmatch(line.strip()):
+            counted.append((int(match[1]), int(match[2])))
+        else:
+            raise CrossingError(f"unparsed search line '{line.strip()}'")
+
+    # Each trial is applied, then counted, and only the last may lack its count
+    if [code for code, _ in counted] != applied[:len(counted)] or len(applied) > len(counted) + 1:
+        raise CrossingError(f"search lines out of order: applied {applied}, counted {[code for code, _ in counted]}")
+    return counted, applied[len(counted):]
 
 
-def _result(text):
+def _trial_words(counted, uncounted):
+    return " ".join([f"{code}:{count}" for code, count in counted] + [f"{code}:none" for code in uncounted])
+
+
+def _result(text, where="replica_search.log"):
     """Code and failure flag that the search printed last."""
     found = _figures(text)
     if "search_failed" not in found or "code" not in found:
         raise CrossingError("the search printed no result")
-    failed = _one_number(found, "search_failed", "run.log")
-    code = _one_number(found, "code", "run.log")
+    failed = _one_number(found, "search_failed", where)
+    code = _one_number(found, "code", where)
     if failed not in (0, 1) or code != int(code) or not 0 <= code <= 31:
         raise CrossingError(f"search result code = {code:g}, search_failed = {failed:g} is not a code and a flag")
     return int(code), bool(failed)
+
+
+def ngspice_cause(folder, name):
+    """The first line of an ngspice run's log or error stream that says the run stopped."""
+    for path in (folder / f"{name}.err", folder / f"{name}.log"):
+        if path.is_file():
+            match = NGSPICE_CAUSE.search(path.read_text(errors="replace"))
+            if match:
+                return f"ngspice on {name}: {match[1].strip()}"
+    return ""
 
 
 def bench_summary(signoff_log, bench):
@@ -255,13 +296,84 @@ def short(reason, most=120):
     return reason if len(reason) <= most else reason[:most - 3] + "..."
 
 
+def _with_cause(reason, cause):
+    return f"{reason} ({cause})" if cause and reason else reason or cause
+
+
+def read_trim(run, summary, fault, row):
+    """Trials, code and figures of one trim bench run; fills the row and returns its result."""
+    search_log = run / "replica_search.log"
+    if not search_log.is_file():
+        raise CrossingError(_with_cause(fault, ngspice_cause(run, "replica_search")) or "no replica_search.log")
+    text = search_log.read_text(errors="replace")
+    counted, uncounted = _trials(text)
+    row["trials"] = _trial_words(counted, uncounted)
+    try:
+        code, failed = _result(text)
+    except CrossingError as error:
+        raise CrossingError(_with_cause(fault, ngspice_cause(run, "replica_search")) or str(error)) from None
+    if failed:
+        return "failed"
+    if not counted:
+        raise CrossingError("the search printed a result but no trial")
+    if uncounted:
+        raise CrossingError(f"the search succeeded with trial code {uncounted[0]} never counted")
+
+    # Figures of the filter at the searched code
+    if summary is None:
+        raise CrossingError(_with_cause(fault, ngspice_cause(run, "filter")))
+    command_log = run / "command.log"
+    if not command_log.is_file():
+        raise CrossingError("no command.log")
+    command_text = command_log.read_text(errors="replace")
+    found = _figures(command_text)
+    printed = _one_number(found, "code", "command.log")
+    if printed != code:
+        raise CrossingError(f"command.log holds code {printed:g}, but the search chose code {code}")
+    copied = [(int(match[1]), int(match[2])) for match in map(COMMAND_TRIAL.fullmatch, command_text.splitlines())
+              if match]
+    if copied != counted:
+        raise CrossingError("the trials in command.log differ from those in replica_search.log")
+    row["code"] = str(code)
+    row |= {name: f"{_one_number(found, name, 'command.log'):g}" for name in FIGURES["trim"]}
+    return "searched"
+
+
+def read_startup(run, summary, fault, row):
+    """Settling times and reference current of one start-up run; fills the row and returns its result."""
+    if not (run / "run.log").is_file():
+        raise CrossingError(fault or "no run.log")
+    if summary is None:
+        raise CrossingError(fault)
+    post_log = run / "post.log"
+    if not post_log.is_file():
+        raise CrossingError("no post.log")
+    found = _figures(post_log.read_text(errors="replace"))
+    values = {"settle_us": _one_number(found, "settle_us", "post.log")}
+
+    # The post prints the reference current once, or as the lowest and highest runs where they differ
+    currents = found.get("iref_ua", [])
+    if len(currents) not in (1, 2):
+        raise CrossingError(f"iref_ua printed {len(currents)} times in post.log")
+    low, high = (_one_number({"iref_ua": [value]}, "iref_ua", "post.log") for value in (currents[0], currents[-1]))
+    if len(currents) == 2 and not low < high:
+        raise CrossingError(f"iref_ua printed as {currents[0]} then {currents[1]} in post.log, not lowest then highest")
+    values |= {"iref_min_ua": low, "iref_max_ua": high}
+
+    # Settling time at each code that the bench ramps
+    for code in STARTUP_CODES:
+        values[f"code{code}_settle_us"] = _one_number(found, f"startup_code{code}_settle_us", "post.log")
+    row |= {name: f"{values[name]:g}" for name in FIGURES["startup"]}
+    return "ran"
+
+
 def read_point(folder, point, cells, bench="trim"):
     """One CSV row from a point's run folder. A run that cannot be read is a run error, never a figure."""
     folder = Path(folder)
-    figures = FIGURES[bench]
+    blank = {name: "" for name in FIGURES[bench]}
     row = {"point": point.name, "process": point.process, "passives": point.passives,
            "temp_c": f"{point.temp:g}", "vdd_v": f"{point.vdd:g}", "netlist": "", "result": "run error", "reason": "",
-           "code": "", "trials": ""} | {name: "" for name in figures}
+           "code": "", "trials": ""} | blank
     try:
         signoff_log = folder / "signoff.log"
         if not signoff_log.is_file():
@@ -273,33 +385,14 @@ def read_point(folder, point, cells, bench="trim"):
             raise CrossingError(fault if summary is None else f"the {bench} bench left no run folder")
         if len(runs) > 1:
             raise CrossingError(f"the {bench} bench ran {len(runs)} times")
-        run_log = runs[0] / "run.log"
-        if not run_log.is_file():
-            raise CrossingError(fault or "no run.log")
-        text = run_log.read_text(errors="replace")
-        trials = _trials(text)
-        row["trials"] = " ".join(f"{trial}:{count}" for trial, count in trials)
-        try:
-            code, failed = _result(text)
-        except CrossingError as error:
-            raise CrossingError(fault or str(error)) from None
-        if not trials:
-            raise CrossingError("the search printed a result but no trial")
-        if failed:
-            row["result"] = "failed"
-            return row
-        if summary is None:
-            raise CrossingError(fault)
-        post_log = runs[0] / "post.log"
-        if not post_log.is_file():
-            raise CrossingError("no post.log")
-        found = _figures(post_log.read_text(errors="replace"))
-        values = {name: _one_number(found, name, "post.log") for name in figures}
+        read = read_trim if bench == "trim" else read_startup
+        result = read(runs[0], summary, fault, row)
     except (CrossingError, OSError) as error:
-        row["reason"] = short(str(error))
-        return row
-    row |= {"result": "searched", "code": str(code)} | {name: f"{value:g}" for name, value in values.items()}
-    return row
+        row |= blank | {"code": "", "reason": short(str(error), 200)}
+        result = "run error"
+    if result == "failed":
+        row |= blank | {"code": ""}
+    return {name: row[name] for name in columns(bench)} | {"result": result}
 
 
 # Runs
@@ -355,8 +448,8 @@ def run_points(config, bench, points, out_root, jobs, describe, report):
 
 
 def progress(row):
-    if row["result"] == "searched" and "settle_us" in row:
-        return f"code {row['code']}, settled in {row['settle_us']} us, reference {row['iref_ua']} uA"
+    if row["result"] == "ran":
+        return f"settled in {row['settle_us']} us, reference {row['iref_min_ua']} to {row['iref_max_ua']} uA"
     if row["result"] == "searched":
         return f"code {row['code']}, edge {row['edge_khz']} kHz, untrimmed {row['edge_untrimmed_khz']} kHz"
     if row["result"] == "failed":
@@ -408,12 +501,13 @@ def main(argv=None):
         print(f"crossings: {error}", file=sys.stderr)
         return 1
 
-    write_csv(rows, ROOT / arguments.csv, (*POINT_COLUMNS, *FIGURES[arguments.bench]),
+    note = " A trial written as code:none was applied but gave no replica edge." if arguments.bench == "trim" else ""
+    write_csv(rows, ROOT / arguments.csv, columns(arguments.bench),
               f"Generated by tools/crossings.py with '{arguments.command}'. "
-              f"{arguments.bench.capitalize()} bench at each crossing, on the netlist that each row names.")
-    counts = {result: sum(row["result"] == result for row in rows) for result in ("searched", "failed", "run error")}
-    print(f"crossings: {counts['searched']} searched, {counts['failed']} failed searches, "
-          f"{counts['run error']} run errors, written to {arguments.csv}", flush=True)
+              f"{arguments.bench.capitalize()} bench at each crossing, on the netlist that each row names.{note}")
+    counts = {result: sum(row["result"] == result for row in rows) for result in RESULTS[arguments.bench]}
+    print(f"crossings: {', '.join(f'{count} {result}' for result, count in counts.items())}, "
+          f"written to {arguments.csv}", flush=True)
     return 1 if counts["run error"] else 0
 
 

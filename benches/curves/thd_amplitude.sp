@@ -2,6 +2,7 @@ natal_ladder distortion against input amplitude at the searched code
 .include cells/replica_osc.spice
 .include benches/trim_target.spice
 .include benches/include/trim_circuit.inc
+.include benches/include/trim_rule.inc
 .include benches/include/trim_search.inc
 .options sparse
 
