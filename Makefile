@@ -68,7 +68,7 @@ build/kit/inv_1.spice: $(HD_SPICE)
 demo: all
 	signoff sim signoff/natal_ladder.toml function trim --corner tt --samples 0 --out build/demo
 	@echo "replica search by the controller's rule (trim bench):"
-	@grep -h "trial code\|^code = " build/demo/spec/trim/tt/run.log
+	@grep -h "trial code\|^code = " build/demo/spec/trim/tt/command.log
 
 # Project tests: measurements, controller, block testbenches
 # Each test file runs on one worker, since the tests of a file share its build folder.

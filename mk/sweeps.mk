@@ -23,7 +23,7 @@ code-sweep: all
 	  --command 'make code-sweep CODE_SWEEP_POINTS="$(strip $(CODE_SWEEP_POINTS))"'
 	$(PYTHON) tools/plot_code_sweep.py doc/code_sweep.csv doc/code_sweep.png
 
-# Start-up bench (searched code and code 11, the whole macro's load) at every crossing
+# Start-up bench (codes 0, 11 and 31, the whole macro's load) at every crossing
 startup-crossings: all
 	$(PYTHON) tools/crossings.py --bench startup --jobs $(SWEEP_JOBS) --points "$(strip $(CROSSINGS))" \
 	  --generated build/crossings/natal_ladder_startup.toml --out build/startup_crossings --csv doc/startup_crossings.csv \

@@ -277,3 +277,29 @@ Four failures were met on the way:
 - The post script took a final TRIM0 level of -13 nV for something other than a logic level, since it allowed 10% above the supply but nothing below 0 V. The lower bound is now 10% of the supply below 0 V.
 
 Raising trtol back to 7 (ngspice lowers it to 1 in any deck with XSPICE devices) saved another 10% at tt and moved the edge gain by 0.0005 dB. It was not taken, because the search's remaining time goes to integrating the running replica, whose edges the counts rest on.
+
+## Trim benches' search on the replica alone, in one transient
+
+The trim, trim_edge and frozen benches searched the code in a plain deck that held the whole circuit, with ladder_core extracted. Every trial restarted a 115 us transient at its code and counted eight periods after 50 us, and a search took five trials, so the search took 171 s of the 186 s of the trim run at tt (the clean-clone CI run of revision 42acbde). The three benches are now one command bench, tools/trim_bench.py, in three modes. Its first deck holds the reference, trim_dac, the replica and the comparator, without the ladder, and runs the whole search in one transient as trim_ctrl does (benches/include/trim_search.inc, with the controller's counts in benches/include/trim_rule.inc). The code is 11 from TUNE, the first trial goes in on the first replica edge after 1024 clocks, and each later trial goes in on the edge that ends the count before it, after two skipped edges and eight counted periods. A wait longer than 8192 clocks fails the search. ngspice stops the transient on each edge (`stop when`, then `resume`), the crossing is interpolated between the last two time points, and the trial code is altered in place. The second deck holds the whole circuit at the searched code and runs the analyses of the mode. Row code_spare and the edge rows read the same figures as before.
+
+The ladder's cells hang on the bias lines by their gates alone, so the replica counts the same without them. The search deck was run again with the ladder kept, by hand with the sign-off's start-up settings, from the run folders of `signoff sim signoff/natal_ladder.toml trim_edge --corner tt,ss_cold,ff_hot --samples 0`:
+
+| Corner | Trial counts, replica alone | Trial counts, whole circuit |
+|---|---|---|
+| tt | 16:451 8:564 12:497 14:472 13:484, code 12 | the same |
+| ss_cold | 16:540 24:460 20:496 22:477 21:486, code 20 | the same |
+| ff_hot | 16:371 8:454 4:529 6:487 5:507, code 6 | the same |
+
+With the ladder in the search deck the search took 61 s at tt, and without it 27 s.
+
+One failure was met. A mismatch sample draws the kit's mismatch parameters device by device in netlist order, and the ladder sat between trim_dac and the replica in benches/include/trim_circuit.inc. Taking it out gave the replica and the comparator other draws than they had in the whole circuit, so the search would have trimmed another die than the one whose filter the second deck measures. The operating point of the replica with TUNE high, at sample 1 of tt, read 0.8509093 V on its P output alone and 0.8517654 V in the whole circuit. The ladder now comes last in the circuit, and the two read 0.8509093 V alike. A test holds the search circuit to the whole circuit's prefix (tests/test_trim_bench.py), and a behavioural replica with known counts checks the search's trials, its final step, code 0, code 31 and a dead replica (tests/test_replica_search.py).
+
+| Bench (ladder_core extracted) | Core-seconds a run before (CI of 42acbde) | Core-seconds a run now |
+|---|---|---|
+| trim | 158 on average, 206 the longest | 43 on average, 56 the longest (20 runs) |
+| frozen | 121 on average | 30 on average (10 runs) |
+| trim_edge | 123 on average | about 30 |
+| cm_schematic | 57 on average | 33 at tt |
+| model | 186 on average | 169 at tt |
+
+The figures now are from `signoff sim signoff/natal_ladder.toml trim frozen --corner tt,ss_cold,ff_hot,slow_lowrc_hot,fast_highrc_cold --samples 0 -j 3`, taken from the times of the files in each run's folder, and from single runs of trim_edge, cm_schematic and model at tt. At tt the trim run's code and figures equal those of the plain deck on revision 42acbde (`signoff sim signoff/natal_ladder.toml trim --corner tt --samples 0`, all four of its variants) to the printed digits, with three exceptions: cm_pm_deg at 1.7 V reads 86.33 against 86.34 deg, and at -20 C the stopband reads 37.49 against 37.50 dB and the node margins 104.7, 87.3 and 100.8 against 105.3, 86.8 and 101.1 deg. The second deck solves its operating point afresh, while the plain deck solved it after the search's last transient; the cause of the 0.6 deg at -20 C was not traced further. The model bench's search is the same one-transient search. Its replica sweep over 32 codes, 105 s of its 169 s at tt, is unchanged.
