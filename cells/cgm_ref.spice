@@ -9,7 +9,7 @@ XMP3 IOUT PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=
 XMP4 IOUT PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * NMOS pair, four units against one
-* narrow and long for about 0.2 V overdrive at 0.68 uA
+* narrow and long for about 0.24 V overdrive at the 0.76 uA of a branch
 XMN1 NG NG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN2 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN3 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -17,7 +17,8 @@ XMN4 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.5
 XMN5 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Reference resistor
-* 416 squares, 135 kohm at tt, for 1.52 uA out. MN1 runs near 0.23 V overdrive with gm near 1/R.
+* 416 squares, 135 kohm at tt, for 0.76 uA a branch and 1.52 uA out. MN1 runs at 0.24 V
+* overdrive with gm 6.1 uS against 1/R of 7.4 uS (op at tt, 27 C).
 * The length centres the crossings' searched codes in the code range with the drawn core's wiring.
 XR1 RS VSS VSS sky130_fd_pr__res_high_po w=0.69 l=287
 

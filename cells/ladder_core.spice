@@ -20,8 +20,8 @@ XT3 VDD VSS OUTN OUTP OUTP OUTN S3P S3N BN BP gm_kj
 * Node capacitors as arrays of one 10.45 um unit (0.225 pF), two halves per node with
 * plates alternated so bottom-plate parasitics balance. Values are the prototype's times
 * g/(2 pi 250 kHz) at g = 4.74 uA/V, less the cells' own input and output capacitance.
-* The drawn wiring adds about 5% to each node, and the search sets g to fit the whole
-* (code 12 on a typical die, near 5.0 uA/V with 2.3 uA a side).
+* The drawn wiring adds 11 to 13% to each node, and the search sets g to fit the whole
+* (code 12 on a typical die, 5.07 uA/V with 2.37 uA a side).
 * C1 1.715 units: 2 x 11 units, 4.94 pF
 XC1A_0 N1P N1N sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
 XC1A_1 N1P N1N sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45

@@ -121,7 +121,7 @@ The start-up bench loaded cgm_ref with trim_dac and eight cells alone. With the 
 The planted fault on the reference's start-up device (its source on NG) took 26.8 us at ss_cold with the old bias lines, and takes 14.9 us with the new ones, inside reference_start. The project row startup_margin (at most 8 us at every corner) now catches it, and it also fails if the bias lines' start-up stops acting.
 ## Hold under the flow's margin at the fast corner
 
-The flow's final report extracted the routed controller once, with the kit's nominal RC rules, and timed both corners with that SPEF. Each corner is now extracted with its own rules, the slow corner with the max set and the fast corner with the min set (flow/figures.tcl). The fast corner's worst hold slack was then 0.0985 ns against the flow's margin of 0.1 ns, a removal check from the reset synchroniser to a register of the OSC filter (the final report of the earlier layout rerun with per-corner extraction). The global-route estimate had put that path at 0.128 ns, because it reads the synchroniser's wide reset net about 30 ps slower than the extraction, so the repair found no hold miss. The repair after the clock tree now aims 0.05 ns above the margin (HOLD_REPAIR_GUARD in flow/config.mk). It inserted two hold buffers, and the fast corner's worst hold slack is 0.160 ns and the slow corner's 0.499 ns (`signoff sim signoff/natal_ladder.toml flow --out build/flow_sim`).
+The flow's final report extracted the routed controller once, with the kit's nominal RC rules, and timed both corners with that SPEF. Each corner is now extracted with its own rules, the slow corner with the max set and the fast corner with the min set (flow/figures.tcl). The fast corner's worst hold slack was then 0.0985 ns against the flow's margin of 0.1 ns, a removal check from the reset synchroniser to a register of the OSC filter (the final report of the earlier layout rerun with per-corner extraction). The global-route estimate had put that path at 0.128 ns, because it reads the synchroniser's wide reset net about 30 ps slower than the extraction, so the repair found no hold miss. The repair after the clock tree now aims 0.05 ns above the margin (HOLD_REPAIR_GUARD in flow/config.mk). It inserted two hold buffers, and the fast corner's worst hold slack was 0.160 ns and the slow corner's 0.499 ns in that run (`signoff sim signoff/natal_ladder.toml flow --out build/flow_sim`). The clean-clone CI run of revision 69a2730 read 0.137 ns at the fast corner (row flow_hold_margin).
 
 ## Node 2's common-mode loop at the lowest codes on a fast, hot die
 
