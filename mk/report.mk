@@ -3,3 +3,10 @@
 
 bench-time:
 	$(PYTHON) tools/bench_time.py
+
+# README results table from the last sign-off run of natal_ladder
+RESULTS_RUN ?= the last `signoff run signoff/natal_ladder.toml`
+.PHONY: results-table
+
+results-table:
+	$(PYTHON) tools/results_table.py build/signoff/natal_ladder/spec/table.md --run "$(RESULTS_RUN)" --readme README.md

@@ -3,7 +3,7 @@
 # Simulations at once, each ngspice on one thread
 SWEEP_JOBS ?= 8
 
-# Crossing names such as ss_low_hot_1v7; empty runs all 36
+# Crossing names such as ss_low_hot_1v7; empty runs all 60
 CROSSINGS ?=
 
 # Corners and crossings swept over every code

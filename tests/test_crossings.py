@@ -43,9 +43,10 @@ def edit(folder, name, old, new, bench="trim"):
 def test_grid_holds_every_crossing_once():
     points = crossings.grid()
     print(f"{len(points)} points, first {points[0].name}, last {points[-1].name}")
-    assert len({point.name for point in points}) == 36
+    assert len({point.name for point in points}) == 60
     assert {(p.process, p.passives, p.temp, p.vdd) for p in points} == {
-        (process, passives, temp, vdd) for process in ("ss", "tt", "ff") for passives in ("low", "nominal", "high")
+        (process, passives, temp, vdd) for process in ("ss", "tt", "ff", "sf", "fs")
+        for passives in ("low", "nominal", "high")
         for temp in (-20, 85) for vdd in (1.7, 1.9)}
     assert crossings.crossing("ff", "low", -20, 1.9).name == "ff_low_cold_1v9"
 
@@ -105,7 +106,7 @@ def test_generated_configuration_leaves_out_rows_with_at(tmp_path):
     print(f"left out {left_out}, {len(config['corner'])} corners")
     assert left_out == ["edge_crossing"]
     assert [row["name"] for row in config["spec"]] == ["edge_spread"]
-    assert len(config["corner"]) == 36
+    assert len(config["corner"]) == 60
     assert config["name"] == "demo"
 
 
@@ -147,7 +148,7 @@ def test_project_configuration_keeps_no_trim_row_with_at():
     config, _ = crossings.generated_config("signoff/natal_ladder.toml", crossings.grid())
     assert not [row["name"] for row in config.get("spec", []) if "at" in row]
     names = [corner["name"] for corner in config["corner"]]
-    assert len(names) == len(set(names)) and len(names) >= 36
+    assert len(names) == len(set(names)) and len(names) >= 60
 
 
 # Run records

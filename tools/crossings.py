@@ -17,7 +17,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
-PROCESSES = ("ss", "tt", "ff")
+PROCESSES = ("ss", "tt", "ff", "sf", "fs")
 PASSIVES = ("low", "nominal", "high")
 TEMPERATURES = {-20: "cold", 85: "hot"}
 SUPPLIES = (1.7, 1.9)
