@@ -124,8 +124,28 @@ Second reading of the plan
    * - A4
      - A mismatch run that trims one drawn sample and measures another.
      - edge_mismatch judged on the wrong die.
-     - The trim and frozen benches hold replica, trim_dac and ladder in one netlist, step the TRIM sources with ``alter`` and never reset. A run of a mismatch deck with ``alterparam`` and ``reset`` kept the same device draw under a fixed seed in ngspice 45, so the redraw itself was not seen.
-     - Row edge_mismatch.
+     - The trim, trim_edge and frozen benches search on the bias, replica and comparator in one deck and measure the whole circuit at the searched code in a second deck of the same run. A mismatch sample draws its devices in netlist order, so the ladder comes last in the circuit and every other block keeps its draws without it: the replica's operating point at a sample of tt reads the same in both decks to seven digits, and read 0.1 mV apart while the ladder sat between trim_dac and the replica (design notes, section "Trim benches' search on the replica alone, in one transient").
+     - Row edge_mismatch; ``tests/test_trim_bench.py`` holds the search circuit to the whole circuit's prefix.
+
+Steps beyond the specification
+------------------------------
+
+These cases came from the review of the plan's steps beyond the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 17
+     - Each trial restarts a 115 us transient with 50 us of start-up, and every search carries the whole extracted ladder, so CI takes 40 to 52 minutes on 8 cores and about 14,700 core-seconds.
+     - CI past its aim, and past its limit on a 2-core machine.
+     - The trim, trim_edge, frozen, model and cm_schematic benches search on the bias, replica and comparator alone, every trial in one transient, with the code switched on replica edges by the controller's rule. The start-up bench runs no search, the planted faults run short benches, the function bench clocks the controller inside the co-simulation, and CI runs the tests and both configurations side by side. ``make bench-time`` prints each bench's core-seconds.
+     - .ci/run on a clean clone (its time and ``make bench-time``); ``tests/test_replica_search.py`` (the search on a behavioural replica with known counts).
 
 Crossings of the specification's ranges
 ---------------------------------------
