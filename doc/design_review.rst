@@ -124,7 +124,7 @@ Second reading of the plan
    * - A4
      - A mismatch run that trims one drawn sample and measures another.
      - edge_mismatch judged on the wrong die.
-     - The trim, trim_edge and frozen benches search on the bias, replica and comparator in one deck and measure the whole circuit at the searched code in a second deck of the same run. A mismatch sample draws its devices in netlist order, so the ladder comes last in the circuit and every other block keeps its draws without it: the replica's operating point at a sample of tt reads the same in both decks to seven digits, and read 0.1 mV apart while the ladder sat between trim_dac and the replica (design notes, section "Trim benches' search on the replica alone, in one transient").
+     - The trim, trim_edge and frozen benches search on the bias, replica and comparator in one deck and measure the whole circuit at the searched code in a second deck of the same run. A mismatch sample draws its devices in netlist order, so the ladder comes last in the circuit and every other block keeps its draws without it: the replica's operating point at a sample of tt reads the same in both decks to seven digits, and read 0.86 mV apart while the ladder sat between trim_dac and the replica (design notes, section "Trim benches' search on the replica alone, in one transient").
      - Row edge_mismatch; ``tests/test_trim_bench.py`` holds the search circuit to the whole circuit's prefix.
 
 Steps beyond the specification
