@@ -1,11 +1,14 @@
 # ladder_core layout
 
+import itertools
 import math
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
+
+import ladder_model
 
 ROOT = Path(__file__).resolve().parents[1]
 CORE_NETLIST = ROOT / "cells" / "ladder_core.spice"
@@ -51,10 +54,10 @@ WELL_ENCLOSURE = 300
 # narrower finger's current by 3 to 9% (width bins), so folding only what the
 # schematic folds keeps the drawn cells, the replica and trim_dac's copies alike.
 
-# Matched pairs drawn a finger to each island, with a dummy gate at both ends. The
-# kit's stress model then sees the same diffusion on both sides of every finger.
+# Every pair is drawn a finger to each island, with a dummy gate at both ends. The kit's
+# stress model then sees the same diffusion on both sides of every finger, and the
+# replica and the mirror can draw their copies of the tails and loads in the same context.
 # A dummy has its gate and both sides on the net beside it, so LVS drops it as shorted.
-DUMMY_ENDS = {"XM1", "XM2"}
 DUMMY_LENGTH = 650
 
 # Rows from the bottom: the loads in the well, then the input pair farthest from it
@@ -67,7 +70,7 @@ TRACK_PITCH = 600
 CHANNEL_START = 1000
 TRUNK = 400
 TRUNK_PITCH = 1000
-SUPPLY_TRACK = 1000
+SUPPLY_TRACK = 3000
 GLOBAL_TRACK = 400
 GLOBAL_PITCH = 1000
 
@@ -93,15 +96,28 @@ CELL_GAP = 1500
 VSS_STRAP = 600
 TWINS = {"INP": "INN", "OUTP": "OUTN", "SENSEP": "SENSEN", "SP": "SN"}
 TWINS.update({negative: positive for positive, negative in list(TWINS.items())})
+CORE_TWINS = {positive: negative for sides in NODES.values() for positive, negative in zip(*sides)}
+CORE_TWINS.update({negative: positive for positive, negative in list(CORE_TWINS.items())})
 
 # Floorplan of the cells, left to right, and whether each is mirrored. A node's P
 # side sits where its N side would in a mirrored cell, and a cell wired crosswise
-# (XT1, XG21, XG32, XT3 read their input N side on INP) counts the other way. Half of
-# the cells that drive, read or sense each node are then mirrored, and a linear
-# gradient along the row moves the two sides of every node alike. The order puts
-# every node's centroid within 0.5 um of the row's centre (both printed by the script).
-FLOORPLAN = [("XG23", False), ("XG12", True), ("XIN1", False), ("XT1", True),
-             ("XT3", True), ("XIN2", True), ("XG21", False), ("XG32", False)]
+# (XT1, XG21, XG32, XT3 read their input N side on INP) counts the other way. The
+# flags alone put the two sides of every node on one centroid. The order sets the
+# ratios under a gradient: each gyrator cell faces its partner across the centre
+# (XG12 with XG23, XG21 with XG32), as do the input cells and the terminations, which
+# cancels the first-order error of passband gain and notch and leaves the edge's at
+# 0.005% for 1%/mm. Of the 40,320 orders that tie there, this one has the least error
+# for a bow. The script prints both and the best order that a search finds.
+FLOORPLAN = [("XG32", False), ("XIN1", False), ("XG12", True), ("XT1", True),
+             ("XT3", True), ("XG23", False), ("XIN2", True), ("XG21", False)]
+
+# Supplies: the kit's metal 2 sheet resistance, and a cell's current at tt (2.3 uA a side)
+MET2_SHEET = 0.125
+CELL_CURRENT = 4.6e-6
+
+# Gradient of g, 1%/mm in nm, and the pairs that set a cell's g
+GRADIENT = 0.01 / 1e6
+GAIN_PAIRS = ("XM1", "XM2")
 
 
 def nm(value_um):
@@ -110,10 +126,6 @@ def nm(value_um):
 
 def snap(value):
     return int(round(value / 5)) * 5
-
-
-def ordered(nets, preferred):
-    return [net for net in dict.fromkeys(preferred) if net in nets] + sorted(set(nets) - set(preferred))
 
 
 def shielded(nets, preferred):
@@ -213,20 +225,6 @@ class Finger:
     length: int = 0
 
 
-def oriented(device, previous, following):
-    """The finger with its drain and source in the order that shares diffusion with its neighbours."""
-    drain, gate, source = device.nodes[:3]
-    if previous == drain:
-        return Finger(device.name, drain, gate, source)
-    if previous == source:
-        return Finger(device.name, source, gate, drain)
-    if following and drain in following.nodes[::2][:2]:
-        return Finger(device.name, source, gate, drain)
-    if following and source in following.nodes[::2][:2]:
-        return Finger(device.name, drain, gate, source)
-    return Finger(device.name, drain, gate, source)
-
-
 def swapped(finger, device):
     """The P/N twin of a finger, turned end for end, as the mirror image about the pair's centre line."""
     left, right = (TWINS.get(net, net) for net in (finger.right, finger.left))
@@ -234,48 +232,26 @@ def swapped(finger, device):
 
 
 def plan_pair(first, second):
-    """Fingers of two matched devices. Pairs with dummy ends get a finger to each island, AB for one finger
-    a side and ABBA for two, with the second device's islands mirroring the first's. Other pairs share
-    diffusion, AB for one finger each, else ABBA from both ends about one centroid."""
+    """Fingers of two matched devices, a finger to each island between dummies: AB for one finger a side, and
+    ABBA for two, with the B islands turned so that only twins or one net face each other across a gap."""
     kind = "pfet" if "pfet" in first.model else "nfet"
     pair = first.name[:-1]
     if first.size("l") < HEAD_WIDTH:
         raise SystemExit(f"{pair}: gates under {HEAD_WIDTH / 1000:g} um long would need staggered contact heads")
     count = first.fingers
-    if count > 1 and count % 2:
-        raise SystemExit(f"{pair}: {count} fingers on each side cannot be drawn ABBA, give an even count")
+    if count > 2:
+        raise SystemExit(f"{pair}: dummy ends are drawn for one or two fingers a side, not {count}")
     length = first.size("l")
 
-    if pair in DUMMY_ENDS:
-        if count > 2:
-            raise SystemExit(f"{pair}: dummy ends are drawn for one or two fingers a side, not {count}")
-        if count == 1:
-            lead = Finger(first.name, *first.nodes[:3], length)
-            fingers = [lead, swapped(lead, second)]
-        else:
-            lead = Finger(first.name, *first.nodes[2::-1], length)
-            twin = Finger(second.name, *second.nodes[2::-1], length)
-            fingers = [lead, twin] + [Finger(f.device, f.right, f.gate, f.left, length) for f in (twin, lead)]
-        islands = [[Finger("dummy", f.left, f.left, f.left, DUMMY_LENGTH), f,
-                    Finger("dummy", f.right, f.right, f.right, DUMMY_LENGTH)] for f in fingers]
-        return Row(pair, kind, count, first.size("w"), length, islands)
-
-    order = [first if k % 4 in (0, 3) else second for k in range(count)] if count > 1 else [first, second]
-    fingers, previous = [], None
-    for index, device in enumerate(order):
-        following = order[index + 1] if index + 1 < len(order) else None
-        finger = oriented(device, previous, following)
-        finger.length = length
-        fingers.append(finger)
-        previous = finger.right
-    if count > 1:
-        fingers += [Finger(f.device, f.right, f.gate, f.left, length) for f in reversed(fingers)]
-    islands = [[fingers[0]]]
-    for finger in fingers[1:]:
-        if finger.left == islands[-1][-1].right:
-            islands[-1].append(finger)
-        else:
-            islands.append([finger])
+    if count == 1:
+        lead = Finger(first.name, *first.nodes[:3], length)
+        fingers = [lead, swapped(lead, second)]
+    else:
+        lead = Finger(first.name, *first.nodes[2::-1], length)
+        twin = swapped(lead, second)
+        fingers = [lead, twin] + [Finger(f.device, f.right, f.gate, f.left, length) for f in (twin, lead)]
+    islands = [[Finger("dummy", f.left, f.left, f.left, DUMMY_LENGTH), f,
+                Finger("dummy", f.right, f.right, f.right, DUMMY_LENGTH)] for f in fingers]
     return Row(pair, kind, count, first.size("w"), length, islands)
 
 
@@ -405,6 +381,7 @@ class CellPlan:
     bottom: int
     rows: list
     row_x: dict
+    row_y: dict
 
 
 def read_transconductor():
@@ -470,9 +447,11 @@ def draw_transconductor(layout):
         trunk_x.setdefault(net, []).append(x)
     landings = {x: [] for _, x in trunks}
 
-    # End a track on its net's trunk, and a VSS track on every VSS trunk
+    # End a track on its net's trunk, and a VSS track on every VSS trunk. Both tracks of a
+    # pair run to the farther of their trunks, so that their ends face the same neighbour.
     def track_to_trunk(net, y, left):
-        canvas.box(MET2, left - 200, y - TRACK // 2, trunk_x[net][-1] + 200, y + TRACK // 2)
+        end = max(trunk_x[net][-1], *trunk_x.get(TWINS.get(net), [trunk_x[net][-1]]))
+        canvas.box(MET2, left - 200, y - TRACK // 2, end + 200, y + TRACK // 2)
         for x in trunk_x[net]:
             canvas.via2(x, y)
             landings[x].append(y)
@@ -491,6 +470,7 @@ def draw_transconductor(layout):
     # Stack the rows upwards, each in a ring of taps
     y = 0
     well_bottom = None
+    row_y = {}
     for row in rows:
         tap_kind = "well" if row.kind == "pfet" else "substrate"
         if row.kind == "pfet" and well_bottom is None:
@@ -506,13 +486,17 @@ def draw_transconductor(layout):
         # Take each stub up to its net's track, the lowest where a net has several
         x0 = snap((device_width - row.width) / 2)
         draw_row(canvas, row, x0, y)
+        row_y[row.pair] = y + row.finger_width // 2
         channel = y + row.finger_width + CHANNEL_START
         tracks = [(net, channel + TRACK_PITCH // 2 + index * TRACK_PITCH) for index, net in enumerate(row.nets(nets))]
         lowest = {}
         for net, track_y in tracks:
             lowest.setdefault(net, track_y)
+        # A stub of a pair runs on to its twin's track where that lies higher, so that the
+        # ends of both stubs face the same shield and no stub end faces only one side's track
         for x, net, start in row.stubs:
-            canvas.box(MET1, x - STUB // 2, start, x + STUB // 2, lowest[net] + 160)
+            end = max(lowest[net], lowest.get(TWINS.get(net), lowest[net]))
+            canvas.box(MET1, x - STUB // 2, start, x + STUB // 2, end + 160)
             canvas.via1(x, lowest[net])
         # Run every track from the row's first stub, so that a net on the outer fingers of ABBA
         # gets no longer track than its twin on the inner ones
@@ -527,19 +511,21 @@ def draw_transconductor(layout):
     else:
         close_well(y)
 
-    # Draw the trunks, the ports' down to the bottom edge
+    # Draw the trunks, the ports' down to the bottom edge. The two trunks of a pair share
+    # their ends, for the same reason as the stubs.
     bottom = -1000
     for net, x in trunks:
-        ys = landings[x]
-        if not ys:
+        if not landings[x]:
             raise SystemExit(f"gm_kj: the trunk of {net} at {x / 1000:g} um meets no track")
+    for net, x in trunks:
+        ys = landings[x] + [y for twin_x in trunk_x.get(TWINS.get(net), []) for y in landings[twin_x]]
         low = bottom if net in ports else min(ys) - 200
         canvas.box(MET3, x - TRUNK // 2, low, x + TRUNK // 2, max(ys) + 200)
     missing = [port for port in ports if port not in trunk_x]
     if missing:
         raise SystemExit(f"gm_kj ports with no device: {' '.join(missing)}")
     box = cell.bbox()
-    return CellPlan(cell, ports, trunk_x, box.left, box.right, bottom, rows, x_of_rows(rows, device_width))
+    return CellPlan(cell, ports, trunk_x, box.left, box.right, bottom, rows, x_of_rows(rows, device_width), row_y)
 
 
 def x_of_rows(rows, device_width):
@@ -547,10 +533,8 @@ def x_of_rows(rows, device_width):
 
 
 def report_diffusion(rows):
-    """Print the diffusion on both sides of every finger of the pairs with dummy ends."""
+    """Print the diffusion on both sides of every drawn finger."""
     for row in rows:
-        if row.pair not in DUMMY_ENDS:
-            continue
         for device, index, sa, sb in row.diffusion():
             print(f"  {device} finger {index}: sa {sa / 1000:.3f} um, sb {sb / 1000:.3f} um")
 
@@ -576,15 +560,20 @@ def spread(counts):
 
 
 def arrange_capacitors(units, ground, width_limit, pitch):
-    """Place the units in point-symmetric pairs, so that every node capacitor has the array's centre as its
-    centroid, inside a ring of dummies. Returns {(row, column): Unit} and the array's rows and columns."""
+    """Place the units in point-symmetric pairs inside a ring of dummies. The two units of a pair are P/N
+    twins (C1A and C1B, XCBP and XCBN), so that every unit's twin sees the twins of its neighbours, and the
+    pairs are turned so that each capacitor, a bridge branch alone too, has the array's centre as its
+    centroid. Returns {(row, column): Unit} and the array's rows and columns."""
+    def twin(unit):
+        return CORE_TWINS.get(unit.top, unit.top), CORE_TWINS.get(unit.bottom, unit.bottom)
+
     groups = {}
     for unit in units:
-        groups.setdefault(tuple(sorted((unit.top, unit.bottom))), []).append(unit)
+        groups.setdefault(min((unit.top, unit.bottom), twin(unit)), []).append(unit)
     pair_lists = []
     for key, members in groups.items():
-        forward = [unit for unit in members if unit.top == key[0]]
-        backward = [unit for unit in members if unit.top != key[0]]
+        forward = [unit for unit in members if (unit.top, unit.bottom) == key]
+        backward = [unit for unit in members if (unit.top, unit.bottom) != key]
         members = [unit for couple in zip(forward, backward) for unit in couple]
         members += forward[len(backward):] + backward[len(forward):]
         if len(members) % 2:
@@ -598,22 +587,54 @@ def arrange_capacitors(units, ground, width_limit, pitch):
         rows += 2
     columns = math.ceil(count / rows)
 
+    # Spread the groups along the row. A group whose twin is another capacitor (a bridge
+    # branch) is moved to columns mirrored about the centre, as the turns below need.
+    sequence = spread([len(pairs) for pairs in pair_lists])
+    for group, pairs in enumerate(pair_lists):
+        first = pairs[0][0]
+        if {first.top, first.bottom} == set(twin(first)):
+            continue
+        taken = [index for index, member in enumerate(sequence) if member == group]
+        for low, high in zip(taken[:len(taken) // 2], reversed(taken)):
+            mirror = len(sequence) - 1 - low
+            sequence[high], sequence[mirror] = sequence[mirror], sequence[high]
     half = [(row, column) for row in range(rows // 2) for column in range(columns)]
-    used = [0] * len(pair_lists)
+    places = [[] for _ in pair_lists]
+    for place, group in zip(half, sequence):
+        places[group].append(place)
+
+    # Turn each group's pairs so that either orientation alone sits about the centre
     grid = {}
-    for place, group in zip(half, spread([len(pairs) for pairs in pair_lists])):
-        pair = pair_lists[group][used[group]]
-        if used[group] % 2:
-            pair = pair[::-1]
-        used[group] += 1
-        row, column = place
-        grid[row + 1, column + 1] = pair[0]
-        grid[rows - row, columns - column] = pair[1]
+    centre = ((rows - 1) / 2, (columns - 1) / 2)
+    for pairs, group_places in zip(pair_lists, places):
+        def imbalance(turns):
+            moments = [sum(turn * (place[axis] - centre[axis]) for turn, place in zip(turns, group_places))
+                       for axis in (0, 1)]
+            return abs(sum(turns)), abs(moments[1]) + abs(moments[0]), turns
+        turns = min(imbalance(choice) for choice in itertools.product((1, -1), repeat=len(pairs)))[2]
+        for pair, (row, column), turn in zip(pairs, group_places, turns):
+            first, second = pair if turn > 0 else pair[::-1]
+            grid[row + 1, column + 1] = first
+            grid[rows - row, columns - column] = second
     for row in range(rows + 2):
         for column in range(columns + 2):
             if grid.get((row, column)) is None:
                 grid[row, column] = Unit("dummy", ground, ground)
     return grid, rows + 2, columns + 2
+
+
+def report_centroids(grid, pitch):
+    """Print each capacitor's centroid from the array's centre, a capacitor being the units between two nets."""
+    rows = max(row for row, _ in grid) + 1
+    columns = max(column for _, column in grid) + 1
+    places = {}
+    for (row, column), unit in grid.items():
+        if unit.name != "dummy":
+            places.setdefault("-".join(sorted((unit.top, unit.bottom))), []).append((column, row))
+    for name, group in sorted(places.items()):
+        x, y = ((sum(place[axis] for place in group) / len(group) - (size - 1) / 2) * pitch / 1000
+                for axis, size in ((0, columns), (1, rows)))
+        print(f"  {name}: {len(group)} units, centroid {x + 0.0:+.3f}, {y + 0.0:+.3f} um from the array's centre")
 
 
 def draw_unit(canvas, unit, left, bottom, side, tracks, upward, shift):
@@ -645,13 +666,16 @@ def draw_unit(canvas, unit, left, bottom, side, tracks, upward, shift):
 
 
 def draw_capacitors(canvas, units, side, ground, x0, y_top, width_limit):
-    """Draw the array below y_top, two rows to each routing channel. Returns the arrangement and
-    {net: (trunk x, lowest track, highest track)}."""
+    """Draw the array below y_top, two rows to each routing channel. Returns the arrangement and the trunks,
+    as (net, x, lowest track). The trunks stand in the channels' order, so that a VSS trunk shields every pair."""
     pitch_x = side + CAP_SPACE
     grid, rows, columns = arrange_capacitors(units, ground, width_limit, pitch_x)
-    nets = ordered({net for unit in grid.values() for net in (unit.top, unit.bottom)}, ARRAY_ORDER)
-    trunk_x = {net: x0 + columns * pitch_x + 2000 + index * ARRAY_TRUNK_PITCH for index, net in enumerate(nets)}
-    reach = {}
+    used = shielded({net for unit in grid.values() for net in (unit.top, unit.bottom)}, ARRAY_ORDER)
+    trunks = [(net, x0 + columns * pitch_x + 2000 + index * ARRAY_TRUNK_PITCH) for index, net in enumerate(used)]
+    trunk_x = {}
+    for net, x in trunks:
+        trunk_x.setdefault(net, []).append(x)
+    lowest = {}
 
     # Place the row pairs from the top down, each around a channel of shielded tracks
     y = y_top
@@ -660,7 +684,6 @@ def draw_capacitors(canvas, units, side, ground, x0, y_top, width_limit):
         if upper is not None:
             y -= side
             upper_bottom = y
-        used = shielded(set(nets), ARRAY_ORDER)
         tracks = [(net, y - CHANNEL_OFFSET - index * ARRAY_TRACK_PITCH) for index, net in enumerate(used)]
         landing = {}
         for net, track in tracks:
@@ -671,21 +694,25 @@ def draw_capacitors(canvas, units, side, ground, x0, y_top, width_limit):
             if upper is not None:
                 draw_unit(canvas, grid[upper, column], left, upper_bottom, side, landing, False, 2000)
             draw_unit(canvas, grid[lower, column], left, y, side, landing, True, 0)
+
+        # Run both tracks of a pair to the farther of their trunks, and every shield to the last shield trunk
         for net, track in tracks:
-            canvas.box(MET2, x0 - 500, track - TRACK // 2, trunk_x[net] + 200, track + TRACK // 2)
-            canvas.via1(trunk_x[net], track)
-            low, high = reach.get(net, (track, track))
-            reach[net] = (min(low, track), max(high, track))
+            ends = trunk_x[net] if net == ground else trunk_x[net][:1]
+            end = max(ends + trunk_x.get(CORE_TWINS.get(net), []))
+            canvas.box(MET2, x0 - 500, track - TRACK // 2, end + 200, track + TRACK // 2)
+            for x in ends:
+                canvas.via1(x, track)
+                lowest[x] = min(lowest.get(x, track), track)
         y -= CAP_SPACE
-    return grid, {net: (x, *reach[net]) for net, x in trunk_x.items()}
+    return grid, [(net, x, lowest[x]) for net, x in trunks]
 
 
 # Check the floorplan against a gradient
 
-def report_placement(plan, placed, centre):
-    """Print, for every node, the centroid of the device terminals on each side, and on each side how many
-    terminals belong to a device that lies left or right of its twin. A linear gradient along the row
-    leaves a node balanced when its two sides share one centroid."""
+def report_placement(plan, placed):
+    """Print, for every node, the distance between the centroids of the device terminals on its two sides, and
+    on each side how many terminals belong to a device that lies left or right of its twin. A linear gradient
+    along the row leaves a node's P/N balance alone when its two sides share one centroid."""
     terminals = []
     for row in plan.rows:
         x0 = plan.row_x[row.pair]
@@ -697,7 +724,7 @@ def report_placement(plan, placed, centre):
                 terminals.append((net, x0 + x, row.pair))
     side_of = {net: (node, index) for node, sides in NODES.items() for index, nets in enumerate(sides) for net in nets}
     middle = {row.pair: plan.row_x[row.pair] + row.width / 2 for row in plan.rows}
-    print("node   P centroid   N centroid   P-N (um)   P side's devices left/right   N side's")
+    print("node   P-N (um)   P side's devices left/right   N side's")
     for node in NODES:
         sums = [[0.0, 0], [0.0, 0]]
         split = [[0, 0], [0, 0]]
@@ -706,13 +733,107 @@ def report_placement(plan, placed, centre):
             for net, x, pair in terminals:
                 found = side_of.get(ports.get(net))
                 if found and found[0] == node:
-                    sums[found[1]][0] += trans.trans(db.Point(x, 0)).x - centre
+                    sums[found[1]][0] += trans.trans(db.Point(x, 0)).x
                     sums[found[1]][1] += 1
                     on_right = (x > middle[pair]) != trans.is_mirror()
                     split[found[1]][on_right] += 1
         p_centroid, n_centroid = (total / count / 1000 for total, count in sums)
-        print(f"{node:5s} {p_centroid:+10.2f}   {n_centroid:+10.2f}   {p_centroid - n_centroid:+8.3f}   "
-              f"{split[0][0]:>12d}/{split[0][1]:<12d}     {split[1][0]}/{split[1][1]}")
+        print(f"{node:5s} {p_centroid - n_centroid:+8.3f}   {split[0][0]:>12d}/{split[0][1]:<12d}     "
+              f"{split[1][0]}/{split[1][1]}")
+
+
+def placement(slot, mirrored, plan, pitch):
+    """The transformation that puts gm_kj in a slot of the row, mirrored about its own centre line or not."""
+    start = slot * pitch
+    if mirrored:
+        return db.Trans(db.Trans.M90, start + plan.right, 0)
+    return db.Trans(start - plan.left, 0)
+
+
+def gain_centre(plan, trans):
+    """The centroid of a placed cell's input and degeneration gates, which set its g."""
+    points = []
+    for row in plan.rows:
+        if row.pair not in GAIN_PAIRS:
+            continue
+        for finger, left, _, _ in row.gates():
+            if finger.device != "dummy":
+                points.append(trans.trans(db.Point(plan.row_x[row.pair] + left + finger.length // 2,
+                                                   plan.row_y[row.pair])))
+    return sum(point.x for point in points) / len(points), sum(point.y for point in points) / len(points)
+
+
+def report_gradient(ladder, plan, placed, pitch):
+    """Print each cell's share in the passband gain, the notch and the edge, the first-order error of each for
+    a linear gradient of g in x and in y, and the best that any order of the slots with these flags reaches."""
+    sensitivities = ladder.sensitivities()
+    nominal = ladder.figures({cell.name: ladder_model.NOMINAL_G for cell in ladder.cells})
+    print(f"ladder model: notch {nominal['notch'] / 1000:.1f} kHz, edge {nominal['edge'] / 1000:.1f} kHz "
+          f"at g = {ladder_model.NOMINAL_G * 1e6:g} uA/V, schematic capacitor counts, no wiring")
+    centres = {element.name: gain_centre(plan, trans) for element, trans in placed}
+    print("cell   slot  x (um)    d ln gain  d ln notch  d ln edge   per d ln g")
+    for slot, (element, _) in enumerate(placed):
+        name = element.name
+        print(f"{name:6s} {slot + 1:4d}  {centres[name][0] / 1000:7.2f}  " +
+              "  ".join(f"{sensitivities[figure][name]:+9.4f}" for figure in ladder_model.FIGURES))
+    for axis in (0, 1):
+        mean = sum(centre[axis] for centre in centres.values()) / len(centres)
+        offsets = {name: centre[axis] - mean for name, centre in centres.items()}
+        errors = ladder_model.gradient_errors(sensitivities, offsets, GRADIENT)
+        print(f"gradient of g in {'xy'[axis]}, 1%/mm: " +
+              ", ".join(f"{figure} {round(100 * errors[figure], 6) + 0.0:+.4f}%" for figure in ladder_model.FIGURES))
+
+    # Rank every order of the slots, each cell keeping its flag
+    flags = dict(FLOORPLAN)
+    slots = [{name: gain_centre(plan, placement(slot, flags[name], plan, pitch))[0] for name in flags}
+             for slot in range(len(FLOORPLAN))]
+    best = ladder_model.best_orders(sensitivities, list(flags), slots, keep=1)[0]
+    print(f"best of the {math.factorial(len(flags))} orders: {' '.join(best[2])}, largest error "
+          f"{100 * best[0] * GRADIENT:.4f}% at 1%/mm in x")
+
+
+# Check the supplies
+
+def rail_drop(taps, feeds, width, sheet=MET2_SHEET):
+    """Drop in volts at each tap of a straight rail held at its feeds, taps as (x, amperes), x and width in nm."""
+    if not feeds:
+        raise ValueError("a rail needs a feed")
+    if width <= 0:
+        raise ValueError(f"rail width {width} nm")
+    points = sorted({x for x, _ in taps} | set(feeds))
+    free = [x for x in points if x not in feeds]
+    index = {x: position for position, x in enumerate(free)}
+    rows = [[0j] * len(free) for _ in free]
+    right = [0j] * len(free)
+    for x, current in taps:
+        if x in index:
+            right[index[x]] += current
+    for a, b in zip(points, points[1:]):
+        conductance = width / (sheet * (b - a))
+        for here, there in ((a, b), (b, a)):
+            if here in index:
+                rows[index[here]][index[here]] += conductance
+                if there in index:
+                    rows[index[here]][index[there]] -= conductance
+    drop = ladder_model.solve(rows, right) if free else []
+    return [drop[index[x]].real if x in index else 0.0 for x, _ in taps]
+
+
+def report_supplies(placed, plan, rails):
+    """Print the drop along each supply rail at every slot, fed from both pins and from the left pin alone."""
+    for net, (feeds, width) in rails.items():
+        taps, slot_of = [], []
+        for slot, (element, trans) in enumerate(placed):
+            port = plan.ports[element.nodes.index(net)]
+            xs = [trans.trans(db.Point(local, 0)).x for local in plan.trunk_x[port]]
+            taps += [(x, CELL_CURRENT / len(xs)) for x in xs]
+            slot_of += [slot] * len(xs)
+        for label, used in (("both pins", feeds), ("left pin alone", feeds[:1])):
+            drops = rail_drop(taps, used, width)
+            by_slot = [max(drop for drop, owner in zip(drops, slot_of) if owner == slot) for slot in range(len(placed))]
+            print(f"{net} rail, {width / 1000:g} um of metal 2, {label}, {CELL_CURRENT * 1e6:g} uA a cell: "
+                  f"drop by slot (mV) " + " ".join(f"{1000 * drop:.3f}" for drop in by_slot) +
+                  f", worst {1000 * max(by_slot):.3f} mV")
 
 
 # Draw the core
@@ -756,7 +877,11 @@ def main(output):
         global_y.setdefault(net, track_y)
     channel_bottom = y - 1000
 
-    # Place the cells by the floorplan, each port trunk down to its net's track
+    # Place the cells by the floorplan, each port trunk down to its net's track. A cell's
+    # VSS trunks run on through the channel to the last shield, so that its pairs of
+    # trunks stay shielded from each other down to their tracks, and the two trunks of
+    # a pair run down to the lower of their tracks, so that both ends face one neighbour.
+    shield_tracks = [track_y for net, track_y, _ in global_tracks if net == "VSS"]
     named = {element.name: element for element in cells}
     if sorted(named) != sorted(name for name, _ in FLOORPLAN):
         raise SystemExit(f"the floorplan places {' '.join(name for name, _ in FLOORPLAN)}, "
@@ -765,49 +890,64 @@ def main(output):
     reach, placed = {}, []
     for slot, (name, mirrored) in enumerate(FLOORPLAN):
         element = named[name]
-        start = slot * pitch
-        if mirrored:
-            trans = db.Trans(db.Trans.M90, start + plan.right, 0)
-        else:
-            trans = db.Trans(start - plan.left, 0)
+        trans = placement(slot, mirrored, plan, pitch)
         top.insert(db.CellInstArray(plan.cell.cell_index(), trans))
         placed.append((element, trans))
         for port, net in zip(plan.ports, element.nodes):
             if net not in global_y:
                 raise SystemExit(f"{element.name} connects {port} to {net}, which is no port of ladder_core")
+            landings = shield_tracks if net == "VSS" else [global_y[net]]
+            depth = min(landings)
+            if port in TWINS:
+                depth = min(depth, global_y[element.nodes[plan.ports.index(TWINS[port])]])
             for local in plan.trunk_x[port]:
                 trunk = trans.trans(db.Point(local, 0)).x
-                canvas.box(MET3, trunk - TRUNK // 2, global_y[net] - 200, trunk + TRUNK // 2, plan.bottom)
-                canvas.via2(trunk, global_y[net])
+                canvas.box(MET3, trunk - TRUNK // 2, depth - 200, trunk + TRUNK // 2, plan.bottom)
+                for track_y in landings:
+                    canvas.via2(trunk, track_y)
                 reach.setdefault(net, []).append(trunk)
     right = len(FLOORPLAN) * pitch - CELL_GAP
-    report_placement(plan, placed, right / 2)
+    report_placement(plan, placed)
+    try:
+        ladder = ladder_model.Ladder.from_schematic([(element.name, element.nodes) for element in cells],
+                                                    [tuple(element.nodes[:2]) for element in capacitors])
+    except ladder_model.ModelError as error:
+        raise SystemExit(f"ladder model: {error}") from None
+    report_gradient(ladder, plan, placed, pitch)
 
     # Draw the capacitor array below the channel, its trunks up to it
     print("drawing the capacitor array")
     grid, trunks = draw_capacitors(canvas, units, side, "VSS", 2000, channel_bottom - 4000, right - 20000)
-    for net, (x, lowest, _) in trunks.items():
+    for net, x, lowest in trunks:
         canvas.box(MET1, x - TRUNK // 2, lowest - 200, x + TRUNK // 2, global_y[net] + 200)
         canvas.via1(x, global_y[net])
         reach.setdefault(net, []).append(x)
 
     # Draw the global tracks, each only as long as its connections, and label the ports.
-    # The supplies and shields run the whole width, so that a level above can reach the
-    # supplies anywhere, and a strap at each end joins the shields to the VSS supply.
+    # The supplies and shields run the whole width, and a strap at each end joins the
+    # shields to the VSS supply. The supplies carry a pin at each end, because fed from
+    # one end alone the far cells would sit about 1 mV below VDD.
+    rails = {}
     for net, track_y, width in global_tracks:
         if net not in reach:
             raise SystemExit(f"the port {net} of ladder_core connects to nothing")
-        left, end = min(reach[net]) - 1000, max(reach[net]) + 1000
+        span = reach[net] + reach.get(CORE_TWINS.get(net), [])
+        left, end = min(span) - 1000, max(span) + 1000
         if net in ("VDD", "VSS"):
             left, end = -1000 - VSS_STRAP - 1000, right + VSS_STRAP + 1000
         canvas.box(MET2, left, track_y - width // 2, end, track_y + width // 2)
-        if track_y == global_y[net]:
-            canvas.label(net, left + 500, track_y)
-    shields = [track_y for net, track_y, _ in global_tracks if net == "VSS"]
+        if track_y != global_y[net]:
+            continue
+        canvas.label(net, left + 500, track_y)
+        if net in ("VDD", "VSS"):
+            canvas.label(net, end - 500, track_y)
+            rails[net] = ([left + 500, end - 500], width)
     for x in (-1500 - VSS_STRAP // 2, right + 500 + VSS_STRAP // 2):
-        canvas.box(MET3, x - VSS_STRAP // 2, min(shields) - 200, x + VSS_STRAP // 2, max(shields) + 200)
-        for track_y in shields:
+        canvas.box(MET3, x - VSS_STRAP // 2, min(shield_tracks) - 200, x + VSS_STRAP // 2, max(shield_tracks) + 200)
+        for track_y in shield_tracks:
             canvas.via2(x, track_y)
+
+    report_supplies(placed, plan, rails)
 
     # Report the arrangement
     counts = {}
@@ -815,6 +955,7 @@ def main(output):
         key = unit.name.split("_")[0]
         counts[key] = counts.get(key, 0) + 1
     print("capacitor array: " + ", ".join(f"{key} {count}" for key, count in sorted(counts.items())))
+    report_centroids(grid, side + CAP_SPACE)
     rows = max(row for row, _ in grid) + 1
     columns = max(column for _, column in grid) + 1
     for row in reversed(range(rows)):
