@@ -83,16 +83,33 @@ XPBP BP BP VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=6 ad=9.28 as=9.28 pd=64.58 ps=
 
 * Bias line start-up
 * After a supply ramp BP sits near VDD under the gates of every load, and the mirror's
-* few microamperes take about 9 us to pull it down. While BN is still low, XSUP pulls
-* BP down, so every stack runs hard and BN and VCM rise at once. When BN passes about
-* 0.45 V the detector lets go, and BP, BN and VCM settle from the side on which their
-* diodes conduct strongly.
-* weak pull-up, tens of nanoamperes at the settled BN
-XDETP DET BN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* strong pull-down, so the detector trips just above the NMOS threshold
-XDETN DET BN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* overpowers the BP diode by about ten times
-XSUP BP DET VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* few microamperes take about 9 us to pull it down. XSUP pulls BP down until a copy of
+* the load carries more than a sink from IREF, which stops BP 25 to 55 mV above its
+* settled value at code 0, so the pull-down always ends off. A second copy of the load
+* against a BN replica then drives followers that charge BN and VCM until BN is 89 to
+* 173 mV short of its settled value at code 0. Both comparisons are ratios of bias
+* currents, so they track code, process, temperature and supply.
+* Note that a pull-down that runs BP well below its settled value makes every stack
+* overdrive BN and VCM, and BP then takes microseconds to recover through its diode.
+
+* BP stop
+* 1/16 of the load's width
+XFLP BP_LOW BP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* about half a unit, 39 to 95 nA settled
+XFLN BP_LOW IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPULLP PULL BP_LOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPULLN PULL BP_LOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* long, so BP falls slowly enough for the stop to catch it
+XSUP BP PULL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* BN and VCM charge
+* 1/16 of the load's width, 78 to 681 nA settled
+XBNP BN_LOW BP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* trips 89 to 173 mV below the settled BN at code 0
+XBNN BN_LOW BN VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=6 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XINB VDD BN_LOW BN VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* wide, so VCM keeps pace with BN
+XINV VDD BN_LOW VCM VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Tail replica at a quarter of the cell current
 * Series stacks of full-width copies set the quarter scale, because the kit's

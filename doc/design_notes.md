@@ -303,3 +303,51 @@ One failure was met. A mismatch sample draws the kit's mismatch parameters devic
 | model | 186 on average | 169 at tt |
 
 The figures now are from `signoff sim signoff/natal_ladder.toml trim frozen --corner tt,ss_cold,ff_hot,slow_lowrc_hot,fast_highrc_cold --samples 0 -j 3`, taken from the times of the files in each run's folder, and from single runs of trim_edge, cm_schematic and model at tt. At tt the trim run's code and figures equal those of the plain deck on revision 42acbde (`signoff sim signoff/natal_ladder.toml trim --corner tt --samples 0`, all four of its variants) to the printed digits, with three exceptions: cm_pm_deg at 1.7 V reads 86.33 against 86.34 deg, and at -20 C the stopband reads 37.49 against 37.50 dB and the node margins 104.7, 87.3 and 100.8 against 105.3, 86.8 and 101.1 deg. The second deck solves its operating point afresh, while the plain deck solved it after the search's last transient; the cause of the 0.6 deg at -20 C was not traced further. The model bench's search is the same one-transient search. Its replica sweep over 32 codes, 105 s of its 169 s at tt, is unchanged.
+
+## Bias lines' start-up stopped at BP's settled value
+
+The start-up bench missed startup_margin at code 0 on a fast die with high passives at -20 C and 1.7 V, with 8.34 us against 8 us (`signoff sim signoff/natal_ladder.toml startup --corner fast_highrc_cold --samples 0`, ladder_core extracted, the other blocks schematics). The other corners met the row with little to spare at code 0. The BN-sensing start-up pulled BP to 0.11 V, far below its settled 0.584 V, and let go when BN passed about 0.5 V. BP then came back through its diode alone, at the mirror's 7 units, and while it stayed low every stack overdrove its line, so BN reached 0.91 V (settled 0.648 V) and VCM 1.59 V (settled 0.83 V). At code 0 BN's own time constant is about 2.35 us, since a 20 nA step into the settled BN line moves it by 10.75 mV (537 kohm, about 4.4 pF), so BN stayed outside 1% until 8.3 us after the ramp.
+
+A start-up must hand the lines over close to their settled values. Hand runs of the start-up deck that `signoff sim` writes for fast_highrc_cold, at code 0 and with ideal switches that hold BN and VCM at their settled values and BP at its settled drop below VDD until the ramp's end (ladder_core extracted), give these times after the ramp for an offset at the release:
+
+| Offset at the ramp's end | Settling after the ramp |
+|---|---|
+| none | BN and BP at once, VCM 2.3 us |
+| BN 30 mV low | 3.9 us |
+| BN 50 mV high | 4.1 us |
+| BN 100 mV low | 7.4 us (VCM the slowest) |
+| BN 150 mV high | 6.8 us |
+| BP 30 mV low | 4.7 us |
+| BP 30 mV high | 6.1 us |
+
+These attempts kept the BN-sensing inverter and did not help (fast_highrc_cold, code 0):
+
+| Change | Settling |
+|---|---|
+| XSUP w=1 with l=2, 4 and 8 | 8.6, 9.0 and 9.7 us, because a weak pull-down cannot hold BP against the ramp's coupling through the PMOS gates (about 6 uA) |
+| XSUP w=2 or 4 | 8.24 us |
+| XDETN w=8, or an nfet_01v8_lvt | 8.41 and 8.22 us |
+| XDETN weaker (w=1 l=2 up to w=0.42 l=4) to raise the trip | 8.39 to 8.44 us |
+| XSUP's source on a diode-connected NMOS | 16.5 us |
+| XSUP in series with a sink from IREF (w=2 to 20, l=2) | 11.1 to 21.4 us |
+| A load copy that pulls the inverter's output down when BP falls too far | 7.9 to 19.0 us, with a relaxation oscillation when the stop lies below the settled BP |
+
+Note also that the mirror does not act in the first microseconds of the start. The reference's current is up about 3.8 us into the ramp, but it charges the 50 unit gates on IREF, and IREF reaches 0.5 V only near 4.4 us.
+
+The start-up now consists of two comparisons of bias currents. XSUP pulls BP down until a copy of the load (1/16 of its width) carries more than a sink of about half a unit from IREF. That stops BP 25 to 55 mV above its settled value at code 0 and further above it at higher codes, so the pull-down has always ended by the time the mirror settles BP. XSUP is 4 um long, so BP falls slowly enough for the stop to catch it. In a trial with XSUP 1 um long, BP ran 114 mV under its settled value at the ramp's end. A second copy of the load works against an NMOS replica on BN and drives two followers, which charge BN and VCM from VDD until BN comes within 89 to 173 mV of its settled value at code 0. Both stops are set by ratios of the bias currents, so they track code, process, temperature and supply.
+
+| Corner | Code 0 before | Code 11 before | Code 31 before | Code 0 now | Code 11 now | Code 31 now |
+|---|---|---|---|---|---|---|
+| tt | 6.99 us | 3.69 us | 2.14 us | 3.97 us | 2.44 us | 3.12 us |
+| ss_cold | 7.70 us | 4.20 us | 2.58 us | 5.57 us | 3.09 us | 4.02 us |
+| ff_hot | 6.03 us | 2.96 us | 1.61 us | 1.54 us | 2.20 us | 2.62 us |
+| slow_lowrc_hot | 5.91 us | 3.22 us | 2.36 us | 2.68 us | 4.03 us | 2.60 us |
+| fast_highrc_cold | 8.34 us | 4.52 us | 2.72 us | 5.95 us | 2.59 us | 3.37 us |
+
+Both sets of columns come from `signoff sim signoff/natal_ladder.toml startup --corner X --samples 0` at each corner, on the previous design and on this one (ladder_core extracted, the other blocks schematics). Codes 11 and 31 settle later than before at some corners, because at the higher codes both stops lie further from the settled values and the mirror and the BN stack finish the approach on their own, but they stay well inside the row. `make startup-crossings SWEEP_JOBS=2` runs the bench at the 60 crossings of ss, tt, ff, sf and fs, low, nominal and high passives, -20 and 85 C, and 1.7 and 1.9 V (doc/startup_crossings.csv, ladder_core extracted). Every point ran. The slowest is code 0 on an sf die with high passives at -20 C and 1.9 V, at 6.20 us, and code 0 takes more than 6 us at two other points (ff and sf dies with high passives at -20 C, 6.07 and 6.04 us). Codes 11 and 31 settle within 4.1 us everywhere.
+
+The settled bias is unchanged. Operating points of the start-up deck at tt, ss_cold, ff_hot, slow_lowrc_hot and fast_highrc_cold, at codes 0, 11 and 31, give BN, BP and VCM within 0.003 mV of the previous design's. The end of every start-up transient above agrees with those operating points within 0.11 mV, so no start-up stays on. Settled, the devices on the lines carry at most 2.2 pA (XSUP, whose gate sits at 0 V) and far less than 1 pA (the followers, whose gate sits within 20 mV of VSS) at the corners and crossings. The two comparisons draw 39 to 95 nA (the BP stop) and 78 to 681 nA (the BN comparison, which follows the code) from VDD over the corners and crossings. At tt and code 12 the supply current rises from 44.58 to 44.88 uA, about 0.5 uW, and the trim bench's power figure was not run again.
+
+Lock-up needs a stop on the wrong side of a settled value. Each comparison was taken alone in a DC sweep with its devices' drains at half the supply, at the operating points of the five corners and of the 60 crossings of `make startup-crossings`, at codes 0, 11 and 31. The BN replica overtakes its copy 89 to 384 mV below the settled BN, the least on an fs die with high passives at -20 C and 1.7 V at code 0. The BP copy overtakes its sink 25 to 212 mV above the settled BP, the least on an sf die with high passives at -20 C and 1.7 V at code 0 (33 mV at fast_highrc_cold). The end of every crossing's transient agrees with its operating point within 0.15 mV. Every new device size runs with the model checks on at tt, ss, ff, sf and fs and at -20, 27 and 85 C without a "Fatal" line. The old weak pull-up (pfet_01v8, w=0.42, l=20), which stops at ss with "Fatal: Pclm = -0.00102272 is not positive", is gone.
+
+The planted fault on the reference's start-up device (its source on NG) still fails startup_margin, with 14.8 us at ss_cold against 18.2 us with the previous start-up (the start-up bench on a patched copy of the tree). Its change lies in cgm_ref, which this design does not touch.
