@@ -44,10 +44,14 @@ set wr_singlescale
 op
 let supply_value = v(vdd)
 set supply = "$&supply_value"
-alter @vdd[pwl] = [ 0 0 5u $supply ]
 save v(vdd) i(viref) v(x1.bn) v(x1.bp) v(vcm)
+save @m.x1.xdac.xsup.msky130_fd_pr__nfet_01v8[id] @m.x1.xdac.xinb.msky130_fd_pr__nfet_01v8[id]
+save @m.x1.xdac.xinv.msky130_fd_pr__nfet_01v8[id]
+save v(x1.n1p) v(x1.n1n) v(x1.n2p) v(x1.n2n) v(outp) v(outn)
 
-* Start from the ramp at each code
+* Start from the ramp at each code, then solve the same code's operating point
+* The start-up's devices must end off and every line must end where the operating
+* point puts it, or a line held by a start-up that never let go would pass.
 foreach code 0 11 31
   echo "start-up at code $code"
   let rest = $code
@@ -56,8 +60,22 @@ foreach code 0 11 31
     alter vt{$weight} dc = $&level
     let rest = floor(rest/2)
   end
+  alter @vdd[pwl] = [ 0 0 5u $supply ]
   tran 10n 60u uic
+  let pull_down = @m.x1.xdac.xsup.msky130_fd_pr__nfet_01v8[id]
+  let bn_charge = @m.x1.xdac.xinb.msky130_fd_pr__nfet_01v8[id]
+  let vcm_charge = @m.x1.xdac.xinv.msky130_fd_pr__nfet_01v8[id]
+  let node1 = (v(x1.n1p) + v(x1.n1n))/2
+  let node2 = (v(x1.n2p) + v(x1.n2n))/2
+  let node3 = (v(outp) + v(outn))/2
   wrdata startup_code{$code}.txt v(vdd) i(viref) v(x1.bn) v(x1.bp) v(vcm)
+  wrdata startup_code{$code}_end.txt pull_down bn_charge vcm_charge node1 node2 node3 v(vcm)
+  alter @vdd[pwl] = [ 0 $supply 1 $supply ]
+  op
+  let node1 = (v(x1.n1p) + v(x1.n1n))/2
+  let node2 = (v(x1.n2p) + v(x1.n2n))/2
+  let node3 = (v(outp) + v(outn))/2
+  wrdata startup_code{$code}_op.txt i(viref) v(x1.bn) v(x1.bp) v(vcm) node1 node2 node3
 end
 .endc
 .end

@@ -340,3 +340,72 @@ def test_runs_with_one_name_fail(tmp_path):
     result = run(first, second)
     assert result.returncode == 1
     assert "two files are named startup_code0" in result.stderr
+
+
+# End state against the operating point
+END_OPTIONS = ("--end", "--op-lines", "v(bn),v(bp)", "--nodes", "node1,node2", "--off", "pull_down,charge")
+
+
+def with_end(tmp_path, name, bn=0.76, bp=0.73, op_bn=0.76, op_bp=0.73, nodes=(0.85, 0.86), op_nodes=(0.85, 0.86),
+             off=(1e-13, 2e-13), vcm=0.93):
+    """A run settling on bn and bp, its end file and its operating point."""
+    path = write_table(tmp_path / f"{name}.txt",
+                       transient({"v(bn)": lambda t: bn * (1 - math.exp(-t / 1e-6)),
+                                  "v(bp)": lambda t: bp + 0.5 * math.exp(-t / 1e-6)}))
+    end = {"time": [59e-6, 60e-6], "pull_down": [off[0]] * 2, "charge": [off[1]] * 2,
+           "node1": [nodes[0]] * 2, "node2": [nodes[1]] * 2, "v(vcm)": [vcm] * 2}
+    write_table(tmp_path / f"{name}_end.txt", end)
+    (tmp_path / f"{name}_op.txt").write_text(
+        "vdd i(viref) v(bn) v(bp) node1 node2\n" + f"1.8 1.5e-6 {op_bn} {op_bp} {op_nodes[0]} {op_nodes[1]}\n")
+    return path
+
+
+# Check the departures, the off current and the nodes' distance from VCM against known answers
+def test_end_state_known_answers(tmp_path):
+    path = with_end(tmp_path, "startup_code0", bn=0.76, op_bn=0.74, nodes=(0.85, 0.80), op_nodes=(0.85, 0.80),
+                    off=(-3e-12, 5e-10))
+    result = run(path, *END_OPTIONS)
+    assert figure(result, "op_error_pct") == pytest.approx((0.76 / 0.74 - 1) * 100, rel=1e-3)
+    assert figure(result, "startup_off_na") == pytest.approx(0.5, rel=1e-3)
+    assert figure(result, "node_cm_mv") == pytest.approx(130.0, abs=0.01)
+
+
+# Check that a node's common mode off its operating point counts, and a current of either sign
+def test_node_departure_and_negative_current(tmp_path):
+    path = with_end(tmp_path, "startup_code0", nodes=(0.85, 0.43), op_nodes=(0.85, 0.86), off=(-2e-6, 1e-13))
+    result = run(path, *END_OPTIONS)
+    assert figure(result, "op_error_pct") == pytest.approx(50.0, rel=1e-3)
+    assert figure(result, "startup_off_na") == pytest.approx(2000.0, rel=1e-3)
+
+
+# Check that the worst run gives each figure, whichever comes first
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_end_state_worst_in_both_orders(tmp_path, order):
+    settings = [dict(op_bp=0.70, off=(4e-9, 0)),
+                dict(op_bp=0.73, off=(1e-12, 0), nodes=(0.70, 0.86), op_nodes=(0.70, 0.86))]
+    paths = [with_end(tmp_path, f"startup_code{index}", **settings[index]) for index in order]
+    result = run(*paths, *END_OPTIONS)
+    assert figure(result, "op_error_pct") == pytest.approx((0.73 / 0.70 - 1) * 100, rel=1e-3)
+    assert figure(result, "startup_off_na") == pytest.approx(4.0, rel=1e-3)
+    assert figure(result, "node_cm_mv") == pytest.approx(230.0, abs=0.01)
+    assert figure(result, "startup_code1_node_cm_mv") == pytest.approx(230.0, abs=0.01)
+
+
+# Check that a missing or garbled end or operating-point file fails every figure
+@pytest.mark.parametrize("damage, message", [
+    (lambda folder: (folder / "startup_code0_op.txt").unlink(), "no such file"),
+    (lambda folder: (folder / "startup_code0_end.txt").unlink(), "no such file"),
+    (lambda folder: (folder / "startup_code0_op.txt").write_text("v(bn) v(bp) node1 node2\n0.7 x 0.8 0.8\n"),
+     "not a number"),
+    (lambda folder: (folder / "startup_code0_op.txt").write_text("v(bn) node1 node2\n0.7 0.8 0.8\n"), "no column"),
+    (lambda folder: (folder / "startup_code0_op.txt").write_text("v(bn) v(bp) node1 node2\n"), "no data row"),
+    (lambda folder: (folder / "startup_code0_op.txt").write_text("v(bn) v(bp) node1 node2\n0.7 0 0.8 0.8\n"),
+     "is zero"),
+])
+def test_missing_or_garbled_end_fails(tmp_path, damage, message):
+    path = with_end(tmp_path, "startup_code0")
+    damage(tmp_path)
+    result = run(path, *END_OPTIONS)
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert "settle_us" not in result.stdout and "op_error_pct" not in result.stdout

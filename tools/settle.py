@@ -102,7 +102,58 @@ def settle_file(path, arguments):
             raise SettleError(f"{path}: {name}: {error}")
         print(f"settle: {name} settles {delay * 1e6:.3f} us after the ramp, final value {finals[name]:.6g}")
         worst = max(worst, delay)
-    return worst, finals[arguments.current]
+    return worst, finals[arguments.current], finals
+
+
+def last_row(path, names):
+    """The named columns' values in the last row of a wrdata file, which may hold a single row."""
+    if not Path(path).is_file():
+        raise SettleError(f"{path}: no such file")
+    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise SettleError(f"{path}: no data row")
+    header, row = lines[0], lines[-1]
+    if len(row) != len(header):
+        raise SettleError(f"{path}: last row has {len(row)} fields, header has {len(header)}")
+    values = {}
+    for name in names:
+        if name not in header:
+            raise SettleError(f"{path}: no column '{name}'")
+        field = row[header.index(name)]
+        try:
+            values[name] = float(field)
+        except ValueError:
+            raise SettleError(f"{path}: '{field}' is not a number") from None
+        if not math.isfinite(values[name]):
+            raise SettleError(f"{path}: '{field}' is not a finite number")
+    return values
+
+
+def end_state(path, finals, arguments):
+    """How the run ends against its operating point: the largest departure of a line or a node's
+    common mode from the same code's operating point (%), the largest current still in a start-up
+    device (A), and the largest distance of a node's common mode from VCM (V)."""
+    stem = str(path)[:-len(Path(path).suffix)]
+    end_path, op_path = f"{stem}_end.txt", f"{stem}_op.txt"
+    lines, nodes, devices = arguments.op_lines, arguments.nodes, arguments.off
+    missing = [name for name in lines if name not in finals]
+    if missing:
+        raise SettleError(f"{path} has no column {', '.join(missing)} to hold against the operating point")
+    end = last_row(end_path, [*devices, *nodes, arguments.vcm])
+    op = last_row(op_path, [*lines, *nodes])
+    zero = [name for name in [*lines, *nodes] if op[name] == 0]
+    if zero:
+        raise SettleError(f"{op_path}: {', '.join(zero)} is zero, so no departure can be taken")
+    departures = {name: finals[name] / op[name] - 1 for name in lines}
+    departures |= {name: end[name] / op[name] - 1 for name in nodes}
+    worst_line = max(departures, key=lambda name: abs(departures[name]))
+    worst_device = max(devices, key=lambda name: abs(end[name]))
+    worst_node = max(nodes, key=lambda name: abs(end[name] - end[arguments.vcm]))
+    print(f"settle: {worst_line} ends {departures[worst_line] * 100:+.4f}% from the operating point, "
+          f"{worst_device} carries {end[worst_device]:.3g} A, {worst_node} sits "
+          f"{(end[worst_node] - end[arguments.vcm]) * 1e3:+.1f} mV from {arguments.vcm}")
+    return (abs(departures[worst_line]) * 100, abs(end[worst_device]),
+            abs(end[worst_node] - end[arguments.vcm]))
 
 
 def label(path):
@@ -125,6 +176,18 @@ def main(argv=None):
     parser.add_argument("--tolerance", type=float, default=0.01, help="band as a share of the final value")
     parser.add_argument("--hold", type=float, default=0.2,
                         help="share of the record after the ramp over which the final value is taken")
+    parser.add_argument("--end", action="store_true",
+                        help="also read each run's FILE_end.txt (last row of the transient) and FILE_op.txt "
+                             "(the same code's operating point) and print op_error_pct, startup_off_na and "
+                             "node_cm_mv, the worst over the runs")
+    parser.add_argument("--op-lines", type=lambda text: text.split(","), default=["v(x1.bn)", "v(x1.bp)", "v(vcm)"],
+                        help="lines whose settled value is held against the operating point, comma separated")
+    parser.add_argument("--nodes", type=lambda text: text.split(","), default=["node1", "node2", "node3"],
+                        help="nodes' common-mode columns of the end and operating-point files")
+    parser.add_argument("--off", type=lambda text: text.split(","),
+                        default=["pull_down", "bn_charge", "vcm_charge"],
+                        help="start-up device currents of the end file, which must end off")
+    parser.add_argument("--vcm", default="v(vcm)", help="VCM column of the end file")
     arguments = parser.parse_args(argv)
 
     def located(path):
@@ -134,12 +197,16 @@ def main(argv=None):
 
     # Settle every run before any figure is printed
     runs = {}
+    ends = {}
     try:
         for path in arguments.files:
             name = label(path)
             if name in runs:
                 raise SettleError(f"two files are named {name}")
-            runs[name] = settle_file(located(path), arguments)
+            delay, current, finals = settle_file(located(path), arguments)
+            runs[name] = delay, current
+            if arguments.end:
+                ends[name] = end_state(located(path), finals, arguments)
     except SettleError as error:
         print(f"settle: error: {error}", file=sys.stderr)
         return 1
@@ -153,6 +220,14 @@ def main(argv=None):
     for text in dict.fromkeys(f"{current * 1e6:.4f}" for current in (min(currents), max(currents))):
         print(f"iref_ua = {text}")
     print(f"settle_us = {max(delay for delay, _ in runs.values()) * 1e6:.4f}")
+    if ends:
+        for name, (departure, current, offset) in ends.items():
+            print(f"{name}_op_error_pct = {departure:.4f}")
+            print(f"{name}_startup_off_na = {current * 1e9:.6f}")
+            print(f"{name}_node_cm_mv = {offset * 1e3:.2f}")
+        print(f"op_error_pct = {max(end[0] for end in ends.values()):.4f}")
+        print(f"startup_off_na = {max(end[1] for end in ends.values()) * 1e9:.6f}")
+        print(f"node_cm_mv = {max(end[2] for end in ends.values()) * 1e3:.2f}")
     return 0
 
 
