@@ -118,7 +118,7 @@ On ss transistors with low passives at 85 C and 1.7 V the replica stops from cod
 
 The start-up bench loaded cgm_ref with trim_dac and eight cells alone. With the whole macro on the bias lines (ladder_core extracted, the replica's and the comparator's tails, the wire loads, TUNE low) the lines settled 19.1 us after the supply ramp on a fast die with high passives at -20 C and 1.7 V, against the 20 us of reference_start (`signoff sim signoff/natal_ladder.toml startup --corner fast_highrc_cold`, searched code 21). The reference itself settled in 0.3 us. The supply ramp lifts BP with VDD through the gates of every PMOS load, about 17 pF, and the mirror's 2 uA pulled it down at 0.13 V/us. Only then did the BN and VCM stacks start to charge their own lines at a quarter of the cell current. trim_dac now has a start-up for its lines. An inverter with a strong NMOS senses BN, and while BN is under about 0.45 V it turns on XSUP, which pulls BP low. Every stack then runs hard, BN and VCM rise within a few hundred nanoseconds, the inverter lets go, and the three lines settle from the side on which their diodes conduct strongly. The bench now simulates natal_ladder itself at the code that the replica search finds and at code 11. Settling fell to 3.7 to 4.6 us at the five sign-off corners, and power at tt stayed at 77.0 uW (trim bench). `make startup-crossings` runs the bench at the 36 crossings (`doc/startup_crossings.csv`, made on revision 9af0f9d, before the core's redraw and the shorter reference resistor, and not run again since): every point searched, and the lines settled in 3.4 to 4.8 us. With the redrawn core and the 287 um resistor the sign-off corners settle in 3.7 to 4.5 us (CI on revision 69a2730).
 
-The planted fault on the reference's start-up device (its source on NG) took 26.8 us at ss_cold with the old bias lines, and takes 14.9 us with the new ones, inside reference_start. The project row startup_margin (at most 8 us at every corner) now catches it, and it also fails if the bias lines' start-up stops acting.
+The planted fault on the reference's start-up device (its source on NG) took 26.8 us at ss_cold with the old bias lines, and takes 14.9 us with the new ones, inside reference_start. The project row startup_margin (at most 8 us at every corner) now catches it, and it also fails if the bias lines' start-up stops acting. The BN-sensing inverter described here was later replaced by two comparisons of bias currents, because it overdrove the lines at code 0 (section "Bias lines' start-up stopped at BP's settled value").
 ## Hold under the flow's margin at the fast corner
 
 The flow's final report extracted the routed controller once, with the kit's nominal RC rules, and timed both corners with that SPEF. Each corner is now extracted with its own rules, the slow corner with the max set and the fast corner with the min set (flow/figures.tcl). The fast corner's worst hold slack was then 0.0985 ns against the flow's margin of 0.1 ns, a removal check from the reset synchroniser to a register of the OSC filter (the final report of the earlier layout rerun with per-corner extraction). The global-route estimate had put that path at 0.128 ns, because it reads the synchroniser's wide reset net about 30 ps slower than the extraction, so the repair found no hold miss. The repair after the clock tree now aims 0.05 ns above the margin (HOLD_REPAIR_GUARD in flow/config.mk). It inserted two hold buffers, and the fast corner's worst hold slack was 0.160 ns and the slow corner's 0.499 ns in that run (`signoff sim signoff/natal_ladder.toml flow --out build/flow_sim`). The clean-clone CI run of revision 69a2730 read 0.137 ns at the fast corner (row flow_hold_margin).
@@ -240,7 +240,7 @@ The start-up bench searched the code on the replica with the whole macro before 
 | slow_lowrc_hot | 5.91 | 3.22 | 2.36 | 2.543 | 39.6 |
 | fast_highrc_cold | 8.34 | 4.52 | 2.72 | 0.999 | 36.2 |
 
-These are `signoff sim signoff/natal_ladder.toml startup --corner X --samples 0`, one corner at a time, with ladder_core extracted and every other block the schematic. The run times are taken from the run folders' files as `make bench-time` takes them. The reference current does not move with the code to four digits. At code 0 the coded bias runs its stacks at 7 mirror units, the least current of the range, and BN is the slowest line to settle. On a fast die with high passives at -20 C and 1.7 V it settles 8.34 us after the ramp, which misses startup_margin (at most 8 us). The searched code and code 11 never showed this. It needs a change in trim_dac, which was not made here, so the row stands missed at fast_highrc_cold. The planted fault on the reference's start-up device reads 18.17 us at ss_cold with the new bench (code 0 slowest, code 11 at 15.26 us) and fails startup_margin.
+These are `signoff sim signoff/natal_ladder.toml startup --corner X --samples 0`, one corner at a time, with ladder_core extracted and every other block the schematic. The run times are taken from the run folders' files as `make bench-time` takes them. The reference current does not move with the code to four digits. At code 0 the coded bias runs its stacks at 7 mirror units, the least current of the range, and BN is the slowest line to settle. On a fast die with high passives at -20 C and 1.7 V it settles 8.34 us after the ramp, which misses startup_margin (at most 8 us). The searched code and code 11 never showed this. The start-up of trim_dac was then redrawn to mend it (section "Bias lines' start-up stopped at BP's settled value"). The planted fault on the reference's start-up device reads 18.17 us at ss_cold with the new bench (code 0 slowest, code 11 at 15.26 us) and fails startup_margin.
 
 ## Mirror law from its own bench
 
@@ -351,3 +351,7 @@ The settled bias is unchanged. Operating points of the start-up deck at tt, ss_c
 Lock-up needs a stop on the wrong side of a settled value. Each comparison was taken alone in a DC sweep with its devices' drains at half the supply, at the operating points of the five corners and of the 60 crossings of `make startup-crossings`, at codes 0, 11 and 31. The BN replica overtakes its copy 89 to 384 mV below the settled BN, the least on an fs die with high passives at -20 C and 1.7 V at code 0. The BP copy overtakes its sink 25 to 212 mV above the settled BP, the least on an sf die with high passives at -20 C and 1.7 V at code 0 (33 mV at fast_highrc_cold). The end of every crossing's transient agrees with its operating point within 0.15 mV. Every new device size runs with the model checks on at tt, ss, ff, sf and fs and at -20, 27 and 85 C without a "Fatal" line. The old weak pull-up (pfet_01v8, w=0.42, l=20), which stops at ss with "Fatal: Pclm = -0.00102272 is not positive", is gone.
 
 The planted fault on the reference's start-up device (its source on NG) still fails startup_margin, with 14.8 us at ss_cold against 18.2 us with the previous start-up (the start-up bench on a patched copy of the tree). Its change lies in cgm_ref, which this design does not touch.
+
+## Start-up bench blind to a line held by its start-up
+
+The start-up bench judged each line only against its own average over the last 20% of the record, so a record with BP held low by a pull-down that never let go read as settled, with the right reference current. With the BP pull-down's gate wired to VDD in a copy of the design, the bench read settle_us = 1.79 us at tt, faster than the good design's 3.97 us, while the pull-down carried 20.9 uA. After each ramp the bench now solves the same code's operating point and writes the end of the transient beside it. The post script prints three more figures, each the worst of codes 0, 11 and 31: the largest departure of BN, BP, VCM or a node's common mode from the operating point (row startup_settled_op, at most 2%), the largest current left in the pull-down or the followers (row startup_off, at most 1 nA) and the largest distance of a node's common mode from VCM (row startup_node_cm, at most 200 mV). Over tt, ss_cold, ff_hot, slow_lowrc_hot, fast_highrc_cold and fs_highrc_hot these read at most 0.044%, 0.0017 nA and 136 mV (slow_lowrc_hot), from `signoff sim signoff/natal_ladder.toml startup --samples 0` at those corners on the redrawn start-up. The pull-down's gate on VDD is kept as the planted fault trim_dac_pull_down_held_on, which reads 20,934 nA at tt and fails startup_off. The operating point alone does not catch that fault, because it holds the same wiring.
