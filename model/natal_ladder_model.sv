@@ -32,10 +32,13 @@ module natal_ladder_model #(
   endfunction
 
   // Replica settling after a code change
-  // The frequency relaxes to the new code's value with this time constant. The whole
-  // circuit's run at tt (function bench, five code changes of the search) gave 0.8 to
-  // 1.5 us, the longer ones after the current fell.
-  localparam real SETTLE_TAU_NS = 1100.0;
+  // The first whole period after a change keeps this share of the step from the old
+  // period to the new one, and later periods have none. The whole circuit at tt gave
+  // 3.58% after the current fell (code 16 to 8) and 0.52% after it rose (8 to 12),
+  // read by tools/model_fit.py from the function bench's table. The first of these
+  // moves the count of a controller that skips no edge by half a clock period.
+  localparam real TAIL_FALL = 0.0358;
+  localparam real TAIL_RISE = 0.0052;
   localparam real PHASE_STEP_NS = 50.0;
 
   // Parameters of one corner, from the block runs
@@ -440,63 +443,67 @@ module natal_ladder_model #(
   // Replica and comparator
   // The comparator's output rises at each whole cycle of the replica's phase and falls
   // at each half. The first rising edge comes replica_start_periods after TUNE rises.
-  // After a code change the frequency relaxes to the new code's value, and the phase
-  // is integrated over 50 ns steps, so a new code takes effect within one step. A dead
+  // A new code takes the new period at once for the rest of the period in which it
+  // comes, and the first whole period after it carries the settling tail. A dead
   // code stops the replica at its next falling edge, and only a new rise of TUNE
   // starts it again, as the kick does in the circuit.
   real        replica_phase;
-  real        settle_from_hz;
-  real        settle_to_hz;
-  realtime    settle_start;
+  real        period_ns;
+  real        old_period_ns;
+  real        new_period_ns;
+  int         periods_since_change;
   logic [4:0] replica_code;
 
-  function automatic real settled_share(input realtime since);
-    return $exp(-since / SETTLE_TAU_NS);
+  function automatic real tail_period(input real from_ns, input real to_ns, input int whole_periods);
+    if (whole_periods != 1) return to_ns;
+    return to_ns + ((to_ns > from_ns) ? TAIL_FALL : TAIL_RISE) * (from_ns - to_ns);
   endfunction
 
   initial begin : replica
-    real     advance, step_ns, share_ns, crossing;
-    realtime now;
+    real left_ns, wait_ns, crossing;
     forever begin
       osc = 1'b0;
       wait (tune === 1'b1);
       #(replica_start_periods * 1.0e9 / replica_hz(trim));
       replica_code = trim;
-      settle_from_hz = replica_hz(trim);
-      settle_to_hz = settle_from_hz;
-      settle_start = $realtime;
+      new_period_ns = 1.0e9 / replica_hz(trim);
+      old_period_ns = new_period_ns;
+      period_ns = new_period_ns;
+      periods_since_change = 2;
       replica_phase = 0.0;
       if (tune === 1'b1 && !replica_dead && replica_runs(trim)) osc = 1'b1;
       while (tune === 1'b1 && !replica_dead && (osc === 1'b1 || replica_runs(trim))) begin
-        now = $realtime;
 
-        // Take a new code from the present frequency
+        // Take a new code from the period in force
         if (trim !== replica_code) begin
-          settle_from_hz = settle_to_hz + (settle_from_hz - settle_to_hz) * settled_share(now - settle_start);
-          settle_to_hz = replica_hz(trim);
-          settle_start = now;
+          old_period_ns = period_ns;
+          new_period_ns = 1.0e9 / replica_hz(trim);
+          period_ns = new_period_ns;
+          periods_since_change = 0;
           replica_code = trim;
         end
 
-        // Advance the phase by one step
-        step_ns = PHASE_STEP_NS;
-        advance = 1.0e-9 * (settle_to_hz * step_ns + (settle_from_hz - settle_to_hz) * SETTLE_TAU_NS
-                  * (settled_share(now - settle_start) - settled_share(now - settle_start + step_ns)));
-
-        // Toggle where the phase crosses a half cycle
-        if (replica_phase < 0.5 && replica_phase + advance >= 0.5) crossing = 0.5;
-        else if (replica_phase + advance >= 1.0) crossing = 1.0;
-        else crossing = -1.0;
-        if (crossing > 0.0) begin
-          share_ns = step_ns * (crossing - replica_phase) / advance;
-          #(share_ns);
-          osc = ~osc;
-          #(step_ns - share_ns);
-        end else begin
-          #(step_ns);
+        // Advance the phase by one step, toggling at each half cycle
+        left_ns = PHASE_STEP_NS;
+        while (left_ns > 0.0) begin
+          crossing = (replica_phase < 0.5) ? 0.5 : 1.0;
+          wait_ns = (crossing - replica_phase) * period_ns;
+          if (wait_ns > left_ns) begin
+            replica_phase += left_ns / period_ns;
+            #(left_ns);
+            left_ns = 0.0;
+          end else begin
+            #(wait_ns);
+            left_ns -= wait_ns;
+            osc = ~osc;
+            replica_phase = crossing;
+            if (crossing == 1.0) begin
+              replica_phase = 0.0;
+              if (periods_since_change < 2) periods_since_change++;
+              period_ns = tail_period(old_period_ns, new_period_ns, periods_since_change);
+            end
+          end
         end
-        replica_phase += advance;
-        if (replica_phase >= 1.0) replica_phase -= 1.0;
       end
       osc = 1'b0;
       wait (tune !== 1'b1);

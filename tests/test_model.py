@@ -418,6 +418,42 @@ def test_replica_errors_by_code(first, second):
         model_bench.replica_errors(rows, {12: -1})
 
 
+def test_fitted_codes_hold_out_the_compared_ones():
+    runs = {code: ({"hz": 1.0} if code < 18 else None) for code in range(32)}
+    assert model_bench.fitted_codes(runs, {16, 8, 4, 6, 5}) == [0, 1, 2, 3, 7, *range(9, 16), 17]
+    assert model_bench.fitted_codes(runs, set()) == list(range(18))
+    with pytest.raises(model_bench.BenchError):
+        model_bench.fitted_codes(runs, set(range(18)))
+
+
+def test_held_out_factor_sees_an_error_at_the_trial_codes():
+    # A replica 3% faster at the trial codes only: fitted over every code the error
+    # is pulled towards the factor, held out it shows whole
+    small = {code: 1e5 * (1 + 0.02 * code) for code in range(32)}
+    trials = {16, 8, 12, 14, 13}
+    transistor = {code: small[code] * (1.03 if code in trials else 1.0) for code in range(32)}
+    runs = {code: {"hz": hz} for code, hz in transistor.items()}
+    every = model_fit.replica_factor(transistor, small)
+    held = model_fit.replica_factor({code: runs[code]["hz"] for code in model_bench.fitted_codes(runs, trials)},
+                                    small)
+    assert held == pytest.approx(1.0)
+    assert 1.003 < every < 1.006
+    assert transistor[12] / (held * small[12]) - 1 == pytest.approx(0.03)
+
+
+def test_frozen_codes_stop_at_the_range_ends():
+    assert model_bench.frozen_codes(12, 4) == list(range(8, 17))
+    assert model_bench.frozen_codes(12, 0) == [12]
+    assert model_bench.frozen_codes(1, 4) == list(range(0, 6))
+    assert model_bench.frozen_codes(30, 4) == list(range(26, 32))
+
+
+def test_frozen_ac_lists_its_codes():
+    text = (ROOT / "benches" / "model" / "frozen_ac.inc").read_text()
+    assert "foreach trial $frozen_codes" in text
+    assert 'echo "ladder ac code $trial"' in text and "wrdata model_ac_{$trial}.dat gain_db" in text
+
+
 def test_nine_codes_stop_at_the_range_ends():
     assert model_bench.nine_codes(12) == list(range(8, 17))
     assert model_bench.nine_codes(2) == list(range(0, 7))
@@ -449,22 +485,49 @@ def params_text(tmp_path, keys=model_fit.KEYS):
     return path.read_text()
 
 
+FIELD_FIGURES = {"code": 13, "mirror_err_pct": 2.4, "edge_err_pct": 1.2, "frozen_edge_err_pct": 0.7}
+
+
 def test_sweep_reads_a_point_and_a_field_point(tmp_path):
     row, text = model_sweep.read_point(sweep_folder(tmp_path, "model", FULL_FIGURES, params_text(tmp_path)),
                                        POINT, CELLS)
     assert row["result"] == "measured" and row["kind"] == "trim" and row["netlist"] == "extracted ladder_core"
     assert row["edge_err_pct"] == "0.29" and row["replica_last_code"] == "31"
+    assert row["frozen_edge_err_pct"] == ""
     assert text.count("\nmirror ") == 32
-    field = sweep_folder(tmp_path, "model_field", {"mirror_err_pct": 2.4},
-                         params_text(tmp_path, model_fit.FIELD_KEYS))
+    field = sweep_folder(tmp_path, "model_field", FIELD_FIGURES, params_text(tmp_path, model_fit.FIELD_KEYS))
     row, text = model_sweep.read_point(field, POINT, CELLS, field=True)
     assert row["result"] == "measured" and row["kind"] == "field" and row["mirror_err_pct"] == "2.4"
+    assert row["code"] == "13" and row["edge_err_pct"] == "1.2" and row["frozen_edge_err_pct"] == "0.7"
+    assert row["replica_err_pct"] == ""
     assert "replica_factor" not in text
+
+
+def test_sweep_field_point_without_its_frozen_edge_is_a_run_error(tmp_path):
+    figures = {name: value for name, value in FIELD_FIGURES.items() if name != "frozen_edge_err_pct"}
+    field = sweep_folder(tmp_path, "model_field", figures, params_text(tmp_path, model_fit.FIELD_KEYS))
+    row, params = model_sweep.read_point(field, POINT, CELLS, field=True)
+    assert row["result"] == "run error" and params is None
+
+
+def test_field_points_cover_three_supplies_and_share_the_crossings():
+    points = model_sweep.field_points()
+    processes = len(model_sweep.crossings.PROCESSES) * len(model_sweep.crossings.PASSIVES)
+    assert len(points) == processes * 6
+    assert {(point.temp, point.vdd) for point in points} == {(t, v) for t in (-20, 85) for v in (1.7, 1.8, 1.9)}
+    crossing_names = {point.name for point in model_sweep.crossings.grid()}
+    shared = [point for point in points if point.name in crossing_names]
+    assert len(shared) == processes * 4 and all(point.vdd != 1.8 for point in shared)
+    assert all(point in model_sweep.crossings.grid() for point in shared)
+    cold = next(point for point in points if point.name == "tt_nominal_cold_1v8")
+    assert model_sweep.writes_params(cold, True)
+    assert not model_sweep.writes_params(shared[0], True)
+    assert model_sweep.writes_params(shared[0], False)
 
 
 @pytest.mark.parametrize("damage", ["figure", "key", "mirror", "field_keys"])
 def test_sweep_point_with_a_gap_is_a_run_error(tmp_path, damage):
-    figures = dict(FULL_FIGURES)
+    figures = dict(FIELD_FIGURES) if damage == "field_keys" else dict(FULL_FIGURES)
     text = params_text(tmp_path)
     if damage == "figure":
         del figures["replica_err_pct"]
@@ -485,8 +548,20 @@ def test_sweep_keeps_other_points_rows(tmp_path):
     new = [dict.fromkeys(model_sweep.COLUMNS, "") | {"point": "b", "result": "run error"}]
     merged = model_sweep.merged_rows(table, new)
     assert [(row["point"], row["result"]) for row in merged] == [("b", "run error"), ("a", "measured")]
+
+    # A field row and a trim row of one point are kept apart
+    field = [dict.fromkeys(model_sweep.COLUMNS, "") | {"point": "a", "kind": "field", "result": "measured"}]
+    merged = model_sweep.merged_rows(table, field)
+    assert [(row["point"], row["kind"]) for row in merged] == [("a", "field"), ("a", ""), ("b", "")]
     table.write_text("# other table\npoint,result\na,measured\n")
     assert model_sweep.merged_rows(table, new) == new
+
+    # A table from before the last column was added keeps its rows, that column empty
+    short = model_sweep.COLUMNS[:-1]
+    model_sweep.crossings.write_csv([{name: row[name] for name in short} for row in old], table, short, "old table")
+    merged = model_sweep.merged_rows(table, new)
+    assert [(row["point"], row["result"]) for row in merged] == [("b", "run error"), ("a", "measured")]
+    assert merged[1]["frozen_edge_err_pct"] == "" and list(merged[1]) == list(model_sweep.COLUMNS)
 
 
 def test_sweep_lists_only_files_that_the_model_reads(tmp_path):
@@ -533,24 +608,34 @@ def run_replica(tmp_path, params, steps):
     return float(rates[0]), float(rates[2]), edges
 
 
+def first_edges_after(edges, moment, count):
+    return [edge for edge in edges if edge > moment][:count]
+
+
 def test_model_replica_starts_and_settles_after_a_code_change(tmp_path):
     params = butterworth_params() | {"replica_start_periods": 1.5}
-    low, high, edges = run_replica(tmp_path, params, "#200000 trim = 5'd20;\n    #100000;")
+    low, high, edges = run_replica(tmp_path, params, "#200000 trim = 5'd20;\n    #100000 trim = 5'd12;\n    #100000;")
 
     # First edge one and a half periods after TUNE, then the code's own period
     assert edges[0] == pytest.approx(1000 + 1.5e9 / low, abs=0.1)
-    assert edges[2] - edges[1] == pytest.approx(1e9 / low, rel=1e-4)
+    assert edges[2] - edges[1] == pytest.approx(1e9 / low, rel=1e-6)
 
-    # After the change the frequency relaxes with a 1.1 us time constant, so the
-    # late edges lag an instant change by (high - low) x 1.1 us cycles
-    before = [edge for edge in edges if edge < 201000]
-    phase = (201000 - before[-1]) * 1e-9 * low
-    late = [edge for edge in edges if edge > 260000]
-    count = len([edge for edge in edges if 201000 < edge <= late[0]])
-    instant = 201000 + (count - phase) / high * 1e9
-    lag = (high - low) * 1.1e-6 / high * 1e9
-    assert late[0] - instant == pytest.approx(lag, rel=0.05)
-    assert late[2] - late[1] == pytest.approx(1e9 / high, rel=1e-4)
+    # Current up at 201 us: the first whole period keeps 0.52% of the step, the next none
+    slow, fast = 1e9 / low, 1e9 / high
+    first, second, third = first_edges_after(edges, 201000, 3)
+    assert second - first == pytest.approx(fast + 0.0052 * (slow - fast), rel=1e-6)
+    assert third - second == pytest.approx(fast, rel=1e-6)
+
+    # Current down at 301 us: 3.58% of the step, so the period runs short
+    first, second, third = first_edges_after(edges, 301000, 3)
+    assert second - first == pytest.approx(slow - 0.0358 * (slow - fast), rel=1e-6)
+    assert third - second == pytest.approx(slow, rel=1e-6)
+
+    # The change takes effect within one 50 ns phase step, for the rest of its period
+    before = [edge for edge in edges if edge < 201000][-1]
+    phase = (201000 - before) / slow
+    lag = first_edges_after(edges, 201000, 1)[0] - 201000
+    assert (1 - phase) * fast < lag < (1 - phase) * fast + 50
 
 
 def test_model_replica_dies_above_its_last_code(tmp_path):
@@ -564,3 +649,76 @@ def test_model_replica_dies_above_its_last_code(tmp_path):
                               "#100000 trim = 5'd20;\n    #50000 trim = 5'd12; tune = 1'b0;\n"
                               "    #1000 tune = 1'b1;\n    #50000;")
     assert any(edge > 152000 for edge in edges)
+
+
+# Settling shares from the whole circuit's table
+def replica_table(schedule, step_s=5e-9, stop_s=120e-6, supply=1.8):
+    """Time, codes, a replica sine and TUNE, with periods set by schedule(time, edges so far)."""
+    time, codes, replica, tune = [], [], [], []
+    phase, moment, edges = 0.0, 0.0, 0
+    while moment < stop_s:
+        code, period = schedule(moment, edges)
+        time.append(moment)
+        codes.append(code)
+        replica.append(math.sin(2 * math.pi * phase))
+        tune.append(supply if moment > 1e-6 else 0.0)
+        before = phase
+        phase += step_s / period
+        if math.floor(phase) > math.floor(before):
+            edges += 1
+        moment += step_s
+    return time, codes, replica, tune
+
+
+def stepped_schedule(change_s, old_period, new_period, share, old_code=16, new_code=8):
+    """Old period to change_s, the new one for the rest of that period, then the first whole
+    period with share of the step left."""
+    marks = {}
+
+    def schedule(moment, edges):
+        if moment < change_s:
+            return old_code, old_period
+        first = marks.setdefault("edge", edges)
+        if edges == first + 1:
+            return new_code, new_period + share * (old_period - new_period)
+        return new_code, new_period
+    return schedule
+
+
+@pytest.mark.parametrize("old_period, new_period, share", [(3.5e-6, 4.4e-6, 0.04), (4.4e-6, 3.5e-6, 0.01)])
+def test_settling_shares_known_answer(old_period, new_period, share):
+    time, codes, replica, tune = replica_table(stepped_schedule(40.3e-6, old_period, new_period, share))
+    found = model_fit.settling_shares(time, codes, replica, tune, 1.8)
+    assert len(found) == 1
+    assert (found[0]["old"], found[0]["new"]) == (16, 8)
+    assert found[0]["old_period"] == pytest.approx(old_period, rel=1e-4)
+    assert found[0]["new_period"] == pytest.approx(new_period, rel=1e-4)
+    assert found[0]["shares"][0] == pytest.approx(share, abs=0.002)
+    assert found[0]["shares"][1] == pytest.approx(0.0, abs=0.002)
+
+
+def test_code_changes_merge_the_steps_of_one_change():
+    time = [moment * 1e-9 for moment in (0, 10, 20, 22, 24, 26, 100, 200, 300, 400, 500, 600)]
+    codes = [11, 11, 27, 26, 24, 16, 16, 16, 16, 16, 8, 8]
+    changes = model_fit.code_changes(time, codes)
+    assert [(old, new) for _, old, new in changes] == [(11, 16), (16, 8)]
+    assert [moment for moment, _, _ in changes] == pytest.approx([20e-9, 500e-9])
+    assert model_fit.code_changes(time, [11] * 12) == []
+
+
+def test_settling_shares_need_settled_periods_and_tune():
+    time, codes, replica, tune = replica_table(stepped_schedule(40.3e-6, 3.5e-6, 4.4e-6, 0.04), stop_s=50e-6)
+    with pytest.raises(model_fit.FitError):
+        model_fit.settling_shares(time, codes, replica, tune, 1.8)
+    time, codes, replica, tune = replica_table(stepped_schedule(40.3e-6, 3.5e-6, 4.4e-6, 0.04))
+    with pytest.raises(model_fit.FitError):
+        model_fit.settling_shares(time, codes, replica, [0.0] * len(time), 1.8)
+    with pytest.raises(model_fit.FitError):
+        model_fit.settling_shares(time, codes[:-1], replica, tune, 1.8)
+
+
+def test_settling_shares_command_on_a_garbled_table(tmp_path):
+    table = tmp_path / "function_tran.dat"
+    table.write_text("time supply tune trim0\n0 1.8 0 0\n1e-9 1.8 x 0\n")
+    assert model_fit.main([str(table)]) == 1
+    assert model_fit.main([str(tmp_path / "absent.dat")]) == 1

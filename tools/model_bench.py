@@ -37,6 +37,10 @@ LADDER_END = re.compile(r"^\* ladder end\s*$", re.MULTILINE)
 TRIM_CIRCUIT = "benches/include/trim_circuit.inc"
 SEARCH_INCLUDES = ("benches/include/trim_rule.inc", "benches/include/trim_search.inc")
 
+# The frozen bench's rule: search at 27 C, response at the row's temperature
+SEARCH_AT_27C = "benches/trim/search_at_27c.inc"
+FIELD_SPREAD = 4
+
 CLOCK_HZ = 16e6
 COUNT_EDGES = 8
 
@@ -221,11 +225,20 @@ def replica_errors(model_rows, counts):
     return errors
 
 
-def fitted_replica(folder, params, runs):
-    """Replica factor, last running code and start from the sweep, on the model's small-signal figure."""
+def fitted_codes(runs, held_out):
+    """Running codes that the replica factor is fitted over, leaving out the compared ones."""
+    codes = [code for code, run in sorted(runs.items()) if run and code not in held_out]
+    if not codes:
+        raise BenchError(f"no running code left for the replica factor without codes {sorted(held_out)}")
+    return codes
+
+
+def fitted_replica(folder, params, runs, held_out=()):
+    """Replica factor, last running code and start from the sweep, on the model's small-signal figure.
+    The factor leaves out the held-out codes, so the counts compared there are not fitted."""
     neutral = {"replica_factor": 1.0, "replica_last_code": 31, "replica_start_periods": 1.0}
     small = run_model(folder, write_fit(folder, params | neutral, "model_small.txt"), 0, 31, replica_only=True)
-    factor = model_fit.replica_factor({code: run["hz"] for code, run in runs.items() if run},
+    factor = model_fit.replica_factor({code: runs[code]["hz"] for code in fitted_codes(runs, held_out)},
                                       {code: row["replica_hz"] for code, row in small.items()})
     starts = [run["start_periods"] for run in runs.values() if run]
     return {"replica_factor": factor, "replica_last_code": model_fit.last_running_code(runs),
@@ -245,18 +258,59 @@ def field_params(folder, mirror_text, cells_text, env):
         mirror_text, cells_text, Path(env["SIGNOFF_NETLIST"]).read_text(),
         (ROOT / "cells/replica_osc.spice").read_text())
     params_path = write_fit(folder, params, "model_params.txt", model_fit.FIELD_KEYS)
-    rows = run_model(folder, params_path, 0, 31)
     print(f"model: field parameters in {params_path}")
-    print(f"model: edge {rows[0]['edge_hz'] / 1e3:.3f} kHz at code 0 to {rows[31]['edge_hz'] / 1e3:.3f} kHz "
-          f"at code 31 (model)")
+    return params_path, mirror_error
+
+
+def frozen_codes(code, spread):
+    """The frozen code and spread codes either side, inside 0 to 31."""
+    return list(range(max(0, code - spread), min(31, code + spread) + 1))
+
+
+def frozen_edges(folder, env, circuit, spread):
+    """The transistors' frozen search at 27 C, then the ladder's AC at the row's temperature
+    at the frozen code and spread codes either side."""
+    search_text = run_ngspice(folder, "frozen_search", search_deck(
+        "natal_ladder model: replica search at 27 C", env, circuit, SEARCH_AT_27C))
+    code = searched_code(search_text)
+    for each, count in sorted(trial_counts(search_text).items()):
+        print(f"model: frozen search trial code {each:2d} count {count}")
+    codes = frozen_codes(code, spread)
+    listed = folder / "frozen_codes.inc"
+    listed.write_text(f"* Frozen code {code} and {spread} either side\n.control\n"
+                      f"set frozen_codes = ( {' '.join(str(each) for each in codes)} )\n.endc\n")
+    ladder_text = run_ngspice(folder, "frozen_ac", deck(
+        "natal_ladder model: ladder AC at the frozen codes", env,
+        "cells/replica_osc.spice", "benches/trim_target.spice", TRIM_CIRCUIT, listed,
+        "benches/model/frozen_ac.inc"))
+    return code, transistor_edges(folder, ladder_text, codes)
+
+
+def field_run(folder, mirror_text, cells_text, env, spread):
+    """Model edge with the code frozen at its 27 C search, against the transistors' at the row's
+    temperature: at the frozen code, and worst over spread codes either side of it."""
+    params_path, mirror_error = field_params(folder, mirror_text, cells_text, env)
+    code, transistor = frozen_edges(folder, env, write_search_circuit(folder), spread)
+    model_rows = run_model(folder, params_path, min(transistor), max(transistor))
+    errors, worst = edge_errors(model_rows, transistor)
+    for each in sorted(transistor):
+        print(f"model: frozen code {code}, code {each:2d} transistors {transistor[each] / 1e3:8.3f} kHz "
+              f"model {model_rows[each]['edge_hz'] / 1e3:8.3f} kHz error {errors[each]:+.3f}%")
+    print(f"code = {code}")
     print(f"mirror_err_pct = {mirror_error:.4f}")
+    if spread:
+        print(f"edge_err_pct = {worst:.4f}")
+    print(f"frozen_edge_err_pct = {abs(errors[code]):.4f}")
     return 0
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--field", action="store_true",
-                        help="the ladder's parameters alone, from the mirror and cell runs, for a die in the field")
+    modes = parser.add_mutually_exclusive_group()
+    modes.add_argument("--frozen", action="store_true",
+                       help="the ladder's parameters alone, and its edge at the code of a 27 C search")
+    modes.add_argument("--field", action="store_true",
+                       help="as --frozen, and the edge at four codes either side of the frozen one")
     arguments = parser.parse_args(argv)
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
@@ -270,31 +324,35 @@ def main(argv=None):
     cells_text = run_ngspice(folder, "gm_kj_run", deck(
         "natal_ladder model: gm_kj admittances", env,
         "benches/model/bias_blocks.inc", "benches/model/gm_kj_run.inc"))
-    if arguments.field:
-        return field_params(folder, mirror_text, cells_text, env)
+    if arguments.frozen or arguments.field:
+        return field_run(folder, mirror_text, cells_text, env, FIELD_SPREAD if arguments.field else 0)
     circuit = write_search_circuit(folder)
     sweep_text = run_ngspice(folder, "replica_sweep", deck(
         "natal_ladder model: replica at every code", env,
         "cells/replica_osc.spice", "benches/trim_target.spice", circuit, "benches/model/replica_sweep.inc"))
     runs = replica_sweep(folder, sweep_text)
 
-    # Fit
-    params, (mirror_error, mirror_code) = model_fit.fit(
-        mirror_text, cells_text, Path(env["SIGNOFF_NETLIST"]).read_text(),
-        (ROOT / "cells/replica_osc.spice").read_text())
-    params |= fitted_replica(folder, params, runs)
-    params_path = write_fit(folder, params, "model_params.txt")
-    print(f"model: parameters in {params_path}")
-    print(f"model: replica factor {params['replica_factor']:.4f}, runs to code {params['replica_last_code']}, "
-          f"first edge {params['replica_start_periods']:.2f} periods after TUNE (replica sweep)")
-    print(f"model: mirror law departs most at code {mirror_code}, by {mirror_error:.2f}% (block run)")
-
-    # Replica search on the transistors, then the whole ladder's AC at every code
+    # Replica search on the transistors
     search_text = run_ngspice(folder, "replica_search", search_deck("natal_ladder model: replica search", env, circuit))
     code = searched_code(search_text)
     counts = trial_counts(search_text)
     if code not in counts:
         raise BenchError(f"the searched code {code} has no trial count")
+
+    # Fit, with the search's trial codes held out of the replica factor
+    params, (mirror_error, mirror_code) = model_fit.fit(
+        mirror_text, cells_text, Path(env["SIGNOFF_NETLIST"]).read_text(),
+        (ROOT / "cells/replica_osc.spice").read_text())
+    params |= fitted_replica(folder, params, runs, set(counts))
+    params_path = write_fit(folder, params, "model_params.txt")
+    print(f"model: parameters in {params_path}")
+    print(f"model: replica factor {params['replica_factor']:.4f} over codes "
+          f"{' '.join(str(each) for each in fitted_codes(runs, set(counts)))}, trial codes "
+          f"{' '.join(str(each) for each in sorted(counts))} held out; runs to code {params['replica_last_code']}, "
+          f"first edge {params['replica_start_periods']:.2f} periods after TUNE (replica sweep)")
+    print(f"model: mirror law departs most at code {mirror_code}, by {mirror_error:.2f}% (block run)")
+
+    # The whole ladder's AC at every code
     ladder_text = run_ngspice(folder, "ladder_ac", deck(
         "natal_ladder model: ladder AC", env,
         "cells/replica_osc.spice", "benches/trim_target.spice", "benches/include/trim_circuit.inc",
@@ -314,7 +372,9 @@ def main(argv=None):
     replica = replica_errors(model_rows, counts)
     for each, error in sorted(replica.items()):
         print(f"model: replica at trial code {each:2d} count {counts[each]} model "
-              f"{model_count(model_rows, each):.1f} error {error:+.3f}%")
+              f"{model_count(model_rows, each):.1f} error {error:+.3f}% (held out of the fit)")
+    print(f"model: replica count error at most {max(abs(error) for error in replica.values()):.3f}% over the "
+          f"trial codes, {abs(replica[code]):.3f}% at the searched code {code}")
     print(f"code = {code}")
     print(f"replica_last_code = {params['replica_last_code']}")
     print(f"mirror_err_pct = {mirror_error:.4f}")

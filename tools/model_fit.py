@@ -1,8 +1,15 @@
 #!/usr/bin/env python3
 """Model parameters from the block runs"""
 
+import argparse
 import math
 import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from tools import spice_data  # noqa: E402
 
 # Coded bias: a cell carries ALWAYS_ON_UNITS + code mirror units
 ALWAYS_ON_UNITS = 7
@@ -309,6 +316,68 @@ def replica_factor(transistor_hz, small_signal_hz):
     return math.exp(sum(math.log(transistor_hz[code] / small_signal_hz[code]) for code in codes) / len(codes))
 
 
+# Settling of the whole circuit's replica after a code change
+# The TRIM bits reach the macro through inverter pairs of unequal delay, so a change
+# passes through other codes within a few nanoseconds; those steps count as one.
+CHANGE_MERGE_S = 100e-9
+SETTLED_PERIODS = 4
+TAIL_PERIODS = 2
+LEAST_STEP = 0.01
+
+
+def code_changes(time, codes):
+    """Each code change as (time, old code, new code), merging the steps of one change."""
+    changes = []
+    for index in range(1, len(codes)):
+        if codes[index] == codes[index - 1]:
+            continue
+        if changes and time[index] - changes[-1][0] < CHANGE_MERGE_S:
+            changes[-1] = (changes[-1][0], changes[-1][1], codes[index])
+        else:
+            changes.append((time[index], codes[index - 1], codes[index]))
+    return [change for change in changes if change[1] != change[2]]
+
+
+def settling_shares(time, codes, replica, tune, supply):
+    """Share of the step from the old period to the new one left in each of the first whole
+    periods after every code change with TUNE high, by rising zero crossings of the replica.
+    The old and new periods are the means of the last SETTLED_PERIODS before the change and
+    before the next change. Changes of under LEAST_STEP in period are left out."""
+    if not (len(time) == len(codes) == len(replica) == len(tune)) or len(time) < 2:
+        raise FitError("the function table's columns differ in length or hold under two rows")
+    crossings = rising_edges(time, replica, 0.0)
+    high = [moment for moment, level in zip(time, tune) if level > supply / 2]
+    if not high:
+        raise FitError("TUNE never rises in the function table")
+    ends = [moment for moment, level in zip(time, tune) if moment > high[0] and level < supply / 2]
+    tune_end = ends[0] if ends else time[-1]
+    changes = [change for change in code_changes(time, codes) if high[0] < change[0] < tune_end]
+    shares = []
+    for number, (moment, old, new) in enumerate(changes):
+        stop = changes[number + 1][0] if number + 1 < len(changes) else tune_end
+        before = [edge for edge in crossings if edge < moment]
+        after = [edge for edge in crossings if moment < edge < stop]
+        if len(before) < SETTLED_PERIODS + 1 or len(after) < SETTLED_PERIODS + TAIL_PERIODS + 2:
+            continue
+        old_period = (before[-1] - before[-1 - SETTLED_PERIODS]) / SETTLED_PERIODS
+        new_period = (after[-1] - after[-1 - SETTLED_PERIODS]) / SETTLED_PERIODS
+        if abs(old_period / new_period - 1) < LEAST_STEP:
+            continue
+        periods = [after[index + 1] - after[index] for index in range(TAIL_PERIODS)]
+        shares.append({"time": moment, "old": old, "new": new, "old_period": old_period,
+                       "new_period": new_period,
+                       "shares": [(period - new_period) / (old_period - new_period) for period in periods]})
+    if not shares:
+        raise FitError("no code change with settled periods on both sides")
+    return shares
+
+
+def function_codes(table, path, supply):
+    """Code on TRIM at each row of the function bench's table."""
+    bits = [spice_data.column(table, f"trim{weight}", path) for weight in range(5)]
+    return [sum((bits[weight][row] > supply / 2) << weight for weight in range(5)) for row in range(len(bits[0]))]
+
+
 def cell_table(cells):
     """Rows of current, g, output conductance, input and output capacitance, by rising current."""
     omega = 2 * math.pi * CHARACTERISATION_HZ
@@ -361,3 +430,30 @@ def write_params(params, path, corner, header, keys=KEYS):
         out.write("# cell current_a g_s go_s cin_f cout_f\n")
         for row in params["cell"]:
             out.write("cell " + " ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Settling shares of the replica in a function bench run")
+    parser.add_argument("table", help="function_tran.dat of a function bench run")
+    arguments = parser.parse_args(argv)
+    try:
+        table = spice_data.read_table(arguments.table)
+        supply = spice_data.column(table, "supply", arguments.table)[-1]
+        shares = settling_shares(spice_data.column(table, "time", arguments.table),
+                                 function_codes(table, arguments.table, supply),
+                                 spice_data.column(table, "replica", arguments.table),
+                                 spice_data.column(table, "tune", arguments.table), supply)
+    except (FitError, spice_data.DataError, OSError) as error:
+        print(f"model_fit: error: {error}", file=sys.stderr)
+        return 1
+    for change in shares:
+        step = (change["new_period"] / change["old_period"] - 1) * 100
+        print(f"change at {change['time'] * 1e6:8.3f} us, code {change['old']:2d} to {change['new']:2d}, period "
+              f"{change['old_period'] * 1e6:.4f} to {change['new_period'] * 1e6:.4f} us ({step:+.2f}%), share of the "
+              f"step left in whole periods 1 and 2: "
+              + ", ".join(f"{share * 100:+.2f}%" for share in change["shares"]))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

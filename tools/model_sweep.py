@@ -13,15 +13,18 @@ sys.path.insert(0, str(ROOT))
 from tools import crossings, model_fit  # noqa: E402
 
 FIGURES = ("code", "edge_err_pct", "mirror_err_pct", "replica_err_pct", "replica_last_code")
-FIELD_FIGURES = ("mirror_err_pct",)
-COLUMNS = ("point", "kind", "process", "passives", "temp_c", "vdd_v", "netlist", "result", "reason", *FIGURES)
+FIELD_FIGURES = ("code", "edge_err_pct", "frozen_edge_err_pct", "mirror_err_pct")
+COLUMNS = ("point", "kind", "process", "passives", "temp_c", "vdd_v", "netlist", "result", "reason", *FIGURES,
+           "frozen_edge_err_pct")
 
-# Production: dies are trimmed at 27 C and 1.8 V, then used from -20 to 85 C at 1.8 V
+# Production: dies are trimmed at 27 C and 1.8 V, then used from -20 to 85 C at 1.7 to 1.9 V
 TRIM_TEMP = 27
 FIELD_VDD = 1.8
 FIELD_TEMPS = {-20: "cold", 85: "hot"}
+FIELD_SUPPLIES = (1.7, 1.8, 1.9)
 
-# Field points run the model bench's block runs alone, under a bench of their own
+# Field points run the block runs, the frozen search at 27 C and the ladder's AC at the
+# frozen code and four either side, under a bench of their own
 FIELD_BENCH = {"name": "model_field", "command": "python3 tools/model_bench.py --field",
                "cell": ["gm_kj", "trim_dac", "cgm_ref", "ladder_core", "hyst_comp"], "minutes": 10}
 
@@ -33,10 +36,17 @@ def trim_points():
 
 
 def field_points():
-    """Process and passives at both ends of the temperature range, without the replica."""
-    return [crossings.Point(f"{process}_{passives}_{name}_1v8", process, passives, temp, FIELD_VDD)
+    """Process and passives at both ends of the temperature range and each supply. At 1.7 and
+    1.9 V a field point is also a crossing, whose parameter file holds the ladder's as well."""
+    return [crossings.Point(f"{process}_{passives}_{name}_{vdd:.1f}".replace(".", "v"), process, passives, temp, vdd)
             for process in crossings.PROCESSES for passives in crossings.PASSIVES
-            for temp, name in FIELD_TEMPS.items()]
+            for temp, name in FIELD_TEMPS.items() for vdd in FIELD_SUPPLIES]
+
+
+def writes_params(point, field):
+    """Whether a point's run writes its parameter file; a field point that is also a
+    crossing keeps the file of the crossing's model bench, which adds the replica."""
+    return not field or point.name not in {crossing.name for crossing in crossings.grid()}
 
 
 class SweepError(Exception):
@@ -52,7 +62,7 @@ def read_point(folder, point, cells, field=False):
     row = {"point": point.name, "kind": "field" if field else "trim", "process": point.process,
            "passives": point.passives,
            "temp_c": f"{point.temp:g}", "vdd_v": f"{point.vdd:g}", "netlist": "", "result": "run error",
-           "reason": ""} | {name: "" for name in FIGURES}
+           "reason": ""} | {name: "" for name in COLUMNS[COLUMNS.index("code"):]}
     params = None
     try:
         signoff_log = folder / "signoff.log"
@@ -98,14 +108,16 @@ def loads_in_model(path):
 
 
 def merged_rows(path, rows):
-    """This run's rows, then the rows of other points kept from the table's last version."""
-    names = {row["point"] for row in rows}
+    """This run's rows, then the rows of other points and kinds kept from the table's last version.
+    A last version without the newer columns keeps its rows with those columns empty."""
+    names = {(row["point"], row["kind"]) for row in rows}
     kept = []
     if path.is_file():
         lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
         reader = csv.DictReader(lines)
-        if reader.fieldnames and list(reader.fieldnames) == list(COLUMNS):
-            kept = [row for row in reader if row["point"] not in names]
+        fields = list(reader.fieldnames or [])
+        if fields and fields == list(COLUMNS[:len(fields)]):
+            kept = [dict.fromkeys(COLUMNS, "") | row for row in reader if (row["point"], row["kind"]) not in names]
     return rows + kept
 
 
@@ -132,26 +144,28 @@ def main(argv=None):
             chosen = {point.name for point in crossings.select(names, {point.name: point for point in full + field})}
             full = [point for point in full if point.name in chosen]
             field = [point for point in field if point.name in chosen]
-        crossings.write_config(arguments.config, arguments.generated, trim_points() + field_points()
-                               + crossings.grid(), benches=[FIELD_BENCH], bench="model")
+        crossings.write_config(arguments.config, arguments.generated,
+                               list(dict.fromkeys(trim_points() + field_points() + crossings.grid())),
+                               benches=[FIELD_BENCH], bench="model")
         cells = crossings.configured_cells(arguments.generated)
         print(f"model-params: {len(full)} points with the replica and {len(field)} field points, "
               f"{arguments.jobs} at a time", flush=True)
         results = {}
 
         def describe(folder, point):
-            results[point.name] = read_point(folder, point, cells)
-            return results[point.name][0]
+            results[(point.name, False)] = read_point(folder, point, cells)
+            return results[(point.name, False)][0]
 
         def describe_field(folder, point):
-            results[point.name] = read_point(folder, point, cells, field=True)
-            return results[point.name][0]
+            results[(point.name, True)] = read_point(folder, point, cells, field=True)
+            return results[(point.name, True)][0]
 
         def report(row):
             if row["result"] != "measured":
                 return f"run error: {row['reason']}"
             if row["kind"] == "field":
-                return f"mirror law {row['mirror_err_pct']}%"
+                return (f"frozen code {row['code']}, model edge error {row['frozen_edge_err_pct']}% there and "
+                        f"{row['edge_err_pct']}% over four codes either side, mirror law {row['mirror_err_pct']}%")
             return (f"code {row['code']}, model edge error {row['edge_err_pct']}%, replica count error "
                     f"{row['replica_err_pct']}%, replica runs to code {row['replica_last_code']}")
 
@@ -160,8 +174,8 @@ def main(argv=None):
             rows += crossings.run_points(arguments.generated, "model", full, ROOT / arguments.out, arguments.jobs,
                                          describe, report)
         if field:
-            rows += crossings.run_points(arguments.generated, FIELD_BENCH["name"], field, ROOT / arguments.out,
-                                         arguments.jobs, describe_field, report)
+            rows += crossings.run_points(arguments.generated, FIELD_BENCH["name"], field,
+                                         ROOT / arguments.out / "field", arguments.jobs, describe_field, report)
     except (crossings.CrossingError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"model-params: {error}", file=sys.stderr)
         return 1
@@ -169,9 +183,9 @@ def main(argv=None):
     # Parameter files, and the list of those with a replica that the controller's benches read
     folder = ROOT / arguments.params
     folder.mkdir(parents=True, exist_ok=True)
-    for point in full + field:
-        row, params = results[point.name]
-        if params is not None:
+    for point, field_run in [(point, False) for point in full] + [(point, True) for point in field]:
+        row, params = results[(point.name, field_run)]
+        if params is not None and writes_params(point, field_run):
             (folder / f"{point.name}.txt").write_text(params_file(point, row["netlist"], params, arguments.command))
     listed = [point.name for point in corners + trim_points() + crossings.grid()
               if loads_in_model(folder / f"{point.name}.txt")]
@@ -184,9 +198,11 @@ def main(argv=None):
                         f"Generated by tools/model_sweep.py with '{arguments.command}'. Model bench at each "
                         "sign-off corner, trim point (27 C, 1.8 V) and crossing: searched code, worst model edge "
                         "error against the transistors over every code where the replica runs and codes 0 and 31, "
-                        "mirror-law departure over 32 codes, model replica count error at the searched code, last "
-                        "code at which the transistors' replica runs. Field points (1.8 V, -20 and 85 C) run the "
-                        "block runs alone.")
+                        "mirror-law departure over 32 codes, model replica count error at the searched code with "
+                        "the trial codes held out of the replica factor, last code at which the transistors' "
+                        "replica runs. Field points (-20 and 85 C at 1.7, 1.8 and 1.9 V): code of the transistors' "
+                        "search at 27 C, model edge error against the transistors at that code and worst over four "
+                        "codes either side, mirror-law departure.")
     measured = [row for row in rows if row["result"] == "measured"]
     failed = len(rows) - len(measured)
 
@@ -194,8 +210,9 @@ def main(argv=None):
         return max((float(row[name]) for row in measured if row[name] != ""), default=float("nan"))
 
     print(f"model-params: {len(measured)} measured, {failed} run errors, worst edge error "
-          f"{worst('edge_err_pct'):.2f}%, replica count error {worst('replica_err_pct'):.2f}%, mirror law "
-          f"{worst('mirror_err_pct'):.2f}%, written to {arguments.csv} and {arguments.params}/", flush=True)
+          f"{worst('edge_err_pct'):.2f}%, frozen edge error {worst('frozen_edge_err_pct'):.2f}%, replica count "
+          f"error {worst('replica_err_pct'):.2f}%, mirror law {worst('mirror_err_pct'):.2f}%, written to "
+          f"{arguments.csv} and {arguments.params}/", flush=True)
     return 1 if failed else 0
 
 
