@@ -139,6 +139,66 @@ def test_case_lines_known_answer():
     assert new_misses(text, {}) == ["glitch on OSC", "die 4"]
 
 
+# The datasheet's count rule, which the bench restates
+COUNT_RULE_ITEMS = {
+    "Settle wait after TUNE rises": "SETTLE_CYCLES",
+    "Rising OSC edges skipped after a code change": "SKIP_EDGES",
+    "Replica periods counted": "COUNT_EDGES",
+    "Time-out without an OSC edge": "TIMEOUT_CYCLES",
+}
+
+
+def count_rule(text):
+    """Leading number of each item of the datasheet's count rule table."""
+    parts = text.split("### Count rule\n", 1)
+    if len(parts) != 2:
+        raise ValueError("no count rule section")
+    section = parts[1].split("\n#", 1)[0]
+    rows = dict(re.findall(r"^\| ([^|]+?) \| ([^|]+?) \|$", section, re.MULTILINE))
+    values = {}
+    for item in COUNT_RULE_ITEMS:
+        match = re.match(r"(\d+)\b", rows.get(item, ""))
+        if not match:
+            raise ValueError(f"count rule item '{item}' missing or without a number")
+        values[item] = int(match.group(1))
+    return values
+
+
+def bench_parameter(text, name):
+    values = re.findall(rf"^\s*localparam int\s+{name}\s*=\s*(\d+);", text, re.MULTILINE)
+    if len(values) != 1:
+        raise ValueError(f"{name} given {len(values)} times")
+    return int(values[0])
+
+
+RULE_TABLE = ("### Count rule\n\n| Item | Value |\n|---|---|\n| Settle wait after TUNE rises | 1024 clock periods |\n"
+              "| Rising OSC edges skipped after a code change | 2 |\n| Replica periods counted | 8 |\n"
+              "| Time-out without an OSC edge | 8192 clock periods |\n\n### Test limits\n")
+
+
+def test_count_rule_known_answer():
+    assert count_rule("# Sheet\n\n" + RULE_TABLE) == {
+        "Settle wait after TUNE rises": 1024, "Rising OSC edges skipped after a code change": 2,
+        "Replica periods counted": 8, "Time-out without an OSC edge": 8192}
+
+
+@pytest.mark.parametrize("text", [
+    "# Sheet\n",
+    RULE_TABLE.replace("| Replica periods counted | 8 |\n", ""),
+    RULE_TABLE.replace("| 2 |", "| two |"),
+])
+def test_count_rule_rejects(text):
+    with pytest.raises(ValueError):
+        count_rule(text)
+
+
+def test_bench_holds_the_datasheet_count_rule():
+    rule = count_rule((ROOT / "doc" / "datasheet.md").read_text())
+    bench = (ROOT / "benches" / "ctrl" / "ctrl_tb.sv").read_text()
+    for item, name in COUNT_RULE_ITEMS.items():
+        assert bench_parameter(bench, name) == rule[item], f"{name} against the datasheet's '{item}'"
+
+
 # Benches on the product
 def test_ctrl_bench():
     result = run(["make", "-s", "ctrl-bench"], env=bench_env())
@@ -147,6 +207,9 @@ def test_ctrl_bench():
     assert len(cases) > 200
     assert re.search(r"^ctrl_tb: \d+ of \d+ searches had their best code ahead of the next by under 4 counts",
                      result.stdout, re.MULTILINE)
+    assert re.search(r"^ctrl_tb: 0 searches set a bit against its trial's settled count, and 0 ended off every code",
+                     result.stdout, re.MULTILINE)
+    assert len([name for verdict, name in cases if name.startswith("count after a fall")]) == 24
     misses = [name for verdict, name in cases if verdict == "MISS"]
     assert figure(result.stdout, "failures") == len(misses)
     assert [name for name in misses if name not in KNOWN_MISSES] == []
@@ -188,6 +251,22 @@ def test_ctrl_bench_catches_count_slips(tmp_path, name):
     assert figure(result.stdout, "failures") > 0
     missed = [line for line in result.stdout.splitlines() if line.startswith("MISS")]
     assert any("stamped counts give" in line or "where the counts give" in line for line in missed)
+
+
+# A controller that skips no edge counts the replica's first whole period after a fall,
+# which clears a bit whose settled count keeps it
+def test_ctrl_bench_sees_the_settling_in_a_short_skip(tmp_path):
+    patch = BUGS / "ctrl_skip_no_edges.patch"
+    work = copy_tree(tmp_path)
+    applied = run(["patch", "-p1", "-d", str(work), "-i", str(patch)])
+    assert applied.returncode == 0
+    result = run(["make", "-s", "ctrl-bench"], cwd=work, env=bench_env())
+    assert result.returncode == 0
+    off = re.search(r"^ctrl_tb: (\d+) searches set a bit against its trial's settled count", result.stdout,
+                    re.MULTILINE)
+    assert off and int(off.group(1)) > 0
+    falls = [line for line in result.stdout.splitlines() if line.startswith("MISS  count after a fall")]
+    assert any("trial code 8 cleared its bit, where its settled count" in line for line in falls)
 
 
 @pytest.mark.parametrize("name", sorted(BENCH_BUGS))
@@ -299,14 +378,19 @@ def test_production_points(tmp_path):
     params.mkdir()
     for process in ("ss", "tt", "ff"):
         for passives in ("low", "nominal", "high"):
-            for end in ("room", "cold", "hot"):
-                (params / f"{process}_{passives}_{end}_1v8.txt").write_text("corner x\n")
+            (params / f"{process}_{passives}_room_1v8.txt").write_text("corner x\n")
+            for end in ("cold", "hot"):
+                for supply in ("1v7", "1v8", "1v9"):
+                    (params / f"{process}_{passives}_{end}_{supply}.txt").write_text("corner x\n")
     points = trim_yield.production_points(params)
     assert len(points) == 9
-    assert ("tt_nominal_room_1v8", "tt_nominal_cold_1v8", "tt_nominal_hot_1v8") in points
-    (params / "ff_high_hot_1v8.txt").unlink()
-    with pytest.raises(trim_yield.YieldError):
-        trim_yield.production_points(params)
+    assert ("tt_nominal_room_1v8", "tt_nominal_cold_1v7", "tt_nominal_cold_1v8", "tt_nominal_cold_1v9",
+            "tt_nominal_hot_1v7", "tt_nominal_hot_1v8", "tt_nominal_hot_1v9") in points
+    for name in ("ff_high_hot_1v8", "ss_low_cold_1v9"):
+        (params / f"{name}.txt").rename(params / "kept.txt")
+        with pytest.raises(trim_yield.YieldError):
+            trim_yield.production_points(params)
+        (params / "kept.txt").rename(params / f"{name}.txt")
 
 
 TT = ("tt_nominal_room_1v8", "tt_nominal_cold_1v8", "tt_nominal_hot_1v8")
@@ -450,3 +534,28 @@ def test_trim_yield_end_to_end(tmp_path):
     assert trim_yield.main(["--image", str(image), "--target", str(target + 1),
                             "--runs", str(CASES / "runs"), "--dies", "2", "--jobs", "1",
                             "--work", str(tmp_path), "--csv", str(tmp_path / "other.csv")]) == 1
+
+
+def test_trim_yield_takes_the_field_extremes_over_supply(tmp_path):
+    image = tmp_path / "trim_yield_tb.vvp"
+    target = int(re.search(r"^\.param trim_target *= *(\d+)",
+                           (ROOT / "benches" / "trim_target.spice").read_text(), re.MULTILINE).group(1))
+    build = run(["iverilog", "-g2012", "-Wno-timescale", "-s", "trim_yield_tb",
+                 "-P", f"trim_yield_tb.TARGET={target}", "-o", str(image),
+                 "rtl/trim_ctrl.sv", "rtl/code_source.sv", "rtl/natal_ladder_ctrl.sv",
+                 "model/natal_ladder_model.sv", "benches/ctrl/trim_yield_tb.sv"])
+    assert build.returncode == 0
+
+    # One die in both orders of the supplies, then each supply alone
+    cold = [f"tt_nominal_cold_{supply}" for supply in trim_yield.FIELD_SUPPLIES]
+    hot = [f"tt_nominal_hot_{supply}" for supply in trim_yield.FIELD_SUPPLIES]
+    groups = [cold + hot, cold[::-1] + hot[::-1]] + [[c] * 3 + [h] * 3 for c, h in zip(cold, hot)]
+    dies = [(die, ("tt_nominal_room_1v8", *names), 1.0, 1.0) for die, names in enumerate(groups)]
+    text = trim_yield.run_share(image, ROOT / "model" / "params", dies, tmp_path / "dies.txt")
+    results = trim_yield.parse_results(text, dies, target)
+    alone = [results[die] for die in (2, 3, 4)]
+    assert len({result["code"] for result in results.values()}) == 1
+    for die in (0, 1):
+        assert results[die]["cold_hz"] == pytest.approx(max(result["cold_hz"] for result in alone), rel=1e-9)
+        assert results[die]["hot_hz"] == pytest.approx(min(result["hot_hz"] for result in alone), rel=1e-9)
+    assert len({round(result["cold_hz"]) for result in alone}) == 3

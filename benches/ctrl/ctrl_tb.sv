@@ -25,6 +25,7 @@ module ctrl_tb;
   // Wider than the measured mismatch, so that the dies also land on codes
   // between those of the parameter sets.
   localparam int  DIES              = 200;
+  localparam int  FALL_DIES         = 24;
   localparam real DIE_CURRENT_SIGMA = 0.08;
   localparam real DIE_REPLICA_SIGMA = 0.02;
 
@@ -314,6 +315,128 @@ module ctrl_tb;
       ruled_code = best + 1;
   endtask
 
+  // Codes that the rule gives on the replica's settled counts
+  // A trial's settled count is COUNT_EDGES of the die's steady replica periods in clock
+  // periods. A controller's count lies within one clock period of it once the replica
+  // has settled, so a bit can be kept where the settled count exceeds the target and
+  // cleared where it lies under the target plus one, and the final step can go either
+  // way where the two distances lie within two counts of each other. Every such branch
+  // is followed. A count that takes in the settling after a code change is off by a
+  // fraction of a clock period more, which near a boundary turns the search off them.
+  // Icarus crashes on queues of reals in automatic tasks, so the branches wait on
+  // fixed stacks, which five bits and the code 0 measurement cannot overflow.
+  localparam int BRANCHES = 64;
+  int  settled_codes [$];
+  int  bit_stack  [0:BRANCHES-1];
+  int  best_stack [0:BRANCHES-1];
+  real code_stack [0:BRANCHES-1];
+  real next_stack [0:BRANCHES-1];
+  int  stack_size;
+
+  function automatic real settled_count(input int code);
+    return COUNT_EDGES * CLOCK_HZ / macro.replica_hz(code);
+  endfunction
+
+  function automatic real distance_to_target(input real count);
+    return (count > TARGET) ? count - TARGET : TARGET - count;
+  endfunction
+
+  function automatic logic settled_allows(input int code);
+    for (int index = 0; index < settled_codes.size(); index++) if (settled_codes[index] == code) return 1'b1;
+    return 1'b0;
+  endfunction
+
+  task automatic add_settled_code(input int code);
+    if (!settled_allows(code)) settled_codes.push_back(code);
+  endtask
+
+  task automatic push_branch(input int bit_index, input int best, input real code_count, input real next_count);
+    if (stack_size == BRANCHES) $fatal(1, "ctrl_tb: more than %0d branches of the settled search", BRANCHES);
+    bit_stack[stack_size] = bit_index;
+    best_stack[stack_size] = best;
+    code_stack[stack_size] = code_count;
+    next_stack[stack_size] = next_count;
+    stack_size++;
+  endtask
+
+  task automatic find_settled_codes;
+    int  bit_index, best, trial;
+    real code_count, next_count, count, near, far;
+    settled_codes.delete();
+    stack_size = 0;
+    push_branch(4, 0, -1.0, -1.0);
+    while (stack_size > 0) begin
+      stack_size--;
+      bit_index = bit_stack[stack_size];
+      best = best_stack[stack_size];
+      code_count = code_stack[stack_size];
+      next_count = next_stack[stack_size];
+
+      // Pick code or code + 1
+      if (bit_index < 0 && code_count >= 0.0) begin
+        if (next_count < 0.0) begin
+          add_settled_code(best);
+        end else begin
+          near = distance_to_target(next_count);
+          far = distance_to_target(code_count);
+          if (near < far + 2.0) add_settled_code(best + 1);
+          if (near > far - 2.0) add_settled_code(best);
+        end
+      end else begin
+
+        // Keep or clear the bit, or measure code 0
+        trial = (bit_index < 0) ? 0 : best | (1 << bit_index);
+        if (macro.replica_runs(trial)) begin
+          count = settled_count(trial);
+          if (bit_index < 0 || count > TARGET) push_branch(bit_index - 1, trial, count, next_count);
+          if (bit_index >= 0 && count < TARGET + 1.0) push_branch(bit_index - 1, best, code_count, count);
+        end
+      end
+    end
+  endtask
+
+  // Each bit against its trial's settled count, along the trials on TRIM
+  // A bit shows as kept or cleared in the next trial, and the last bit in the final
+  // code, which leaves it open where that code is the trial itself.
+  int settled_bits_off = 0;
+
+  task automatic judge_trials_settled;
+    int   bit_index, trial, next;
+    logic kept, known;
+    real  count;
+    for (int index = 1; index < trials.size(); index++) begin
+      trial = trials[index];
+      bit_index = -1;
+      for (int weight = 4; weight >= 0; weight--) if (trial & (1 << weight)) bit_index = weight;
+      if (bit_index < 0 || !macro.replica_runs(trial)) continue;
+      known = 1'b1;
+      if (index + 1 < trials.size()) begin
+        next = trials[index + 1];
+        kept = (next & (1 << bit_index)) != 0;
+      end else begin
+        next = int'(trim);
+        kept = (next == trial + 1);
+        known = (next != trial);
+      end
+      count = settled_count(trial);
+      if (known && (kept ? count <= TARGET : count >= TARGET + 1.0)) begin
+        settled_bits_off++;
+        expect_that(1'b0, $sformatf("trial code %0d %s its bit, where its settled count %0.2f %s it", trial,
+                                    kept ? "kept" : "cleared", count, kept ? "clears" : "keeps"));
+        return;
+      end
+    end
+  endtask
+
+  function automatic string settled_list;
+    string text;
+    text = "";
+    for (int index = 0; index < settled_codes.size(); index++)
+      if (index == 0) text = $sformatf("%0d", settled_codes[index]);
+      else text = $sformatf("%s or %0d", text, settled_codes[index]);
+    return text;
+  endfunction
+
   function automatic logic tried(input int code);
     for (int index = 1; index < trials.size(); index++) if (trials[index] == code) return 1'b1;
     return 1'b0;
@@ -375,7 +498,9 @@ module ctrl_tb;
   endtask
 
   // Checks on a finished search
-  int searched;
+  int   searched;
+  int   settled_off = 0;
+  logic osc_faulted = 1'b0;
 
   task automatic check_search(input int tolerance);
     int held;
@@ -395,6 +520,13 @@ module ctrl_tb;
                 && (best_code - searched <= tolerance),
                 $sformatf("code %0d, best %0d", searched, best_code));
     expect_that(searched == ruled_code, $sformatf("code %0d, the stamped counts give %0d", searched, ruled_code));
+    if (!osc_faulted) begin
+      judge_trials_settled();
+      find_settled_codes();
+      if (!settled_allows(searched)) settled_off++;
+      expect_that(settled_allows(searched), $sformatf("code %0d, the settled counts give %s", searched,
+                                                      settled_list()));
+    end
     expect_that(tried(searched), $sformatf("code %0d was never a trial on TRIM", searched));
     held = 0;
     repeat (HOLD_CYCLES) begin
@@ -579,6 +711,19 @@ module ctrl_tb;
       search_case($sformatf("die %0d", die));
     end
 
+    // Counts after a large fall of the current
+    // Each die puts trial code 8, which follows the fall from code 16, 1.02 counts above
+    // the target, where the bit must stay. A count that takes in the first whole period
+    // after the change runs about half a count short there, and whether that clears the
+    // bit depends on where the clock edges fall, so the replica's start is moved by a
+    // share of a clock period from one die to the next.
+    for (int step = 0; step < FALL_DIES; step++) begin
+      set_die("tt", 1.0, 1.0);
+      set_die("tt", 1.0, settled_count(8) / (TARGET + 1.02));
+      macro.replica_start_periods += step * CLOCK_NS * 1.0e-9 * macro.replica_hz(NOMINAL_CODE) / FALL_DIES;
+      search_case($sformatf("count after a fall %0d", step));
+    end
+
     // Searches that end at the ends of the range
     set_die("tt", 1.0, 1.0);
     set_die("tt", 1.0, model_count(0) / (0.92 * TARGET));
@@ -661,7 +806,9 @@ module ctrl_tb;
     #(CLOCK_NS - 20.0) osc_glitch = 1'b1;
     #40.0 osc_glitch = 1'b0;
     wait_done();
+    osc_faulted = 1'b1;
     check_search(1);
+    osc_faulted = 1'b0;
     verdict("glitch on OSC", $sformatf("%s, glitch at trial code %0d", search_details(),
                                        predicted[glitched]));
 
@@ -695,6 +842,9 @@ module ctrl_tb;
              tolerated, searches, EXACT_MARGIN);
     $display("ctrl_tb: allowed one code either side of it; every search was held to the code of its stamped counts");
     $display("ctrl_tb: %0d searches met a trial at a dead code and were held to fail", dead_searches);
+    $display("ctrl_tb: %0d searches set a bit against its trial's settled count, and %0d ended off every code",
+             settled_bits_off, settled_off);
+    $display("ctrl_tb: that the replica's settled counts give");
     $display("ctrl_tb: %0d cases in %0d clock cycles", cases, cycles_run);
     $display("failures = %0d", failures);
     $finish;

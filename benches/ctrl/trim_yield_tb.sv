@@ -52,8 +52,7 @@ module trim_yield_tb;
     string           params_dir;
     string           line;
     logic [8*40-1:0] trim_point;
-    logic [8*40-1:0] cold_point;
-    logic [8*40-1:0] hot_point;
+    logic [8*40-1:0] field_points [0:5];
     int              fd;
     int              fields;
     int              die;
@@ -68,6 +67,7 @@ module trim_yield_tb;
     real             trimmed_hz;
     real             cold_hz;
     real             hot_hz;
+    real             field_hz;
 
     if (TARGET <= 0) $fatal(1, "trim_yield_tb: give TARGET");
     if (!$value$plusargs("dies=%s", dies_file)) $fatal(1, "trim_yield_tb: give +dies=FILE");
@@ -86,11 +86,11 @@ module trim_yield_tb;
       void'($fgets(line, fd));
       if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
       trim_point = '0;
-      cold_point = '0;
-      hot_point = '0;
-      fields = $sscanf(line, "%d %s %s %s %f %f", die, trim_point, cold_point, hot_point, edge_scale,
+      foreach (field_points[index]) field_points[index] = '0;
+      fields = $sscanf(line, "%d %s %s %s %s %s %s %s %f %f", die, trim_point, field_points[0], field_points[1],
+                       field_points[2], field_points[3], field_points[4], field_points[5], edge_scale,
                        replica_scale);
-      if (fields != 6 || edge_scale <= 0.0 || replica_scale <= 0.0)
+      if (fields != 10 || edge_scale <= 0.0 || replica_scale <= 0.0)
         $fatal(1, "trim_yield_tb: unparsed line in %s: %s", dies_file, line);
 
       // Scale the current so that g at the nominal code moves as the edge
@@ -115,13 +115,18 @@ module trim_yield_tb;
       code = int'(trim);
       trimmed_hz = macro.edge_hz(code);
 
-      // Freeze the code at both ends of the temperature range
-      macro.load({params_dir, "/", $sformatf("%0s", cold_point), ".txt"});
-      macro.die_current_scale = current_scale;
-      cold_hz = macro.edge_hz(code);
-      macro.load({params_dir, "/", $sformatf("%0s", hot_point), ".txt"});
-      macro.die_current_scale = current_scale;
-      hot_hz = macro.edge_hz(code);
+      // Freeze the code at both ends of the temperature range, each at three supplies
+      // The first three points are cold and give the highest edge, the last three hot
+      // and give the lowest.
+      cold_hz = 0.0;
+      hot_hz = 1.0e12;
+      foreach (field_points[index]) begin
+        macro.load({params_dir, "/", $sformatf("%0s", field_points[index]), ".txt"});
+        macro.die_current_scale = current_scale;
+        field_hz = macro.edge_hz(code);
+        if (index < 3 && field_hz > cold_hz) cold_hz = field_hz;
+        if (index >= 3 && field_hz < hot_hz) hot_hz = field_hz;
+      end
 
       $display("die %0d point %0s current_scale %.6f code %0d fail %0d cycles %0d edge_hz %.6e cold_hz %.6e hot_hz %.6e",
                die, trim_point, current_scale, code, fail, cycles, trimmed_hz, cold_hz, hot_hz);

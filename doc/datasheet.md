@@ -163,9 +163,24 @@ You run the search once per die at wafer or final test. The filter's edge follow
 1. Ramp VDD and wait at least 20 us for the reference to settle.
 2. Hold rst_n low for at least two clock periods with the clock running, then release it.
 3. Set mode to search and raise start. A rising edge of start begins a search, and a second one restarts it; no reset is needed between attempts.
-4. The controller raises TUNE, waits 1024 clock periods (64 us) for the replica to settle, and applies trial code 16 on a replica edge. For each bit from the MSB it lets two replica periods pass, counts clock periods over the next eight, and keeps the bit when the count exceeds the target (495). It ends by keeping code + 1 where that count lies nearer the target, never past 31.
+4. The controller raises TUNE, waits for the replica to settle, and applies trial code 16 on a replica edge. It then searches the code from the MSB by the count rule below, and ends by keeping code + 1 where that count lies nearer the target, never past 31.
 5. Wait for done. A search takes 4490 clock periods (281 us) at tt, and the longest search of the ctrl bench that ends with fail low, over the sign-off corners, the trim points, the crossings and a spread of dies, took 5105 (319 us), for a search that ends at code 31 (`make ctrl-bench`). A search that meets a dead replica ends with fail high about 8200 clock periods after the last edge. Allow 1 ms.
 6. Read TRIM (it carries the searched code while mode is search) and fail.
+
+### Count rule
+
+The controller measures each trial code on OSC, the replica's comparator output, sampled twice on the clock. Each new trial code is applied on a rising edge of OSC, and the count of that code follows these values:
+
+| Item | Value |
+|---|---|
+| Settle wait after TUNE rises | 1024 clock periods |
+| Rising OSC edges skipped after a code change | 2 |
+| Replica periods counted | 8 |
+| Count | clock periods from the first edge after the skipped ones to the eighth edge after that |
+| Bit kept | count above the target (495) |
+| Time-out without an OSC edge | 8192 clock periods |
+
+The period in which the code changes runs partly at the old code, and the first whole period after it still carries the replica's settling. In the whole circuit at tt the first whole period kept 3.58% of the step between the old and new periods after the fall from code 16 to 8, and none was left in the second (function bench, schematic replica). With two edges skipped, the count begins on the third rising edge after the change, so the period of the change and the first two whole periods are left out. A controller that skipped no edge would count half a clock period short after such a fall and clear a bit whose count lies just above the target (`make ctrl-bench`, cases "count after a fall"). The final choice between code and code + 1 still ends such a search on the nearest code. The settling was measured at tt only, so the second skipped edge is kept as margin for slower dies.
 
 ### Test limits
 
@@ -189,7 +204,7 @@ Blow the five fuses with the searched code, then set mode to field. TRIM then fo
 
 `model/natal_ladder_model.sv` is a real-number SystemVerilog model of the macro in one file. Its equations are the cell current at each code (tabulated by the trim_dac block run at all 32 codes), the cell's transconductance, output conductance and capacitances against its current (tabulated by the gm_kj block run at the mirror's 32 currents), the node capacitances (drawn MIM units plus the extracted core's wiring and the 100 fF load), and the ladder's nodal equations, from which it takes the response and the -3 dB edge. The replica's frequency is g / (2 pi C) of its two nodes, whose MIM units and wire loads are read from the replica's netlist, scaled by a factor fitted at each corner over the codes at which the transistors' replica runs. Each corner also gives the last code at which the replica runs.
 
-Each corner's parameters come from block runs of gm_kj and trim_dac at that corner, with the core's capacitances read from the extracted netlist. The files in `model/params/` are written by `make model-params` for the five sign-off corners, the nine trim points of process and passives at 27 C and 1.8 V, and the 36 crossings, each with the replica, and for the 18 field points at -20 and 85 C and 1.8 V, which hold the ladder alone. Load one and call the model's functions:
+Each corner's parameters come from block runs of gm_kj and trim_dac at that corner, with the core's capacitances read from the extracted netlist. The files in `model/params/` are written by `make model-params` for the five sign-off corners, the nine trim points of process and passives at 27 C and 1.8 V, and the 36 crossings, each with the replica, and for the 18 field points at -20 and 85 C and 1.8 V, which hold the ladder alone. The field at 1.7 and 1.9 V uses the crossings' files. Load one and call the model's functions:
 
 ```systemverilog
 natal_ladder_model model (.trim(trim), .tune(tune), .vinp(vinp), .vinn(vinn),
@@ -202,6 +217,14 @@ initial begin
 end
 ```
 
-Compile with `iverilog -g2012`. With the parameters loaded, voutp and voutn follow vinp and vinn in the time domain (forward Euler at STEP_NS, default 10 ns) at the code on trim, and osc toggles at the replica's frequency from the fitted number of periods after TUNE rises. After a code change the replica's frequency moves to its new value with a time constant of 1.1 us, as the whole circuit's replica does at tt (function bench). Above the corner's last running code the replica stops, and it starts again only when TUNE rises. The variables die_current_scale, die_replica_scale and replica_dead let a testbench draw a die.
+Compile with `iverilog -g2012`. With the parameters loaded, voutp and voutn follow vinp and vinn in the time domain (forward Euler at STEP_NS, default 10 ns) at the code on trim, and osc toggles at the replica's frequency from the fitted number of periods after TUNE rises. A code change takes effect for the rest of the period in which it comes, and the first whole period after it keeps part of the step from the old period to the new one, 3.58% where the current fell and 0.52% where it rose, as the whole circuit's replica does at tt (function bench, read with `python3 tools/model_fit.py RUN/function_tran.dat`). Above the corner's last running code the replica stops, and it starts again only when TUNE rises. The variables die_current_scale, die_replica_scale and replica_dead let a testbench draw a die.
 
-The model is compared with the transistors in every sign-off run. The bench model runs the block runs at its corner, fits the parameters, runs the transistors' replica at all 32 codes and the AC of the whole ladder (extracted core) at all 32 codes, and compares the model's edge at every code where the transistors' replica runs, and at codes 0 and 31, every trial code and the searched code with four codes either side (row model_edge). It also prints the mirror's departure from its law of 7 + code units (row model_mirror) and the model's replica count against the transistors' at the searched code (row model_replica). In the sign-off run above the worst edge error was 0.89% (slow_lowrc_hot), the mirror law held within 3.38% (slow_lowrc_hot, 1.35% at tt) and the replica count within 0.45% (ff_hot). `make model-params` writes the parameters at all 59 points and compares the model with the transistors at the 50 points with a replica (`doc/model_crossings.csv`): its worst edge error is 0.92%, the mirror's worst departure 3.38%, and the replica count error reaches 1.01% on a slow die with low passives at -20 C and 1.7 V, over the 1% of row model_replica, which signoff/pending lists.
+The model is compared with the transistors in every sign-off run. The bench model runs the block runs at its corner, the transistors' replica at all 32 codes and the replica search by the controller's rule. It then fits the parameters, with the replica factor taken over the running codes other than the search's trial codes, and runs the AC of the whole ladder (extracted core) at all 32 codes. It compares the model's edge at every code where the transistors' replica runs, and at codes 0 and 31, every trial code and the searched code with four codes either side (row model_edge), and the model's replica count against the transistors' at the searched code, which the fit did not see (row model_replica). The bench model_frozen searches the code at 27 C on the transistors and compares the model's edge at that code with the whole ladder's at the corner's own temperature and supply (row model_frozen_edge). The mirror bench prints the mirror's departure from its law of 7 + code units (row model_mirror).
+
+| Row | tt | ss_cold | ff_hot | slow_lowrc_hot | fast_highrc_cold | Limit |
+|---|---|---|---|---|---|---|
+| model_edge | 0.74% | 0.66% | 0.77% | 0.89% | 0.60% | 3% |
+| model_replica | 0.37% | 0.24% | 0.51% | 0.35% | 0.21% | 1% |
+| model_frozen_edge | 0.68% | 0.61% | 0.76% | 0.86% | 0.55% | 3% |
+
+These figures are from `signoff sim signoff/natal_ladder.toml model_frozen --corner X --samples 0` and from the model bench at the same corners in `make model-params`, on revision e8bc628 before the core was redrawn, with ladder_core extracted and every other block the schematic. `make model-params` also runs the model bench at the nine trim points and the 36 crossings of ss, tt and ff, and the frozen comparison at the 54 field points, with four codes either side of the frozen code (`doc/model_crossings.csv`). Over the 50 points with a replica the worst edge error is 0.92% and the worst replica count error 0.94% (slow die, low passives, -20 C, 1.7 V). Over the field points the worst frozen edge error is 0.86% at the frozen code and 0.92% over the nine codes. The crossings of the sf and fs processes have no parameter files yet.

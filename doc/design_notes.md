@@ -355,3 +355,47 @@ The planted fault on the reference's start-up device (its source on NG) still fa
 ## Start-up bench blind to a line held by its start-up
 
 The start-up bench judged each line only against its own average over the last 20% of the record, so a record with BP held low by a pull-down that never let go read as settled, with the right reference current. With the BP pull-down's gate wired to VDD in a copy of the design, the bench read settle_us = 1.79 us at tt, faster than the good design's 3.97 us, while the pull-down carried 20.9 uA. After each ramp the bench now solves the same code's operating point and writes the end of the transient beside it. The post script prints three more figures, each the worst of codes 0, 11 and 31: the largest departure of BN, BP, VCM or a node's common mode from the operating point (row startup_settled_op, at most 2%), the largest current left in the pull-down or the followers (row startup_off, at most 1 nA) and the largest distance of a node's common mode from VCM (row startup_node_cm, at most 200 mV). Over tt, ss_cold, ff_hot, slow_lowrc_hot, fast_highrc_cold and fs_highrc_hot these read at most 0.044%, 0.0017 nA and 136 mV (slow_lowrc_hot), from `signoff sim signoff/natal_ladder.toml startup --samples 0` at those corners on the redrawn start-up. The pull-down's gate on VDD is kept as the planted fault trim_dac_pull_down_held_on, which reads 20,934 nA at tt and fails startup_off. The operating point alone does not catch that fault, because it holds the same wiring.
+
+## Replica count compared on its own fit
+
+Row model_replica compared the model's count with the transistors' search count at the searched code, while the replica factor was the geometric mean of the transistors' frequency over the model's at every running code, the searched code among them, so the row read back part of its own fit. The model bench now runs the transistors' search before the fit and fits the factor over the running codes without the search's trial codes. The searched code and every other trial code are then compared on a factor that was fitted without them, and the parameter files hold that factor, so the controller's benches run the model that was compared. The factor is a calibration of each point's replica against its own transistors, and the controller's benches and the trim yield use it in that way, so the data to hold out are the counts that the search reads. A fit at the sign-off corners compared at the trim points and crossings was not taken. It would need a factor that follows process and temperature, which the model does not have (the fitted factors span 0.973 to 0.989), and a sign-off run at one corner could not hold its own corner out.
+
+| Corner | Factor over every running code | Trial codes held out |
+|---|---|---|
+| tt | 0.330% | 0.367% |
+| ss_cold | 0.221% | 0.241% |
+| ff_hot | 0.449% | 0.513% |
+| slow_lowrc_hot | 0.357% | 0.346% |
+| fast_highrc_cold | 0.184% | 0.212% |
+
+The left column is the previous `make model-params` and the right one two runs of `make model-params` on revision e8bc628, the sign-off corners, trim points, field points at 1.8 V and three crossings first and the other 33 crossings of ss, tt and ff second, whose command the first line of `doc/model_crossings.csv` names (ladder_core extracted, the other blocks schematic). The core and trim_dac were redrawn after that revision, and the crossings of the sf and fs processes and the corner fs_highrc_hot were added, so `make model-params` must be run again on the redrawn core before these files stand for it. The row stays under its 1% at every sign-off corner. At the crossing of signoff/pending (slow die, low passives, -20 C, 1.7 V) the held-out error is 0.939% in place of 1.009%, and that is the worst over the 50 points with a replica. The bench also prints the error at every trial code. At slow_lowrc_hot the first trial, code 16, is the last code at which the replica runs, and its count is 1.94% off while the searched code's is 0.35%.
+
+## Frozen edge not compared with transistors
+
+The trim yield gives each die's edge in the field from the model at the die's frozen code, with parameter files at -20 and 85 C that held the block runs alone. Nothing compared the model's edge there with the transistors', and the field was taken at 1.8 V only. The model bench has two modes for this. With `--frozen` (bench model_frozen, row model_frozen_edge, at most 3% as model_edge) it runs the block runs at the row's corner, the transistors' search at 27 C on the replica alone as the frozen bench does, the whole ladder's AC at the row's temperature at the searched code, and the model at the same code. With `--field` it also runs the AC at four codes either side, which cover the codes of the trim yield's dies, and `make model-params` runs it at every field point: -20 and 85 C at 1.7, 1.8 and 1.9 V. The points at 1.7 and 1.9 V are also crossings, whose parameter files from the full model bench hold the ladder's parameters as well, so only their figures are added. The trim yield now takes each die's highest edge at -20 C and lowest at 85 C over the three supplies.
+
+| Corner | Frozen code | Transistors, kHz | Model, kHz | Error |
+|---|---|---|---|---|
+| tt | 12 | 249.02 | 250.72 | 0.681% |
+| ss_cold | 23 | 265.62 | 267.25 | 0.614% |
+| ff_hot | 5 | 244.92 | 246.78 | 0.759% |
+| slow_lowrc_hot | 4 | 237.12 | 239.16 | 0.861% |
+| fast_highrc_cold | 23 | 261.33 | 262.77 | 0.553% |
+
+These are `signoff sim signoff/natal_ladder.toml model_frozen --corner X --samples 0` (ladder_core extracted, the other blocks schematic). A run takes 32 to 37 s of one core, about 180 core-seconds over the five sign-off corners, and the row adds no fault. At the 54 field points the worst error is 0.86% at the frozen code and 0.92% over the nine codes, both on a slow die with low passives at 85 C (`doc/model_crossings.csv`, kind field).
+
+## Controller bench blind to why edges are skipped
+
+The ctrl bench held each search to its own copy of the controller's count rule, and the model's replica relaxed to a new code's frequency with a time constant of 1.1 us from the instant of the change. That left almost nothing in the first whole period after a change, so the two planted slips were caught only because the bench restates the rule, and no case showed what the skipped edges are for. The whole circuit's replica was read from the function bench at tt (`signoff sim signoff/natal_ladder.toml function --corner tt --samples 0`, ladder_core extracted, replica schematic) with `python3 tools/model_fit.py RUN/function_tran.dat`. For each code change while TUNE is high it takes the rising zero crossings of the replica column, the mean of the last four periods before the change and before the next change as the old and new periods, and gives the share of that step left in the first and second whole periods after the first crossing that follows the change.
+
+| Change | Period step | First whole period | Second whole period |
+|---|---|---|---|
+| 11 to 16 | -11.85% | -0.22% | -0.40% |
+| 16 to 8 | +24.94% | +3.58% | -0.06% |
+| 8 to 12 | -11.72% | +0.52% | -0.23% |
+| 12 to 14 | -5.03% | +0.15% | -0.37% |
+| 14 to 13 | +2.54% | +0.69% | -0.39% |
+
+The model now takes a new code at once for the rest of the period in which it comes, and its first whole period keeps 3.58% of the step where the current fell and 0.52% where it rose, the largest of each kind. Later periods keep none. The small shares of the opposite sign in the second periods, under 0.05% of a period, are a slow drift that the model leaves out. The datasheet states the count rule (Production trim, Count rule), and a test holds the bench's skip, count, settle and time-out values to that table. The bench now also judges every search on the replica's settled counts, the die's steady periods at each trial code. A count lies within one clock period of the settled count once the replica has settled, so each bit that the trials on TRIM show must agree with its settled count wherever that count lies at least one above the target or at or below it, and the final code must be one that the controller's rule can reach on the settled counts. Twenty-four dies at tt place trial code 8, which follows the fall from code 16, 1.02 counts above the target, and move the replica's start by a twenty-fourth of a clock period from one die to the next, so that the count's quantisation covers a whole clock period.
+
+With tests/bugs/ctrl_skip_no_edges.patch (SKIP_EDGES 0) the first whole period after the fall is counted. Eight of the 24 dies clear the bit of code 8 against a settled count of 496.02 (seven with the target at 487), and every one of them still ends on code 8, because the last step picks the nearer of code and code + 1 on counts that are each within a clock period. With the measured tail no case shows such a controller ending off the best code. Its counts move by half a clock period at most. One skipped edge would already leave the tail out at tt, so the second is a period of margin. The copied rule still catches both slips in every search (`make ctrl-bench`: 275 of its 291 cases fail with SKIP_EDGES 0, and with the product none fails, with no bit against its settled count and no final code off them). The 24 added searches add under a second to the bench.
