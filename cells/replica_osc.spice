@@ -52,12 +52,12 @@ XCQ2_5 QN QP sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
 * Wire load estimates, so that the replica carries the same share of capacitance that
 * does not follow the MIM corners. They are the extracted core's node 2 (14 units) scaled
 * to these 12 units: to VSS, VDD, BN and BP on each side, and across.
-CWOUTP OUTP VSS 205f
-CWOUTN OUTN VSS 205f
-CWOUT OUTP OUTN 120f
-CWQP QP VSS 205f
-CWQN QN VSS 205f
-CWQ QP QN 120f
+CWOUTP OUTP VSS 210f
+CWOUTN OUTN VSS 210f
+CWOUT OUTP OUTN 125f
+CWQP QP VSS 210f
+CWQN QN VSS 210f
+CWQ QP QN 125f
 CWVSSR VSSR VSS 10f $ wire load estimate
 
 * Start circuit

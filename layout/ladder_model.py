@@ -11,7 +11,7 @@ SOURCE, OUTPUT = "IN", "OUT"
 # gm_kj port order of the inputs and outputs
 CELL_INPUTS, CELL_OUTPUTS = (2, 3), (4, 5)
 
-# Nominal cell and unit, for the printed frequencies only; the sensitivities do not depend on them
+# Nominal g and unit, which set only the printed frequencies, not the sensitivities
 NOMINAL_G = 5.0e-6
 UNIT_CAPACITANCE = 0.225e-12
 

@@ -80,19 +80,24 @@ Two figures meet their rows with little to spare in the sign-off run of this rev
 
 ## Crossings and code sweep of this revision
 
-`make crossings` (36 points, the redrawn ladder_core extracted, reference resistor 287 um) searched every point, with codes from 4 to 27 and edges from 246.9 to 257.0 kHz. The worst figures there are a stopband of 37.05 dB, THD of -51.4 dBc at 300 mVpp and a common-mode phase margin of 80.0 deg (`doc/crossings.csv`). THD at 450 mVpp, a stretch row, reaches -39.5 dBc on a fast die with low passives at -20 C and 1.9 V.
+`make crossings SWEEP_JOBS=3` (60 points, the 36 crossings of ss, tt and ff and 24 of the skewed sf and fs corners, on the core redrawn for its ratios, ladder_core extracted, reference resistor 287 um, target 487) searched every point, with codes from 4 to 29 and edges from 245.28 to 256.08 kHz (`doc/crossings.csv`). The worst figures there are a stopband of 37.23 dB, THD of -50.47 dBc at 300 mVpp and a common-mode phase margin of 85.9 deg. THD at 450 mVpp, a stretch row, reaches -40.2 dBc on a fast die with low passives at -20 C and 1.7 V. On the 36 points that the first redraw also ran, 13 codes stand, 21 rose by one and 2 by two. Four dies hot at 1.7 V with high passives (ss, tt, ff and fs) now search code 29, the top of what code_spare accepts, where the first redraw's highest code was 28.
 
-`make code-sweep` gives the ratio of the edge to the replica's frequency at the searched code (`doc/code_sweep.csv`, same revision). The target of 495 counts corresponds to 0.9668.
+| Crossings (36 points of ss, tt and ff) | Codes | Edge (kHz) | Stopband (dB) | THD at 300 mVpp (dBc) | THD at 450 mVpp (dBc) | Common-mode margin (deg) |
+|---|---|---|---|---|---|---|
+| First redraw, target 495 | 4 to 28 | 246.87 to 256.99 | 37.05 | -51.4 | -39.5 | 80.0 |
+| Redrawn for its ratios, target 487 | 4 to 29 | 245.28 to 256.08 | 37.23 | -50.5 | -40.2 | 85.9 |
+
+`make code-sweep SWEEP_JOBS=3` gives the ratio of the edge to the replica's frequency at the searched code (`doc/code_sweep.csv`, same revision). The target of 487 counts corresponds to 0.9512.
 
 | Point | Code | Replica (kHz) | Edge (kHz) | Edge / replica | Against tt |
 |---|---|---|---|---|---|
-| tt | 12 | 257.04 | 248.88 | 0.9683 | 0 |
-| ss_cold | 20 | 258.02 | 250.89 | 0.9723 | +0.41% |
-| ff_hot | 6 | 262.65 | 254.61 | 0.9694 | +0.11% |
-| ss, low passives, 85 C, 1.7 V | 5 | 256.47 | 247.60 | 0.9654 | -0.30% |
-| ss, high passives, 85 C, 1.7 V | 27 | 257.82 | 248.97 | 0.9657 | -0.27% |
+| tt | 13 | 263.32 | 250.90 | 0.9528 | 0 |
+| ss_cold | 21 | 262.52 | 251.02 | 0.9562 | +0.36% |
+| ff_hot | 6 | 261.95 | 249.64 | 0.9530 | +0.02% |
+| ss, low passives, 85 C, 1.7 V | 6 | 266.00 | 251.89 | 0.9469 | -0.62% |
+| ss, high passives, 85 C, 1.7 V | 29 | 263.74 | 249.53 | 0.9461 | -0.70% |
 
-The replica's frequency rises with code at every point where the search window can time it, with two exceptions. The first stands in signoff/pending (replica_top_codes). On a slow die with low passives at 85 C and 1.7 V the replica stops from code 17 upwards, one code above the first trial code, and the filter's edge peaks at code 18, so the cells run out of headroom there. The search lands on code 5 on that die and never tries a code above 16. At ss_cold and on the slow, hot die with high passives, codes 0 to 2 give fewer than nine edges in the 65 us window, because the replica runs below 140 kHz. This is the sweep's window, not the replica's, and the search tries code 0 only after every bit was cleared, which only a fast die does.
+The ratio spreads over 1.06% of the five points, against 0.71% on the first redraw. The loads' drain-side dummies, MOS capacitance that the replica lacks, are the likely cause, which was not simulated apart. The replica's frequency rises with code at every point where the search window can time it, with two exceptions. The first stands in signoff/pending (replica_top_codes). On a slow die with low passives at 85 C and 1.7 V the replica stops from code 17 upwards, one code above the first trial code, and the filter's edge peaks at code 18, so the cells run out of headroom there. The search lands on code 6 on that die and never tries a code above 16. At ss_cold codes 0 to 2, and on the slow, hot die with high passives codes 0 and 1, give fewer than nine edges in the 65 us window, because the replica runs below 140 kHz. This is the sweep's window, not the replica's, and the search tries code 0 only after every bit was cleared, which only a fast die does.
 
 ## Model cells biased at VCM
 
@@ -129,70 +134,100 @@ On ff_hot, with node 2's sense lines broken and nodes 1 and 3 closed, Tian's loo
 
 ## Schematic margin without wire loads
 
-The schematic core carries no wire loads since the core was drawn, and its MIM model has no bottom plate. With no wire loads at all, node 2's margin reads 61.9 deg on ff_hot at code 6 and 69.3 deg at tt at code 12, against 77.0 and 84.4 deg on the extracted core (the cm_schematic deck run with `benches/cm/core_wires.inc` left out). The extraction shows 240 to 335 fF of wiring and bottom plate on each node side. The bench's wire estimates keep the wiring and leave out the bottom plates (about 4.7 fF a unit, from a fit of each node's capacitance to ground against its count of bottom plates), and with them node 2 read 76.3 deg on ff_hot and 84.5 deg at tt on the first drawn core's estimates. The redrawn core carries about 70 fF more on each node side and 20 to 50 fF more on each sense line, and with its estimates (250, 205 and 200 fF on the nodes, 75, 75 and 50 fF on the sense lines) the worst node reads 82.4 deg on ff_hot at code 6 and 88.4 deg at tt at code 13 (`signoff sim signoff/natal_ladder.toml cm_schematic --corner ff_hot`, and tt).
+The schematic core carries no wire loads since the core was drawn, and its MIM model has no bottom plate. With no wire loads at all, node 2's margin reads 61.9 deg on ff_hot at code 6 and 69.3 deg at tt at code 12, against 77.0 and 84.4 deg on the extracted core (the cm_schematic deck run with `benches/cm/core_wires.inc` left out). The extraction shows 240 to 335 fF of wiring and bottom plate on each node side. The bench's wire estimates keep the wiring and leave out the bottom plates (about 4.7 fF a unit, from a fit of each node's capacitance to ground against its count of bottom plates), and with them node 2 read 76.3 deg on ff_hot and 84.5 deg at tt on the first drawn core's estimates. The redrawn core carries about 70 fF more on each node side and 20 to 50 fF more on each sense line, and with its estimates (250, 205 and 200 fF on the nodes, 75, 75 and 50 fF on the sense lines) the worst node reads 82.4 deg on ff_hot at code 6 and 88.4 deg at tt at code 13 (`signoff sim signoff/natal_ladder.toml cm_schematic --corner ff_hot`, and tt). The core redrawn for its ratios gives 265, 205 and 210 fF on the nodes and 100, 35 and 40 fF on the sense lines by the same rule, the sense lines following the floorplan, which now puts the two cells that sense node 2 in slots 1 and 3. With these estimates the worst node reads 80.5 deg on ff_hot at code 6 and 87.2 deg at tt at code 13 (`signoff sim signoff/natal_ladder.toml cm_schematic --corner tt,ff_hot --samples 0`).
 
 ## Drawn core in common centroid
 
-The first drawn core placed its eight cells unmirrored in netlist order, with every cell's P devices on the left, so a gradient along the row moved every cell's output the same way. layout/ladder_core.py now places the cells by a floorplan table of slots and orientations, and prints for every node the centroid of the device terminals on each side and how many of them lie left or right of their twins. A cell wired crosswise (XT1, XG21, XG32 and XT3 take a node's N side on INP) counts with the opposite sign, so the orientations follow from the wiring: XIN1, XG21, XG23 and XG32 are drawn as is, XIN2, XT1, XG12 and XT3 mirrored. The order below then puts every node's centroid within 0.5 um of the row's centre. An order of two mirrored halves such as XIN1 XT1 XG21 XG12 with XG32 XG23 XT3 XIN2 mirrored leaves node 1 driven by three cells one way round and one the other. An exhaustive search over the 40,320 orders with these orientations found no order of two mirrored halves that brings every node's centroid closer than 12 um to the centre.
+The first drawn core placed its eight cells unmirrored in netlist order, with every cell's P devices on the left, so a gradient along the row moved every cell's output the same way. layout/ladder_core.py places the cells by a floorplan table of slots and orientations. A cell wired crosswise (XT1, XG21, XG32 and XT3 take a node's N side on INP) counts with the opposite sign, so the orientations follow from the wiring: XIN1, XG21, XG23 and XG32 are drawn as is, XIN2, XT1, XG12 and XT3 mirrored. These flags alone put the P and N terminals of every node on one centroid, in any order of the slots. The script prints for every node the distance between the two centroids (0 for every node) and how many terminals lie left or right of their twins (3/3, 11/11, 7/7 and 7/7).
+
+The order of the slots sets the filter's ratios under a gradient. The script takes each cell's share of the passband gain, the notch and the edge from the ladder's nodal equations (layout/ladder_model.py, with the schematic's capacitor counts and the same g in every cell), puts each cell's g at the centroid of its input and degeneration gates, and prints the first-order error of the three figures for a linear gradient of g of 1%/mm in x and in y. The notch rests on the gyrator's forward cells alone (its square is g12 g23 over C2 and the bridge), and the passband gain on the input cells against the terminations and the gyrator's ratio.
+
+| Cell | XIN1, XIN2 | XT1, XT3 | XG12, XG23 | XG21, XG32 |
+|---|---|---|---|---|
+| d ln gain / d ln g | +0.5 | -0.5 | +0.5 | -0.5 |
+| d ln notch / d ln g | 0 | 0 | +0.5 | 0 |
+| d ln edge / d ln g | 0 | -0.028 | +0.298 | +0.230 |
+
+The first floorplan was chosen by node centroids, on which no ratio depends, and it put the gyrator's forward cells at one end of the row and its return cells at the other. Each gyrator cell now faces its partner across the centre (XG12 with XG23, XG21 with XG32), as do the input cells and the terminations, which cancels the first-order error of gain and notch. The input pair sits 8.8 um off the cell's centre line, so a mirrored cell puts its g 17.6 um from where an unmirrored one would, and that leaves the edge's error. The script ranks all 40,320 orders with these flags by their largest first-order error, and among equals by the error for a bow (g quadratic about the centre), and prints the best, which is the floorplan's order.
 
 | Slot | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| Cell | XG23 | XG12 | XIN1 | XT1 | XT3 | XIN2 | XG21 | XG32 |
-| Mirrored | no | yes | no | yes | yes | yes | no | no |
+| Cell | XG32 | XIN1 | XG12 | XT1 | XT3 | XG23 | XIN2 | XG21 |
+| Mirrored | no | no | yes | yes | yes | no | yes | no |
 
-| Node | Landed order, P-N centroid | This order, P-N centroid | This order, node centroid | Terminals left/right of their twins |
-|---|---|---|---|---|
-| IN | -5.11 um | 0 | 0 | 3/3 |
-| N1 | -2.92 um | 0 | -0.27 um | 11/11 |
-| N2 | -2.30 um | 0 | +0.42 um | 7/7 |
-| OUT | -0.11 um | 0 | 0 | 7/7 |
+| Order, gradient of g of 1%/mm in x | Passband gain | Notch | Edge |
+|---|---|---|---|
+| XG23 XG12 XIN1 XT1 XT3 XIN2 XG21 XG32 (first floorplan) | -0.352% | -0.176% | -0.029% |
+| XG12 XG32 XIN1 XT1 XT3 XIN2 XG23 XG21 | -0.059% | -0.029% | -0.009% |
+| This floorplan | 0.000% | 0.000% | -0.0045% |
 
-The landed order's figures come from the script's report run with the landed table (every cell unmirrored, in netlist order) and the new cell.
+Every cell's g sits at the same height, so a gradient in y moves every g alike and the script prints 0 for all three figures. The capacitors are arranged separately (section "P and N coupling of the extracted core"), and each of them has the array's centre as its centroid.
 
-## Input and degeneration pairs on equal diffusion
+The supplies run below the cells as 3 um tracks of metal 2 (0.125 ohm/sq in the kit) with a pin at each end. The script solves each rail with every cell's 4.6 uA (2.3 uA a side, tt) drawn at its trunks, and puts the worst cell 0.091 mV below the VDD pins, and the worst rise on VSS at 0.091 mV. Fed from the left pin alone the same rails would drop 0.36 mV, and by the same calculation the first redraw's 1 um tracks, fed from one end, put the cells 0.27 to 1.09 mV below VDD from slot 1 to slot 8. The level above must therefore connect both pins of each supply. The VSS figure leaves out the shields, which every cell's VSS trunks join in parallel.
 
-The M1P fingers sat on lone islands (sa = sb = 0.36 um) while the M1N fingers shared their drain (sa = 0.36 um, sb = 6.72 um), and M2P and M2N shared one island, each with 0.36 um on one side and 12.72 um on the other. A scratch ngspice deck with the kit's nfet_01v8 at 1.15 uA a finger (w=1.7, l=6, tt, 27 C) gives 1.713 mV of VGS between the two M1 arrangements at the same current. Every finger of M1 and M2 now has an island of its own with a 0.65 um dummy gate at each end, and the script prints sa = sb = 1.37 um for all six fingers, so the P and N devices see the same stress. In the same deck a finger at 1.37/1.37 um sits 1.21 mV below a lone one, the same for both sides. M1 stays ABBA in the order of its islands. M2 has one finger a side in the schematic, so it is drawn AB as two islands, and the mirrored cells pair every M2P with an M2N on the other side of the row. Drawing M2 ABBA within a cell would need two fingers or a series split in cells/gm_kj.spice, which would move the cell's current, its replica copies and every figure, and was not done. The input pair is now the top row, farthest from the load well, with the degeneration pair below it.
+## Every pair on equal diffusion
 
-Note that a dummy has its gate and both sides on the net beside it. Dummies with the gate on VSS and both sides on one net were tried first, and LVS counted 22 more nfet_01v8 in the layout than in the schematic (parallel devices merged), because it drops only a fully shorted device. The first dummies were 0.5 um long, which put the gate's metal 1 stub 0.10 um from the diffusion's (met1.2 and m1.2 in both DRC decks), so they are 0.65 um long.
+Every finger of gm_kj has an island of its own with a 0.65 um dummy gate at each end, and the script prints sa = sb = 1.37 um for all ten devices, so the P and N devices see the same stress and every device sits in one context. The first redraw had dummies on M1 and M2 only. There M3, M4 and M5 each shared one island between P and N with no dummies, 0.36 um of diffusion on one side of the gate and 6.72 um (3.72 um for M5) on the other, while the replica and trim_dac's BP diode, BN stack and VCM stack are schematic devices with no stress at all. Magic's extraction carries no sa/sb, so no extracted run shows either context. The table gives the kit's current change at each device's drawn diffusion against the same device without sa and sb (which the kit's model treats as sa = sb = 3 um). It comes from a scratch ngspice deck with the kit's nfet_01v8 and pfet_01v8 at tt and 27 C, each device held at the terminal voltages of the gm_kj block testbench's operating point (2.3 uA a side, inputs and outputs at 1.15 V), with M2 at 5 mV across it since it carries no DC current.
+
+| Device | W/L (um) | Current | First redraw: sa / sb (um) | Current change | Now: sa / sb (um) | Current change |
+|---|---|---|---|---|---|---|
+| XM1P, XM1N (each finger) | 1.7/6 | 1.14 uA | 1.37 / 1.37 | -1.13% | 1.37 / 1.37 | -1.13% |
+| XM2P, XM2N | 1.45/12 | 25 nA at 5 mV | 1.37 / 1.37 | -0.26% | 1.37 / 1.37 | -0.26% |
+| XM3P, XM3N | 5/6 | 2.28 uA | 0.36 / 6.72 | -0.79% | 1.37 / 1.37 | -1.46% |
+| XM5P, XM5N | 1/3 | 2.28 uA | 0.36 / 3.72 | -0.44% | 1.37 / 1.37 | -0.39% |
+| XM4P, XM4N | 32/6 | 2.27 uA | 0.36 / 6.72 | +3.07% | 1.37 / 1.37 | +5.74% |
+
+Every device's copies outside the core are still schematic devices, so on silicon, at the same terminal voltages, the loads would carry 5.7% more and the tails 1.5% less than their copies in the replica and trim_dac. When the replica and trim_dac are drawn, their BP diode, loads, BN stack and tails must sit in this context (one finger to an island, 0.65 um dummies on the island, 1.37 um on each side of the gate) so that the copies track again.
+
+M1 stays ABBA in the order of its islands, with the B islands turned so that only twins or one net face each other across a gap (OUTN beside OUTP, SN beside SN). In the first redraw OUTN faced SN across two gaps in every cell. M2 has one finger a side in the schematic, so it is drawn AB as two islands, and the mirrored cells pair every M2P with an M2N on the other side of the row. The input pair is the top row, farthest from the load well, with the degeneration pair below it.
+
+A dummy has its gate and both sides on the net beside it, because LVS drops only a fully shorted device. Dummies with the gate on VSS and both sides on one net were tried first on M1 and M2, and LVS counted 22 more nfet_01v8 in the layout than in the schematic (parallel devices merged). The first dummies were 0.5 um long, which put the gate's metal 1 stub 0.10 um from the diffusion's (met1.2 and m1.2 in both DRC decks), so they are 0.65 um long. The dummy beside each load's drain has its gate on the output for the same reason, and adds about 42 fF of gate capacitance (w=32, l=0.65, off, at 1.0 V) to each output of every cell. The extracted core carries it as a device and the schematic's replica does not, so it costs 1.7% of the edge at a fixed code and moves the ratio of edge to replica frequency, which the controller's target absorbs (section "Replica wire loads and target after the redraw").
 
 ## P and N coupling of the extracted core
 
 `make coupling` extracts the core and runs tools/coupling.py, which prints for every node the capacitance of its P and N sides to each other net, the N side's partner being the P side's partner's twin, and the largest difference as a share of the node's wiring. natal_ladder joins each sense pair to its node, so a node is counted with its sense nets. The first drawn core coupled the sense line S1N to BN by 26.5 fF, because SENSEN ran beside BN in every cell's trunk order, and N1N to N2P by 20.3 fF, because the two were neighbours in every channel of the capacitor array.
 
-Every channel, in the cells, under them and in the array, now keeps each P net beside its twin and every pair between VSS shields, BN sits with the other bias lines between shields, and every track of a cell's row runs the row's full width, so a net on the outer fingers of ABBA has no longer track than its twin. The capacitor array now spans the row of cells as two rows of 33 units in a ring of dummies, so the empty corner below the cells is gone (472 x 179 um against 350 x 217 um).
+Every channel, in the cells, under them and in the array, keeps each P net beside its twin and every pair between VSS shields, BN sits with the other bias lines between shields, and every track of a cell's row runs the row's full width, so a net on the outer fingers of ABBA has no longer track than its twin. The capacitor array spans the row of cells as two rows of 33 units in a ring of dummies.
 
-| Node | Landed: wiring P / N (fF) | Landed: worst pair, P-N | Landed: share | Redrawn: wiring P / N (fF) | Redrawn: worst pair, P-N | Redrawn: share |
+The first redraw left the array's vertical trunks in the channels' order without shields, so N1N ran beside N2P and N2N beside OUTP for about 68 um, and N2N coupled to OUTP by 9.35 fF against 5.71 fF from N2P to OUTN. A VSS trunk now stands between every pair of trunks. Four smaller effects then remained, each of which gave one side more coupling than its twin:
+
+- The two stubs, tracks and trunks of a pair ended at their own tracks or trunks, so the end of the N side's faced the next shield and the end of the P side's faced its twin. Both now end at the farther of the pair's tracks or trunks, and the cell alone reads within 0.03 fF on every port.
+- The cells' VSS trunks stopped at the VSS supply, so under the cells one pair's trunks ran unshielded beside the next pair's (N2N beside S3P in XG23) down to their tracks, and a sense trunk ran one track further than its twin. The VSS trunks now run through the channel to the last shield, and both trunks of a pair run down to the lower of their tracks.
+- Each bridge branch had neighbours of its own in the array, XCBP beside five L2 units and XCBN beside none, which coupled OUTP to node 2 by 3 fF more than OUTN. The two units of every point-symmetric pair are now P/N twins (C1A with C1B, XCBP with XCBN), so that the twin of every unit sees the twins of its neighbours. The pairs are turned, and the bridge's columns mirrored about the centre, so that every capacitor and each bridge branch alone keeps the array's centre as its centroid (the script prints all five).
+- In every cell OUTN faced SN across two gaps of the M1 islands (section "Every pair on equal diffusion").
+
+| Node | First redraw: wiring P / N (fF) | First redraw: worst pair, P-N | Share | Now: wiring P / N (fF) | Now: worst pair, P-N | Share |
 |---|---|---|---|---|---|---|
-| IN | 47.4 / 49.0 | nets inside XIN1 and XIN2, -5.05 fF | 10.48% | 98.1 / 99.3 | VSS, -0.92 fF | 0.93% |
-| N1 | 411.5 / 404.9 | BN, -26.80 fF | 6.56% | 528.1 / 535.4 | N2N / N2P, -2.04 fF | 0.38% |
-| N2 | 283.6 / 284.1 | VSS, -24.90 fF | 8.77% | 406.4 / 410.7 | OUTN / OUTP, -3.64 fF | 0.89% |
-| OUT | 328.8 / 335.2 | VSS, -17.63 fF | 5.31% | 447.4 / 447.9 | N2N / N2P, +3.64 fF | 0.81% |
+| IN | 98.1 / 99.3 | VSS, -0.92 fF | 0.93% | 119.2 / 119.2 | unnamed, -0.16 fF | 0.13% |
+| N1 | 528.1 / 535.4 | N2N / N2P, -2.04 fF | 0.38% | 568.3 / 567.8 | VSS, +0.35 fF | 0.06% |
+| N2 | 406.4 / 410.7 | OUTN / OUTP, -3.64 fF | 0.89% | 416.6 / 416.8 | VSS, -0.22 fF | 0.05% |
+| OUT | 447.4 / 447.9 | N2N / N2P, +3.64 fF | 0.81% | 467.0 / 467.8 | VSS, -0.78 fF | 0.17% |
 
-Both come from `make coupling` on the landed and on the redrawn layout. The shields, the full-width tracks and the longer row add 29% to 44% to each node's wiring.
+Both come from `make coupling` on the first redraw and on this layout. The added shields and the longer stub, track and trunk ends add 10 to 40 fF to each node side, and 20 fF to the input.
 
 ## Replica wire loads and target after the redraw
 
-The replica's wire loads stand for the core's node wiring, and they were taken again by the rule that gave the first ones: the extracted core's node 2 (14 units) to VSS, VDD, BN and BP on each side and across, scaled to the replica's 12 units. The landed core gives 117 and 87 fF by this rule, which were set as 120 and 90 fF. The redrawn core gives 205.8 and 118.6 fF, set as 205 and 120 fF.
+The replica's wire loads stand for the core's node wiring, and they are taken again after every redraw by the rule that gave the first ones: the extracted core's node 2 with its sense nets (14 units) to VSS, VDD, BN and BP on each side and across, scaled to the replica's 12 units, and rounded to 5 fF. The landed core gave 117 and 87 fF by this rule (set as 120 and 90 fF), the first redraw 205.8 and 118.6 fF (205 and 120 fF), and the core redrawn for its ratios gives 208.9 and 125.9 fF, set as 210 and 125 fF. The dummies on the loads' drain side are devices in the extraction, not capacitors, so the rule leaves them out, and they show in the ratio of edge to replica frequency below.
 
-The code sweep at tt on the redrawn core (ladder_core extracted, replica schematic) then gives these codes near the search's result. It was run as `make code-sweep CODE_SWEEP_POINTS=tt SWEEP_JOBS=2` runs it, with `tools/code_sweep.py run --jobs 2 --points tt --csv build/code_sweep/tt.csv`, so that doc/code_sweep.csv keeps the sweep of all five points.
+The code sweep at tt (ladder_core extracted, replica schematic with the new loads) gives these codes near the search's result. It was run as `tools/code_sweep.py run --jobs 3 --points tt` with its CSV in a scratch folder, so that doc/code_sweep.csv keeps the sweep of all five points.
 
 | Code | Replica (kHz) | Count | Edge (kHz) | Edge / replica |
 |---|---|---|---|---|
-| 12 | 251.53 | 508 | 243.44 | 0.9678 |
-| 13 | 258.33 | 495 | 250.25 | 0.9687 |
-| 14 | 264.92 | 483 | 256.58 | 0.9685 |
+| 12 | 256.43 | 499 | 244.04 | 0.9517 |
+| 13 | 263.32 | 486 | 250.90 | 0.9528 |
+| 14 | 270.01 | 474 | 257.12 | 0.9523 |
 
-The count at a 250 kHz edge is 512 times the ratio, 495.97 at code 13, and the controller counts whole clock periods, so the target is 495 (the landed core's ratio of 0.9663 gave 494 by the same rule). Only tt was swept again at this step. The crossings and the code sweep at all five points were run again after the reference resistor was shortened (section "Crossings and code sweep of this revision").
+The count at a 250 kHz edge is 512 times the ratio, 487.85 at code 13, and the controller counts whole clock periods, so the target is 487 (495 on the first redraw, whose ratio at its searched code was 0.9687). The ratio fell by 1.6%, mostly from the loads' drain-side dummies (section "Every pair on equal diffusion").
 
-`signoff run signoff/ladder_core.toml -j 2` ends SIGNOFF PASS on the redrawn core, with DRC clean in KLayout and Magic, LVS matched, and the plate-order fault caught by LVS. Its trim bench (ladder_core extracted, code searched at each corner) gives these figures.
+`signoff run signoff/ladder_core.toml -j 2` ends SIGNOFF PASS on this core with the new loads and target, with DRC clean in KLayout and Magic, LVS matched, and the plate-order fault caught by LVS. `signoff sim signoff/natal_ladder.toml trim --corner tt,ss_cold,ff_hot --samples 0 -j 3` (ladder_core extracted, every other block the schematic) gives these figures, and every row that it prints is met but the stretch row edge_untrimmed, which the other corners already missed.
 
-| Corner | Code | Edge (kHz) | Untrimmed edge (kHz) | Common-mode margin (deg) | Noise (uVrms) | THD at 450 mVpp (dBc) |
-|---|---|---|---|---|---|---|
-| tt | 13 | 250.25 | 236.51 | 86.4 | 139.50 | -47.95 |
-| ss_cold | 21 | 250.45 | 195.37 | 87.6 | 125.32 | -45.16 |
-| ff_hot | 6 | 249.01 | 291.67 | 79.9 | 157.07 | -49.25 |
+| Corner | Code | Edge (kHz) | Untrimmed edge (kHz) | Common-mode margin (deg) | Noise (uVrms) | THD at 300 mVpp (dBc) | THD at 450 mVpp (dBc) | Power (uW) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 13 | 250.90 | 237.20 | 88.6 | 139.0 | -59.1 | -48.2 | 84.7 |
+| ss_cold | 21 | 251.02 | 196.19 | 89.8 | 124.9 | -56.3 | -45.3 | 80.2 |
+| ff_hot | 6 | 249.64 | 291.95 | 85.9 | 156.5 | -55.8 | -49.9 | 87.3 |
 
-`signoff sim signoff/natal_ladder.toml trim --corner tt --samples 0 --out build/trim_tt` (ladder_core extracted, every other block the schematic) searches code 13 and gives an edge of 250.25 kHz, a common-mode margin of 86.4 deg, 139.5 uVrms of noise, -58.78 dBc of THD at 300 mVpp and 80.7 uW. Every gating row that it runs at tt is met.
+The core runs 2% slower at a fixed code than the first redraw. The untrimmed edge at tt falls from 241.92 to 237.20 kHz, just below the window of the stretch row edge_untrimmed (237.5 to 262.5 kHz), which the other corners already missed. At 85 C on a slow die at 1.7 V the search lands on code 29, the last code that code_slow_hot accepts, where the first redraw needed 27. Without the loads' drain-side dummies the untrimmed edge at tt reads 241.31 kHz (the same bench on a copy of the layout with those dummies left out), so the dummies cost 1.7% of the edge and nearly all of the code range's top margin. Each adds about 42 fF of gate to an output, because a dummy beside the drain must have its gate on the drain's net for LVS to drop it.
 
 ## Untrimmed edge below its window at tt
 
@@ -399,3 +434,7 @@ The ctrl bench held each search to its own copy of the controller's count rule, 
 The model now takes a new code at once for the rest of the period in which it comes, and its first whole period keeps 3.58% of the step where the current fell and 0.52% where it rose, the largest of each kind. Later periods keep none. The small shares of the opposite sign in the second periods, under 0.05% of a period, are a slow drift that the model leaves out. The datasheet states the count rule (Production trim, Count rule), and a test holds the bench's skip, count, settle and time-out values to that table. The bench now also judges every search on the replica's settled counts, the die's steady periods at each trial code. A count lies within one clock period of the settled count once the replica has settled, so each bit that the trials on TRIM show must agree with its settled count wherever that count lies at least one above the target or at or below it, and the final code must be one that the controller's rule can reach on the settled counts. Twenty-four dies at tt place trial code 8, which follows the fall from code 16, 1.02 counts above the target, and move the replica's start by a twenty-fourth of a clock period from one die to the next, so that the count's quantisation covers a whole clock period.
 
 With tests/bugs/ctrl_skip_no_edges.patch (SKIP_EDGES 0) the first whole period after the fall is counted. Eight of the 24 dies clear the bit of code 8 against a settled count of 496.02 (seven with the target at 487), and every one of them still ends on code 8, because the last step picks the nearer of code and code + 1 on counts that are each within a clock period. With the measured tail no case shows such a controller ending off the best code. Its counts move by half a clock period at most. One skipped edge would already leave the tail out at tt, so the second is a period of margin. The copied rule still catches both slips in every search (`make ctrl-bench`: 275 of its 291 cases fail with SKIP_EDGES 0, and with the product none fails, with no bit against its settled count and no final code off them). The 24 added searches add under a second to the bench.
+
+## Core's ratios open to a gradient, a supply fed from one end, and stress on the tails and loads
+
+A review of the first redraw found four faults that no row of either configuration sees. The floorplan had been chosen by node centroids, on which no ratio depends, and it put the gyrator's forward cells at one end of the row and its return cells at the other, so a gradient of g of 1%/mm moved the passband gain by -0.35% and the notch by -0.18%. The supplies were single 1 um tracks fed from one end, with the far cell 1.09 mV below VDD at tt. M3, M4 and M5 shared diffusion without dummies, which the kit's stress model moves by -0.8% to +3.1% against their unstressed copies in the replica and trim_dac, and no extracted run can show it. The array's vertical trunks stood in order without shields, so N2N coupled to OUTP by 9.35 fF against 5.71 fF from N2P to OUTN. The repairs are given in sections "Drawn core in common centroid", "Every pair on equal diffusion" and "P and N coupling of the extracted core". The replica's loads, the schematic core's wire estimates, the target, the crossings and the code sweep were taken again on the repaired core (sections "Replica wire loads and target after the redraw", "Schematic margin without wire loads" and "Crossings and code sweep of this revision").
