@@ -407,7 +407,7 @@ The left column is the previous `make model-params` and the right one two runs o
 
 ## Frozen edge not compared with transistors
 
-The trim yield gives each die's edge in the field from the model at the die's frozen code, with parameter files at -20 and 85 C that held the block runs alone. Nothing compared the model's edge there with the transistors', and the field was taken at 1.8 V only. The model bench has two modes for this. With `--frozen` (bench model_frozen, row model_frozen_edge, at most 3% as model_edge) it runs the block runs at the row's corner, the transistors' search at 27 C on the replica alone as the frozen bench does, the whole ladder's AC at the row's temperature at the searched code, and the model at the same code. With `--field` it also runs the AC at four codes either side, which cover the codes of the trim yield's dies, and `make model-params` runs it at every field point: -20 and 85 C at 1.7, 1.8 and 1.9 V. The points at 1.7 and 1.9 V are also crossings, whose parameter files from the full model bench hold the ladder's parameters as well, so only their figures are added. The trim yield now takes each die's highest edge at -20 C and lowest at 85 C over the three supplies.
+The trim yield gives each die's edge in the field from the model at the die's frozen code, with parameter files at -20 and 85 C that held the block runs alone. Nothing compared the model's edge there with the transistors', and the field was taken at 1.8 V only. The model bench has two modes for this. With `--frozen` (bench model_frozen, row model_frozen_edge, at most 3% as model_edge) it runs the block runs at the row's corner, the transistors' search at 27 C on the replica alone as the frozen bench does, the whole ladder's AC at the row's temperature at the searched code, and the model at the same code. With `--field` it also runs the AC at four codes either side, which cover the codes of the trim yield's dies, and `make model-params` runs it at every field point: -20 and 85 C at 1.7, 1.8 and 1.9 V. The points at 1.7 and 1.9 V are also crossings, whose parameter files from the full model bench hold the ladder's parameters as well, so only their figures are added. The trim yield now takes each die's highest edge at -20 C and lowest at 85 C over the three supplies. With the regenerated parameters, 2000 dies all pass the test limits (codes 3 to 27, edge after trim 246.7 to 261.8 kHz), and with the code frozen the edge spans 255.3 to 271.7 kHz at -20 C and 230.1 to 250.3 kHz at 85 C over the three supplies, inside the stretch window of 225 to 275 kHz for every die (`make trim-yield` with the mismatch sigmas of the clean-clone CI run of revision 69a2730, model, `doc/trim_yield.csv`). The plot step was run with the project's Python environment, since the plain python3 here has no matplotlib.
 
 | Corner | Frozen code | Transistors, kHz | Model, kHz | Error |
 |---|---|---|---|---|
