@@ -722,3 +722,46 @@ def test_settling_shares_command_on_a_garbled_table(tmp_path):
     table.write_text("time supply tune trim0\n0 1.8 0 0\n1e-9 1.8 x 0\n")
     assert model_fit.main([str(table)]) == 1
     assert model_fit.main([str(tmp_path / "absent.dat")]) == 1
+
+
+# Dummies of the drawn core
+DUMMY_CORE = """.subckt ladder_core VDD VSS INP INN OUTP OUTN
+X1 OUTP OUTP OUTP VSS sky130_fd_pr__nfet_01v8 ad=0.6 pd=4.1 as=0 ps=0 w=1.7 l=0.65
+X2 N1N N1N N1N VDD sky130_fd_pr__pfet_01v8 ad=9 pd=64 as=9 ps=64 w=32 l=0.65
+X3 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 ad=0.3 pd=2 as=0.3 ps=2 w=1 l=0.65
+X4 xg12_sn xg12_sn xg12_sn VSS sky130_fd_pr__nfet_01v8 ad=0.3 pd=2 as=0.3 ps=2 w=1.7 l=0.65
+X5 OUTP N1P OUTN VSS sky130_fd_pr__nfet_01v8 ad=0.3 pd=2 as=0.3 ps=2 w=1.7 l=6
+X6 N1P N1N sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+.ends ladder_core
+"""
+
+
+def test_dummies_on_node_nets_are_found_alone():
+    found = model_fit.dummy_devices(DUMMY_CORE)
+    print(found)
+    assert [(net, bulk) for net, bulk, _ in found] == [("OUTP", "VSS"), ("N1N", "VDD")]
+    assert found[1][2].startswith("sky130_fd_pr__pfet_01v8 ")
+
+
+def test_dummy_capacitance_goes_to_its_node():
+    # 100 fF from OUTP to ground adds C/4 to node 3's differential capacitance
+    lines = "dummy net OUTP cap_f 100e-15\ndummy net N1N cap_f 40e-15\n"
+    values = model_fit.dummy_capacitance(lines, {"OUTP", "N1N"})
+    assert values == {"OUTP": pytest.approx(100e-15), "N1N": pytest.approx(40e-15)}
+    wire = {}
+    for net, value in values.items():
+        model_fit._stamp(wire, net, "VSS", value)
+    assert wire[(3, 3)] == pytest.approx(25e-15)
+    assert wire[(1, 1)] == pytest.approx(10e-15)
+
+
+@pytest.mark.parametrize("lines, message", [
+    ("dummy net OUTP cap_f 100e-15\n", "not"),
+    ("dummy net OUTP cap_f 1e-13\ndummy net OUTP cap_f 1e-13\ndummy net N1N cap_f 1e-13\n", "twice"),
+    ("dummy net OUTP cap_f -1e-13\ndummy net N1N cap_f 1e-13\n", "positive"),
+    ("dummy net OUTP cap_f lots\ndummy net N1N cap_f 1e-13\n", "not"),
+    ("", "not"),
+])
+def test_missing_or_garbled_dummy_run_fails(lines, message):
+    with pytest.raises(model_fit.FitError, match=message):
+        model_fit.dummy_capacitance(lines, {"OUTP", "N1N"})

@@ -252,11 +252,41 @@ def write_fit(folder, params, name, keys=model_fit.KEYS):
     return path
 
 
+def dummy_deck(env, netlist_text):
+    """The core's dummies on the node nets, each net's set driven from the nodes' common mode."""
+    devices = model_fit.dummy_devices(netlist_text)
+    nets = sorted({net for net, _, _ in devices})
+    bulks = {"VSS": "0", "VDD": "VDD"}
+    lines = [f"VDUM_{net} DUM_{net} NODE dc 0 ac 1" for net in nets]
+    for number, (net, bulk, device) in enumerate(devices):
+        if bulk not in bulks:
+            raise BenchError(f"a dummy on {net} has its bulk on {bulk}, not a supply")
+        lines.append(f"XDUM{number} DUM_{net} DUM_{net} DUM_{net} {bulks[bulk]} {device}")
+    lines += [".control", f"ac lin 1 {model_fit.CHARACTERISATION_HZ:g} {model_fit.CHARACTERISATION_HZ:g}"]
+    for net in nets:
+        lines += [f"let cap = imag(-i(vdum_{net.lower()}))/(2*pi*{model_fit.CHARACTERISATION_HZ:g})",
+                  f'echo "dummy net {net} cap_f $&cap"']
+    lines += [".endc"]
+    return "\n".join(lines) + "\n", nets
+
+
+def core_dummies(folder, env):
+    """The dummy run's text, or none where the core holds no dummies."""
+    netlist_text = Path(env["SIGNOFF_NETLIST"]).read_text()
+    text, nets = dummy_deck(env, netlist_text)
+    if not nets:
+        return ""
+    inc = folder / "core_dummies.inc"
+    inc.write_text(text)
+    return run_ngspice(folder, "core_dummies", deck("natal_ladder model: the core's dummies", env,
+                                                    "benches/model/bias_blocks.inc", inc))
+
+
 def field_params(folder, mirror_text, cells_text, env):
     """Parameters without the replica, whose TUNE stays low in the field."""
     params, (mirror_error, mirror_code) = model_fit.fit(
         mirror_text, cells_text, Path(env["SIGNOFF_NETLIST"]).read_text(),
-        (ROOT / "cells/replica_osc.spice").read_text())
+        (ROOT / "cells/replica_osc.spice").read_text(), core_dummies(folder, env))
     params_path = write_fit(folder, params, "model_params.txt", model_fit.FIELD_KEYS)
     print(f"model: field parameters in {params_path}")
     return params_path, mirror_error
@@ -342,7 +372,7 @@ def main(argv=None):
     # Fit, with the search's trial codes held out of the replica factor
     params, (mirror_error, mirror_code) = model_fit.fit(
         mirror_text, cells_text, Path(env["SIGNOFF_NETLIST"]).read_text(),
-        (ROOT / "cells/replica_osc.spice").read_text())
+        (ROOT / "cells/replica_osc.spice").read_text(), core_dummies(folder, env))
     params |= fitted_replica(folder, params, runs, set(counts))
     params_path = write_fit(folder, params, "model_params.txt")
     print(f"model: parameters in {params_path}")

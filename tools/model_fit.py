@@ -50,6 +50,7 @@ MIRROR = re.compile(r"^mirror code (\d+) cell_a (\S+)\s*$", re.MULTILINE)
 CELL = re.compile(r"^cell code (\d+) current_a (\S+) gm_re (\S+) gm_im (\S+) yin_re (\S+) yin_im (\S+) "
                   r"yout_re (\S+) yout_im (\S+) unit_im (\S+)\s*$", re.MULTILINE)
 VCM = re.compile(r"^vcm_v = (\S+)\s*$", re.MULTILINE)
+DUMMY = re.compile(r"^dummy net (\S+) cap_f (\S+)\s*$", re.MULTILINE)
 
 KEYS = ("gm_delay_s", "unit_cap_f", "vcm_v", "replica_factor", "replica_last_code", "replica_start_periods",
         "replica_units_out", "replica_units_q", "replica_wire_out_f", "replica_wire_q_f",
@@ -206,6 +207,35 @@ def core_capacitance(netlist_text, load_per_side_f=LOAD_PER_SIDE_F):
     _stamp(wire, "OUTP", "VSS", load_per_side_f)
     _stamp(wire, "OUTN", "VSS", load_per_side_f)
     return mim, wire
+
+
+def dummy_devices(netlist_text):
+    """The core's MOS devices with drain, gate and source on one node net, as the layout
+    draws its dummies, each as (net, bulk, model and parameters)."""
+    found = []
+    for line in core_subcircuit(netlist_text):
+        if not line or line.startswith("*"):
+            continue
+        fields = line.split()
+        if (re.search(r"sky130_fd_pr__[np]fet_01v8\b", line) and len(fields) >= 6
+                and fields[1] == fields[2] == fields[3] and NODE_NETS.get(fields[1], (0, 0))[0] != 0):
+            found.append((fields[1], fields[4], " ".join(fields[5:])))
+    return found
+
+
+def dummy_capacitance(text, nets):
+    """Each node net's capacitance in its dummies, from the dummy run's lines."""
+    values = {}
+    for net, value in DUMMY.findall(text):
+        if net in values:
+            raise FitError(f"dummy run: net {net} printed twice")
+        values[net] = _number(value, f"dummy run, net {net}")
+    if set(values) != set(nets):
+        raise FitError(f"dummy run gave nets {sorted(values)}, not {sorted(nets)}")
+    for net, value in values.items():
+        if value <= 0:
+            raise FitError(f"dummy run: net {net} has no positive capacitance")
+    return values
 
 
 def _mim_units(line):
@@ -388,9 +418,11 @@ def cell_table(cells):
     return rows
 
 
-def fit(mirror_text, cells_text, netlist_text, replica_text):
+def fit(mirror_text, cells_text, netlist_text, replica_text, dummy_text=""):
     """Every model parameter but the replica's factor, last code and start, which need
-    the replica sweep, and the mirror law's worst departure in percent with its code."""
+    the replica sweep, and the mirror law's worst departure in percent with its code.
+    The layout's dummies on the node nets count as wiring to ground, at the capacitance
+    that the dummy run gives them; a core with dummies and no dummy run fails."""
     mirror = parse_mirror(mirror_text)
     cells = parse_cells(cells_text)
     omega = 2 * math.pi * CHARACTERISATION_HZ
@@ -402,6 +434,9 @@ def fit(mirror_text, cells_text, netlist_text, replica_text):
         raise FitError("the MIM unit's capacitance is not positive")
 
     mim, wire = core_capacitance(netlist_text)
+    dummies = dummy_devices(netlist_text)
+    for net, value in dummy_capacitance(dummy_text, {net for net, _, _ in dummies}).items():
+        _stamp(wire, net, "VSS", value)
     params = {
         "gm_delay_s": delay,
         "unit_cap_f": unit_cap,

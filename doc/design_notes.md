@@ -438,3 +438,7 @@ With tests/bugs/ctrl_skip_no_edges.patch (SKIP_EDGES 0) the first whole period a
 ## Core's ratios open to a gradient, a supply fed from one end, and stress on the tails and loads
 
 A review of the first redraw found four faults that no row of either configuration sees. The floorplan had been chosen by node centroids, on which no ratio depends, and it put the gyrator's forward cells at one end of the row and its return cells at the other, so a gradient of g of 1%/mm moved the passband gain by -0.35% and the notch by -0.18%. The supplies were single 1 um tracks fed from one end, with the far cell 1.09 mV below VDD at tt. M3, M4 and M5 shared diffusion without dummies, which the kit's stress model moves by -0.8% to +3.1% against their unstressed copies in the replica and trim_dac, and no extracted run can show it. The array's vertical trunks stood in order without shields, so N2N coupled to OUTP by 9.35 fF against 5.71 fF from N2P to OUTN. The repairs are given in sections "Drawn core in common centroid", "Every pair on equal diffusion" and "P and N coupling of the extracted core". The replica's loads, the schematic core's wire estimates, the target, the crossings and the code sweep were taken again on the repaired core (sections "Replica wire loads and target after the redraw", "Schematic margin without wire loads" and "Crossings and code sweep of this revision").
+
+## Model blind to the redrawn core's dummies
+
+The core redrawn for its ratios gives every pair dummy-ended diffusion, and LVS drops a dummy only with its gate and both sides on the net beside it, so the loads' and the input fingers' dummies hang on the node nets. The extraction lists them as MOS devices, and the model counted only the MIM units and the plain capacitors of the extracted core. Its edge then read 2.20 to 3.04% above the transistors' at the trim points of tt (the model bench in `make model-params` on the redrawn core), over the 3% of model_edge at tt with low passives. The model bench now runs the core's dummies on the node nets in a deck of their own, each net's set driven from the nodes' common mode, and the fit adds each net's capacitance to ground as wiring (tools/model_fit.py, `dummy_devices` and `dummy_capacitance`). At tt the dummies give 303 fF on each side of node 1 and 150 fF on each side of nodes 2 and 3, and the model's worst edge error is 0.66% at tt and 0.78% at ff_hot (`signoff sim signoff/natal_ladder.toml model --corner tt,ff_hot --samples 0`, ladder_core extracted).
