@@ -296,3 +296,73 @@ These cases came from a review of the landed design that read the cells, benches
      - CI stops at its first step on a fresh machine.
      - .ci/run makes a virtual environment of its own, installs the packages there and puts it first on PATH.
      - .ci/run, run with PATH limited to /usr/local/bin, /usr/bin and /bin and an empty HOME through its installation and tool check.
+
+Second review of the landed repairs
+-----------------------------------
+
+These cases came from a second review of the landed repairs, which read the cells, benches, drawn core, model and logic and made short runs of its own. Every locked row was met; none of these cases was caught by a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - XDETP in trim_dac (pfet_01v8 w=0.42 l=20) lies in a model bin that is invalid at ss: with ngspice's model checks on, the operating point stops on a negative Pclm at -20, 27 and 85 C, while sign-off runs with the checks off.
+     - Every ss figure involving trim_dac rests on a device with a negative Pclm.
+     - The start-up that held XDETP was replaced (S2), and no cell device lies in an invalid bin.
+     - ``tests/test_device_bins.py``: every device size of every cell through ngspice with the checks on at tt, ss, ff, sf and fs and at -20, 27 and 85 C, failing on any fatal check.
+   * - S2
+     - The start-up bench judged each line against its own final average, so a line held by a start-up that never let go passed. Its new codes 0, 11 and 31 also showed code 0 settling in 8.34 us on a fast, cold die with high passives, over the project's 8 us.
+     - A stuck bias line passes sign-off; startup_margin missed at code 0.
+     - trim_dac's start-up stops BP's pull-down at a load copy against a sink from IREF and charges BN and VCM through followers until a BN replica overtakes a second load copy (design notes, section "Bias lines' start-up stopped at BP's settled value"). The bench solves each code's operating point after its ramp and writes the start-up devices' currents and the nodes' common mode at the end.
+     - Rows startup_margin (5.95 us at most at the sign-off corners, 6.20 us over the 60 crossings), startup_settled_op, startup_off and startup_node_cm; the planted fault trim_dac_pull_down_held_on (the pull-down's gate on VDD) fails startup_off; ``tests/test_settle.py``.
+   * - S3
+     - Stale reasons in trim_dac's detector, ladder_core's wiring share, cgm_ref's branch current and overdrive, and the design notes' hold slack.
+     - Misleading sizing notes.
+     - trim_dac's start-up comments give the redrawn start-up's measured stops and currents, ladder_core gives 11 to 13% of wiring and 5.07 uA/V at code 12, cgm_ref gives 0.76 uA a branch and 0.24 V of overdrive from its tt operating point, and the design notes give each run's hold slack.
+     - Reading of the cells and notes.
+   * - S4
+     - The core's slot order put the gyrator's forward cells at one end and its return cells at the other, so a linear gradient of g moved the passband gain by -6e and the notch by -3e, and the supplies were one 1 um track fed from one end.
+     - Ratios open to a gradient; 1.09 mV of supply drop across the row.
+     - The slots are the order of least first-order error among the 40,320 with the same mirror flags, which the layout script prints from the ladder's nodal equations (0 for gain and notch and -0.0045% for the edge at 1%/mm in x). The rails are 3 um wide with a pin at each end, 0.091 mV of drop at tt.
+     - The layout script's report and ``tests/test_layout.py``; ladder_core's sign-off.
+   * - S5
+     - M3, M4 and M5 shared one diffusion without dummies, so the kit's stress model moved the drawn devices against their schematic copies in the replica and trim_dac, and no extracted run sees stress.
+     - Core and replica apart by a stress no run shows.
+     - Every pair has one finger an island between dummies, with sa = sb = 1.37 um printed for every device. The design notes table every device's current change for its diffusion, for the replica and the mirror to copy when they are drawn.
+     - The layout script's report and ``tests/test_layout.py``.
+   * - S6
+     - The capacitor array's trunks ran unshielded beside other nodes' twins, and inside each cell OUTN faced SN across the M1 islands' gaps.
+     - Largest P/N imbalance in the core.
+     - The trunks run between VSS shields, the islands face a net's twin or itself, and the pairs' stubs, tracks and trunks end level. The worst P/N difference is 0.17% of a node's wiring.
+     - ``make coupling``; ``tests/test_coupling.py``.
+   * - S7
+     - Row model_replica compared the model's replica at the searched code, inside the set of codes over which its factor was fitted.
+     - The row reads back its own fit.
+     - The model bench runs the transistors' search first and fits the replica factor over the running codes without the search's trial codes, so the row compares the searched code against a fit that never saw it. A factor fitted at other points would need to follow process and temperature, which the model's factor (0.973 to 0.989 over the points) does not.
+     - Row model_replica; ``make model-params``; ``tests/test_model.py`` (``test_fitted_codes_hold_out_the_compared_ones``, ``test_held_out_factor_sees_an_error_at_the_trial_codes``).
+   * - S8
+     - The model's edges with the code frozen, on which the trim yield's field edges rest, were never compared with transistors, and the field at 1.7 and 1.9 V was never applied.
+     - The field figures rest on an unchecked model.
+     - The bench model_frozen searches at 27 C and compares the model's edge at the frozen code with the transistors' at the corner's temperature and supply, and the field points now cover 1.7, 1.8 and 1.9 V.
+     - Row model_frozen_edge (at most 3%) at every corner; the field points of ``make model-params``; ``make trim-yield``; ``tests/test_model.py`` (``test_frozen_codes_*``, ``test_field_points_cover_three_supplies_and_share_the_crossings``) and ``tests/test_ctrl.py`` (``test_trim_yield_takes_the_field_extremes_over_supply``).
+   * - S9
+     - The ctrl bench held each trial to its own copy of the controller's rule, and the model's replica played no part in why edges are skipped.
+     - A controller that skips fewer edges passes.
+     - The datasheet states the count rule and the bench holds the controller to it. The model's replica keeps the share of each period step that the function bench shows in the first whole period after a code change (3.58% after a fall, 0.52% after a rise, none in the second), and each search is also judged, bit by bit and at its end, on the replica's settled counts, with dies that put a count just above the target after a fall. A controller that skips no edges fails those cases. No case shows a search ending off the best code, because the tail moves a count by at most half a clock period and the final step brings those searches back; a controller that skips one edge is not seen.
+     - Row ctrl_bench (cases "count after a fall"); ``tests/bugs/ctrl_skip_no_edges.patch`` applied to a copy by ``tests/test_ctrl.py``; ``tests/test_ctrl.py`` (``test_bench_holds_the_datasheet_count_rule``, ``test_ctrl_bench_sees_the_settling_in_a_short_skip``) and ``tests/test_model.py`` (``test_settling_shares_known_answer``).
+   * - S10
+     - The crossing grid and every bench ran tt, ss and ff only, while skewed dies searched code 28 and, under other mismatch seeds, up to 30.
+     - Skewed dies outside the characterised window.
+     - ``make crossings`` runs sf and fs at both passive corners, both temperature ends and both supplies (60 points), and the worst skewed point, fs with high passives at 85 C and 1.7 V, is a sign-off corner (fs_highrc_hot).
+     - Every row at corner fs_highrc_hot; ``doc/crossings.csv``; ``doc/startup_crossings.csv``.
+   * - S11
+     - The README did not open with the results.
+     - Readers could not see the worst figures and margins at a glance.
+     - The README's results table gives each row's limit, worst figure, where it occurs and its margin, generated from the sign-off run's table.
+     - ``make results-table`` (``tools/results_table.py``, ``tests/test_results_table.py``).

@@ -53,7 +53,7 @@ The controller and the code source are synthesisable SystemVerilog (`rtl/trim_ct
 
 | Parameter | Value | Description |
 |---|---|---|
-| TARGET | 495 | clock periods over eight replica periods at the searched code, from the extracted core at tt |
+| TARGET | 487 | clock periods over eight replica periods at the searched code, from the extracted core redrawn for its ratios and the replica with its wire loads at tt |
 | SETTLE_CYCLES | 1024 | wait after TUNE rises (64 us) |
 | TIMEOUT_CYCLES | 8192 | longest time without a replica edge (512 us) |
 | NOMINAL_CODE | 11 | code after reset and after a failed search |
@@ -177,7 +177,7 @@ The controller measures each trial code on OSC, the replica's comparator output,
 | Rising OSC edges skipped after a code change | 2 |
 | Replica periods counted | 8 |
 | Count | clock periods from the first edge after the skipped ones to the eighth edge after that |
-| Bit kept | count above the target (495) |
+| Bit kept | count above the target (487) |
 | Time-out without an OSC edge | 8192 clock periods |
 
 The period in which the code changes runs partly at the old code, and the first whole period after it still carries the replica's settling. In the whole circuit at tt the first whole period kept 3.58% of the step between the old and new periods after the fall from code 16 to 8, and none was left in the second (function bench, schematic replica). With two edges skipped, the count begins on the third rising edge after the change, so the period of the change and the first two whole periods are left out. A controller that skipped no edge would count half a clock period short after such a fall and clear a bit whose count lies just above the target (`make ctrl-bench`, cases "count after a fall"). The final choice between code and code + 1 still ends such a search on the nearest code. The settling was measured at tt only, so the second skipped edge is kept as margin for slower dies.
