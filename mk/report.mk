@@ -10,3 +10,10 @@ RESULTS_RUN ?= the last `signoff run signoff/natal_ladder.toml`
 
 results-table:
 	$(PYTHON) tools/results_table.py build/signoff/natal_ladder/spec/table.md --run "$(RESULTS_RUN)" --readme README.md
+
+# Every row at every sign-off corner, from the same run, for the datasheet
+RESULTS_CORNERS ?= tt,ss_cold,ff_hot,slow_lowrc_hot,fast_highrc_cold,fs_highrc_hot
+.PHONY: corner-table
+
+corner-table:
+	@$(PYTHON) tools/results_table.py build/signoff/natal_ladder/spec/table.md --run "$(RESULTS_RUN)" --corners $(RESULTS_CORNERS)

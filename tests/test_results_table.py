@@ -68,3 +68,46 @@ def test_splice_replaces_only_between_the_markers():
     assert results_table.splice(readme, "new\n") == f"top\n{results_table.BEGIN}\nnew\n{results_table.END}\nbottom\n"
     with pytest.raises(results_table.TableError):
         results_table.splice("no markers\n", "new\n")
+
+
+def write_values(tmp_path, lines):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n" + "".join(lines))
+    return path
+
+
+ROWS = {"edge": {"name": "edge", "min": 237.5, "max": 262.5, "unit": "kHz", "about": "edge after trim"},
+        "frozen": {"name": "frozen", "min": 225, "max": 275, "unit": "kHz", "about": "frozen edge", "stretch": True},
+        "noise": {"name": "noise", "max": 300, "unit": "uV", "about": "noise"}}
+
+
+def test_corner_matrix_places_each_value_under_its_corner(tmp_path):
+    values = results_table.read_values(write_values(tmp_path, [
+        "edge,tt,248.9,kHz,schematic\n", "edge,ff_hot,254.6,kHz,schematic\n",
+        "frozen,tt temp=-20,259.5,kHz,schematic\n", "frozen,tt temp=85,236.2,kHz,schematic\n",
+        "noise,tt,139.9,uV,schematic\n"]))
+    lines = results_table.corner_matrix(values, ROWS, ["tt", "ff_hot"]).splitlines()
+    print("\n".join(lines))
+    assert lines[0] == "| Row | Limit | tt | ff_hot |"
+    assert lines[2] == "| edge after trim | 237.5 to 262.5 kHz | 248.9 | 254.6 |"
+    assert lines[3] == "| frozen edge (stretch) | 225 to 275 kHz | 236.2 to 259.5 (2) |  |"
+    assert lines[4] == "| noise | at most 300 uV | 139.9 |  |"
+
+
+def test_corner_matrix_fails_on_an_unknown_row_or_corner(tmp_path):
+    values = results_table.read_values(write_values(tmp_path, ["edge,ss_cold,250,kHz,schematic\n"]))
+    with pytest.raises(results_table.TableError, match="outside the corners"):
+        results_table.corner_matrix(values, ROWS, ["tt"])
+    values = results_table.read_values(write_values(tmp_path, ["gain,tt,1,dB,schematic\n"]))
+    with pytest.raises(results_table.TableError, match="does not hold"):
+        results_table.corner_matrix(values, ROWS, ["tt"])
+
+
+@pytest.mark.parametrize("lines, message", [
+    (["edge,tt,many,kHz,schematic\n"], "not a number"),
+    (["edge,,1,kHz,schematic\n"], "unread line"),
+    ([], "no values"),
+])
+def test_garbled_values_fail(tmp_path, lines, message):
+    with pytest.raises(results_table.TableError, match=message):
+        results_table.read_values(write_values(tmp_path, lines))

@@ -2,8 +2,10 @@
 """README results table from a sign-off run's specification table"""
 
 import argparse
+import csv
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 HEADER = ("Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status")
@@ -67,6 +69,77 @@ def markdown(rows, run):
     return "\n".join(lines) + "\n"
 
 
+def read_values(path):
+    """signoff's spec/values.csv as rows of (row, corner, condition, value, unit), in file order."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: no such file")
+    with open(path, newline="") as handle:
+        rows = list(csv.reader(handle))
+    if not rows or rows[0][:4] != ["row", "where", "value", "unit"]:
+        raise TableError(f"{path}: header is not row, where, value, unit")
+    values = []
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) < 4 or not row[0] or not row[1]:
+            raise TableError(f"{path}:{number}: unread line")
+        corner, _, condition = row[1].partition(" ")
+        values.append((row[0], corner, condition, _number(row[2], f"{path}:{number}"), row[3]))
+    if not values:
+        raise TableError(f"{path}: no values")
+    return values
+
+
+def configuration_rows(path):
+    """Each spec row's limits and words, from a configuration and the files it includes."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: no such file")
+    config = tomllib.loads(path.read_text())
+    rows = {}
+    for include in ([config["include"]] if isinstance(config.get("include"), str) else config.get("include", [])):
+        rows |= configuration_rows(path.parent.parent / include)
+    for row in config.get("spec", []):
+        rows[row["name"]] = row
+    return rows
+
+
+def limit_text(row):
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}"
+    if "min" in row:
+        return f"at least {row['min']:g}"
+    if "max" in row:
+        return f"at most {row['max']:g}"
+    raise TableError(f"row {row.get('name')} has no limit")
+
+
+def corner_matrix(values, rows, corners):
+    """A row a spec row, a column a corner; several values at one corner (samples or other
+    temperatures and supplies) show as their range."""
+    lines = ["| Row | Limit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
+    order = list(dict.fromkeys(name for name, *_ in values))
+    for name in order:
+        if name not in rows:
+            raise TableError(f"values name row {name}, which the configuration does not hold")
+        row = rows[name]
+        unit = f" {row['unit']}" if row.get("unit") else ""
+        cells = []
+        for corner in corners:
+            found = [value for each, place, _, value, _ in values if each == name and place == corner]
+            if not found:
+                cells.append("")
+            elif len(found) == 1:
+                cells.append(f"{found[0]:g}")
+            else:
+                cells.append(f"{min(found):g} to {max(found):g} ({len(found)})")
+        unknown = {place for each, place, *_ in values if each == name} - set(corners)
+        if unknown:
+            raise TableError(f"row {name} has values at {sorted(unknown)}, outside the corners given")
+        stretch = " (stretch)" if row.get("stretch") else ""
+        lines.append(f"| {row.get('about', name)}{stretch} | {limit_text(row)}{unit} | " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
 def splice(readme, table):
     """The README with the text between its markers replaced by the table."""
     if readme.count(BEGIN) != 1 or readme.count(END) != 1 or readme.index(BEGIN) > readme.index(END):
@@ -81,8 +154,15 @@ def main(argv=None):
     parser.add_argument("table", help="spec/table.md of a sign-off run")
     parser.add_argument("--run", required=True, help="the run's name, as the README gives it")
     parser.add_argument("--readme", help="write the table between the README's markers")
+    parser.add_argument("--corners", help="print a matrix of every row at these corners (comma separated) "
+                                          "from the run's values.csv beside TABLE, with the rows of --config")
+    parser.add_argument("--config", default="signoff/natal_ladder.toml")
     arguments = parser.parse_args(argv)
     try:
+        if arguments.corners:
+            values = read_values(Path(arguments.table).with_name("values.csv"))
+            print(corner_matrix(values, configuration_rows(arguments.config), arguments.corners.split(",")), end="")
+            return 0
         rows = read_rows(arguments.table)
         text = markdown(rows, arguments.run)
         if arguments.readme:
