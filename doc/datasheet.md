@@ -60,45 +60,55 @@ The controller and the code source are synthesisable SystemVerilog (`rtl/trim_ct
 
 ## Specification
 
-Each figure below comes from a run named in the last column. Unless the row says otherwise, the analog figures come from `signoff run signoff/natal_ladder.toml`, in which ladder_core is the extracted layout (Magic, capacitance only) and every other block is the schematic. Conditions are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high), ff_hot (ff, 1.9 V, 85 C, low), slow_lowrc_hot (ss, 1.7 V, 85 C, low) and fast_highrc_cold (ff, 1.7 V, -20 C, high). Every figure is after trim, with the code searched at the same condition.
+Every figure below comes from `signoff run signoff/natal_ladder.toml` in CI on a clean clone of revision 81136d9 (2026-12-23), in which ladder_core is the extracted layout (Magic, capacitance only) and every other block is the schematic. `make corner-table` prints the table from that run's values. Conditions are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high), ff_hot (ff, 1.9 V, 85 C, low), slow_lowrc_hot (ss, 1.7 V, 85 C, low), fast_highrc_cold (ff, 1.7 V, -20 C, high) and fs_highrc_hot (fs, 1.7 V, 85 C, high). Every figure is after trim, with the code searched at the same condition. A cell with a range holds mismatch samples (12 a corner) or a row's own temperatures and supplies, with their count.
 
-The sign-off run here is CI's `signoff run` on a clean clone of revision 69a2730 (2026-12-23). Its report labels the natal_ladder figures "schematic" because every block but ladder_core is the schematic there; ladder_core is the Magic extraction in both configurations, and the edges of the two runs agree to the last digit at tt, ss_cold and ff_hot. The common-mode rows marked schematic core run the schematic ladder_core with the wire estimates below.
+The benches behind the rows are these. trim, trim_edge and frozen search the code on the replica, its bias and its comparator, then measure the extracted core in the whole circuit at that code. function runs the whole macro with the controller's RTL through d_cosim. startup ramps the supply under the whole macro at codes 0, 11 and 31. model and model_frozen compare the real-number model with the extracted core, mirror runs the trim_dac block alone, and cm_schematic runs the schematic core with its wire estimates. ctrl and ctrl_reset run the RTL in Icarus, and flow runs OpenROAD on sky130_fd_sc_hd. The common-mode rows marked schematic core run the schematic ladder_core with the wire estimates below.
 
-| Figure | Limit | tt | ss_cold | ff_hot | slow_lowrc_hot | fast_highrc_cold | Source | Run (bench) |
-|---|---|---|---|---|---|---|---|---|
-| Edge (-3 dB) after trim, kHz | 237.5 to 262.5 | 248.9 | 250.9 | 254.6 | 247.6 | 251.7 | extracted core | sign-off (trim) |
-| Edge, ladder_core's own configuration, kHz | 237.5 to 262.5 | 248.9 | 250.9 | 254.6 | | | extracted core | ladder_core sign-off (trim) |
-| Edge, 12 mismatch samples each, kHz | 237.5 to 262.5 | 245.3 to 254.5 | 248.5 to 254.1 | 247.2 to 255.6 | | | extracted core | sign-off (trim, trim_edge) |
-| Edge on a fast, hot die at 1.7 V, kHz | 237.5 to 262.5 | | | 252.3 | | | extracted core | sign-off (trim) |
-| Edge and code on a slow die, high passives, 85 C, 1.7 V | 237.5 to 262.5 kHz, code 2 to 29 | | 249.0 kHz, code 27 | | | | extracted core | sign-off (trim) |
-| Edge and code on a fast die, low passives, -20 C, 1.9 V | 237.5 to 262.5 kHz, code 2 to 29 | | | 248.6 kHz, code 4 | | | extracted core | sign-off (trim) |
-| Attenuation, 625 kHz to 10 MHz, dB | at least 30 | 37.5 | 37.3 | 37.7 | 37.6 | 37.4 | extracted core | sign-off (trim) |
-| THD, 300 mVpp at 50 kHz, dBc | at most -40 | -58.7 | -56.3 | -55.7 | -55.9 | -54.6 | extracted core | sign-off (trim) |
-| Input-referred noise, 1 to 250 kHz (.noise), uVrms | at most 300 at tt | 139.9 | | | | | extracted core | sign-off (trim) |
-| Common-mode loop phase margin, worst node, deg | at least 55 | 86.3 | 87.6 | 80.1 | 86.1 | 86.7 | extracted core | sign-off (trim) |
-| Common-mode loop phase margin, worst node, schematic core with wire estimates, deg | at least 55 | 88.3 | 88.8 | 83.1 | 88.5 | 89.2 | schematic core | sign-off (cm_schematic) |
-| Common-mode poles in the right half plane, three sense lines broken together (searched code; on a fast die also codes 0 to 3) | 0 | 0 | 0 | 0 | 0 | 0 | schematic core | sign-off (cm_schematic) |
-| Power, replica and comparator off, uW | at most 110 at tt | 80.2 | | | | | extracted core | sign-off (trim) |
-| Searched code, replica search | 2 to 29 | 12 | 20 | 6 | 5 | 21 | extracted core | sign-off (trim) |
-| Gain at 250 kHz against 50 kHz, controller acting, dB | -4.3 to -1.65 | -2.72 | -2.61 | -2.18 | -2.81 | -2.53 | extracted core, RTL through d_cosim | sign-off (function) |
-| Searched code, controller | 1 to 30 | 12 | 20 | 6 | 5 | 21 | extracted core, RTL through d_cosim | sign-off (function) |
-| Replica settled after TUNE, us | at most 50 | 7.9 | 10.2 | 12.5 | 15.5 | 25.4 | extracted core | sign-off (function) |
-| Reference and bias lines settled after the supply ramp, searched code and code 11, us | at most 20 (at most 8, project row) | 3.7 | 4.2 | 3.8 | 4.1 | 4.5 | extracted core in the whole macro | sign-off (startup) |
-| Reference current settled, uA | 0.85 to 2.95 | 1.52 | 1.13 | 2.17 | 2.54 | 1.00 | schematic | sign-off (startup) |
-| Model edge against the transistors, worst over every code where the replica runs, % | at most 3 | 0.74 | 0.66 | 0.77 | 0.89 | 0.60 | model against extracted core | sign-off (model) |
-| Mirror's departure from its law of 7 + code units, % | at most 5 | 1.35 | 1.04 | 1.63 | 3.38 | 1.08 | trim_dac block run | sign-off (model) |
-| Model's replica count against the transistors' at the searched code, % | at most 1 | 0.33 | 0.22 | 0.45 | 0.36 | 0.18 | model against schematic replica | sign-off (model) |
-| Controller bench failures | 0 | 0 | | | | | RTL and model in Icarus | sign-off (ctrl) |
-| Unknown output bits after reset | 0 | 0 | | | | | RTL in Icarus | sign-off (ctrl_reset) |
-| Routing violations | 0 | 0 | | | | | OpenROAD, sky130_fd_sc_hd | sign-off (flow) |
-| Worst setup slack, slow and fast, 5% derate (bound on the asynchronous inputs), ns | at least 0 | 5.99 | | | | | OpenROAD, sky130_fd_sc_hd | sign-off (flow) |
-| Worst register-to-register setup slack, slow and fast, ns | at least 0 | 51.52 | | | | | OpenROAD, sky130_fd_sc_hd | sign-off (flow) |
-| Worst hold slack, slow and fast, 5% derate, ns | at least 0.1 (the flow's hold margin) | 0.137 | | | | | OpenROAD, sky130_fd_sc_hd | sign-off (flow) |
-| Edge with the code frozen at 27 C, at -20 / 85 C, kHz (stretch) | 225 to 275 | 259.5 / 236.2 | 265.5 / 235.5 | 261.3 / 244.7 | 252.6 / 236.9 | 261.2 / 234.3 | extracted core | sign-off (frozen) |
-| THD, 450 mVpp at 50 kHz, dBc (stretch) | at most -40 | -47.8 | -45.2 | -50.1 | -53.2 | -43.6 | extracted core | sign-off (trim) |
-| Edge before trim, code 11, kHz (printed beside the trimmed one) | 237.5 to 262.5 | 241.9 | 200.0 | 298.0 | 301.5 | 196.2 | extracted core | sign-off (trim) |
+| Row | Limit | tt | ss_cold | ff_hot | slow_lowrc_hot | fast_highrc_cold | fs_highrc_hot |
+|---|---|---|---|---|---|---|---|
+| -3 dB edge after trim | 237.5 to 262.5 kHz | 250.899 | 251.02 | 249.636 | 251.886 | 252.15 | 249.16 |
+| -3 dB edge after trim, mismatch samples | 237.5 to 262.5 kHz | 247.904 to 253.555 (12) |  |  |  |  |  |
+| attenuation from 625 kHz to 10 MHz | at least 30 dB | 37.78 | 37.62 | 37.98 | 37.97 | 37.61 | 37.4 |
+| THD, 300 mVpp differential at 50 kHz | at most -40 dBc | -59.1 | -56.33 | -55.79 | -56.82 | -54.8 | -57.7 |
+| input-referred noise, 1 kHz to 250 kHz, from .noise | at most 300 uV | 139 |  |  |  |  |  |
+| common-mode loop phase margin | at least 55 deg | 88.58 | 89.8 | 85.86 | 88.7 | 89.36 | 90.87 |
+| power with replica and comparator off | at most 110 uW | 84.684 |  |  |  |  |  |
+| trimmed whole circuit: gain at 250 kHz relative to 50 kHz | -4.3 to -1.65 dB | -2.562 |  |  |  |  |  |
+| trimmed whole circuit: gain at 250 kHz relative to 50 kHz | -4.3 to -1.65 dB | -2.562 | -2.605 | -2.608 | -2.464 | -2.489 | -2.78 |
+| searched code lands inside the code range | 1 to 30 | 13 | 21 | 6 | 6 | 22 | 29 |
+| replica oscillation settled after tune enable | at most 50 us | 6.84 | 3.22 | 12.35 | 15.5 | 22.93 | 15.4 |
+| constant-gm reference settled after the supply ramp | at most 20 us | 3.9654 | 5.5655 | 2.6169 | 4.0269 | 5.9457 | 4.3509 |
+| model edge against transistors, same code and corner | at most 3 % | 0.6609 | 0.6292 | 0.7766 | 0.8534 | 0.5116 | 0.607 |
+| controller self-checking bench failures | at most 0 | 0 |  |  |  |  |  |
+| unknown output bits after reset | at most 0 | 0 |  |  |  |  |  |
+| routing violations | at most 0 | 0 |  |  |  |  |  |
+| worst setup slack, slow and fast, 5% derate | at least 0 ns | 5.939 |  |  |  |  |  |
+| worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.1604 |  |  |  |  |  |
+| edge with the code frozen at its 27 C value (stretch) | 225 to 275 kHz | 237.547 to 261.955 (2) | 234.289 to 265.025 (2) | 240.146 to 256.075 (2) | 241.944 to 259.171 (2) | 237.395 to 265.833 (2) | 236.289 to 266.499 (2) |
+| THD, 450 mVpp differential at 50 kHz (stretch) | at most -40 dBc | -48.2 | -45.32 | -49.91 | -53.66 | -43.78 | -49.17 |
+| -3 dB edge before trim, printed beside the trimmed spread (stretch) | 237.5 to 262.5 kHz | 237.204 | 196.188 | 291.95 | 293.78 | 193.008 | 178.278 |
+| -3 dB edge after trim on a fast, hot die at 1.7 V | 237.5 to 262.5 kHz |  |  | 246.747 |  |  |  |
+| -3 dB edge after trim, mismatch samples on a slow, cold die | 237.5 to 262.5 kHz |  | 248.717 to 253.885 (12) |  |  |  |  |
+| -3 dB edge after trim, mismatch samples on a fast, hot die | 237.5 to 262.5 kHz |  |  | 245.439 to 253.813 (12) |  |  |  |
+| reference current settled after the supply ramp | 0.85 to 2.95 uA | 1.5159 | 1.1264 | 2.1714 | 2.5431 | 0.9994 | 1.3787 |
+| reference and bias lines settled after the supply ramp, worst of codes 0, 11 and 31 | at most 8 us | 3.9654 | 5.5655 | 2.6169 | 4.0269 | 5.9457 | 4.3509 |
+| BN, BP, VCM and each node's common mode at the end of the start-up against the same code's operating point, worst of codes 0, 11 and 31 | at most 2 % | 0.0049 | 0.0026 | 0.04 | 0.0374 | 0.0025 | 0.0435 |
+| largest current left in a start-up device of trim_dac after the supply ramp, worst of codes 0, 11 and 31 | at most 1 nA | 4.1e-05 | 1e-06 | 0.001696 | 0.000649 | 2e-06 | 0.000498 |
+| largest distance of a ladder node's common mode from VCM after the supply ramp, worst of codes 0, 11 and 31 | at most 200 mV | 80.36 | 56.66 | 111.52 | 135.9 | 45 | 132.56 |
+| searched code, two codes inside each end of the range | 2 to 29 | 13 | 21 | 6 | 6 | 22 | 29 |
+| -3 dB edge after trim on a slow, hot die at 1.7 V | 237.5 to 262.5 kHz |  | 249.529 |  |  |  |  |
+| searched code on a slow, hot die at 1.7 V | 2 to 29 |  | 29 |  |  |  |  |
+| -3 dB edge after trim on a fast, cold die at 1.9 V | 237.5 to 262.5 kHz |  |  | 256.075 |  |  |  |
+| searched code on a fast, cold die at 1.9 V | 2 to 29 |  |  | 5 |  |  |  |
+| largest departure of the cell current from the mirror law over the 32 codes, unit by least squares, block run | at most 5 % | 1.354 | 1.0368 | 1.6349 | 3.3825 | 1.0841 | 1.4681 |
+| model replica count against the transistors' search count at the searched code, factor fitted over the running codes less the search's trial codes | at most 1 % | 0.1491 | 0.1696 | 0.5803 | 0.2633 | 0.3487 | 0.6482 |
+| worst register-to-register setup slack, slow corner with the most RC and fast with the least | at least 0 ns | 50.4784 |  |  |  |  |  |
+| worst hold slack, fast corner with the least RC, against the flow's 0.1 ns hold margin | at least 0.1 ns | 0.1604 |  |  |  |  |  |
+| common-mode loop phase margin of the schematic core, worst node broken alone, at the searched code | at least 55 deg | 87.22 | 87.94 | 80.46 | 87.45 | 88.05 | 89.67 |
+| common-mode poles in the right half plane, schematic core, three sense lines broken together, at the searched code and on a fast die at codes 0 to 3 | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| model edge against transistors with the code of a 27 C search, at the corner's own temperature and supply | at most 3 % | 0.5233 | 0.5711 | 0.531 | 0.6323 | 0.4857 | 0.5649 |
 
-Stretch rows gate nothing. The edge with the code frozen holds its window at every corner. The untrimmed edge lies outside 237.5 to 262.5 kHz at four of the five corners, which is the spread that trim removes. THD at 450 mVpp meets its limit at these corners but reaches -39.5 dBc on a fast die with low passives at -20 C and 1.9 V (`make crossings`, `doc/crossings.csv`). The logic figures have no analog corner. The model bench runs at every corner, and the controller bench drives the replica of every corner, trim point and crossing from the model's parameters (50 sets).
+Stretch rows gate nothing. The edge with the code frozen holds its window at every corner. The untrimmed edge lies outside 237.5 to 262.5 kHz at every corner, tt included (237.2 kHz), which is the spread that trim removes. THD at 450 mVpp meets its limit at these corners and reaches -40.2 dBc at its worst crossing, a fast die with low passives at -20 C and 1.7 V (`make crossings`, `doc/crossings.csv`). Over the 60 crossings the search lands on codes 4 to 29 and the edge after trim lies within 245.3 to 256.1 kHz. The logic figures have no analog corner. The model benches run at every corner, and the controller bench drives the replica of every corner, trim point and crossing of ss, tt and ff from the model's parameter files, which come from revision e8bc628 (`signoff/pending`, item model_params).
 
 The common-mode loops are judged on the extracted core (row cm_pm) and on the schematic core (rows cm_pm_schematic and cm_poles_schematic). The schematic's MIM model has no bottom plate, so the bench `cm_schematic` adds the wire loads of `benches/cm/core_wires.inc` to the schematic core: 250, 205 and 200 fF on each side of nodes 1, 2 and 3, and 75, 75 and 50 fF on their sense lines. They are the drawn core's extracted wiring less the bottom plates. The bench searches the code on the schematic replica by the trim bench's rule and breaks each node's loop by Tian's method with the other two closed. The schematic with no wire loads at all reads 61.9 deg on node 2 at ff_hot (code 6) on the first drawn core's revision, from the same bench's deck run without that file. On a fast die node 2 broken alone is positive feedback at low frequency at codes 0 to 2, so no one-node margin exists there. The bench therefore also breaks the three sense lines together. From the six injection runs of a code it forms the admittance of the nodes and their sense lines and counts the closed-loop common-mode poles in the right half plane, at the searched code at every corner and at codes 0 to 3 on a fast die. It finds none. With the three lines broken, det(I + L) circles the origin once counter-clockwise at every code, because the nodes' common mode with no sense transmission has one unstable pole, which the closed loops remove.
 
@@ -190,7 +200,7 @@ The period in which the code changes runs partly at the old code, and the first 
 | fail | low |
 | searched code | 2 to 29 |
 
-A code of 0, 1, 30 or 31 means the die lies outside the spread over which the design was characterised (the searched codes span 4 to 27 over every crossing of process, passives, temperature and supply), and the die is rejected.
+A code of 0, 1, 30 or 31 means the die lies outside the spread over which the design was characterised (the searched codes span 4 to 29 over the 60 crossings of process, passives, temperature and supply, so a die at code 30 or 31 lies past them), and the die is rejected.
 
 ### Fail case
 
