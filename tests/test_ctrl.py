@@ -511,9 +511,9 @@ def test_plot_missing_table(tmp_path):
     assert plot_trim_yield.main([str(tmp_path / "absent.csv"), str(tmp_path / "yield.png")]) == 1
 
 
-# Trim yield: a few dies end to end on the product
-def test_trim_yield_end_to_end(tmp_path):
-    image = tmp_path / "trim_yield_tb.vvp"
+def yield_image(folder):
+    """The trim yield bench built with the controller's target, and that target."""
+    image = folder / "trim_yield_tb.vvp"
     target = int(re.search(r"^\.param trim_target *= *(\d+)",
                            (ROOT / "benches" / "trim_target.spice").read_text(), re.MULTILINE).group(1))
     build = run(["iverilog", "-g2012", "-Wno-timescale", "-s", "trim_yield_tb",
@@ -521,6 +521,12 @@ def test_trim_yield_end_to_end(tmp_path):
                  "rtl/trim_ctrl.sv", "rtl/code_source.sv", "rtl/natal_ladder_ctrl.sv",
                  "model/natal_ladder_model.sv", "benches/ctrl/trim_yield_tb.sv"])
     assert build.returncode == 0
+    return image, target
+
+
+# Trim yield: a few dies end to end on the product
+def test_trim_yield_end_to_end(tmp_path):
+    image, target = yield_image(tmp_path)
     table = tmp_path / "yield.csv"
     status = trim_yield.main(["--image", str(image), "--target", str(target),
                               "--runs", str(CASES / "runs"), "--dies", "3", "--jobs", "1",
@@ -537,14 +543,7 @@ def test_trim_yield_end_to_end(tmp_path):
 
 
 def test_trim_yield_takes_the_field_extremes_over_supply(tmp_path):
-    image = tmp_path / "trim_yield_tb.vvp"
-    target = int(re.search(r"^\.param trim_target *= *(\d+)",
-                           (ROOT / "benches" / "trim_target.spice").read_text(), re.MULTILINE).group(1))
-    build = run(["iverilog", "-g2012", "-Wno-timescale", "-s", "trim_yield_tb",
-                 "-P", f"trim_yield_tb.TARGET={target}", "-o", str(image),
-                 "rtl/trim_ctrl.sv", "rtl/code_source.sv", "rtl/natal_ladder_ctrl.sv",
-                 "model/natal_ladder_model.sv", "benches/ctrl/trim_yield_tb.sv"])
-    assert build.returncode == 0
+    image, target = yield_image(tmp_path)
 
     # One die in both orders of the supplies, then each supply alone
     cold = [f"tt_nominal_cold_{supply}" for supply in trim_yield.FIELD_SUPPLIES]
