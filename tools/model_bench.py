@@ -252,7 +252,7 @@ def write_fit(folder, params, name, keys=model_fit.KEYS):
     return path
 
 
-def dummy_deck(env, netlist_text):
+def dummy_deck(netlist_text):
     """The core's dummies on the node nets, each net's set driven from the nodes' common mode."""
     devices = model_fit.dummy_devices(netlist_text)
     nets = sorted({net for net, _, _ in devices})
@@ -273,7 +273,7 @@ def dummy_deck(env, netlist_text):
 def core_dummies(folder, env):
     """The dummy run's text, or none where the core holds no dummies."""
     netlist_text = Path(env["SIGNOFF_NETLIST"]).read_text()
-    text, nets = dummy_deck(env, netlist_text)
+    text, nets = dummy_deck(netlist_text)
     if not nets:
         return ""
     inc = folder / "core_dummies.inc"
@@ -385,8 +385,7 @@ def main(argv=None):
     # The whole ladder's AC at every code
     ladder_text = run_ngspice(folder, "ladder_ac", deck(
         "natal_ladder model: ladder AC", env,
-        "cells/replica_osc.spice", "benches/trim_target.spice", "benches/include/trim_circuit.inc",
-        "benches/model/ladder_ac.inc"))
+        "cells/replica_osc.spice", "benches/trim_target.spice", TRIM_CIRCUIT, "benches/model/ladder_ac.inc"))
     transistor = transistor_edges(folder, ladder_text, model_fit.CODES)
 
     # Model at every code

@@ -25,7 +25,7 @@ MODES = {
 
 def search_deck(env, folder, frozen=False):
     """The search on the bias, replica and comparator, without the ladder."""
-    before = ("benches/trim/search_at_27c.inc",) if frozen else ()
+    before = (model_bench.SEARCH_AT_27C,) if frozen else ()
     return model_bench.search_deck("natal_ladder trim: replica search", env,
                                    model_bench.write_search_circuit(folder), *before)
 
