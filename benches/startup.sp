@@ -15,16 +15,18 @@ VT1 TS1 0 0
 VT2 TS2 0 0
 VT3 TS3 0 0
 VT4 TS4 0 0
+VT5 TS5 0 0
 RT0 TS0 TRIM0 1k
 RT1 TS1 TRIM1 1k
 RT2 TS2 TRIM2 1k
 RT3 TS3 TRIM3 1k
 RT4 TS4 TRIM4 1k
+RT5 TS5 TRIM5 1k
 VTUNE TUNES 0 0
 RTUNE TUNES TUNE 1k
 
 * Macro with its input at VCM through the driving stage's 1 kohm per side
-X1 VDD 0 INP INN OUTP OUTN VCM IMACRO TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TUNE OSC natal_ladder
+X1 VDD 0 INP INN OUTP OUTN VCM IMACRO TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TUNE OSC natal_ladder
 RINP VCM INP 1k
 RINN VCM INN 1k
 
@@ -33,8 +35,8 @@ COUTP OUTP 0 100f
 COUTN OUTN 0 100f
 COSC OSC 0 20f
 
-* Ramp the supply with TUNE low at codes 0, 11 and 31
-* Code 0 runs the least current and starts slowest, code 31 the most, and 11 is the
+* Ramp the supply with TUNE low at codes 0, 32 and 63
+* Code 0 runs the least current and starts slowest, code 63 the most, and 32 is the
 * controller's reset code, which the macro holds until the first trim.
 .control
 set wr_vecnames
@@ -52,10 +54,10 @@ save v(x1.n1p) v(x1.n1n) v(x1.n2p) v(x1.n2n) v(outp) v(outn)
 * Start from the ramp at each code, then solve the same code's operating point
 * The start-up's devices must end off and every line must end where the operating
 * point puts it, or a line held by a start-up that never let go would pass.
-foreach code 0 11 31
+foreach code 0 32 63
   echo "start-up at code $code"
   let rest = $code
-  foreach weight 0 1 2 3 4
+  foreach weight 0 1 2 3 4 5
     let level = (rest - 2*floor(rest/2))*$supply
     alter vt{$weight} dc = $&level
     let rest = floor(rest/2)

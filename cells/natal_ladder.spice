@@ -1,8 +1,8 @@
 * natal_ladder filter macro
-.subckt natal_ladder VDD VSS INP INN OUTP OUTN VCM IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TUNE OSC
+.subckt natal_ladder VDD VSS INP INN OUTP OUTN VCM IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TUNE OSC
 
 * Coded bias
-XDAC VDD VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 BN BP VCM trim_dac
+XDAC VDD VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 BN BP VCM trim_dac
 
 * Filter, each node's sense pair tied to its own node
 XCORE VDD VSS INP INN OUTP OUTN N1P N1N N2P N2N N1P N1N N2P N2N OUTP OUTN BN BP ladder_core

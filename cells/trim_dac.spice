@@ -8,10 +8,37 @@ XMU MID GATE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps
 XMS TOP EN MID VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends trim_dac_unit
 
-.subckt trim_dac VDD VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 BN BP VCM
+* Third of a unit, three units in series
+* A narrower device would sit in another width bin and carry another share.
+.subckt trim_dac_third TOP EN GATE VSS
+XMU1 MID GATE LOW1 VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU2 LOW1 GATE LOW2 VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU3 LOW2 GATE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS TOP EN MID VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends trim_dac_third
 
-* Reference diode, twelve units, so a unit carries IREF/12 and code 12 gives the
-* typical cell current of 2.4 uA
+.subckt trim_dac VDD VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 BN BP VCM
+
+* Code law
+* The cell current is IREF (32 + m) / N, with m = TRIM3..TRIM0 and N = 45, 30, 20 and
+* 13 1/3 reference units for TRIM5..TRIM4 = 0 to 3. Each segment scales the last by 1.5,
+* so the top code of a segment steps into the next by one of its own steps, and one
+* code moves the current by 2.1 to 3.1% over the whole range instead of a linear law's
+* 1.4 to 5.6%. Code 4 gives 0.80 IREF and code 59 gives 3.23 IREF.
+
+* Segment decode
+XD0P SEG0 TRIM4 D0M VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD0Q D0M TRIM5 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD0N SEG0 TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XD0M SEG0 TRIM5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XD1P SEG01 TRIM5 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD1N SEG01 TRIM5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XD2P SEG012 TRIM4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD2Q SEG012 TRIM5 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD2N SEG012 TRIM4 D2M VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XD2M D2M TRIM5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Reference diode, 13 1/3 units in every segment
 XR0 IREF VDD IREF VSS trim_dac_unit
 XR1 IREF VDD IREF VSS trim_dac_unit
 XR2 IREF VDD IREF VSS trim_dac_unit
@@ -24,10 +51,49 @@ XR8 IREF VDD IREF VSS trim_dac_unit
 XR9 IREF VDD IREF VSS trim_dac_unit
 XR10 IREF VDD IREF VSS trim_dac_unit
 XR11 IREF VDD IREF VSS trim_dac_unit
+XR12 IREF VDD IREF VSS trim_dac_unit
+XRT IREF VDD IREF VSS trim_dac_third
+
+* Reference diode, 6 2/3 more units in segments 0 to 2
+XS2_0 IREF SEG012 IREF VSS trim_dac_unit
+XS2_1 IREF SEG012 IREF VSS trim_dac_unit
+XS2_2 IREF SEG012 IREF VSS trim_dac_unit
+XS2_3 IREF SEG012 IREF VSS trim_dac_unit
+XS2_4 IREF SEG012 IREF VSS trim_dac_unit
+XS2_5 IREF SEG012 IREF VSS trim_dac_unit
+XS2T0 IREF SEG012 IREF VSS trim_dac_third
+XS2T1 IREF SEG012 IREF VSS trim_dac_third
+
+* Reference diode, 10 more units in segments 0 and 1
+XS1_0 IREF SEG01 IREF VSS trim_dac_unit
+XS1_1 IREF SEG01 IREF VSS trim_dac_unit
+XS1_2 IREF SEG01 IREF VSS trim_dac_unit
+XS1_3 IREF SEG01 IREF VSS trim_dac_unit
+XS1_4 IREF SEG01 IREF VSS trim_dac_unit
+XS1_5 IREF SEG01 IREF VSS trim_dac_unit
+XS1_6 IREF SEG01 IREF VSS trim_dac_unit
+XS1_7 IREF SEG01 IREF VSS trim_dac_unit
+XS1_8 IREF SEG01 IREF VSS trim_dac_unit
+XS1_9 IREF SEG01 IREF VSS trim_dac_unit
+
+* Reference diode, 15 more units in segment 0
+XS0_0 IREF SEG0 IREF VSS trim_dac_unit
+XS0_1 IREF SEG0 IREF VSS trim_dac_unit
+XS0_2 IREF SEG0 IREF VSS trim_dac_unit
+XS0_3 IREF SEG0 IREF VSS trim_dac_unit
+XS0_4 IREF SEG0 IREF VSS trim_dac_unit
+XS0_5 IREF SEG0 IREF VSS trim_dac_unit
+XS0_6 IREF SEG0 IREF VSS trim_dac_unit
+XS0_7 IREF SEG0 IREF VSS trim_dac_unit
+XS0_8 IREF SEG0 IREF VSS trim_dac_unit
+XS0_9 IREF SEG0 IREF VSS trim_dac_unit
+XS0_10 IREF SEG0 IREF VSS trim_dac_unit
+XS0_11 IREF SEG0 IREF VSS trim_dac_unit
+XS0_12 IREF SEG0 IREF VSS trim_dac_unit
+XS0_13 IREF SEG0 IREF VSS trim_dac_unit
+XS0_14 IREF SEG0 IREF VSS trim_dac_unit
 
 * Always-on units
-* Seven, so the code spans 9 to 36 units, a current ratio of 4.0 against the 3.2 that
-* the crossings of process, passives, temperature and supply need.
 XA0 BP VDD IREF VSS trim_dac_unit
 XA1 BP VDD IREF VSS trim_dac_unit
 XA2 BP VDD IREF VSS trim_dac_unit
@@ -35,6 +101,31 @@ XA3 BP VDD IREF VSS trim_dac_unit
 XA4 BP VDD IREF VSS trim_dac_unit
 XA5 BP VDD IREF VSS trim_dac_unit
 XA6 BP VDD IREF VSS trim_dac_unit
+XA7 BP VDD IREF VSS trim_dac_unit
+XA8 BP VDD IREF VSS trim_dac_unit
+XA9 BP VDD IREF VSS trim_dac_unit
+XA10 BP VDD IREF VSS trim_dac_unit
+XA11 BP VDD IREF VSS trim_dac_unit
+XA12 BP VDD IREF VSS trim_dac_unit
+XA13 BP VDD IREF VSS trim_dac_unit
+XA14 BP VDD IREF VSS trim_dac_unit
+XA15 BP VDD IREF VSS trim_dac_unit
+XA16 BP VDD IREF VSS trim_dac_unit
+XA17 BP VDD IREF VSS trim_dac_unit
+XA18 BP VDD IREF VSS trim_dac_unit
+XA19 BP VDD IREF VSS trim_dac_unit
+XA20 BP VDD IREF VSS trim_dac_unit
+XA21 BP VDD IREF VSS trim_dac_unit
+XA22 BP VDD IREF VSS trim_dac_unit
+XA23 BP VDD IREF VSS trim_dac_unit
+XA24 BP VDD IREF VSS trim_dac_unit
+XA25 BP VDD IREF VSS trim_dac_unit
+XA26 BP VDD IREF VSS trim_dac_unit
+XA27 BP VDD IREF VSS trim_dac_unit
+XA28 BP VDD IREF VSS trim_dac_unit
+XA29 BP VDD IREF VSS trim_dac_unit
+XA30 BP VDD IREF VSS trim_dac_unit
+XA31 BP VDD IREF VSS trim_dac_unit
 
 * Bit 0
 XB0_0 BP TRIM0 IREF VSS trim_dac_unit
@@ -59,24 +150,6 @@ XB3_5 BP TRIM3 IREF VSS trim_dac_unit
 XB3_6 BP TRIM3 IREF VSS trim_dac_unit
 XB3_7 BP TRIM3 IREF VSS trim_dac_unit
 
-* Bit 4
-XB4_0 BP TRIM4 IREF VSS trim_dac_unit
-XB4_1 BP TRIM4 IREF VSS trim_dac_unit
-XB4_2 BP TRIM4 IREF VSS trim_dac_unit
-XB4_3 BP TRIM4 IREF VSS trim_dac_unit
-XB4_4 BP TRIM4 IREF VSS trim_dac_unit
-XB4_5 BP TRIM4 IREF VSS trim_dac_unit
-XB4_6 BP TRIM4 IREF VSS trim_dac_unit
-XB4_7 BP TRIM4 IREF VSS trim_dac_unit
-XB4_8 BP TRIM4 IREF VSS trim_dac_unit
-XB4_9 BP TRIM4 IREF VSS trim_dac_unit
-XB4_10 BP TRIM4 IREF VSS trim_dac_unit
-XB4_11 BP TRIM4 IREF VSS trim_dac_unit
-XB4_12 BP TRIM4 IREF VSS trim_dac_unit
-XB4_13 BP TRIM4 IREF VSS trim_dac_unit
-XB4_14 BP TRIM4 IREF VSS trim_dac_unit
-XB4_15 BP TRIM4 IREF VSS trim_dac_unit
-
 * Load diode
 * same as the cell load M4, so every load is a 1:1 copy
 XPBP BP BP VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=6 ad=9.28 as=9.28 pd=64.58 ps=64.58
@@ -95,8 +168,9 @@ XPBP BP BP VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=6 ad=9.28 as=9.28 pd=64.58 ps=
 * BP stop
 * 1/16 of the load's width
 XFLP BP_LOW BP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* about half a unit, 39 to 95 nA settled
-XFLN BP_LOW IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* two units, so the stop sits near the load current of the segment's lowest code
+XFLN0 BP_LOW IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFLN1 BP_LOW IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPULLP PULL BP_LOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPULLN PULL BP_LOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * long, so BP falls slowly enough for the stop to catch it

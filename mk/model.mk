@@ -2,8 +2,8 @@
 
 .PHONY: model-params
 
-# Model bench at the sign-off corners, the trim points and the 36 crossings, and its block
-# runs alone at the field points; writes model/params/ and doc/model_crossings.csv. MODEL_POINTS
+# Model bench at the sign-off corners, the trim points and the crossings, and its frozen
+# comparison at the field points; writes model/params/ and doc/model_crossings.csv. MODEL_POINTS
 # names a few points to run again. It depends on all because the core is simulated from its GDS.
 MODEL_POINTS ?=
 

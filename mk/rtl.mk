@@ -3,7 +3,7 @@
 IVERILOG ?= iverilog
 VVP ?= vvp
 YOSYS ?= yosys
-TRIM_TARGET ?= 512
+TRIM_TARGET ?= 487
 
 # Second target for the testbench, to show that the parameter reaches the logic
 TRIM_TARGET_ALT ?= 448

@@ -17,13 +17,13 @@ crossings: all
 	$(PYTHON) tools/crossings.py --jobs $(SWEEP_JOBS) --points "$(strip $(CROSSINGS))" \
 	  --command 'make crossings$(if $(strip $(CROSSINGS)), CROSSINGS="$(strip $(CROSSINGS))")'
 
-# Replica frequency and filter edge at all 32 codes, then the plot (needs matplotlib)
+# Replica frequency and filter edge at all 64 codes, then the plot (needs matplotlib)
 code-sweep: all
 	$(PYTHON) tools/code_sweep.py run --jobs $(SWEEP_JOBS) --points "$(strip $(CODE_SWEEP_POINTS))" \
 	  --command 'make code-sweep CODE_SWEEP_POINTS="$(strip $(CODE_SWEEP_POINTS))"'
 	$(PYTHON) tools/plot_code_sweep.py doc/code_sweep.csv doc/code_sweep.png
 
-# Start-up bench (codes 0, 11 and 31, the whole macro's load) at every crossing
+# Start-up bench (codes 0, 32 and 63, the whole macro's load) at every crossing
 startup-crossings: all
 	$(PYTHON) tools/crossings.py --bench startup --jobs $(SWEEP_JOBS) --points "$(strip $(CROSSINGS))" \
 	  --generated build/crossings/natal_ladder_startup.toml --out build/startup_crossings --csv doc/startup_crossings.csv \

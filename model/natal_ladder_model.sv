@@ -6,7 +6,7 @@
 module natal_ladder_model #(
   parameter real STEP_NS = 10.0
 ) (
-  input  wire logic [4:0] trim,
+  input  wire logic [5:0] trim,
   input  wire logic       tune,
   input  real             vinp,
   input  real             vinn,
@@ -43,12 +43,12 @@ module natal_ladder_model #(
 
   // Parameters of one corner, from the block runs
   string corner = "";
-  localparam int CODES = 32;
+  localparam int CODES = 64;
   real   mirror_current [0:CODES-1];  // cell current at each code
   real   gm_delay_s;           // excess phase of g, as a delay
 
-  // Cell against its current, as the block run tabulates it at the mirror's 32 currents
-  localparam int CELL_POINTS = 32;
+  // Cell against its current, as the block run tabulates it at the mirror's 64 currents
+  localparam int CELL_POINTS = 64;
   real   table_current [0:CELL_POINTS-1];  // rising
   real   table_g       [0:CELL_POINTS-1];
   real   table_go      [0:CELL_POINTS-1];
@@ -74,7 +74,7 @@ module natal_ladder_model #(
   logic  replica_dead = 1'b0;
 
   // Code at which the time-domain matrices were last taken
-  logic [4:0] applied_code = 5'bx;
+  logic [5:0] applied_code = 6'bx;
 
   // Read one corner's parameters
   // Keys are read into a vector, which Icarus compares with string literals.
@@ -183,7 +183,7 @@ module natal_ladder_model #(
       $fatal(1, "natal_ladder_model: %s has a non-positive replica capacitance, factor or start", path);
     if (has_replica && (replica_last_code < -1 || replica_last_code >= CODES))
       $fatal(1, "natal_ladder_model: %s gives replica_last_code %0d", path, replica_last_code);
-    applied_code = 5'bx;
+    applied_code = 6'bx;
   endtask
 
   // Cell current, as the mirror's block run gives it at each code
@@ -445,14 +445,15 @@ module natal_ladder_model #(
   // at each half. The first rising edge comes replica_start_periods after TUNE rises.
   // A new code takes the new period at once for the rest of the period in which it
   // comes, and the first whole period after it carries the settling tail. A dead
-  // code stops the replica at its next falling edge, and only a new rise of TUNE
-  // starts it again, as the kick does in the circuit.
+  // code stops the replica at its next falling edge. TUNE must then fall and rise
+  // again with a running code on TRIM to restart it, as the start kick does in the
+  // circuit.
   real        replica_phase;
   real        period_ns;
   real        old_period_ns;
   real        new_period_ns;
   int         periods_since_change;
-  logic [4:0] replica_code;
+  logic [5:0] replica_code;
 
   function automatic real tail_period(input real from_ns, input real to_ns, input int whole_periods);
     if (whole_periods != 1) return to_ns;

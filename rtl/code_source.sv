@@ -5,11 +5,11 @@
 
 module code_source (
   input  wire logic [1:0] mode,
-  input  wire logic [4:0] fuse,
-  input  wire logic [4:0] force_code,
-  input  wire logic [4:0] search_code,
+  input  wire logic [5:0] fuse,
+  input  wire logic [5:0] force_code,
+  input  wire logic [5:0] search_code,
   input  wire logic       search_tune,
-  output logic      [4:0] trim,
+  output logic      [5:0] trim,
   output logic            tune
 );
 

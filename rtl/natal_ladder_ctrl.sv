@@ -6,22 +6,22 @@
 module natal_ladder_ctrl #(
   // 16 MHz periods over eight replica periods at the 250 kHz edge, from the typical
   // corner's ratio of edge to replica frequency; the benches take it from benches/trim_target.spice
-  parameter int TARGET = 495
+  parameter int TARGET = 487
 ) (
   input  wire logic       clk,
   input  wire logic       rst_n,
   input  wire logic       start,
   input  wire logic       osc,
   input  wire logic [1:0] mode,
-  input  wire logic [4:0] fuse,
-  input  wire logic [4:0] force_code,
-  output logic      [4:0] trim,
+  input  wire logic [5:0] fuse,
+  input  wire logic [5:0] force_code,
+  output logic      [5:0] trim,
   output logic            tune,
   output logic            done,
   output logic            fail
 );
 
-  logic [4:0] search_code;
+  logic [5:0] search_code;
   logic       search_tune;
 
   trim_ctrl #(.TARGET(TARGET)) search (

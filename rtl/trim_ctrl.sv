@@ -4,10 +4,11 @@
 `default_nettype none
 
 module trim_ctrl #(
-  parameter int TARGET         = 512,
+  parameter int TARGET         = 487,
   parameter int SETTLE_CYCLES  = 1024,
-  parameter int TIMEOUT_CYCLES = 8192,
-  parameter int NOMINAL_CODE   = 11,
+  parameter int TIMEOUT_CYCLES = 2048,
+  parameter int REARM_CYCLES   = 16,
+  parameter int NOMINAL_CODE   = 32,
   parameter int SKIP_EDGES     = 2,   // rising edges ignored after a code change
   parameter int COUNT_EDGES    = 8
 ) (
@@ -15,7 +16,7 @@ module trim_ctrl #(
   input  wire logic       rst_n,
   input  wire logic       start,
   input  wire logic       osc,
-  output logic      [4:0] code,
+  output logic      [5:0] code,
   output logic            tune,
   output logic            done,
   output logic            fail
@@ -31,22 +32,26 @@ module trim_ctrl #(
 
   localparam logic [COUNT_WIDTH-1:0] TARGET_COUNT = COUNT_WIDTH'(TARGET);
   localparam logic [COUNT_WIDTH-1:0] SETTLE_LAST = COUNT_WIDTH'(SETTLE_CYCLES - 1);
+  localparam logic [COUNT_WIDTH-1:0] REARM_LAST = COUNT_WIDTH'(REARM_CYCLES - 1);
   localparam logic [WATCHDOG_WIDTH-1:0] WATCHDOG_LAST = WATCHDOG_WIDTH'(TIMEOUT_CYCLES - 1);
   localparam logic [EDGE_WIDTH-1:0] SKIP_LAST = EDGE_WIDTH'(SKIP_EDGES);
   localparam logic [EDGE_WIDTH-1:0] COUNT_LAST = EDGE_WIDTH'(COUNT_EDGES - 1);
-  localparam logic [4:0] NOMINAL = 5'(NOMINAL_CODE);
+  localparam logic [5:0] NOMINAL = 6'(NOMINAL_CODE);
+  localparam logic [5:0] FIRST_BIT = 6'b100000;
+  localparam logic [5:0] TOP_CODE = 6'd63;
 
   typedef enum logic [2:0] {
     IDLE,
     SETTLE,
     SKIP,
     COUNT,
+    REARM,
     DECIDE
   } state_t;
 
   state_t                     state;
-  logic [4:0]                 best;
-  logic [4:0]                 trial_bit;
+  logic [5:0]                 best;
+  logic [5:0]                 trial_bit;
   logic [COUNT_WIDTH-1:0]     clocks;
   logic [EDGE_WIDTH-1:0]      edges;
   logic [WATCHDOG_WIDTH-1:0]  watchdog;
@@ -54,6 +59,7 @@ module trim_ctrl #(
   logic [COUNT_WIDTH-1:0]     count_next;
   logic                       code_measured;
   logic                       next_measured;
+  logic                       edge_seen;
 
   // Release reset synchronously
   // Assertion stays asynchronous. Release passes two flops so that recovery
@@ -92,8 +98,8 @@ module trim_ctrl #(
   // The level follows OSC only after two equal samples, so a pulse shorter than
   // one clock period is never taken for a replica edge. Every edge is delayed
   // alike, so the counts do not change. The replica's shortest half period is
-  // about 16 clock periods (model, code 31 on a fast, cold die with low passives),
-  // far above the two samples that the filter needs.
+  // about 15 clock periods (model, code 63 on a slow, cold die with low passives at
+  // 1.9 V), far above the two samples that the filter needs.
   logic osc_level;
   logic osc_level_last;
 
@@ -115,6 +121,11 @@ module trim_ctrl #(
     distance = (count > TARGET_COUNT) ? count - TARGET_COUNT : TARGET_COUNT - count;
   endfunction
 
+  logic timed_out;
+
+  assign timed_out = (state == SETTLE || state == SKIP || state == COUNT)
+                     && !osc_rise && watchdog >= WATCHDOG_LAST;
+
   // Search sequence
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
@@ -123,8 +134,8 @@ module trim_ctrl #(
       tune          <= 1'b0;
       done          <= 1'b0;
       fail          <= 1'b0;
-      best          <= 5'd0;
-      trial_bit     <= 5'd0;
+      best          <= 6'd0;
+      trial_bit     <= 6'd0;
       clocks        <= '0;
       edges         <= '0;
       watchdog      <= '0;
@@ -132,6 +143,7 @@ module trim_ctrl #(
       count_next    <= '0;
       code_measured <= 1'b0;
       next_measured <= 1'b0;
+      edge_seen     <= 1'b0;
 
     // Restart on every start edge
     // A start edge during a search abandons it and begins again with the
@@ -142,40 +154,73 @@ module trim_ctrl #(
       tune          <= 1'b1;
       done          <= 1'b0;
       fail          <= 1'b0;
-      best          <= 5'd0;
-      trial_bit     <= 5'd0;
+      best          <= 6'd0;
+      trial_bit     <= FIRST_BIT;
       clocks        <= '0;
       edges         <= '0;
       watchdog      <= '0;
       code_measured <= 1'b0;
       next_measured <= 1'b0;
+      edge_seen     <= 1'b0;
 
-    // Give up on a replica with no edge for TIMEOUT_CYCLES
-    end else if ((state == SETTLE || state == SKIP || state == COUNT)
-                 && !osc_rise && watchdog >= WATCHDOG_LAST) begin
-      state <= IDLE;
-      code  <= NOMINAL;
-      tune  <= 1'b0;
-      done  <= 1'b1;
-      fail  <= 1'b1;
+    // Read a trial with no edge for TIMEOUT_CYCLES as too fast
+    // Its bit is cleared with no count, and next_measured is cleared with it, so
+    // an older count never stands in for code + 1. A replica stopped by a dead
+    // code restarts only on a new rise of TUNE, so TUNE drops for REARM_CYCLES
+    // while the next trial code is applied.
+    end else if (timed_out) begin
+      watchdog      <= '0;
+      clocks        <= '0;
+      edges         <= '0;
+      next_measured <= 1'b0;
+
+      // End of a dead code 0 measurement
+      if (trial_bit == 6'd0) begin
+        code  <= edge_seen ? 6'd0 : NOMINAL;
+        fail  <= !edge_seen;
+        tune  <= 1'b0;
+        done  <= 1'b1;
+        state <= IDLE;
+
+      // Last bit with a kept trial before it
+      end else if (trial_bit[0] && code_measured) begin
+        code  <= best;
+        tune  <= 1'b0;
+        done  <= 1'b1;
+        state <= IDLE;
+
+      // Code 0 after every bit was cleared
+      end else if (trial_bit[0]) begin
+        trial_bit <= 6'd0;
+        code      <= 6'd0;
+        tune      <= 1'b0;
+        state     <= REARM;
+
+      end else begin
+        trial_bit <= trial_bit >> 1;
+        code      <= best | (trial_bit >> 1);
+        tune      <= 1'b0;
+        state     <= REARM;
+      end
 
     end else begin
       if (osc_rise) watchdog <= '0;
       else          watchdog <= watchdog + 1'b1;
 
+      if (osc_rise && (state == SETTLE || state == SKIP || state == COUNT)) edge_seen <= 1'b1;
+
       case (state)
         // Wait for the replica to start
-        // The first trial code is applied on a replica edge, as every later one is.
+        // The pending trial code is applied on a replica edge, as every later one is.
         // Applied between edges, an edge still inside the synchroniser would count
         // as the first skipped edge and leave one unsettled period in the count.
         SETTLE: begin
           if (clocks != SETTLE_LAST) begin
             clocks <= clocks + 1'b1;
           end else if (osc_rise) begin
-            trial_bit <= 5'b10000;
-            code      <= 5'b10000;
-            edges     <= '0;
-            state     <= SKIP;
+            code  <= best | trial_bit;
+            edges <= '0;
+            state <= SKIP;
           end
         end
 
@@ -200,7 +245,7 @@ module trim_ctrl #(
               edges <= edges + 1'b1;
 
             // Measure code 0 when every bit was cleared
-            end else if (trial_bit == 5'd0) begin
+            end else if (trial_bit == 6'd0) begin
               count_code    <= clocks;
               code_measured <= 1'b1;
               state         <= DECIDE;
@@ -229,17 +274,29 @@ module trim_ctrl #(
           end
         end
 
+        // Drop TUNE to re-arm the replica's start kick
+        REARM: begin
+          watchdog <= '0;
+          if (clocks != REARM_LAST) begin
+            clocks <= clocks + 1'b1;
+          end else begin
+            clocks <= '0;
+            tune   <= 1'b1;
+            state  <= SETTLE;
+          end
+        end
+
         // Pick code or code + 1
-        // The latest kept bit measured the final code and the latest cleared
-        // bit measured code + 1, so only code 0 needs a measurement of its own.
-        // Code 31 has no code + 1 and is kept as it is.
+        // The latest kept bit measured the final code and the latest cleared,
+        // measured bit measured code + 1, so only code 0 needs a measurement of
+        // its own.
         DECIDE: begin
           if (!code_measured) begin
-            trial_bit <= 5'd0;
-            code      <= 5'd0;
+            trial_bit <= 6'd0;
+            code      <= 6'd0;
             state     <= SKIP;
           end else begin
-            if (next_measured && distance(count_next) < distance(count_code))
+            if (next_measured && best != TOP_CODE && distance(count_next) < distance(count_code))
               code <= best + 1'b1;
             else
               code <= best;

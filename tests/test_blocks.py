@@ -37,10 +37,11 @@ def test_ladder_core_response():
 
 
 def test_trim_dac_law_and_common_mode():
+    # Code 32 carries 1.6 times the bench's 1.47 uA reference
     figures = run_bench("trim_dac")
-    assert abs(figures["icell_12_ua"] - 2.3) < 0.12
+    assert abs(figures["icell_32_ua"] - 2.35) < 0.12
     assert figures["law_error_max_pct"] < 1.0
-    assert 1.05 < figures["vcm_12_v"] < 1.25
+    assert 1.05 < figures["vcm_32_v"] < 1.25
 
 
 def test_reference_current_over_corners():

@@ -19,7 +19,7 @@ FAILED = crossings.crossing("ss", "low", 85, 1.7)
 BROKEN = crossings.crossing("ss", "high", 85, 1.7)
 CELLS = ["gm_kj", "ladder_core", "trim_dac", "hyst_comp", "cgm_ref"]
 CLOSING = "Not a sign-off. Schematic of gm_kj, trim_dac, hyst_comp, cgm_ref; runs in build/x/spec"
-TRIALS = "16:495 8:590 12:533 14:511 15:502"
+TRIALS = "32:519 48:431 40:467 36:490 38:478 37:484"
 
 
 def copy_case(tmp_path, name):
@@ -156,16 +156,16 @@ def test_searched_point_gives_its_figures():
     row = crossings.read_point(CASES / "searched", SEARCHED, CELLS)
     print(row)
     assert row["result"] == "searched" and row["reason"] == ""
-    assert row["code"] == "15"
+    assert row["code"] == "36"
     assert row["trials"] == TRIALS
-    assert float(row["edge_khz"]) == pytest.approx(253.82)
-    assert float(row["edge_untrimmed_khz"]) == pytest.approx(234.43)
-    assert float(row["stopband_db"]) == pytest.approx(36.26)
-    assert float(row["thd_dbc"]) == pytest.approx(-48.42)
-    assert float(row["thd450_dbc"]) == pytest.approx(-40.43)
-    assert float(row["cm_pm_deg"]) == pytest.approx(86.61)
-    assert float(row["noise_uvrms"]) == pytest.approx(169.40)
-    assert float(row["power_uw"]) == pytest.approx(120.356)
+    assert float(row["edge_khz"]) == pytest.approx(247.273)
+    assert float(row["edge_untrimmed_khz"]) == pytest.approx(233.658)
+    assert float(row["stopband_db"]) == pytest.approx(37.72)
+    assert float(row["thd_dbc"]) == pytest.approx(-59.28)
+    assert float(row["thd450_dbc"]) == pytest.approx(-54.19)
+    assert float(row["cm_pm_deg"]) == pytest.approx(89.39)
+    assert float(row["noise_uvrms"]) == pytest.approx(160.93)
+    assert float(row["power_uw"]) == pytest.approx(105.653)
     assert (row["temp_c"], row["vdd_v"], row["passives"]) == ("85", "1.7", "nominal")
     assert row["netlist"] == "extracted ladder_core"
     assert list(row) == list(crossings.COLUMNS)
@@ -200,6 +200,48 @@ def test_failed_search_stays_failed_whatever_signoff_said(tmp_path):
     assert row["edge_khz"] == ""
 
 
+# Dead trials, each read as too fast and kept as code:none
+def test_dead_last_trial_is_kept_as_none(tmp_path):
+    folder = copy_case(tmp_path, "searched")
+    edit(folder, "replica_search.log", "trial code 37 count 484\n", "trial code 37 dead at 0.000401403 s\n")
+    edit(folder, "command.log", "trim: trial code 37 count 484\n", "trim: trial code 37 dead\n")
+    row = crossings.read_point(folder, SEARCHED, CELLS)
+    print(row)
+    assert row["result"] == "searched"
+    assert row["trials"] == "32:519 48:431 40:467 36:490 38:478 37:none"
+    assert row["code"] == "36"
+
+
+def test_dead_first_trial_needs_no_applied_line():
+    text = ("trial code 32 dead at 0.000129002 s\ntrial code 16 applied at 0.000129514 s\ntrial code 16 count 551\n"
+            "trial code 24 applied at 0.000242767 s\ntrial code 24 dead at 0.000370767 s\n"
+            "trial code 20 applied at 0.000371279 s\n")
+    assert crossings._trials(text) == ([(32, None), (16, 551), (24, None)], [20])
+    assert crossings._trial_words(*crossings._trials(text)) == "32:none 16:551 24:none 20:none"
+
+
+def test_later_trial_without_its_applied_line_is_out_of_order():
+    with pytest.raises(crossings.CrossingError, match="out of order"):
+        crossings._trials("trial code 32 dead at 0.000129002 s\ntrial code 16 count 551\n")
+    with pytest.raises(crossings.CrossingError, match="out of order"):
+        crossings._trials("trial code 32 applied at 6.5e-05 s\ntrial code 48 applied at 0.0001 s\n")
+
+
+def test_search_with_every_trial_dead_is_failed(tmp_path):
+    folder = copy_case(tmp_path, "failed")
+    dead = ["trial code 32 dead at 0.000129001 s"]
+    for code, applied in ((16, 0.000129513), (8, 0.000323025), (4, 0.000516537), (2, 0.000710049), (1, 0.000903561),
+                          (0, 0.001097073)):
+        dead += [f"trial code {code} applied at {applied:.9g} s", f"trial code {code} dead at {applied + 193e-6:.9g} s"]
+    edit(folder, "replica_search.log", "trial code 16 applied at 6.51906E-05 s\n", "\n".join(dead) + "\n")
+    edit(folder, "replica_search.log", "code = 11\n", "code = 32\n")
+    row = crossings.read_point(folder, FAILED, CELLS)
+    print(row)
+    assert row["result"] == "failed"
+    assert row["trials"] == "32:none 16:none 8:none 4:none 2:none 1:none 0:none"
+    assert row["code"] == ""
+
+
 def test_ngspice_error_is_a_run_error_with_its_reason():
     row = crossings.read_point(CASES / "ngspice_error", BROKEN, CELLS)
     print(row)
@@ -230,27 +272,34 @@ def test_filter_failure_after_a_search_is_a_run_error(tmp_path):
     (lambda folder: run_file(folder, "replica_search.log").unlink(), "no replica_search.log"),
     (lambda folder: (folder / "signoff.log").unlink(), "no signoff.log"),
     (lambda folder: run_file(folder, "command.log").unlink(), "no command.log"),
-    (lambda folder: edit(folder, "replica_search.log", "count 533", "count"), "unparsed search line"),
-    (lambda folder: edit(folder, "replica_search.log", "code 12 applied at", "code 12 applied"),
+    (lambda folder: edit(folder, "replica_search.log", "count 467", "count"), "unparsed search line"),
+    (lambda folder: edit(folder, "replica_search.log", "code 40 applied at", "code 40 applied"),
      "unparsed search line"),
-    (lambda folder: edit(folder, "replica_search.log", "trial code 14 count 511", "trial code 13 count 511"),
+    (lambda folder: edit(folder, "replica_search.log", "trial code 38 count 478", "trial code 39 count 478"),
      "out of order"),
-    (lambda folder: edit(folder, "replica_search.log", "trial code 15 count 502\n", ""), "never counted"),
-    (lambda folder: edit(folder, "replica_search.log", "code = 15", "code = 15.5"), "not a code"),
+    (lambda folder: edit(folder, "replica_search.log", "trial code 48 applied at 0.000112714 s\n", ""),
+     "out of order"),
+    (lambda folder: edit(folder, "replica_search.log", "trial code 37 count 484\n", ""), "never counted"),
+    (lambda folder: edit(folder, "replica_search.log", "trial code 37 count 484", "trial code 37 dead"),
+     "unparsed search line"),
+    (lambda folder: edit(folder, "replica_search.log", "code = 36", "code = 36.5"), "not a code"),
+    (lambda folder: edit(folder, "replica_search.log", "code = 36", "code = 64"), "not a code"),
     (lambda folder: edit(folder, "replica_search.log", "search_failed = 0\n", ""), "no result"),
-    (lambda folder: edit(folder, "replica_search.log", "search_failed = 0\n", "search_failed = 0\ncode = 14\n"),
+    (lambda folder: edit(folder, "replica_search.log", "search_failed = 0\n", "search_failed = 0\ncode = 35\n"),
      "code printed 2 times in replica_search.log"),
-    (lambda folder: edit(folder, "command.log", "\ncode = 15\n", "\ncode = 14\n"), "the search chose code 15"),
-    (lambda folder: edit(folder, "command.log", "trim: trial code 8 count 590", "trim: trial code 8 count 589"),
+    (lambda folder: edit(folder, "command.log", "\ncode = 36\n", "\ncode = 35\n"), "the search chose code 36"),
+    (lambda folder: edit(folder, "command.log", "trim: trial code 48 count 431", "trim: trial code 48 count 430"),
      "trials in command.log differ"),
-    (lambda folder: run_file(folder, "command.log").write_text("code = 15\nedge_khz = 253.820\n"),
+    (lambda folder: edit(folder, "command.log", "trim: trial code 48 count 431", "trim: trial code 48 dead"),
      "trials in command.log differ"),
-    (lambda folder: edit(folder, "command.log", "stopband_db = 36.26\n", ""), "stopband_db printed 0 times"),
-    (lambda folder: edit(folder, "command.log", "power_uw = 120.356\n", ""), "power_uw printed 0 times"),
-    (lambda folder: edit(folder, "command.log", "edge_khz = 253.820\n", "edge_khz = 253.820\nedge_khz = 253.820\n"),
+    (lambda folder: run_file(folder, "command.log").write_text("code = 36\nedge_khz = 247.273\n"),
+     "trials in command.log differ"),
+    (lambda folder: edit(folder, "command.log", "stopband_db = 37.72\n", ""), "stopband_db printed 0 times"),
+    (lambda folder: edit(folder, "command.log", "power_uw = 105.653\n", ""), "power_uw printed 0 times"),
+    (lambda folder: edit(folder, "command.log", "edge_khz = 247.273\n", "edge_khz = 247.273\nedge_khz = 247.273\n"),
      "edge_khz printed 2 times"),
-    (lambda folder: edit(folder, "command.log", "36.26", "nan"), "not a finite"),
-    (lambda folder: edit(folder, "command.log", "noise_uvrms = 169.40", "noise_uvrms = 169.4uV"), "not a number"),
+    (lambda folder: edit(folder, "command.log", "37.72", "nan"), "not a finite"),
+    (lambda folder: edit(folder, "command.log", "noise_uvrms = 160.93", "noise_uvrms = 160.9uV"), "not a number"),
     (lambda folder: shutil.copytree(run_file(folder, "command.log").parent, folder / "spec" / "trim" / "again"),
      "ran 2 times"),
 ])
@@ -341,28 +390,29 @@ def test_startup_point_reads_settling_and_reference():
     print(row)
     assert row["result"] == "ran" and row["reason"] == ""
     assert "code" not in row and "trials" not in row
-    assert float(row["settle_us"]) == pytest.approx(6.1742)
-    assert float(row["iref_min_ua"]) == pytest.approx(1.0831)
-    assert float(row["iref_max_ua"]) == pytest.approx(1.0831)
-    assert [float(row[f"code{code}_settle_us"]) for code in (0, 11, 31)] == pytest.approx([6.1742, 4.2711, 2.3318])
+    assert float(row["settle_us"]) == pytest.approx(5.1722)
+    assert float(row["iref_min_ua"]) == pytest.approx(1.8616)
+    assert float(row["iref_max_ua"]) == pytest.approx(1.8620)
+    assert [float(row[f"code{code}_settle_us"]) for code in (0, 32, 63)] == pytest.approx([5.1722, 4.2532, 3.7401])
     assert "edge_khz" not in row
 
 
-def test_startup_reference_printed_as_its_lowest_and_highest(tmp_path):
+def test_startup_reference_printed_once_is_both_lowest_and_highest(tmp_path):
     folder = copy_case(tmp_path, "startup")
-    edit(folder, "post.log", "\niref_ua = 1.0831\n", "\niref_ua = 1.0829\niref_ua = 1.0834\n", "startup")
+    edit(folder, "post.log", "\niref_ua = 1.8616\niref_ua = 1.8620\n", "\niref_ua = 1.8618\n", "startup")
     row = crossings.read_point(folder, SEARCHED, CELLS, "startup")
     print(row)
-    assert (float(row["iref_min_ua"]), float(row["iref_max_ua"])) == (1.0829, 1.0834)
+    assert (float(row["iref_min_ua"]), float(row["iref_max_ua"])) == (1.8618, 1.8618)
 
 
 @pytest.mark.parametrize("old, new, reason", [
-    ("\nsettle_us = 6.1742\n", "\n", "settle_us printed 0 times"),
-    ("startup_code11_settle_us = 4.2711\n", "", "startup_code11_settle_us printed 0 times"),
-    ("\niref_ua = 1.0831\n", "\n", "iref_ua printed 0 times"),
-    ("\niref_ua = 1.0831\n", "\niref_ua = 1.0834\niref_ua = 1.0829\n", "not lowest then highest"),
-    ("\niref_ua = 1.0831\n", "\niref_ua = 1.0829\niref_ua = 1.0831\niref_ua = 1.0834\n", "iref_ua printed 3 times"),
-    ("\niref_ua = 1.0831\n", "\niref_ua = 1.0831\niref_ua = inf\n", "not a finite"),
+    ("\nsettle_us = 5.1722\n", "\n", "settle_us printed 0 times"),
+    ("startup_code32_settle_us = 4.2532\n", "", "startup_code32_settle_us printed 0 times"),
+    ("\niref_ua = 1.8616\niref_ua = 1.8620\n", "\n", "iref_ua printed 0 times"),
+    ("\niref_ua = 1.8616\niref_ua = 1.8620\n", "\niref_ua = 1.8620\niref_ua = 1.8616\n", "not lowest then highest"),
+    ("\niref_ua = 1.8616\niref_ua = 1.8620\n", "\niref_ua = 1.8616\niref_ua = 1.8618\niref_ua = 1.8620\n",
+     "iref_ua printed 3 times"),
+    ("\niref_ua = 1.8616\niref_ua = 1.8620\n", "\niref_ua = 1.8616\niref_ua = inf\n", "not a finite"),
 ])
 def test_startup_point_with_a_missing_or_garbled_figure_is_a_run_error(tmp_path, old, new, reason):
     folder = copy_case(tmp_path, "startup")
@@ -397,4 +447,4 @@ def test_startup_csv_has_the_startup_columns(tmp_path):
     header = path.read_text().splitlines()[1].split(",")
     print(header)
     assert header == ["point", "process", "passives", "temp_c", "vdd_v", "netlist", "result", "reason", "settle_us",
-                      "iref_min_ua", "iref_max_ua", "code0_settle_us", "code11_settle_us", "code31_settle_us"]
+                      "iref_min_ua", "iref_max_ua", "code0_settle_us", "code32_settle_us", "code63_settle_us"]

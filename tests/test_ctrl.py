@@ -33,13 +33,20 @@ BENCH_BUGS = {
                                 "end else if (start_rise) begin",
                                 "end else if (start_rise && state == IDLE) begin"),
     "timeout_halved": ("rtl/trim_ctrl.sv",
-                       "parameter int TIMEOUT_CYCLES = 8192,",
-                       "parameter int TIMEOUT_CYCLES = 4096,"),
+                       "parameter int TIMEOUT_CYCLES = 2048,",
+                       "parameter int TIMEOUT_CYCLES = 1024,"),
+    "short_rearm": ("rtl/trim_ctrl.sv",
+                    "parameter int REARM_CYCLES   = 16,",
+                    "parameter int REARM_CYCLES   = 4,"),
+    "dead_trial_fails": ("rtl/trim_ctrl.sv",
+                         "      end\n\n    end else begin\n      if (osc_rise) watchdog",
+                         "      end\n      code  <= NOMINAL;\n      tune  <= 1'b0;\n      done  <= 1'b1;\n"
+                         "      fail  <= 1'b1;\n      state <= IDLE;\n\n    end else begin\n      if (osc_rise) watchdog"),
     "keep_bit_when_fast": ("rtl/trim_ctrl.sv",
                            "if (clocks > TARGET_COUNT) begin",
                            "if (clocks < TARGET_COUNT) begin"),
     "no_code_plus_one": ("rtl/trim_ctrl.sv",
-                         "if (next_measured && distance(count_next) < distance(count_code))",
+                         "if (next_measured && best != TOP_CODE && distance(count_next) < distance(count_code))",
                          "if (1'b0)"),
 }
 
@@ -145,6 +152,7 @@ COUNT_RULE_ITEMS = {
     "Rising OSC edges skipped after a code change": "SKIP_EDGES",
     "Replica periods counted": "COUNT_EDGES",
     "Time-out without an OSC edge": "TIMEOUT_CYCLES",
+    "TUNE low to re-arm after a dead trial": "REARM_CYCLES",
 }
 
 
@@ -173,18 +181,21 @@ def bench_parameter(text, name):
 
 RULE_TABLE = ("### Count rule\n\n| Item | Value |\n|---|---|\n| Settle wait after TUNE rises | 1024 clock periods |\n"
               "| Rising OSC edges skipped after a code change | 2 |\n| Replica periods counted | 8 |\n"
-              "| Time-out without an OSC edge | 8192 clock periods |\n\n### Test limits\n")
+              "| Time-out without an OSC edge | 2048 clock periods |\n"
+              "| TUNE low to re-arm after a dead trial | 16 clock periods |\n\n### Test limits\n")
 
 
 def test_count_rule_known_answer():
     assert count_rule("# Sheet\n\n" + RULE_TABLE) == {
         "Settle wait after TUNE rises": 1024, "Rising OSC edges skipped after a code change": 2,
-        "Replica periods counted": 8, "Time-out without an OSC edge": 8192}
+        "Replica periods counted": 8, "Time-out without an OSC edge": 2048,
+        "TUNE low to re-arm after a dead trial": 16}
 
 
 @pytest.mark.parametrize("text", [
     "# Sheet\n",
     RULE_TABLE.replace("| Replica periods counted | 8 |\n", ""),
+    RULE_TABLE.replace("| TUNE low to re-arm after a dead trial | 16 clock periods |\n", ""),
     RULE_TABLE.replace("| 2 |", "| two |"),
 ])
 def test_count_rule_rejects(text):
@@ -200,8 +211,16 @@ def test_bench_holds_the_datasheet_count_rule():
 
 
 # Benches on the product
+# Parameter files for the controller benches, model/params unless CTRL_PARAMS names others
+PARAMS = pathlib.Path(os.environ.get("CTRL_PARAMS", ROOT / "model" / "params"))
+
+
+def bench_command(*settings):
+    return ["make", "-s", "ctrl-bench", f"CTRL_PARAMS={PARAMS}", *settings]
+
+
 def test_ctrl_bench():
-    result = run(["make", "-s", "ctrl-bench"], env=bench_env())
+    result = run(bench_command(), env=bench_env())
     assert result.returncode == 0
     cases = case_lines(result.stdout)
     assert len(cases) > 200
@@ -209,6 +228,11 @@ def test_ctrl_bench():
                      result.stdout, re.MULTILINE)
     assert re.search(r"^ctrl_tb: 0 searches set a bit against its trial's settled count, and 0 ended off every code",
                      result.stdout, re.MULTILINE)
+    dead = re.search(r"^ctrl_tb: (\d+) searches met a dead trial and were held to the rule", result.stdout, re.MULTILINE)
+    assert dead and int(dead.group(1)) >= 5
+    for name in ["dead above, best beyond", "dead above, best below", "dead first trial", "dead replica",
+                 "dead at every code", "end at code 0", "end at code 63"]:
+        assert name in [case for _, case in cases], f"no case {name}"
     assert len([name for verdict, name in cases if name.startswith("count after a fall")]) == 24
     misses = [name for verdict, name in cases if verdict == "MISS"]
     assert figure(result.stdout, "failures") == len(misses)
@@ -223,7 +247,7 @@ def test_ctrl_reset_bench():
     result = run(["make", "-s", "ctrl-reset-bench"], env=bench_env())
     assert result.returncode == 0
     assert figure(result.stdout, "unknown_bits") == 0
-    assert len(re.findall(r"^phase ", result.stdout, re.MULTILINE)) == 14
+    assert len(re.findall(r"^phase ", result.stdout, re.MULTILINE)) == 15
 
 
 # The planted fault, applied to a copy as the faults check applies it
@@ -232,7 +256,7 @@ def test_fault_patch_caught(tmp_path):
     assert FAULT.read_text().startswith("Deliberate test bug")
     applied = run(["patch", "-p1", "-d", str(work), "-i", str(FAULT)])
     assert applied.returncode == 0
-    result = run(["make", "-s", "ctrl-bench"], cwd=work, env=bench_env())
+    result = run(bench_command(), cwd=work, env=bench_env())
     assert result.returncode == 0
     assert figure(result.stdout, "failures") > 10
     assert len(new_misses(result.stdout)) > 10
@@ -246,7 +270,7 @@ def test_ctrl_bench_catches_count_slips(tmp_path, name):
     work = copy_tree(tmp_path)
     applied = run(["patch", "-p1", "-d", str(work), "-i", str(patch)])
     assert applied.returncode == 0
-    result = run(["make", "-s", "ctrl-bench"], cwd=work, env=bench_env())
+    result = run(bench_command(), cwd=work, env=bench_env())
     assert result.returncode == 0
     assert figure(result.stdout, "failures") > 0
     missed = [line for line in result.stdout.splitlines() if line.startswith("MISS")]
@@ -260,19 +284,19 @@ def test_ctrl_bench_sees_the_settling_in_a_short_skip(tmp_path):
     work = copy_tree(tmp_path)
     applied = run(["patch", "-p1", "-d", str(work), "-i", str(patch)])
     assert applied.returncode == 0
-    result = run(["make", "-s", "ctrl-bench"], cwd=work, env=bench_env())
+    result = run(bench_command(), cwd=work, env=bench_env())
     assert result.returncode == 0
     off = re.search(r"^ctrl_tb: (\d+) searches set a bit against its trial's settled count", result.stdout,
                     re.MULTILINE)
     assert off and int(off.group(1)) > 0
     falls = [line for line in result.stdout.splitlines() if line.startswith("MISS  count after a fall")]
-    assert any("trial code 8 cleared its bit, where its settled count" in line for line in falls)
+    assert any("trial code 16 cleared its bit, where its settled count" in line for line in falls)
 
 
 @pytest.mark.parametrize("name", sorted(BENCH_BUGS))
 def test_ctrl_bench_catches(tmp_path, name):
     work = copy_tree(tmp_path, BENCH_BUGS[name])
-    result = run(["make", "-s", "ctrl-bench"], cwd=work, env=bench_env())
+    result = run(bench_command(), cwd=work, env=bench_env())
     assert result.returncode == 0
     assert figure(result.stdout, "failures") > 0
     assert new_misses(result.stdout) != []
@@ -289,7 +313,7 @@ def test_ctrl_reset_bench_catches(tmp_path, name):
 # A bench that cannot run prints no figure and fails
 def test_missing_parameter_file(tmp_path):
     params = tmp_path / "params"
-    shutil.copytree(ROOT / "model" / "params", params)
+    shutil.copytree(PARAMS, params)
     (params / "ss_cold.txt").unlink()
     result = run(["make", "-s", "ctrl-bench", f"CTRL_PARAMS={params}"], env=bench_env())
     assert result.returncode != 0
@@ -298,14 +322,14 @@ def test_missing_parameter_file(tmp_path):
 
 
 def test_missing_point_list(tmp_path):
-    result = run(["make", "-s", "ctrl-bench", f"CTRL_POINTS={tmp_path / 'points.txt'}"], env=bench_env())
+    result = run(bench_command(f"CTRL_POINTS={tmp_path / 'points.txt'}"), env=bench_env())
     assert result.returncode != 0
     assert "failures =" not in result.stdout
 
 
 def test_garbled_parameter_file(tmp_path):
     params = tmp_path / "params"
-    shutil.copytree(ROOT / "model" / "params", params)
+    shutil.copytree(PARAMS, params)
     text = (params / "ff_hot.txt").read_text()
     (params / "ff_hot.txt").write_text(text.replace("unit_cap_f ", "unit_cap_f x", 1))
     result = run(["make", "-s", "ctrl-bench", f"CTRL_PARAMS={params}"], env=bench_env())
@@ -314,7 +338,7 @@ def test_garbled_parameter_file(tmp_path):
 
 
 def test_cycle_limit():
-    result = run(["make", "-s", "ctrl-bench", "CTRL_PLUSARGS=+cycle_limit=20000"], env=bench_env())
+    result = run(bench_command("CTRL_PLUSARGS=+cycle_limit=20000"), env=bench_env())
     assert result.returncode != 0
     assert "no end after 20000 clock cycles" in result.stdout + result.stderr
     assert "failures =" not in result.stdout
@@ -322,7 +346,7 @@ def test_cycle_limit():
 
 def test_compile_error(tmp_path):
     work = copy_tree(tmp_path, ("rtl/natal_ladder_ctrl.sv", "endmodule", "endmodul"))
-    result = run(["make", "-s", "ctrl-bench"], cwd=work, env=bench_env())
+    result = run(bench_command(), cwd=work, env=bench_env())
     assert result.returncode != 0
     assert "failures =" not in result.stdout
 
@@ -414,7 +438,7 @@ GOOD = ("trim_yield_tb: TARGET 494\n"
         "cold_hz 2.600000e+05 hot_hz 2.380000e+05\n"
         "die 0 point tt_nominal_room_1v8 current_scale 1.000000 code 13 fail 0 cycles 4400 edge_hz 2.370000e+05 "
         "cold_hz 2.460000e+05 hot_hz 2.240000e+05\n"
-        "die 2 point tt_nominal_room_1v8 current_scale 1.000000 code 30 fail 0 cycles 4400 edge_hz 2.500000e+05 "
+        "die 2 point tt_nominal_room_1v8 current_scale 1.000000 code 62 fail 0 cycles 4400 edge_hz 2.500000e+05 "
         "cold_hz 2.600000e+05 hot_hz 2.400000e+05\n"
         "die 3 point ff_low_room_1v8 current_scale 1.000000 code 11 fail 1 cycles 9000 edge_hz 2.900000e+05 "
         "cold_hz 3.000000e+05 hot_hz 2.800000e+05\n")
@@ -433,8 +457,9 @@ def test_test_limits_and_summary():
     results = trim_yield.parse_results(GOOD, DIES, 494)
     assert [trim_yield.passes_test(results[die]) for die in range(4)] == [True, True, False, False]
     assert not trim_yield.passes_test(dict(results[0], cycles=16001))
-    assert trim_yield.passes_test(dict(results[0], code=2)) and trim_yield.passes_test(dict(results[0], code=29))
-    assert not trim_yield.passes_test(dict(results[0], code=1))
+    assert trim_yield.passes_test(dict(results[0], code=4)) and trim_yield.passes_test(dict(results[0], code=59))
+    assert not trim_yield.passes_test(dict(results[0], code=3))
+    assert not trim_yield.passes_test(dict(results[0], code=60))
     figures = trim_yield.summary(results)
     assert figures["passed"] == 2 and figures["failed_searches"] == 1 and figures["code_outside"] == 1
     assert figures["trimmed_inside"] == 1
@@ -449,7 +474,7 @@ def test_test_limits_and_summary():
     GOOD.replace("die 0 point tt", "die 1 point tt"),
     GOOD.replace("die 0 point tt_nominal_room_1v8", "die 0 point ss_low_room_1v8"),
     GOOD.replace("code 13", "code x"),
-    GOOD.replace("code 13", "code 40"),
+    GOOD.replace("code 13", "code 64"),
     GOOD.replace("edge_hz 2.370000e+05", "edge_hz nan"),
     GOOD.replace("hot_hz 2.240000e+05", "hot_hz -2.2e+05"),
     GOOD.replace(" cold_hz 2.460000e+05", ""),
@@ -494,7 +519,7 @@ def test_plot_reads_table(tmp_path):
     TABLE_HEAD.split("\n", 1)[1] + "0,tt,1,1,1,13,0,4400,1,249.5,259.0,238.0\n",
     TABLE_HEAD,
     TABLE_HEAD + "0,tt,1,1,1,13,0,4400,1,2x9,259.0,238.0\n",
-    TABLE_HEAD + "0,tt,1,1,1,33,0,4400,1,249.5,259.0,238.0\n",
+    TABLE_HEAD + "0,tt,1,1,1,64,0,4400,1,249.5,259.0,238.0\n",
     TABLE_HEAD + "0,tt,1,1,1,13,0,4400,2,249.5,259.0,238.0\n",
     TABLE_HEAD + "0,tt,1,1,1,13,1,9000,0,249.5,259.0,238.0\n",
     "# Generated by tools/trim_yield.py\ndie,code,edge_khz\n0,13,249\n",
@@ -528,7 +553,7 @@ def yield_image(folder):
 def test_trim_yield_end_to_end(tmp_path):
     image, target = yield_image(tmp_path)
     table = tmp_path / "yield.csv"
-    status = trim_yield.main(["--image", str(image), "--target", str(target),
+    status = trim_yield.main(["--image", str(image), "--target", str(target), "--params", str(PARAMS),
                               "--runs", str(CASES / "runs"), "--dies", "3", "--jobs", "1",
                               "--work", str(tmp_path), "--csv", str(table)])
     assert status == 0
@@ -537,7 +562,7 @@ def test_trim_yield_end_to_end(tmp_path):
     assert all(200.0 < edge < 300.0 for edge in edges["edge_khz"] + edges["cold_khz"] + edges["hot_khz"])
     assert all(cold > hot for cold, hot in zip(edges["cold_khz"], edges["hot_khz"]))
     assert any(line.startswith("replica-to-filter mismatch sigma 0.02000") for line in header)
-    assert trim_yield.main(["--image", str(image), "--target", str(target + 1),
+    assert trim_yield.main(["--image", str(image), "--target", str(target + 1), "--params", str(PARAMS),
                             "--runs", str(CASES / "runs"), "--dies", "2", "--jobs", "1",
                             "--work", str(tmp_path), "--csv", str(tmp_path / "other.csv")]) == 1
 
@@ -550,7 +575,7 @@ def test_trim_yield_takes_the_field_extremes_over_supply(tmp_path):
     hot = [f"tt_nominal_hot_{supply}" for supply in trim_yield.FIELD_SUPPLIES]
     groups = [cold + hot, cold[::-1] + hot[::-1]] + [[c] * 3 + [h] * 3 for c, h in zip(cold, hot)]
     dies = [(die, ("tt_nominal_room_1v8", *names), 1.0, 1.0) for die, names in enumerate(groups)]
-    text = trim_yield.run_share(image, ROOT / "model" / "params", dies, tmp_path / "dies.txt")
+    text = trim_yield.run_share(image, PARAMS, dies, tmp_path / "dies.txt")
     results = trim_yield.parse_results(text, dies, target)
     alone = [results[die] for die in (2, 3, 4)]
     assert len({result["code"] for result in results.values()}) == 1

@@ -25,15 +25,15 @@ def uneven_times(end):
     return times
 
 
-def synthetic_run(path, code=13, grow=5e-6, gain_db=-3.0, done=400e-6, drop_column=None, fail=0.0, times=None):
+def synthetic_run(path, code=45, grow=5e-6, gain_db=-3.0, done=400e-6, drop_column=None, fail=0.0, times=None):
     step = 20e-9
-    names = ["time", "supply", "tune", "done", "fail", "trim0", "trim1", "trim2", "trim3", "trim4", "replica", "vin",
+    names = ["time", "supply", "tune", "done", "fail", "trim0", "trim1", "trim2", "trim3", "trim4", "trim5", "replica", "vin",
              "vout"]
     rows = []
     for t in times if times is not None else [number * step for number in range(int(480e-6 / step) + 1)]:
         tune = SUPPLY if 2e-6 <= t < done else 0.0
-        settled_code = code if t >= done else (16 if t >= 80e-6 else 11)
-        trims = [SUPPLY * ((settled_code >> bit) & 1) for bit in range(5)]
+        settled_code = code if t >= done else (48 if t >= 80e-6 else 32)
+        trims = [SUPPLY * ((settled_code >> bit) & 1) for bit in range(6)]
         since = t - 2e-6
         replica = 0.0 if since < 0 else 0.15 * (1 - math.exp(-since / grow)) * math.sin(2 * math.pi * 250e3 * since)
         vin = 0.05 * math.sin(2 * math.pi * 50e3 * t) + 0.05 * math.sin(2 * math.pi * 250e3 * t)
@@ -59,7 +59,8 @@ def test_known_run_gives_code_gain_and_start(tmp_path):
     synthetic_run(tmp_path / "function_tran.dat")
     result, values = run(tmp_path)
     assert result.returncode == 0, result.stderr
-    assert values["code"] == 13
+    assert values["code"] == 22
+    assert values["code6"] == 45
     assert values["edge_gain_db"] == pytest.approx(-3.0, abs=0.02)
     assert values["replica_start_us"] == pytest.approx(5 * math.log(10), abs=4.0)
 
@@ -68,18 +69,20 @@ def test_slower_growth_reads_about_twice_the_start(tmp_path):
     synthetic_run(tmp_path / "function_tran.dat", grow=10e-6, gain_db=-1.0, code=22)
     result, values = run(tmp_path)
     assert result.returncode == 0, result.stderr
-    assert values["code"] == 22
+    assert values["code"] == 11
+    assert values["code6"] == 22
     assert values["edge_gain_db"] == pytest.approx(-1.0, abs=0.02)
     assert values["replica_start_us"] == pytest.approx(10 * math.log(10), abs=4.0)
 
 
 def test_simulator_points_up_to_the_window_end_give_code_gain_and_start(tmp_path):
-    synthetic_run(tmp_path / "function_tran.dat", code=22, grow=10e-6, gain_db=-1.0, done=280e-6,
+    synthetic_run(tmp_path / "function_tran.dat", code=59, grow=10e-6, gain_db=-1.0, done=280e-6,
                   times=uneven_times(332e-6))
     result, values = run(tmp_path)
     print(result.stdout)
     assert result.returncode == 0, result.stderr
-    assert values["code"] == 22
+    assert values["code"] == 29
+    assert values["code6"] == 59
     assert values["edge_gain_db"] == pytest.approx(-1.0, abs=0.02)
     assert values["replica_start_us"] == pytest.approx(10 * math.log(10), abs=4.0)
 
@@ -119,7 +122,7 @@ def test_garbled_number_fails(tmp_path):
     assert values == {}
 
 
-@pytest.mark.parametrize("column", ["done", "fail", "replica", "trim3", "vout"])
+@pytest.mark.parametrize("column", ["done", "fail", "replica", "trim3", "trim5", "vout"])
 def test_missing_signal_fails(tmp_path, column):
     synthetic_run(tmp_path / "function_tran.dat", drop_column=column)
     result, _ = run(tmp_path)
@@ -127,7 +130,7 @@ def test_missing_signal_fails(tmp_path, column):
 
 
 def test_failed_search_voids_the_run(tmp_path):
-    synthetic_run(tmp_path / "function_tran.dat", code=11, fail=SUPPLY)
+    synthetic_run(tmp_path / "function_tran.dat", code=32, fail=SUPPLY)
     result, values = run(tmp_path)
     print(result.stderr)
     assert result.returncode != 0
@@ -160,9 +163,10 @@ def test_logic_level_reads_both_levels():
 
 
 def test_code_needs_logic_levels():
-    assert function_post.code_at_end([1.8, 0.0, 1.79, 0.01, 0.0], 1.8) == 5
+    assert function_post.code_at_end([1.8, 0.0, 1.79, 0.01, 0.0, 0.0], 1.8) == 5
+    assert function_post.code_at_end([0.0, 0.0, 0.0, 0.0, 0.0, 1.8], 1.8) == 32
     with pytest.raises(function_post.FunctionError):
-        function_post.code_at_end([1.8, 0.9, 0.0, 0.0, 0.0], 1.8)
+        function_post.code_at_end([1.8, 0.9, 0.0, 0.0, 0.0, 0.0], 1.8)
 
 
 def test_crossings_keep_their_direction():

@@ -10,7 +10,12 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tools import model_bench, model_fit, model_sweep  # noqa: E402
+from tools import model_bench, model_fit, model_sweep, spice_data  # noqa: E402
+
+
+def share(code):
+    """Cell current of a code in reference currents, written out from trim_dac's drawing."""
+    return (32 + code % 16) / (45, 30, 20, 40 / 3)[code // 16]
 
 
 def mirror_text(currents, vcm=0.9):
@@ -28,15 +33,22 @@ def cell_text(rows):
 
 # Block run logs
 def test_mirror_reads_every_code():
-    currents = [1e-6 * (7 + code) / 7 for code in range(32)]
+    currents = [1e-6 * share(code) for code in range(64)]
     mirror = model_fit.parse_mirror(mirror_text(currents))
-    assert mirror[0] == pytest.approx(1e-6)
-    assert mirror[31] == pytest.approx(1e-6 * 38 / 7)
+    assert mirror[0] == pytest.approx(1e-6 * 32 / 45)
+    assert mirror[63] == pytest.approx(1e-6 * 47 * 3 / 40)
     assert model_fit.parse_vcm(mirror_text(currents, 0.93)) == pytest.approx(0.93)
 
 
+def test_law_shares_of_the_drawn_cell():
+    assert [model_fit.law_share(code) for code in (4, 15, 16, 32, 48, 59, 63)] == pytest.approx(
+        [0.8, 47 / 45, 32 / 30, 1.6, 2.4, 43 * 3 / 40, 47 * 3 / 40])
+    shares = [model_fit.law_share(code) for code in model_fit.CODES]
+    assert len(shares) == 64 and all(later > earlier for earlier, later in zip(shares, shares[1:]))
+
+
 def test_mirror_missing_repeated_and_garbled_fail():
-    currents = [1e-6] * 32
+    currents = [1e-6] * 64
     text = mirror_text(currents)
     with pytest.raises(model_fit.FitError):
         model_fit.parse_mirror(text.replace("mirror code 17 ", "mirror kode 17 "))
@@ -48,20 +60,24 @@ def test_mirror_missing_repeated_and_garbled_fail():
         model_fit.parse_mirror(text.replace("mirror code 5 cell_a 1.000000e-06", "mirror code 5 cell_a -1e-6"))
     with pytest.raises(model_fit.FitError):
         model_fit.parse_vcm(text + "vcm_v = 0.8\n")
+    with pytest.raises(model_fit.FitError):
+        model_fit.parse_mirror(text + "mirror code 64 cell_a 1e-6\n")
+    with pytest.raises(model_fit.FitError):
+        model_fit.parse_mirror(mirror_text(currents[:32]))
 
 
 def test_cells_missing_code_fails():
-    rows = [(1e-6, 1e-6, 0, 1e-13, 1e-8, 1e-13, 1e-13)] * 32
+    rows = [(1e-6, 1e-6, 0, 1e-13, 1e-8, 1e-13, 1e-13)] * 64
     text = cell_text(rows)
-    assert len(model_fit.parse_cells(text)) == 32
+    assert len(model_fit.parse_cells(text)) == 64
     with pytest.raises(model_fit.FitError):
         model_fit.parse_cells("\n".join(text.splitlines()[:-1]))
 
 
 # Fits
 def test_cell_table_is_sorted_and_converted():
-    rows = [(1e-6 * (32 - code), 2e-6, 0, 2 * math.pi * 100e3 * 1e-13, 1e-8, 2 * math.pi * 100e3 * 3e-14, 1e-13)
-            for code in range(32)]
+    rows = [(1e-6 * (64 - code), 2e-6, 0, 2 * math.pi * 100e3 * 1e-13, 1e-8, 2 * math.pi * 100e3 * 3e-14, 1e-13)
+            for code in range(64)]
     table = model_fit.cell_table(model_fit.parse_cells(cell_text(rows)))
     assert [row[0] for row in table] == sorted(row[0] for row in table)
     assert table[0][0] == pytest.approx(1e-6)
@@ -69,15 +85,15 @@ def test_cell_table_is_sorted_and_converted():
 
 
 def test_cell_table_with_equal_currents_fails():
-    rows = [(1e-6, 2e-6, 0, 1e-8, 1e-8, 1e-8, 1e-13)] * 32
+    rows = [(1e-6, 2e-6, 0, 1e-8, 1e-8, 1e-8, 1e-13)] * 64
     with pytest.raises(model_fit.FitError):
         model_fit.cell_table(model_fit.parse_cells(cell_text(rows)))
 
 
-@pytest.mark.parametrize("low_code, high_code", [(2, 20), (20, 2)])
+@pytest.mark.parametrize("low_code, high_code", [(2, 50), (50, 2)])
 def test_mirror_error_picks_the_largest_departure(low_code, high_code):
-    unit = 1e-7
-    currents = {code: unit * (7 + code) for code in range(32)}
+    unit = 1.5e-6
+    currents = {code: unit * share(code) for code in range(64)}
     assert model_fit.law_unit(currents) == pytest.approx(unit)
     assert model_fit.mirror_error(currents)[0] == pytest.approx(0.0, abs=1e-9)
     currents[low_code] *= 1.03
@@ -87,20 +103,24 @@ def test_mirror_error_picks_the_largest_departure(low_code, high_code):
     assert 4.5 < error < 5.5
 
 
-def test_mirror_error_of_a_short_always_on_bank():
-    # Six always-on units where the law counts seven: about 11% low at code 0
-    currents = {code: 1e-7 * (6 + code) for code in range(32)}
+def test_mirror_error_of_swapped_segments():
+    # Segments 1 and 2 swapped, as a segment decode on the wrong bit gives: about 50% off
+    currents = {code: 1e-6 * (32 + code % 16) / (45, 20, 30, 40 / 3)[code // 16] for code in range(64)}
     error, code = model_fit.mirror_error(currents)
-    assert code == 0
-    assert 9 < error < 13
+    assert 16 <= code < 48
+    assert 40 < error < 70
 
 
 def test_mirror_error_of_a_compressed_top():
-    # Each code above 16 gives 0.9 of a unit, which the least-squares unit splits
-    currents = {code: 1e-7 * (7 + code - 0.1 * max(0, code - 16)) for code in range(32)}
+    # The top segment gives 0.95 of its law, and the least-squares unit, pulled down by it,
+    # leaves every other code the same share high
+    currents = {code: 1e-6 * share(code) * (0.95 if code >= 48 else 1) for code in range(64)}
+    scale = sum(share(code) ** 2 * (0.95 if code >= 48 else 1) for code in range(64)) / sum(
+        share(code) ** 2 for code in range(64))
     error, code = model_fit.mirror_error(currents)
-    assert code in (0, 31)
-    assert 1 < error < 4
+    assert code < 48
+    assert error == pytest.approx((1 / scale - 1) * 100, rel=1e-6)
+    assert 2 < error < 4
 
 
 # Nodal capacitance
@@ -170,54 +190,160 @@ def test_replica_capacitance_rejects(body):
 
 
 # Replica sweep
-def square(frequency_hz, start_s, stop_s, step_s=20e-9, threshold=0.9):
-    """Comparator output that rises at start_s and then every period until stop_s."""
-    time = [index * step_s for index in range(int(36e-6 / step_s) + 1)]
-    level = []
-    for moment in time:
-        phase = (moment - start_s) * frequency_hz
-        level.append(1.8 if start_s <= moment < stop_s and phase % 1 < 0.5 else 0.0)
-    return time, level
+def sweep_log(period, start_periods=0.6, first=32, top=63, settle=8, skip=1, measured=1, rearm_start=0.1,
+              step_share=0.0, growth=lambda code: 1.0, check=4):
+    """The stepped sweep's log for periods in seconds by code, None where the replica is dead,
+    with the include's climb from the first code, then from code 0, its re-arms and its hold
+    of a code whose period grew. The period after each step runs step_share long, and each
+    period at a code runs growth(code) times the one before."""
+    lines = [f"replica sweep settle_edges {settle} skip_edges {skip} code_edges {measured} check_edges {check}"]
+
+    def line(kind, code, moment):
+        whole = math.floor(moment * 1e6)
+        lines.append(f"replica {kind} code {code} at {whole} {moment * 1e6 - whole:.9f}")
+
+    moment = 1e-6
+    for ascent, (code, last) in enumerate(((first, top), (0, first - 1))):
+        line("tune", code, moment)
+        fresh, dead_in_row, ran, previous = True, 0, False, None
+        while True:
+            if period(code) is None:
+                moment += 20e-6
+                line("dead", code, moment)
+                dead_in_row += 1
+                if code == last or (dead_in_row == 2 and (ascent == 0 or ran)):
+                    break
+                code += 1
+                moment += 1e-6
+                line("tune", code, moment)
+                fresh, previous = True, None
+                continue
+            count = 1 + settle + measured if fresh else skip + measured
+            edge, length = 0, period(code)
+            while edge < count:
+                delay = 1.0
+                if fresh and edge == 0:
+                    delay = start_periods if ascent == 0 else rearm_start
+                elif not fresh and edge == 0:
+                    delay = 1 + step_share
+                moment += delay * length
+                line("edge", code, moment)
+                edge += 1
+                if edge == count and count == (skip + measured) and previous and length > 1.003 * previous:
+                    count += check
+                length *= growth(code)
+            fresh, dead_in_row, ran, previous = False, 0, True, length / growth(code)
+            if code == last:
+                break
+            code += 1
+            line("apply", code, moment)
+        moment += 1e-6
+    lines.append("replica sweep done")
+    return "\n".join(lines) + "\n"
 
 
-def test_rising_edges_known_answer():
-    edges = model_fit.rising_edges([0, 1, 2, 3, 4], [0, 1, 0, 0.5, 1.5], 0.75)
-    assert edges == pytest.approx([0.75, 3.25])
+def law_period(code):
+    return 4e-6 * (share(32) / share(code)) ** 0.55
 
 
-def test_replica_run_frequency_and_start():
-    time, level = square(250e3, 5e-6, 1.0)
-    run = model_fit.replica_run(model_fit.rising_edges(time, level, 0.9), 36e-6)
-    assert run["hz"] == pytest.approx(250e3, rel=2e-3)
-    assert run["start_periods"] == pytest.approx(1.0, abs=0.01)
+def sweep(text):
+    return model_fit.sweep_runs(*model_fit.sweep_events(text))
 
 
-def test_replica_run_dead_stopped_and_dying():
-    assert model_fit.replica_run([], 36e-6) is None
-    assert model_fit.replica_run([6e-6, 10e-6], 36e-6) is None
-    time, level = square(250e3, 5e-6, 20e-6)
-    assert model_fit.replica_run(model_fit.rising_edges(time, level, 0.9), 36e-6) is None
+def test_sweep_known_answer():
+    runs = sweep(sweep_log(law_period))
+    assert all(runs[code]["hz"] == pytest.approx(1 / law_period(code), rel=1e-7) for code in range(64))
+    assert runs[32]["start_periods"] == pytest.approx(0.6, rel=1e-6)
+    assert [code for code, run in runs.items() if "start_periods" in run] == [32]
+    assert model_fit.last_running_code(runs) == 63
 
-    # Periods that grow faster and faster, as before the replica stops
-    edges = [5e-6]
-    for index in range(10):
-        edges.append(edges[-1] + 3e-6 * (1 + 0.0005 * 2 ** index))
-    assert model_fit.replica_run(edges, 36e-6) is None
-    steady = [5e-6 + 3e-6 * index for index in range(11)]
-    assert model_fit.replica_run(steady, 36e-6)["hz"] == pytest.approx(1 / 3e-6)
 
-    # Periods that grow by less each time, as after TUNE on a slow, hot die
-    settling = [5e-6]
-    for index in range(10):
-        settling.append(settling[-1] + 3e-6 * (1.008 - 0.008 * 0.7 ** index))
-    assert model_fit.replica_run(settling, 36e-6) is not None
+@pytest.mark.parametrize("skip, measured, step_share", [(1, 1, 0.03), (0, 2, 0.002), (2, 3, 0.03)])
+def test_sweep_skips_the_period_after_a_step(skip, measured, step_share):
+    # A long period after every step reads only where it is measured
+    runs = sweep(sweep_log(law_period, skip=skip, measured=measured, step_share=step_share))
+    expected = (1 + (step_share if not skip else 0) / measured)
+    assert runs[40]["hz"] == pytest.approx(1 / (expected * law_period(40)), rel=1e-7)
+    assert runs[32]["hz"] == pytest.approx(1 / law_period(32), rel=1e-7)
+
+
+def test_sweep_unskipped_long_period_reads_as_dying():
+    runs = sweep(sweep_log(law_period, skip=0, measured=1, step_share=0.03))
+    assert runs[33] is None and runs[32] is not None
+
+
+def test_sweep_dead_and_dying_codes():
+    # Dead above code 45, and the two codes below it dying out: each period at them 1%
+    # longer than the one before
+    def period(code):
+        if code > 45:
+            return None
+        return law_period(code) * {44: 1.02, 45: 1.08}.get(code, 1)
+
+    text = sweep_log(period, growth=lambda code: 1.01 if code > 43 else 1.0)
+    assert text.count("replica edge code 44 ") == 1 + 1 + 4
+    runs = sweep(text)
+    assert runs[43] and runs[43]["hz"] == pytest.approx(1 / law_period(43), rel=1e-7)
+    assert runs[44] is None and runs[45] is None and runs[46] is None and runs[63] is None
+    assert all(runs[code] for code in range(44))
+    assert model_fit.last_running_code(runs) == 43
+
+
+def test_sweep_slower_top_code_runs():
+    # Code 63 runs 0.6% slower than code 62 but holds its period, so it runs
+    def period(code):
+        return law_period(62) * 1.006 if code == 63 else law_period(code)
+
+    text = sweep_log(period)
+    assert text.count("replica edge code 63 ") == 1 + 1 + 4 and text.count("replica edge code 62 ") == 2
+    runs = sweep(text)
+    assert runs[63]["hz"] == pytest.approx(1 / (1.006 * law_period(62)), rel=1e-7)
+    assert model_fit.last_running_code(runs) == 63
+
+    # Dying there, it does not
+    runs = sweep(sweep_log(period, growth=lambda code: 1.005 if code == 63 else 1.0))
+    assert runs[63] is None and model_fit.last_running_code(runs) == 62
+
+
+def test_sweep_dead_first_code_still_climbs_from_zero():
+    runs = sweep(sweep_log(lambda code: law_period(code) if code < 30 else None))
+    assert model_fit.last_running_code(runs) == 29
+    assert runs[32] is None and all(runs[code] for code in range(30))
+    assert not any("start_periods" in run for run in runs.values() if run)
+
+
+@pytest.mark.parametrize("edit", ["done", "stopped", "settings", "garbled", "back", "twice", "code", "short",
+                                  "stray"])
+def test_sweep_with_a_gap_or_garbled_line_fails(edit):
+    lines = sweep_log(law_period).splitlines()
+    edges = [number for number, entry in enumerate(lines) if entry.startswith("replica edge code 40 ")]
+    if edit == "done":
+        lines = lines[:-1]
+    elif edit == "stopped":
+        lines.insert(-1, "replica sweep stopped after 9000 waits")
+    elif edit == "settings":
+        lines = lines[1:]
+    elif edit == "garbled":
+        lines[edges[0]] = lines[edges[0]].replace(" at ", " at x")
+    elif edit == "back":
+        lines[edges[0]], lines[edges[1]] = lines[edges[1]], lines[edges[0]]
+    elif edit == "twice":
+        lines.insert(edges[1] + 1, lines[edges[1] + 1].replace("code 41", "code 40"))
+    elif edit == "code":
+        lines[edges[0]] = lines[edges[0]].replace("code 40", "code 64")
+    elif edit == "short":
+        del lines[edges[1]]
+    else:
+        lines[edges[0]] = lines[edges[0]].replace("code 40", "code 39")
+    with pytest.raises(model_fit.FitError):
+        sweep("\n".join(lines) + "\n")
 
 
 @pytest.mark.parametrize("runs, last", [
-    ({code: {"hz": 1.0} for code in range(32)}, 31),
-    ({code: ({"hz": 1.0} if code < 18 else None) for code in range(32)}, 17),
-    ({code: ({"hz": 1.0} if 2 < code < 18 or code == 25 else None) for code in range(32)}, 17),
-    ({code: None for code in range(32)}, -1),
+    ({code: {"hz": 1.0} for code in range(64)}, 63),
+    ({code: ({"hz": 1.0} if code < 38 else None) for code in range(64)}, 37),
+    ({code: ({"hz": 1.0} if 2 < code < 38 or code == 50 else None) for code in range(64)}, 37),
+    ({code: None for code in range(64)}, -1),
 ])
 def test_last_running_code(runs, last):
     assert model_fit.last_running_code(runs) == last
@@ -237,19 +363,19 @@ def test_replica_factor_is_the_geometric_mean():
 def butterworth_params(g_s=5e-6, edge_hz=250e3, unit_cap=2e-13):
     """A lossless third-order Butterworth ladder: C1 = C3 = g / w0, L2 as C2 = 2 g / w0.
 
-    g is g_s at code 12 (1 uA) and rises in proportion to the current; the table's
+    g is g_s at code 32 (1 uA) and rises in proportion to the current; the table's
     currents do not fall on the codes, so the model must interpolate.
     """
     node = g_s / (2 * math.pi * edge_hz) / unit_cap
     params = {key: 0.0 for key in model_fit.KEYS}
     params.update({
-        "unit_cap_f": unit_cap, "vcm_v": 0.9, "replica_factor": 1.0, "replica_last_code": 31,
+        "unit_cap_f": unit_cap, "vcm_v": 0.9, "replica_factor": 1.0, "replica_last_code": 63,
         "replica_start_periods": 1.0, "replica_units_out": 12, "replica_units_q": 12.5,
         "replica_wire_out_f": 150e-15, "replica_wire_q_f": 150e-15,
-        "mirror": [1e-6 / 19 * (7 + code) for code in range(32)],
+        "mirror": [1e-6 * share(code) / share(32) for code in range(64)],
         "mim_units_11": node, "mim_units_22": 2 * node, "mim_units_33": node,
         "cell": [(current, g_s * current / 1e-6, 0.0, 0.0, 0.0)
-                 for current in (0.3e-6 * 1.06 ** step for step in range(32))],
+                 for current in (0.3e-6 * 1.035 ** step for step in range(64))],
     })
     return params
 
@@ -261,41 +387,42 @@ def run_model(tmp_path, params, first, last):
 
 
 def test_model_gives_the_butterworth_edge(tmp_path):
-    rows = run_model(tmp_path, butterworth_params(), 12, 12)
-    assert rows[12]["current_a"] == pytest.approx(1e-6, rel=1e-6)
-    assert rows[12]["gm_s"] == pytest.approx(5e-6, rel=1e-6)
-    assert rows[12]["edge_hz"] == pytest.approx(250e3, rel=1e-3)
+    rows = run_model(tmp_path, butterworth_params(), 32, 32)
+    assert rows[32]["current_a"] == pytest.approx(1e-6, rel=1e-6)
+    assert rows[32]["gm_s"] == pytest.approx(5e-6, rel=1e-6)
+    assert rows[32]["edge_hz"] == pytest.approx(250e3, rel=1e-3)
 
 
 def test_model_follows_the_mirror_rows(tmp_path):
-    rows = run_model(tmp_path, butterworth_params(), 0, 31)
-    # Code 31 carries 38 units against 19 at code 12, so g and the edge double
-    assert rows[31]["edge_hz"] == pytest.approx(2 * rows[12]["edge_hz"], rel=1e-3)
-    assert rows[0]["edge_hz"] == pytest.approx(7 / 19 * rows[12]["edge_hz"], rel=1e-3)
+    rows = run_model(tmp_path, butterworth_params(), 0, 63)
+    # g and the edge follow the law from code 32: 2.203 times at code 63, 0.444 at code 0,
+    # and the step from code 47 into the next segment
+    for code in (0, 16, 47, 48, 63):
+        assert rows[code]["edge_hz"] == pytest.approx(share(code) / share(32) * rows[32]["edge_hz"], rel=1e-3)
 
     # A compressed top row moves only its own code
     params = butterworth_params()
-    params["mirror"][31] *= 0.9
-    squeezed = run_model(tmp_path, params, 30, 31)
-    assert squeezed[31]["current_a"] == pytest.approx(0.9 * rows[31]["current_a"], rel=1e-6)
-    assert squeezed[31]["edge_hz"] == pytest.approx(0.9 * rows[31]["edge_hz"], rel=2e-3)
-    assert squeezed[30]["edge_hz"] == pytest.approx(rows[30]["edge_hz"], rel=1e-6)
+    params["mirror"][63] *= 0.9
+    squeezed = run_model(tmp_path, params, 62, 63)
+    assert squeezed[63]["current_a"] == pytest.approx(0.9 * rows[63]["current_a"], rel=1e-6)
+    assert squeezed[63]["edge_hz"] == pytest.approx(0.9 * rows[63]["edge_hz"], rel=2e-3)
+    assert squeezed[62]["edge_hz"] == pytest.approx(rows[62]["edge_hz"], rel=1e-6)
 
 
 def test_model_replica_frequency(tmp_path):
     params = butterworth_params()
-    rows = run_model(tmp_path, params, 12, 12)
+    rows = run_model(tmp_path, params, 32, 32)
     node_out = 12 * 2e-13 + 150e-15
     node_q = node_out + 0.5 * 2e-13
     expected = 5e-6 / (2 * math.pi * math.sqrt(node_out * node_q))
-    assert rows[12]["replica_hz"] == pytest.approx(expected, rel=1e-6)
+    assert rows[32]["replica_hz"] == pytest.approx(expected, rel=1e-6)
 
     # The wiring follows the parameter file
     params["replica_wire_out_f"] = params["replica_wire_q_f"] = 2 * 150e-15
-    rows = run_model(tmp_path, params, 12, 12)
+    rows = run_model(tmp_path, params, 32, 32)
     node_out += 150e-15
     node_q += 150e-15
-    assert rows[12]["replica_hz"] == pytest.approx(5e-6 / (2 * math.pi * math.sqrt(node_out * node_q)), rel=1e-6)
+    assert rows[32]["replica_hz"] == pytest.approx(5e-6 / (2 * math.pi * math.sqrt(node_out * node_q)), rel=1e-6)
 
 
 def test_model_rejects_missing_unknown_and_garbled_parameters(tmp_path):
@@ -311,13 +438,14 @@ def test_model_rejects_missing_unknown_and_garbled_parameters(tmp_path):
     (tmp_path / "few_cells.txt").write_text("\n".join(line for line in lines if line != cells[5]))
     (tmp_path / "falling.txt").write_text("\n".join(lines).replace(cells[5], cells[4]))
     (tmp_path / "few_mirrors.txt").write_text("\n".join(line for line in lines if line != mirrors[7]))
+    (tmp_path / "five_bits.txt").write_text("\n".join(line for line in lines if line not in mirrors[32:]))
     (tmp_path / "twice.txt").write_text("\n".join(lines).replace(mirrors[7], mirrors[6]))
     (tmp_path / "last_code.txt").write_text("\n".join(
-        "replica_last_code 32" if line.startswith("replica_last_code") else line for line in lines))
+        "replica_last_code 64" if line.startswith("replica_last_code") else line for line in lines))
     for name in ("short.txt", "unknown.txt", "garbled.txt", "few_cells.txt", "falling.txt", "absent.txt",
-                 "few_mirrors.txt", "twice.txt", "last_code.txt"):
+                 "few_mirrors.txt", "twice.txt", "last_code.txt", "five_bits.txt"):
         with pytest.raises(model_bench.BenchError):
-            model_bench.run_model(tmp_path, tmp_path / name, 12, 12)
+            model_bench.run_model(tmp_path, tmp_path / name, 32, 32)
 
 
 def test_model_time_domain_settles_to_its_dc_gain(tmp_path):
@@ -328,7 +456,7 @@ def test_model_time_domain_settles_to_its_dc_gain(tmp_path):
     bench.write_text("""
 `timescale 1ns/1ps
 module step_tb;
-  logic [4:0] trim = 5'd12;
+  logic [5:0] trim = 6'd32;
   logic tune = 1'b0;
   real vinp = 0.9, vinn = 0.9, voutp, voutn;
   wire osc;
@@ -400,10 +528,11 @@ def test_search_circuit_needs_one_ordered_block(text):
 
 
 def test_compared_codes_take_every_running_code_and_the_ends():
-    runs = {code: ({"hz": 1.0} if code < 18 else None) for code in range(32)}
-    assert model_bench.compared_codes(runs, {16: 400, 8: 500}, 5) == list(range(18)) + [31]
-    runs = {code: ({"hz": 1.0} if 3 < code < 10 else None) for code in range(32)}
-    assert model_bench.compared_codes(runs, {16: 400, 28: 500}, 20) == [0, *range(4, 10), *range(16, 25), 28, 31]
+    runs = {code: ({"hz": 1.0} if code < 18 else None) for code in range(64)}
+    assert model_bench.compared_codes(runs, {16: 400, 8: 500}, 5) == list(range(18)) + [63]
+    runs = {code: ({"hz": 1.0} if 3 < code < 10 else None) for code in range(64)}
+    assert model_bench.compared_codes(runs, {16: 400, 58: 500}, 20) == [0, *range(4, 10), *range(16, 25), 58, 63]
+    assert model_bench.compared_codes(runs, {}, 62) == [0, *range(4, 10), *range(58, 64)]
 
 
 @pytest.mark.parametrize("first, second", [(500, 510), (510, 500)])
@@ -419,7 +548,7 @@ def test_replica_errors_by_code(first, second):
 
 
 def test_fitted_codes_hold_out_the_compared_ones():
-    runs = {code: ({"hz": 1.0} if code < 18 else None) for code in range(32)}
+    runs = {code: ({"hz": 1.0} if code < 18 else None) for code in range(64)}
     assert model_bench.fitted_codes(runs, {16, 8, 4, 6, 5}) == [0, 1, 2, 3, 7, *range(9, 16), 17]
     assert model_bench.fitted_codes(runs, set()) == list(range(18))
     with pytest.raises(model_bench.BenchError):
@@ -429,35 +558,50 @@ def test_fitted_codes_hold_out_the_compared_ones():
 def test_held_out_factor_sees_an_error_at_the_trial_codes():
     # A replica 3% faster at the trial codes only: fitted over every code the error
     # is pulled towards the factor, held out it shows whole
-    small = {code: 1e5 * (1 + 0.02 * code) for code in range(32)}
-    trials = {16, 8, 12, 14, 13}
-    transistor = {code: small[code] * (1.03 if code in trials else 1.0) for code in range(32)}
+    small = {code: 1e5 * (1 + 0.02 * code) for code in range(64)}
+    trials = {32, 16, 24, 28, 30, 31}
+    transistor = {code: small[code] * (1.03 if code in trials else 1.0) for code in range(64)}
     runs = {code: {"hz": hz} for code, hz in transistor.items()}
     every = model_fit.replica_factor(transistor, small)
     held = model_fit.replica_factor({code: runs[code]["hz"] for code in model_bench.fitted_codes(runs, trials)},
                                     small)
     assert held == pytest.approx(1.0)
-    assert 1.003 < every < 1.006
-    assert transistor[12] / (held * small[12]) - 1 == pytest.approx(0.03)
+    assert every == pytest.approx(1.03 ** (6 / 64))
+    assert transistor[30] / (held * small[30]) - 1 == pytest.approx(0.03)
 
 
 def test_frozen_codes_stop_at_the_range_ends():
     assert model_bench.frozen_codes(12, 4) == list(range(8, 17))
     assert model_bench.frozen_codes(12, 0) == [12]
     assert model_bench.frozen_codes(1, 4) == list(range(0, 6))
-    assert model_bench.frozen_codes(30, 4) == list(range(26, 32))
+    assert model_bench.frozen_codes(30, 4) == list(range(26, 35))
+    assert model_bench.frozen_codes(61, 4) == list(range(57, 64))
 
 
-def test_frozen_ac_lists_its_codes():
-    text = (ROOT / "benches" / "model" / "frozen_ac.inc").read_text()
-    assert "foreach trial $frozen_codes" in text
+@pytest.mark.parametrize("name, listed", [("frozen_ac", "frozen_codes"), ("ladder_ac", "ladder_codes")])
+def test_ladder_ac_lists_its_codes(name, listed):
+    text = (ROOT / "benches" / "model" / f"{name}.inc").read_text()
+    assert f"foreach trial ${listed}" in text and "foreach weight 0 1 2 3 4 5\n" in text
     assert 'echo "ladder ac code $trial"' in text and "wrdata model_ac_{$trial}.dat gain_db" in text
+
+
+def test_listed_codes_set_the_ngspice_list(tmp_path):
+    path = model_bench.listed_codes(tmp_path, "ladder_codes", [0, 5, 63], "Codes")
+    assert path.read_text() == "* Codes\n.control\nset ladder_codes = ( 0 5 63 )\n.endc\n"
+
+
+@pytest.mark.parametrize("done, codes", [("0 5 63", [0, 5, 63]), ("0 63", [0, 5, 63]), ("0 5 5 63", [0, 5, 63])])
+def test_ladder_ac_must_run_every_listed_code(tmp_path, done, codes):
+    text = "".join(f"ladder ac code {code}\n" for code in done.split())
+    with pytest.raises((model_bench.BenchError, spice_data.DataError)):
+        model_bench.transistor_edges(tmp_path, text, codes)
 
 
 def test_nine_codes_stop_at_the_range_ends():
     assert model_bench.nine_codes(12) == list(range(8, 17))
     assert model_bench.nine_codes(2) == list(range(0, 7))
-    assert model_bench.nine_codes(30) == list(range(26, 32))
+    assert model_bench.nine_codes(30) == list(range(26, 35))
+    assert model_bench.nine_codes(62) == list(range(58, 64))
 
 
 # Parameter sweep: one point's run folder
@@ -494,7 +638,7 @@ def test_sweep_reads_a_point_and_a_field_point(tmp_path):
     assert row["result"] == "measured" and row["kind"] == "trim" and row["netlist"] == "extracted ladder_core"
     assert row["edge_err_pct"] == "0.29" and row["replica_last_code"] == "31"
     assert row["frozen_edge_err_pct"] == ""
-    assert text.count("\nmirror ") == 32
+    assert text.count("\nmirror ") == 64
     field = sweep_folder(tmp_path, "model_field", FIELD_FIGURES, params_text(tmp_path, model_fit.FIELD_KEYS))
     row, text = model_sweep.read_point(field, POINT, CELLS, field=True)
     assert row["result"] == "measured" and row["kind"] == "field" and row["mirror_err_pct"] == "2.4"
@@ -576,7 +720,7 @@ def test_sweep_lists_only_files_that_the_model_reads(tmp_path):
 REPLICA_TB = """
 `timescale 1ns/1ps
 module replica_tb;
-  logic [4:0] trim = 5'd12;
+  logic [5:0] trim = 6'd32;
   logic tune = 1'b0;
   real vinp = 0.9, vinn = 0.9, voutp, voutn;
   wire osc;
@@ -585,7 +729,7 @@ module replica_tb;
   always @(posedge osc) $display("edge %.3f", $realtime);
   initial begin
     model.load("PARAMS");
-    $display("hz 12 %.6e 20 %.6e", model.replica_hz(12), model.replica_hz(20));
+    $display("hz 32 %.6e 40 %.6e", model.replica_hz(32), model.replica_hz(40));
     #1000 tune = 1'b1;
     STEPS
     $finish;
@@ -603,7 +747,7 @@ def run_replica(tmp_path, params, steps):
     subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "model/natal_ladder_model.sv"), str(bench)],
                    check=True)
     result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True)
-    rates = result.stdout.split("hz 12 ")[1].split()
+    rates = result.stdout.split("hz 32 ")[1].split()
     edges = [float(line.split()[1]) for line in result.stdout.splitlines() if line.startswith("edge ")]
     return float(rates[0]), float(rates[2]), edges
 
@@ -614,7 +758,7 @@ def first_edges_after(edges, moment, count):
 
 def test_model_replica_starts_and_settles_after_a_code_change(tmp_path):
     params = butterworth_params() | {"replica_start_periods": 1.5}
-    low, high, edges = run_replica(tmp_path, params, "#200000 trim = 5'd20;\n    #100000 trim = 5'd12;\n    #100000;")
+    low, high, edges = run_replica(tmp_path, params, "#200000 trim = 6'd40;\n    #101000 trim = 6'd32;\n    #100000;")
 
     # First edge one and a half periods after TUNE, then the code's own period
     assert edges[0] == pytest.approx(1000 + 1.5e9 / low, abs=0.1)
@@ -626,8 +770,8 @@ def test_model_replica_starts_and_settles_after_a_code_change(tmp_path):
     assert second - first == pytest.approx(fast + 0.0052 * (slow - fast), rel=1e-6)
     assert third - second == pytest.approx(fast, rel=1e-6)
 
-    # Current down at 301 us: 3.58% of the step, so the period runs short
-    first, second, third = first_edges_after(edges, 301000, 3)
+    # Current down at 302 us: 3.58% of the step, so the period runs short
+    first, second, third = first_edges_after(edges, 302000, 3)
     assert second - first == pytest.approx(slow - 0.0358 * (slow - fast), rel=1e-6)
     assert third - second == pytest.approx(slow, rel=1e-6)
 
@@ -639,14 +783,14 @@ def test_model_replica_starts_and_settles_after_a_code_change(tmp_path):
 
 
 def test_model_replica_dies_above_its_last_code(tmp_path):
-    params = butterworth_params() | {"replica_last_code": 15}
+    params = butterworth_params() | {"replica_last_code": 35}
     # No rising edge after the change to a dead code, even once the code is back
-    _, _, edges = run_replica(tmp_path, params, "#100000 trim = 5'd20;\n    #50000 trim = 5'd12;\n    #50000;")
+    _, _, edges = run_replica(tmp_path, params, "#100000 trim = 6'd40;\n    #50000 trim = 6'd32;\n    #50000;")
     assert len(edges) > 10 and max(edges) < 101000
 
     # A new rise of TUNE starts it again
     _, _, edges = run_replica(tmp_path, params,
-                              "#100000 trim = 5'd20;\n    #50000 trim = 5'd12; tune = 1'b0;\n"
+                              "#100000 trim = 6'd40;\n    #50000 trim = 6'd32; tune = 1'b0;\n"
                               "    #1000 tune = 1'b1;\n    #50000;")
     assert any(edge > 152000 for edge in edges)
 

@@ -257,7 +257,7 @@ def test_no_file_fails():
 
 
 # Three runs, one a code
-RUNS = {"startup_code0": (3e-6, 1.10e-6), "startup_code11": (1e-6, 1.52e-6), "startup_code31": (2e-6, 1.31e-6)}
+RUNS = {"startup_code0": (3e-6, 1.10e-6), "startup_code32": (1e-6, 1.52e-6), "startup_code63": (2e-6, 1.31e-6)}
 
 
 def three_runs(tmp_path, order, current=None):
@@ -273,8 +273,8 @@ def three_runs(tmp_path, order, current=None):
     return paths
 
 
-ORDERS = [("startup_code0", "startup_code11", "startup_code31"), ("startup_code31", "startup_code11", "startup_code0"),
-          ("startup_code11", "startup_code0", "startup_code31")]
+ORDERS = [("startup_code0", "startup_code32", "startup_code63"), ("startup_code63", "startup_code32", "startup_code0"),
+          ("startup_code32", "startup_code0", "startup_code63")]
 
 
 # Check that the slowest run gives settle_us, whichever file comes first

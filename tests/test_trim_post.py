@@ -165,6 +165,16 @@ def test_failed_search_voids_every_figure(tmp_path):
     assert figures(result.stdout) == {}
 
 
+@pytest.mark.parametrize("code, good", [(0, True), (63, True), (64, False), (-1, False)])
+def test_search_result_takes_the_six_bit_range(tmp_path, code, good):
+    (tmp_path / "trim_search.txt").write_text(f"code = {code}\nsearch_failed = 0\n")
+    if good:
+        assert trim_post.search_result(tmp_path) == code
+    else:
+        with pytest.raises(trim_post.SearchError, match="out of range"):
+            trim_post.search_result(tmp_path)
+
+
 @pytest.mark.parametrize("case", ["no_flag", "flag_not_a_number", "flag_twice", "flag_out_of_range",
                                   "code_out_of_range", "code_not_an_integer", "stray_line"])
 def test_garbled_search_result_fails(tmp_path, case):

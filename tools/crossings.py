@@ -28,7 +28,7 @@ INPUTS = ("cells", "benches", "tools")
 FIGURES = {
     "trim": ("edge_khz", "stopband_db", "thd_dbc", "thd450_dbc", "cm_pm_deg", "edge_untrimmed_khz", "noise_uvrms",
              "power_uw"),
-    "startup": ("settle_us", "iref_min_ua", "iref_max_ua", "code0_settle_us", "code11_settle_us", "code31_settle_us"),
+    "startup": ("settle_us", "iref_min_ua", "iref_max_ua", "code0_settle_us", "code32_settle_us", "code63_settle_us"),
 }
 POINT_COLUMNS = ("point", "process", "passives", "temp_c", "vdd_v", "netlist", "result", "reason", "code", "trials")
 SEARCH_COLUMNS = ("code", "trials")
@@ -37,11 +37,12 @@ SEARCH_COLUMNS = ("code", "trials")
 RESULTS = {"trim": ("searched", "failed", "run error"), "startup": ("ran", "run error")}
 
 # Codes that the start-up bench ramps the supply at
-STARTUP_CODES = (0, 11, 31)
+STARTUP_CODES = (0, 32, 63)
 
-TRIAL = re.compile(r"trial code (\d+) count (-?\d+)")
+TRIAL = re.compile(r"trial code (\d+) (?:count (-?\d+)|dead at \S+ s)")
 APPLIED = re.compile(r"trial code (\d+) applied at (\S+) s")
-COMMAND_TRIAL = re.compile(r"trim: trial code (\d+) count (-?\d+)")
+COMMAND_TRIAL = re.compile(r"trim: trial code (\d+) (?:count (-?\d+)|dead)")
+TOP_CODE = 63
 FIGURE = re.compile(r"\s*([A-Za-z_]\w*) = (\S+)\s*")
 SUMMARY_VALUES = re.compile(r"\w+=\S+(, \w+=\S+)*")
 NGSPICE_CAUSE = re.compile(r"^\s*(Error\b.*|.*Timestep too small.*|.*simulation\(s\) aborted.*)$", re.MULTILINE)
@@ -215,27 +216,39 @@ def _one_number(found, name, where):
     return value
 
 
+def _trial_count(match):
+    return int(match[2]) if match[2] is not None else None
+
+
 def _trials(text):
-    """Counted trials in order, and the code of a trial that was applied but never counted."""
-    applied, counted = [], []
+    """Trials in order, each with its count or None where it was dead, and the code of a trial that
+    was applied but never ended."""
+    trials, pending = [], None
     for line in text.splitlines():
         if not line.startswith("trial code"):
             continue
         if match := APPLIED.fullmatch(line.strip()):
-            applied.append(int(match[1]))
+            if pending is not None:
+                raise CrossingError(f"search lines out of order: trial code {match[1]} applied before "
+                                    f"trial code {pending} ended")
+            pending = int(match[1])
         elif match := TRIAL.fullmatch(line.strip()):
-            counted.append((int(match[1]), int(match[2])))
+            code = int(match[1])
+
+            # Only the first trial can end without an applied line, since its code stands from TUNE's rise
+            if pending != code and not (pending is None and not trials):
+                raise CrossingError(f"search lines out of order: trial code {code} ended, "
+                                    f"but the code applied was {pending}")
+            trials.append((code, _trial_count(match)))
+            pending = None
         else:
             raise CrossingError(f"unparsed search line '{line.strip()}'")
-
-    # Each trial is applied, then counted, and only the last may lack its count
-    if [code for code, _ in counted] != applied[:len(counted)] or len(applied) > len(counted) + 1:
-        raise CrossingError(f"search lines out of order: applied {applied}, counted {[code for code, _ in counted]}")
-    return counted, applied[len(counted):]
+    return trials, [] if pending is None else [pending]
 
 
-def _trial_words(counted, uncounted):
-    return " ".join([f"{code}:{count}" for code, count in counted] + [f"{code}:none" for code in uncounted])
+def _trial_words(trials, unfinished):
+    return " ".join([f"{code}:{'none' if count is None else count}" for code, count in trials]
+                    + [f"{code}:none" for code in unfinished])
 
 
 def _result(text, where="replica_search.log"):
@@ -245,7 +258,7 @@ def _result(text, where="replica_search.log"):
         raise CrossingError("the search printed no result")
     failed = _one_number(found, "search_failed", where)
     code = _one_number(found, "code", where)
-    if failed not in (0, 1) or code != int(code) or not 0 <= code <= 31:
+    if failed not in (0, 1) or code != int(code) or not 0 <= code <= TOP_CODE:
         raise CrossingError(f"search result code = {code:g}, search_failed = {failed:g} is not a code and a flag")
     return int(code), bool(failed)
 
@@ -306,18 +319,18 @@ def read_trim(run, summary, fault, row):
     if not search_log.is_file():
         raise CrossingError(_with_cause(fault, ngspice_cause(run, "replica_search")) or "no replica_search.log")
     text = search_log.read_text(errors="replace")
-    counted, uncounted = _trials(text)
-    row["trials"] = _trial_words(counted, uncounted)
+    trials, unfinished = _trials(text)
+    row["trials"] = _trial_words(trials, unfinished)
     try:
         code, failed = _result(text)
     except CrossingError as error:
         raise CrossingError(_with_cause(fault, ngspice_cause(run, "replica_search")) or str(error)) from None
     if failed:
         return "failed"
-    if not counted:
+    if not trials:
         raise CrossingError("the search printed a result but no trial")
-    if uncounted:
-        raise CrossingError(f"the search succeeded with trial code {uncounted[0]} never counted")
+    if unfinished:
+        raise CrossingError(f"the search succeeded with trial code {unfinished[0]} never counted")
 
     # Figures of the filter at the searched code
     if summary is None:
@@ -330,9 +343,9 @@ def read_trim(run, summary, fault, row):
     printed = _one_number(found, "code", "command.log")
     if printed != code:
         raise CrossingError(f"command.log holds code {printed:g}, but the search chose code {code}")
-    copied = [(int(match[1]), int(match[2])) for match in map(COMMAND_TRIAL.fullmatch, command_text.splitlines())
+    copied = [(int(match[1]), _trial_count(match)) for match in map(COMMAND_TRIAL.fullmatch, command_text.splitlines())
               if match]
-    if copied != counted:
+    if copied != trials:
         raise CrossingError("the trials in command.log differ from those in replica_search.log")
     row["code"] = str(code)
     row |= {name: f"{_one_number(found, name, 'command.log'):g}" for name in FIGURES["trim"]}
@@ -501,7 +514,8 @@ def main(argv=None):
         print(f"crossings: {error}", file=sys.stderr)
         return 1
 
-    note = " A trial written as code:none was applied but gave no replica edge." if arguments.bench == "trim" else ""
+    note = (" A trial written as code:none gave no replica edge within the controller's time-out, or never ended."
+            if arguments.bench == "trim" else "")
     write_csv(rows, ROOT / arguments.csv, columns(arguments.bench),
               f"Generated by tools/crossings.py with '{arguments.command}'. "
               f"{arguments.bench.capitalize()} bench at each crossing, on the netlist that each row names.{note}")

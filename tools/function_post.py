@@ -14,6 +14,7 @@ WINDOW_LENGTH = 20e-6
 PERIOD_TOLERANCE = 0.005
 AMPLITUDE_TOLERANCE = 0.10
 FINAL_CYCLES = 4
+CODE_BITS = 6
 
 
 class FunctionError(Exception):
@@ -79,7 +80,7 @@ def main(folder):
 
     # Void a failed search
     if logic_level("FAIL", spice_data.column(table, "fail", path)[-1], supply):
-        raise FunctionError("FAIL is high at the end: the controller found no replica edge and holds code 11, "
+        raise FunctionError("FAIL is high at the end: the controller found no replica edge and holds code 32, "
                             "so every figure of this run is void")
 
     tune_edges = crossings(time, spice_data.column(table, "tune", path), half)
@@ -87,7 +88,7 @@ def main(folder):
     if not tune_edges or not done_edges:
         raise FunctionError("TUNE never rose or DONE never rose: the controller did not run")
     tune_rise, done_rise = tune_edges[0], done_edges[0]
-    trims = [spice_data.column(table, f"trim{bit}", path) for bit in range(5)]
+    trims = [spice_data.column(table, f"trim{bit}", path) for bit in range(CODE_BITS)]
     changes = [first_after(crossings(time, trim, half, rising), tune_rise + 1e-6)
                for trim in trims for rising in (True, False)]
     changes = [t for t in changes if t is not None]
@@ -104,7 +105,9 @@ def main(folder):
              / distortion.tone_amplitude(time, source, tone, window_start, window_stop) for tone in TONES_HZ]
 
     print(f"search done at {done_rise * 1e6:.1f} us, tones read from {window_start * 1e6:.1f} us")
-    print(f"code = {code}")
+    # The five upper bits keep the five-bit rows' scale
+    print(f"code = {code >> 1}")
+    print(f"code6 = {code}")
     print(f"replica_start_us = {start_us:.2f}")
     print(f"edge_gain_db = {20 * math.log10(gains[1] / gains[0]):.3f}")
 

@@ -24,8 +24,9 @@ def main():
     mirror = model_fit.parse_mirror(text)
     unit = model_fit.law_unit(mirror)
     error, code = model_fit.mirror_error(mirror)
-    print(f"mirror: unit {unit * 1e9:.3f} nA, cell current {mirror[0] * 1e6:.4f} uA at code 0 "
-          f"to {mirror[31] * 1e6:.4f} uA at code 31")
+    top = model_fit.CODES[-1]
+    print(f"mirror: law unit {unit * 1e6:.4f} uA, cell current {mirror[0] * 1e6:.4f} uA at code 0 "
+          f"to {mirror[top] * 1e6:.4f} uA at code {top}")
     print(f"mirror: the law departs most at code {code}, by {error:.2f}%")
     print(f"mirror_err_pct = {error:.4f}")
     return 0

@@ -25,11 +25,8 @@ SEARCHED = re.compile(r"^code = (\d+)\s*$", re.MULTILINE)
 SEARCH_FAILED = re.compile(r"^search_failed = (\d+)\s*$", re.MULTILINE)
 TRIAL = re.compile(r"^trial code (\d+) count (-?\d+)\s*$", re.MULTILINE)
 AC_DONE = re.compile(r"^ladder ac code (\d+)\s*$", re.MULTILINE)
-SWEEP_DONE = re.compile(r"^replica code (\d+)\s*$", re.MULTILINE)
-THRESHOLD = re.compile(r"^replica threshold_v = (\S+)\s*$", re.MULTILINE)
 
-# Window of the replica sweep (benches/model/replica_sweep.inc)
-SWEEP_WINDOW_S = 36e-6
+TOP_CODE = model_fit.CODES[-1]
 
 # The ladder's lines in the trim benches' circuit, which the replica search runs without
 LADDER_BEGIN = re.compile(r"^\* ladder begin\b.*$", re.MULTILINE)
@@ -118,13 +115,21 @@ def searched_code(text):
 
 
 def nine_codes(code):
-    return list(range(max(0, code - 4), min(31, code + 4) + 1))
+    return list(range(max(0, code - 4), min(TOP_CODE, code + 4) + 1))
 
 
 def compared_codes(runs, trials, code):
-    """Codes at which the model's edge is held: every code where the replica runs, codes 0
-    and 31, every trial code and the searched code with four either side."""
-    return sorted({each for each, run in runs.items() if run} | {0, 31} | set(trials) | set(nine_codes(code)))
+    """Codes at which the model's edge is held: every code where the replica runs, the two
+    end codes, every trial code and the searched code with four either side."""
+    return sorted({each for each, run in runs.items() if run} | {0, TOP_CODE} | set(trials)
+                  | set(nine_codes(code)))
+
+
+def listed_codes(folder, name, codes, title):
+    """An include that sets an ngspice list of codes for the ladder's AC."""
+    path = Path(folder) / f"{name}.inc"
+    path.write_text(f"* {title}\n.control\nset {name} = ( {' '.join(str(each) for each in codes)} )\n.endc\n")
+    return path
 
 
 def transistor_edges(folder, text, codes):
@@ -140,23 +145,9 @@ def transistor_edges(folder, text, codes):
     return edges
 
 
-def replica_sweep(folder, text):
+def replica_sweep(text):
     """The replica's run at every code: frequency and start, or None where it is dead."""
-    done = sorted(int(code) for code in SWEEP_DONE.findall(text))
-    if done != list(model_fit.CODES):
-        raise BenchError(f"the replica sweep ran codes {done}, not 0 to 31")
-    thresholds = THRESHOLD.findall(text)
-    if len(thresholds) != 1:
-        raise BenchError("the replica sweep printed no single threshold")
-    threshold = model_fit._number(thresholds[0], "replica threshold")
-    runs = {}
-    for code in model_fit.CODES:
-        name = f"replica_{code}.dat"
-        table = spice_data.read_table(folder / name)
-        edges = model_fit.rising_edges(spice_data.column(table, "time", name),
-                                       spice_data.column(table, "osc_v", name), threshold)
-        runs[code] = model_fit.replica_run(edges, SWEEP_WINDOW_S)
-    return runs
+    return model_fit.sweep_runs(*model_fit.sweep_events(text))
 
 
 def trial_counts(text):
@@ -236,11 +227,14 @@ def fitted_codes(runs, held_out):
 def fitted_replica(folder, params, runs, held_out=()):
     """Replica factor, last running code and start from the sweep, on the model's small-signal figure.
     The factor leaves out the held-out codes, so the counts compared there are not fitted."""
-    neutral = {"replica_factor": 1.0, "replica_last_code": 31, "replica_start_periods": 1.0}
-    small = run_model(folder, write_fit(folder, params | neutral, "model_small.txt"), 0, 31, replica_only=True)
+    neutral = {"replica_factor": 1.0, "replica_last_code": TOP_CODE, "replica_start_periods": 1.0}
+    small = run_model(folder, write_fit(folder, params | neutral, "model_small.txt"), 0, TOP_CODE,
+                      replica_only=True)
     factor = model_fit.replica_factor({code: runs[code]["hz"] for code in fitted_codes(runs, held_out)},
                                       {code: row["replica_hz"] for code, row in small.items()})
-    starts = [run["start_periods"] for run in runs.values() if run]
+    starts = [run["start_periods"] for run in runs.values() if run and "start_periods" in run]
+    if not starts:
+        raise BenchError("the replica did not run at its first start")
     return {"replica_factor": factor, "replica_last_code": model_fit.last_running_code(runs),
             "replica_start_periods": sum(starts) / len(starts)}
 
@@ -293,8 +287,8 @@ def field_params(folder, mirror_text, cells_text, env):
 
 
 def frozen_codes(code, spread):
-    """The frozen code and spread codes either side, inside 0 to 31."""
-    return list(range(max(0, code - spread), min(31, code + spread) + 1))
+    """The frozen code and spread codes either side, inside the code range."""
+    return list(range(max(0, code - spread), min(TOP_CODE, code + spread) + 1))
 
 
 def frozen_edges(folder, env, circuit, spread):
@@ -306,9 +300,7 @@ def frozen_edges(folder, env, circuit, spread):
     for each, count in sorted(trial_counts(search_text).items()):
         print(f"model: frozen search trial code {each:2d} count {count}")
     codes = frozen_codes(code, spread)
-    listed = folder / "frozen_codes.inc"
-    listed.write_text(f"* Frozen code {code} and {spread} either side\n.control\n"
-                      f"set frozen_codes = ( {' '.join(str(each) for each in codes)} )\n.endc\n")
+    listed = listed_codes(folder, "frozen_codes", codes, f"Frozen code {code} and {spread} either side")
     ladder_text = run_ngspice(folder, "frozen_ac", deck(
         "natal_ladder model: ladder AC at the frozen codes", env,
         "cells/replica_osc.spice", "benches/trim_target.spice", TRIM_CIRCUIT, listed,
@@ -360,7 +352,7 @@ def main(argv=None):
     sweep_text = run_ngspice(folder, "replica_sweep", deck(
         "natal_ladder model: replica at every code", env,
         "cells/replica_osc.spice", "benches/trim_target.spice", circuit, "benches/model/replica_sweep.inc"))
-    runs = replica_sweep(folder, sweep_text)
+    runs = replica_sweep(sweep_text)
 
     # Replica search on the transistors
     search_text = run_ngspice(folder, "replica_search", search_deck("natal_ladder model: replica search", env, circuit))
@@ -382,22 +374,21 @@ def main(argv=None):
           f"first edge {params['replica_start_periods']:.2f} periods after TUNE (replica sweep)")
     print(f"model: mirror law departs most at code {mirror_code}, by {mirror_error:.2f}% (block run)")
 
-    # The whole ladder's AC at every code
+    # The whole ladder's AC at the compared codes, in one session
+    codes = compared_codes(runs, counts, code)
+    listed = listed_codes(folder, "ladder_codes", codes, "Codes of the model's comparison")
     ladder_text = run_ngspice(folder, "ladder_ac", deck(
         "natal_ladder model: ladder AC", env,
-        "cells/replica_osc.spice", "benches/trim_target.spice", TRIM_CIRCUIT, "benches/model/ladder_ac.inc"))
-    transistor = transistor_edges(folder, ladder_text, model_fit.CODES)
+        "cells/replica_osc.spice", "benches/trim_target.spice", TRIM_CIRCUIT, listed, "benches/model/ladder_ac.inc"))
+    transistor = transistor_edges(folder, ladder_text, codes)
 
-    # Model at every code
-    model_rows = run_model(folder, params_path, 0, 31)
-    codes = compared_codes(runs, counts, code)
-    errors, worst = edge_errors(model_rows, {each: transistor[each] for each in codes})
-    for each in model_fit.CODES:
+    # Model at the same codes
+    model_rows = run_model(folder, params_path, min(codes), max(codes))
+    errors, worst = edge_errors(model_rows, transistor)
+    for each in codes:
         replica = f"replica {runs[each]['hz'] / 1e3:8.3f} kHz" if runs[each] else "replica dead"
-        held = "" if each in codes else " (not held)"
         print(f"model: code {each:2d} transistors {transistor[each] / 1e3:8.3f} kHz "
-              f"model {model_rows[each]['edge_hz'] / 1e3:8.3f} kHz error "
-              f"{(model_rows[each]['edge_hz'] / transistor[each] - 1) * 100:+.3f}%, {replica}{held}")
+              f"model {model_rows[each]['edge_hz'] / 1e3:8.3f} kHz error {errors[each]:+.3f}%, {replica}")
     replica = replica_errors(model_rows, counts)
     for each, error in sorted(replica.items()):
         print(f"model: replica at trial code {each:2d} count {counts[each]} model "

@@ -11,9 +11,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from tools import spice_data  # noqa: E402
 
-# Coded bias: a cell carries ALWAYS_ON_UNITS + code mirror units
-ALWAYS_ON_UNITS = 7
-CODES = range(32)
+# Coded bias: the cell carries (32 + m) / N reference currents, m the code's low four bits and N
+# the reference units of the segment in its top two bits, as trim_dac draws them
+CODE_BITS = 6
+CODES = range(2 ** CODE_BITS)
+LAW_BASE = 32
+SEGMENT_UNITS = (45, 30, 20, 40 / 3)
 
 # Frequency of the block AC runs (benches/model/gm_kj_run.inc)
 CHARACTERISATION_HZ = 100e3
@@ -24,15 +27,10 @@ UNIT_SIDE_UM = 10.45
 # Next stage on the filter output, 100 fF per side
 LOAD_PER_SIDE_F = 100e-15
 
-# Replica sweep: TUNE rises at 1 us (benches/include/trim_circuit.inc). Periods are
-# taken from the second rising edge on, because the first one follows the kick.
-TUNE_RISE_S = 1e-6
-RUNNING_PERIODS = 2
-
-# A replica whose last period runs this much longer than the one before is dying out,
-# as at the top codes of a slow, hot die, where the periods grow faster and faster
-# until it stops. After TUNE rises the periods also grow, by up to 0.2% a period on a
-# slow, hot die, but each by less than the one before.
+# A replica whose period grows by more than this from one period to the next is dying out,
+# as at the top codes of a slow, hot die, where the periods grow faster and faster until
+# it stops. After TUNE rises the periods also grow, by up to 0.2% a period on a slow, hot
+# die, and a step up in code shortens them.
 DYING_DRIFT = 0.003
 
 # Replica nodes: the two sides of each node, and the kick plates that TUNE drives
@@ -82,6 +80,8 @@ def _by_code(matches, what):
     found = {}
     for match in matches:
         code = int(match[0])
+        if code not in CODES:
+            raise FitError(f"{what}: code {code} is outside the code range")
         if code in found:
             raise FitError(f"{what}: code {code} printed twice")
         found[code] = match
@@ -122,16 +122,21 @@ def parse_cells(text):
 
 
 # Mirror law
+def law_share(code):
+    """Cell current of a code in reference currents, as trim_dac is drawn."""
+    return (LAW_BASE + (code & 15)) / SEGMENT_UNITS[code >> 4]
+
+
 def law_unit(mirror):
-    """Unit current of the law unit x (7 + code), by least squares over the 32 codes."""
-    return (sum(mirror[code] * (ALWAYS_ON_UNITS + code) for code in CODES)
-            / sum((ALWAYS_ON_UNITS + code) ** 2 for code in CODES))
+    """Reference current of the law, by least squares over every code."""
+    return (sum(mirror[code] * law_share(code) for code in CODES)
+            / sum(law_share(code) ** 2 for code in CODES))
 
 
 def mirror_error(mirror):
     """Largest departure of the block run from the mirror law in percent, and its code."""
     unit = law_unit(mirror)
-    errors = {code: (mirror[code] / (unit * (ALWAYS_ON_UNITS + code)) - 1) * 100 for code in CODES}
+    errors = {code: (mirror[code] / (unit * law_share(code)) - 1) * 100 for code in CODES}
     worst = max(CODES, key=lambda code: abs(errors[code]))
     return abs(errors[worst]), worst
 
@@ -306,22 +311,112 @@ def rising_edges(time, level, threshold):
     return edges
 
 
-def replica_run(edges, window_s):
-    """Frequency and start of one code's replica, or None where it does not run.
+# Stepped replica sweep (benches/model/replica_sweep.inc)
+SWEEP_EVENT = re.compile(r"^replica (tune|edge|apply|dead) code (\S+) at (\S+) (\S+)\s*$", re.MULTILINE)
+SWEEP_SETTINGS = re.compile(r"^replica sweep settle_edges (\d+) skip_edges (\d+) code_edges (\d+) "
+                            r"check_edges (\d+)\s*$", re.MULTILINE)
+SWEEP_DONE = re.compile(r"^replica sweep done\s*$", re.MULTILINE)
+SWEEP_STOPPED = re.compile(r"^replica sweep stopped\b", re.MULTILINE)
 
-    It runs when it gives RUNNING_PERIODS rising edges after the first, its last edge
-    lies within two periods of the window's end, and its last period is no more than
-    DYING_DRIFT longer than the one before. The start is the first edge's delay after
-    TUNE, in periods.
+
+def sweep_events(text):
+    """Starts, edges, steps and dead codes of the stepped replica sweep, in order, and its
+    settings. Times are printed as whole microseconds and a fraction."""
+    settings = SWEEP_SETTINGS.findall(text)
+    if len(settings) != 1:
+        raise FitError("replica sweep: no single line of settings")
+    if len(SWEEP_DONE.findall(text)) != 1 or SWEEP_STOPPED.search(text):
+        raise FitError("replica sweep: the sweep did not finish")
+    settle_edges, skip_edges, code_edges, check_edges = (int(value) for value in settings[0])
+    if code_edges < 1 or check_edges < 1:
+        raise FitError("replica sweep: no period is measured or checked at a code")
+    events = []
+    for line in text.splitlines():
+        if not line.startswith("replica ") or line.startswith("replica sweep "):
+            continue
+        match = SWEEP_EVENT.fullmatch(line.strip())
+        if not match:
+            raise FitError(f"replica sweep: unparsed line '{line.strip()}'")
+        kind, code, whole, fraction = match.groups()
+        if not code.isdigit() or int(code) not in CODES:
+            raise FitError(f"replica sweep: '{code}' is not a code")
+        moment = (_number(whole, "replica sweep time") + _number(fraction, "replica sweep time")) * 1e-6
+        if events and moment < events[-1][2]:
+            raise FitError(f"replica sweep: time runs back at code {code}")
+        events.append((kind, int(code), moment))
+    if not events:
+        raise FitError("replica sweep: no events")
+    return events, {"settle_edges": settle_edges, "skip_edges": skip_edges, "code_edges": code_edges,
+                    "check_edges": check_edges}
+
+
+def _visits(events):
+    """Each code's stretch of the sweep: how it began, when, its edges and whether it died."""
+    visits = {}
+    current = None
+    for kind, code, moment in events:
+        if kind in ("tune", "apply"):
+            if code in visits:
+                raise FitError(f"replica sweep: code {code} visited twice")
+            visits[code] = {"fresh": kind == "tune", "start": moment, "edges": [], "dead": False}
+            current = code
+        elif code != current:
+            raise FitError(f"replica sweep: {kind} at code {code} while code {current} is applied")
+        elif kind == "edge":
+            visits[code]["edges"].append(moment)
+        else:
+            visits[code]["dead"] = True
+    return visits
+
+
+def sweep_runs(events, settings):
+    """The replica's run at every code from the stepped sweep, or None where it is dead.
+
+    A start from TUNE settles over settle_edges periods from its first edge, and a step
+    skips skip_edges periods from the edge that applied it. The next code_edges periods
+    are measured. A code runs when it gives them all and none of them, nor the first
+    against the last measured before it since the start, grows by more than DYING_DRIFT.
+    A code that grew so is held for check_edges more periods, and then runs when its last
+    period grows by no more than DYING_DRIFT over the one before, since a replica that
+    dies out runs ever longer periods while one that is only slower holds its own.
+    The start is the first edge's delay after the first rise of TUNE, in periods. A start
+    after TUNE was low for a re-arm comes sooner, because the replica is not yet at rest.
     """
-    if len(edges) < RUNNING_PERIODS + 1:
-        return None
-    period = (edges[-1] - edges[1]) / (len(edges) - 2)
-    if period <= 0 or window_s - edges[-1] > 2 * period:
-        return None
-    if len(edges) > 3 and edges[-1] - edges[-2] > (1 + DYING_DRIFT) * (edges[-2] - edges[-3]):
-        return None
-    return {"hz": 1 / period, "start_periods": (edges[0] - TUNE_RISE_S) / period}
+    runs = {code: None for code in CODES}
+    code_edges = settings["code_edges"]
+    previous = None
+    visits = _visits(events)
+    for code, visit in visits.items():
+        if visit["fresh"]:
+            previous = None
+            times = visit["edges"]
+            skipped = settings["settle_edges"]
+        else:
+            times = [visit["start"], *visit["edges"]]
+            skipped = settings["skip_edges"]
+        periods = [later - earlier for earlier, later in zip(times, times[1:])]
+        if visit["dead"]:
+            previous = None
+            continue
+        held = len(periods) == skipped + code_edges + settings["check_edges"]
+        if len(periods) != skipped + code_edges and not held:
+            raise FitError(f"replica sweep: code {code} ran {len(periods)} periods, not {skipped + code_edges}")
+        if min(periods) <= 0:
+            raise FitError(f"replica sweep: a period at code {code} is not positive")
+        measured = periods[skipped:]
+        if held:
+            dying = measured[-1] > (1 + DYING_DRIFT) * measured[-2]
+        else:
+            chain = [previous, *measured] if previous else measured
+            dying = any(later > (1 + DYING_DRIFT) * earlier for earlier, later in zip(chain, chain[1:]))
+        previous = measured[-1]
+        if dying:
+            continue
+        period = sum(measured) / len(measured)
+        runs[code] = {"hz": 1 / period}
+        if visit is next(iter(visits.values())):
+            runs[code]["start_periods"] = (visit["edges"][0] - visit["start"]) / period
+    return runs
 
 
 def last_running_code(runs):
@@ -404,8 +499,9 @@ def settling_shares(time, codes, replica, tune, supply):
 
 def function_codes(table, path, supply):
     """Code on TRIM at each row of the function bench's table."""
-    bits = [spice_data.column(table, f"trim{weight}", path) for weight in range(5)]
-    return [sum((bits[weight][row] > supply / 2) << weight for weight in range(5)) for row in range(len(bits[0]))]
+    bits = [spice_data.column(table, f"trim{weight}", path) for weight in range(CODE_BITS)]
+    return [sum((bits[weight][row] > supply / 2) << weight for weight in range(CODE_BITS))
+            for row in range(len(bits[0]))]
 
 
 def cell_table(cells):

@@ -11,6 +11,9 @@ EDGE_LOW_KHZ = 237.5
 EDGE_HIGH_KHZ = 262.5
 FIELD_LOW_KHZ = 225.0
 FIELD_HIGH_KHZ = 275.0
+CODE_LOW = 4
+CODE_HIGH = 59
+TOP_CODE = 63
 
 
 class PlotError(Exception):
@@ -38,7 +41,7 @@ def read_table(path):
             passed = int(row["passed"])
         except (KeyError, TypeError, ValueError) as error:
             raise PlotError(f"{path}: garbled row {row}") from error
-        if any(not math.isfinite(value) or value <= 0 for value in values.values()) or not 0 <= code <= 31 \
+        if any(not math.isfinite(value) or value <= 0 for value in values.values()) or not 0 <= code <= TOP_CODE \
                 or passed not in (0, 1):
             raise PlotError(f"{path}: edge, code {code} or pass mark out of range in {row}")
         codes.append(code)
@@ -79,10 +82,12 @@ def plot(edges, codes, output):
     field_axis.set_xlabel("-3 dB edge, code frozen, 1.8 V (kHz)")
     field_axis.set_ylabel("dies that pass the test")
 
-    # Codes used
-    code_axis.hist(codes, bins=range(33), align="left", color="tab:gray")
-    code_axis.set_xlim(-1, 32)
-    code_axis.set_xlabel("searched code, every die")
+    # Codes used, with the test limits
+    code_axis.hist(codes, bins=range(TOP_CODE + 2), align="left", color="tab:gray")
+    for limit in (CODE_LOW - 0.5, CODE_HIGH + 0.5):
+        code_axis.axvline(limit, color="tab:red", linestyle="--", linewidth=1)
+    code_axis.set_xlim(-1, TOP_CODE + 1)
+    code_axis.set_xlabel("searched six-bit code, every die")
     code_axis.set_ylabel("dies")
 
     figure.text(0.01, 0.01, f"tools/plot_trim_yield.py, model, {len(codes)} dies", fontsize=7)

@@ -12,8 +12,9 @@ sys.path.insert(0, str(ROOT))
 
 from tools import distortion, loopgain, model_bench, model_fit, response, spice_data, trim_post  # noqa: E402
 
-WEIGHTS = range(5)
+WEIGHTS = range(6)
 POWER = re.compile(r"^power_uw = (\S+)\s*$", re.MULTILINE)
+TRIAL_RESULT = re.compile(r"^trial code (\d+) (count -?\d+|dead)\b", re.MULTILINE)
 
 # Analyses at the searched code, and the table that the edge-only modes read
 MODES = {
@@ -33,7 +34,7 @@ def search_deck(env, folder, frozen=False):
 def code_lines(code, supply):
     """Control lines that hold a code on the TRIM pins and keep the replica off."""
     if code not in trim_post.CODES:
-        raise model_bench.BenchError(f"code {code} is outside 0 to 31")
+        raise model_bench.BenchError(f"code {code} is outside 0 to 63")
     lines = [f"* Searched code {code}, replica off", ".control", f'set supply = "{supply:g}"']
     lines += [f"alter vt{weight} dc = {supply * ((code >> weight) & 1):g}" for weight in WEIGHTS]
     lines += ["alter @vtune[pulse] = [ 0 0 1u 2n 2n 1 2 ]", ".endc", ""]
@@ -62,8 +63,8 @@ def main(argv=None):
     # Search, then void every figure of a failed one
     search_text = model_bench.run_ngspice(folder, "replica_search",
                                           search_deck(env, folder, arguments.mode == "frozen"))
-    for code, count in model_bench.TRIAL.findall(search_text):
-        print(f"trim: trial code {code} count {count}", flush=True)
+    for code, result in TRIAL_RESULT.findall(search_text):
+        print(f"trim: trial code {code} {result}", flush=True)
     code = trim_post.search_result(folder)
 
     # Filter at the searched code

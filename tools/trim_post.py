@@ -12,7 +12,7 @@ TONE_HZ = 50e3
 THD_PERIODS = 2
 SEARCH_RESULT = "trim_search.txt"
 NOISE_TABLE = "trim_noise.dat"
-CODES = range(32)
+CODES = range(64)
 EDGE_TABLES = {"--frozen": "frozen_ac.dat", "--edge": "trim_edge_ac.dat"}
 
 

@@ -22,8 +22,9 @@ FIELD_HIGH_HZ = 275e3
 
 # Test limits of the datasheet's production trim
 DONE_CYCLES = 16000
-CODE_LOW = 2
-CODE_HIGH = 29
+CODE_LOW = 4
+CODE_HIGH = 59
+TOP_CODE = 63
 
 # Trim condition and the field's ends, as tools/model_sweep.py names its points
 PROCESSES = ("ss", "tt", "ff")
@@ -77,7 +78,7 @@ def read_sample(folder):
     if not counts:
         raise YieldError(f"{folder}: no trial counts in run.log")
     code = one_match(r"^code = (\S+)\s*$", log, f"{folder} searched code")
-    if not re.fullmatch(r"\d+", code) or int(code) > 31:
+    if not re.fullmatch(r"\d+", code) or int(code) > TOP_CODE:
         raise YieldError(f"{folder}: searched code is not a code: {code}")
     code = int(code)
     if code not in counts:
@@ -209,7 +210,7 @@ def parse_results(text, dies, target):
             raise YieldError(f"die {die} reported but not drawn")
         if result["point"] != expected[die]:
             raise YieldError(f"die {die} ran at {result['point']}, drawn at {expected[die]}")
-        if result["code"] > 31:
+        if result["code"] > TOP_CODE:
             raise YieldError(f"die {die} code {result['code']}")
     return results
 
@@ -236,7 +237,7 @@ def run_dies(image, params_dir, target, dies, work, jobs):
 
 
 def passes_test(result):
-    """The datasheet's test limits: done within 1 ms, fail low, code 2 to 29."""
+    """The datasheet's test limits: done within 1 ms, fail low, code 4 to 59."""
     return result["fail"] == 0 and result["cycles"] <= DONE_CYCLES and CODE_LOW <= result["code"] <= CODE_HIGH
 
 
@@ -338,7 +339,7 @@ def main(argv=None):
         f"weight",
         f"replica-to-filter mismatch sigma {spread['replica_sigma']:.5f}: {spread['replica_text']}",
         f"untrimmed edge sigma {spread['edge_sigma']:.5f}: {spread['edge_text']}, applied as a current scale "
-        f"through the cell's g against current at code 11",
+        f"through the cell's g against current at the nominal code",
         f"test limits: done within {DONE_CYCLES} clock periods (1 ms), fail low, code {CODE_LOW} to {CODE_HIGH}; "
         f"passed {figures['passed']} of {count} ({100.0 * figures['passed'] / count:.2f}%), failed searches "
         f"{figures['failed_searches']}, late {figures['slow_searches']}, code outside {figures['code_outside']}",

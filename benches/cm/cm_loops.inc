@@ -15,7 +15,7 @@ set supply = "$&supply_value"
 foreach code $codes
   * Apply the code, LSB first
   let rest = $code
-  foreach weight 0 1 2 3 4
+  foreach weight 0 1 2 3 4 5
     let level = (rest - 2*floor(rest/2))*$supply
     alter vt{$weight} dc = $&level
     let rest = floor(rest/2)

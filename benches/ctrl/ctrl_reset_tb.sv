@@ -22,9 +22,9 @@ module ctrl_reset_tb;
   logic       start = 1'b0;
   logic       osc = 1'b0;
   logic [1:0] mode = MODE_SEARCH;
-  logic [4:0] fuse = 5'd19;
-  logic [4:0] force_code = 5'd4;
-  wire  [4:0] trim;
+  logic [5:0] fuse = 6'd51;
+  logic [5:0] force_code = 6'd4;
+  wire  [5:0] trim;
   wire        tune;
   wire        done;
   wire        fail;
@@ -48,7 +48,19 @@ module ctrl_reset_tb;
 
   // Replica that runs while TUNE is high, faster at higher codes
   real    period_at_nominal;
+  logic   replica_alive = 1'b1;
   integer seed = 5;
+
+  function automatic real mirror(input int code);
+    real divider;
+    case (code >> 4)
+      0:       divider = 45.0;
+      1:       divider = 30.0;
+      2:       divider = 20.0;
+      default: divider = 40.0 / 3.0;
+    endcase
+    return (32 + (code & 15)) / divider;
+  endfunction
 
   initial begin : replica
     real period;
@@ -56,8 +68,8 @@ module ctrl_reset_tb;
       osc = 1'b0;
       wait (tune === 1'b1);
       #(3000.0 * ($unsigned($random(seed)) % 1000) / 1000.0);
-      while (tune === 1'b1) begin
-        period = $isunknown(trim) ? period_at_nominal : period_at_nominal * (20.0 / (9 + trim)) ** 0.55;
+      while (tune === 1'b1 && replica_alive) begin
+        period = $isunknown(trim) ? period_at_nominal : period_at_nominal * (1.6 / mirror(trim)) ** 0.55;
         osc = 1'b1;
         #(period / 2.0) osc = 1'b0;
         #(period / 2.0);
@@ -74,11 +86,11 @@ module ctrl_reset_tb;
   int   samples = 0;
 
   function automatic int unknowns;
-    logic [7:0] outputs;
+    logic [8:0] outputs;
     int         total;
     outputs = {trim, tune, done, fail};
     total = 0;
-    for (int index = 0; index < 8; index++)
+    for (int index = 0; index < 9; index++)
       if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1) total++;
     return total;
   endfunction
@@ -194,6 +206,21 @@ module ctrl_reset_tb;
     reset_during_search(1500, 1);
     reset_during_search(2600, 6);
     reset_during_search(4200, 2);
+
+    // Reset while TUNE is down to re-arm a dead replica
+    replica_alive = 1'b0;
+    pulse_start();
+    repeat (2056) @(negedge clk);
+    if (tune !== 1'b0 || done !== 1'b0) $fatal(1, "ctrl_reset_tb: no re-arm after a dead trial");
+    #13 rst_n = 1'b0;
+    repeat (3) @(negedge clk);
+    #5 rst_n = 1'b1;
+    replica_alive = 1'b1;
+    repeat (20) @(negedge clk);
+    pulse_start();
+    wait_done();
+    repeat (20) @(negedge clk);
+    phase_end("reset during a re-arm");
 
     // Reset during a search with the clock stopped
     pulse_start();

@@ -11,8 +11,10 @@ module ctrl_tb;
   localparam int  COUNT_EDGES    = 8;
   localparam int  SKIP_EDGES     = 2;
   localparam int  SETTLE_CYCLES  = 1024;
-  localparam int  TIMEOUT_CYCLES = 8192;
-  localparam int  NOMINAL_CODE   = 11;
+  localparam int  TIMEOUT_CYCLES = 2048;
+  localparam int  REARM_CYCLES   = 16;
+  localparam int  NOMINAL_CODE   = 32;
+  localparam int  CODES          = 64;
   localparam int  SEARCH_CYCLES  = 20000;
   localparam int  HOLD_CYCLES    = 200;
 
@@ -40,9 +42,9 @@ module ctrl_tb;
   logic       rst_n = 1'b0;
   logic       start = 1'b0;
   logic [1:0] mode = MODE_FIELD;
-  logic [4:0] fuse = 5'd22;
-  logic [4:0] force_code = 5'd7;
-  wire  [4:0] trim;
+  logic [5:0] fuse = 6'd54;
+  logic [5:0] force_code = 6'd7;
+  wire  [5:0] trim;
   wire        tune;
   wire        done;
   wire        fail;
@@ -160,7 +162,7 @@ module ctrl_tb;
     best_distance = 1.0e9;
     second_distance = 1.0e9;
     best_code = -1;
-    for (int code = 0; code < 32; code++) begin
+    for (int code = 0; code < CODES; code++) begin
       if (!macro.replica_runs(code)) continue;
       distance = abs_real(model_count(code) - TARGET);
       if (distance < best_distance) begin
@@ -210,11 +212,22 @@ module ctrl_tb;
   endtask
 
   // Watch the outputs during a search
+  // A trial is recorded when TUNE rises with its code on TRIM, and again at each new
+  // code while TUNE is high. A trial that TUNE drops is dead. One that waits through
+  // the settle wait is stamped when the controller leaves the wait, others when their
+  // code reaches TRIM. The first trial is the nominal code, so TRIM does not show when
+  // it is applied, and that stamp is read from the controller's state.
   logic   watching = 1'b0;
   logic   fail_seen;
   logic   tune_seen;
+  logic   tune_before;
+  logic   rearm_wrong;
+  int     tune_drops;
+  int     low_cycles;
+  longint first_drop;
   int     trials [$];
   longint trial_stamps [$];
+  logic   trial_dead [$];
 
   // Stamp each rising edge of OSC with the clock cycle that takes it
   // OSC counts as high or low after two equal clock samples, as the datasheet asks of
@@ -236,17 +249,39 @@ module ctrl_tb;
     osc_samples <= {osc_samples[0], osc_line};
   end
 
+  logic settle_before = 1'b0;
+
   always @(negedge clk) begin
     if (watching) begin
       if (fail !== 1'b0) fail_seen = 1'b1;
-      if (tune === 1'b1) begin
+
+      // TUNE drops to re-arm the replica after a dead trial
+      if (done !== 1'b1) begin
+        if (tune !== 1'b1) low_cycles++;
+        if (tune_before === 1'b1 && tune !== 1'b1) begin
+          tune_drops++;
+          if (first_drop < 0) first_drop = cycles_run;
+          if (trials.size() > 0) trial_dead[trial_dead.size() - 1] = 1'b1;
+        end
+        if (tune_before !== 1'b1 && tune === 1'b1 && trials.size() > 0 && low_cycles != REARM_CYCLES)
+          rearm_wrong = 1'b1;
+        if (tune === 1'b1) low_cycles = 0;
+      end
+
+      if (tune === 1'b1 && done !== 1'b1) begin
         tune_seen = 1'b1;
-        if (trials.size() == 0 || trials[$] != int'(trim)) begin
+        if (trials.size() == 0 || tune_before !== 1'b1 || trials[$] != int'(trim)) begin
           trials.push_back(int'(trim));
-          trial_stamps.push_back(sample_cycle);
+          trial_stamps.push_back((tune_before === 1'b1 && trials.size() > 1) ? sample_cycle : -1);
+          trial_dead.push_back(1'b0);
+        end else if (settle_before && dut.search.state !== dut.search.SETTLE
+                     && trial_stamps[trial_stamps.size() - 1] < 0) begin
+          trial_stamps[trial_stamps.size() - 1] = sample_cycle;
         end
       end
+      tune_before = tune;
     end
+    settle_before = (dut.search.state === dut.search.SETTLE);
   end
 
   // Count of one trial from the stamps
@@ -257,6 +292,7 @@ module ctrl_tb;
     longint first;
     after = 0;
     first = -1;
+    if (trial_stamps[trial] < 0) return -1;
     foreach (edge_stamps[index]) begin
       if (edge_stamps[index] <= trial_stamps[trial]) continue;
       after++;
@@ -267,39 +303,52 @@ module ctrl_tb;
   endfunction
 
   // Code that the controller's rule gives on the stamped counts
-  // Each trial on TRIM must be the one that the counts before it call for. A trial at
-  // a code where the replica is dead sets dead_trial, after which the search must fail.
+  // Each trial on TRIM must be the one that the counts before it call for. A dead trial
+  // clears its bit and leaves no count for code + 1. A dead code 0 ends the search at 0,
+  // or at the nominal code with fail where no trial gave an edge.
   int   ruled_code;
-  logic dead_trial;
+  logic ruled_fail;
+  logic osc_faulted = 1'b0;
+  int   dead_trials;
   int   tolerated = 0;
   int   searches = 0;
 
   task automatic rule_on_counts;
-    int best, trial, index, count, code_count, next_count;
-    logic code_measured, next_measured;
+    int   best, trial, index, count, code_count, next_count;
+    logic code_measured, next_measured, dead;
     best = 0;
     code_measured = 1'b0;
     next_measured = 1'b0;
     ruled_code = -1;
-    dead_trial = 1'b0;
-    index = 1;
-    for (int bit_index = 4; bit_index >= -1; bit_index--) begin
+    ruled_fail = 1'b0;
+    dead_trials = 0;
+    index = 0;
+    for (int bit_index = 5; bit_index >= -1; bit_index--) begin
       if (bit_index < 0 && code_measured) break;
       trial = (bit_index < 0) ? 0 : best | (1 << bit_index);
       if (index >= trials.size() || trials[index] != trial) begin
         expect_that(1'b0, $sformatf("trial %0d on TRIM where the counts give trial code %0d", index, trial));
         return;
       end
-      if (!macro.replica_runs(trial)) begin
-        dead_trial = 1'b1;
-        return;
-      end
       count = stamped_count(index);
-      if (count < 0) begin
-        expect_that(1'b0, $sformatf("too few OSC edges to count trial code %0d", trial));
-        return;
-      end
+      dead = trial_dead[index] || count < 0;
+      expect_that(trial_dead[index] || count >= 0 || index == trials.size() - 1,
+                  $sformatf("trial code %0d left with neither a count nor a re-arm", trial));
+      expect_that(dead || macro.replica_runs(trial),
+                  $sformatf("trial code %0d counted where the replica is dead", trial));
+      expect_that(!dead || !macro.replica_runs(trial) || macro.replica_dead || osc_faulted,
+                  $sformatf("trial code %0d dead where the replica runs", trial));
       index++;
+      if (dead) begin
+        dead_trials++;
+        next_measured = 1'b0;
+        if (bit_index < 0) begin
+          ruled_fail = (edge_stamps.size() == 0);
+          ruled_code = ruled_fail ? NOMINAL_CODE : 0;
+          return;
+        end
+        continue;
+      end
       if (bit_index < 0 || count > TARGET) begin
         best = trial;
         code_count = count;
@@ -309,9 +358,12 @@ module ctrl_tb;
         next_measured = 1'b1;
       end
     end
+    expect_that(index == trials.size(), $sformatf("%0d trials on TRIM where the counts give %0d", trials.size(),
+                                                  index));
     ruled_code = best;
-    if (next_measured && (next_count > TARGET ? next_count - TARGET : TARGET - next_count)
-                         < (code_count > TARGET ? code_count - TARGET : TARGET - code_count))
+    if (next_measured && best != CODES - 1
+        && (next_count > TARGET ? next_count - TARGET : TARGET - next_count)
+           < (code_count > TARGET ? code_count - TARGET : TARGET - code_count))
       ruled_code = best + 1;
   endtask
 
@@ -323,15 +375,17 @@ module ctrl_tb;
   // way where the two distances lie within two counts of each other. Every such branch
   // is followed. A count that takes in the settling after a code change is off by a
   // fraction of a clock period more, which near a boundary turns the search off them.
-  // Icarus crashes on queues of reals in automatic tasks, so the branches wait on
-  // fixed stacks, which five bits and the code 0 measurement cannot overflow.
-  localparam int BRANCHES = 64;
-  int  settled_codes [$];
-  int  bit_stack  [0:BRANCHES-1];
-  int  best_stack [0:BRANCHES-1];
-  real code_stack [0:BRANCHES-1];
-  real next_stack [0:BRANCHES-1];
-  int  stack_size;
+  // A trial at a dead code clears its bit and drops the count for code + 1. Icarus
+  // crashes on queues of reals in automatic tasks, so the branches wait on fixed
+  // stacks, which six bits and the code 0 measurement cannot overflow.
+  localparam int BRANCHES = 128;
+  int   settled_codes [$];
+  int   bit_stack  [0:BRANCHES-1];
+  int   best_stack [0:BRANCHES-1];
+  real  code_stack [0:BRANCHES-1];
+  real  next_stack [0:BRANCHES-1];
+  logic ran_stack  [0:BRANCHES-1];
+  int   stack_size;
 
   function automatic real settled_count(input int code);
     return COUNT_EDGES * CLOCK_HZ / macro.replica_hz(code);
@@ -350,27 +404,31 @@ module ctrl_tb;
     if (!settled_allows(code)) settled_codes.push_back(code);
   endtask
 
-  task automatic push_branch(input int bit_index, input int best, input real code_count, input real next_count);
+  task automatic push_branch(input int bit_index, input int best, input real code_count, input real next_count,
+                             input logic ran);
     if (stack_size == BRANCHES) $fatal(1, "ctrl_tb: more than %0d branches of the settled search", BRANCHES);
     bit_stack[stack_size] = bit_index;
     best_stack[stack_size] = best;
     code_stack[stack_size] = code_count;
     next_stack[stack_size] = next_count;
+    ran_stack[stack_size] = ran;
     stack_size++;
   endtask
 
   task automatic find_settled_codes;
-    int  bit_index, best, trial;
-    real code_count, next_count, count, near, far;
+    int   bit_index, best, trial;
+    real  code_count, next_count, count, near, far;
+    logic ran;
     settled_codes.delete();
     stack_size = 0;
-    push_branch(4, 0, -1.0, -1.0);
+    push_branch(5, 0, -1.0, -1.0, 1'b0);
     while (stack_size > 0) begin
       stack_size--;
       bit_index = bit_stack[stack_size];
       best = best_stack[stack_size];
       code_count = code_stack[stack_size];
       next_count = next_stack[stack_size];
+      ran = ran_stack[stack_size];
 
       // Pick code or code + 1
       if (bit_index < 0 && code_count >= 0.0) begin
@@ -379,7 +437,7 @@ module ctrl_tb;
         end else begin
           near = distance_to_target(next_count);
           far = distance_to_target(code_count);
-          if (near < far + 2.0) add_settled_code(best + 1);
+          if (near < far + 2.0 && best != CODES - 1) add_settled_code(best + 1);
           if (near > far - 2.0) add_settled_code(best);
         end
       end else begin
@@ -388,8 +446,12 @@ module ctrl_tb;
         trial = (bit_index < 0) ? 0 : best | (1 << bit_index);
         if (macro.replica_runs(trial)) begin
           count = settled_count(trial);
-          if (bit_index < 0 || count > TARGET) push_branch(bit_index - 1, trial, count, next_count);
-          if (bit_index >= 0 && count < TARGET + 1.0) push_branch(bit_index - 1, best, code_count, count);
+          if (bit_index < 0 || count > TARGET) push_branch(bit_index - 1, trial, count, next_count, 1'b1);
+          if (bit_index >= 0 && count < TARGET + 1.0) push_branch(bit_index - 1, best, code_count, count, 1'b1);
+        end else if (bit_index < 0) begin
+          add_settled_code(ran ? 0 : NOMINAL_CODE);
+        end else begin
+          push_branch(bit_index - 1, best, code_count, -1.0, ran);
         end
       end
     end
@@ -404,10 +466,10 @@ module ctrl_tb;
     int   bit_index, trial, next;
     logic kept, known;
     real  count;
-    for (int index = 1; index < trials.size(); index++) begin
+    for (int index = 0; index < trials.size(); index++) begin
       trial = trials[index];
       bit_index = -1;
-      for (int weight = 4; weight >= 0; weight--) if (trial & (1 << weight)) bit_index = weight;
+      for (int weight = 5; weight >= 0; weight--) if (trial & (1 << weight)) bit_index = weight;
       if (bit_index < 0 || !macro.replica_runs(trial)) continue;
       known = 1'b1;
       if (index + 1 < trials.size()) begin
@@ -438,7 +500,7 @@ module ctrl_tb;
   endfunction
 
   function automatic logic tried(input int code);
-    for (int index = 1; index < trials.size(); index++) if (trials[index] == code) return 1'b1;
+    for (int index = 0; index < trials.size(); index++) if (trials[index] == code) return 1'b1;
     return 1'b0;
   endfunction
 
@@ -446,7 +508,7 @@ module ctrl_tb;
   logic guarding = 1'b0;
   logic tune_rose;
   logic trim_wrong;
-  logic [4:0] guarded_code;
+  logic [5:0] guarded_code;
 
   always @(tune or trim or guarding) begin
     #0;
@@ -456,7 +518,7 @@ module ctrl_tb;
     end
   end
 
-  task automatic guard(input logic [4:0] code);
+  task automatic guard(input logic [5:0] code);
     guarded_code = code;
     tune_rose = 1'b0;
     trim_wrong = 1'b0;
@@ -478,12 +540,22 @@ module ctrl_tb;
 
   always @(posedge osc_line) last_rise = cycles_run;
 
+  task automatic clear_trials;
+    trials.delete();
+    trial_stamps.delete();
+    trial_dead.delete();
+    edge_stamps.delete();
+    tune_before = 1'b0;
+    rearm_wrong = 1'b0;
+    tune_drops = 0;
+    low_cycles = 0;
+    first_drop = -1;
+  endtask
+
   task automatic begin_search;
     fail_seen = 1'b0;
     tune_seen = 1'b0;
-    trials.delete();
-    trial_stamps.delete();
-    edge_stamps.delete();
+    clear_trials();
     search_begin = cycles_run;
     search_cycles = 0;
     pulse_start();
@@ -498,27 +570,29 @@ module ctrl_tb;
   endtask
 
   // Checks on a finished search
+  // The code must be the model's best running code, within the tolerance where the
+  // runner-up is near, and exactly the code of the stamped counts.
   int   searched;
   int   settled_off = 0;
-  logic osc_faulted = 1'b0;
+  int   dead_searches = 0;
 
   task automatic check_search(input int tolerance);
     int held;
     searched = int'(trim);
     rule_on_counts();
-    if (dead_trial) begin
-      check_dead_trial();
-      return;
-    end
+    if (dead_trials > 0) dead_searches++;
     searches++;
     if (best_margin >= EXACT_MARGIN) tolerance = 0;
     else tolerated++;
     expect_that(done === 1'b1, $sformatf("no done in %0d cycles", search_cycles));
-    expect_that(!fail_seen, "fail rose");
+    expect_that(fail === ruled_fail && (!fail_seen || ruled_fail), $sformatf("fail %b, the counts give %b", fail,
+                                                                         ruled_fail));
     expect_that(tune_seen, "TUNE never rose");
-    expect_that(!$isunknown(trim) && (searched - best_code <= tolerance)
-                && (best_code - searched <= tolerance),
-                $sformatf("code %0d, best %0d", searched, best_code));
+    expect_that(!rearm_wrong, $sformatf("TUNE low for other than %0d cycles to re-arm", REARM_CYCLES));
+    if (!osc_faulted)
+      expect_that(!$isunknown(trim) && (searched - best_code <= tolerance)
+                  && (best_code - searched <= tolerance),
+                  $sformatf("code %0d, best %0d", searched, best_code));
     expect_that(searched == ruled_code, $sformatf("code %0d, the stamped counts give %0d", searched, ruled_code));
     if (!osc_faulted) begin
       judge_trials_settled();
@@ -531,29 +605,15 @@ module ctrl_tb;
     held = 0;
     repeat (HOLD_CYCLES) begin
       @(negedge clk);
-      if (trim === searched[4:0] && tune === 1'b0 && done === 1'b1 && fail === 1'b0) held++;
+      if (trim === searched[5:0] && tune === 1'b0 && done === 1'b1 && fail === ruled_fail) held++;
     end
     expect_that(held == HOLD_CYCLES, "TRIM, TUNE, done or fail moved after done");
   endtask
 
-  // A trial at a dead code leaves no edge, so the search must fail with the nominal code
-  int dead_searches = 0;
-
-  task automatic check_dead_trial;
-    dead_searches++;
-    expect_that(done === 1'b1, $sformatf("no done in %0d cycles", search_cycles));
-    expect_that(fail === 1'b1, "fail low after a trial at a dead code");
-    expect_that(trim === NOMINAL_CODE[4:0], $sformatf("code %0d, nominal %0d", trim, NOMINAL_CODE));
-  endtask
-
   function automatic string search_details;
-    if (dead_trial)
-      return $sformatf("%s current x%.3f replica x%.3f, trial at dead code %0d, fail %b, %0d cycles",
-                       die_point, macro.die_current_scale, macro.die_replica_scale, trials[$], fail,
-                       search_cycles);
-    return $sformatf("%s current x%.3f replica x%.3f, code %0d, best %0d by %.1f counts, %0d cycles",
+    return $sformatf("%s current x%.3f replica x%.3f, code %0d, best %0d by %.1f counts, %0d dead, fail %b, %0d cycles",
                      die_point, macro.die_current_scale, macro.die_replica_scale, int'(trim),
-                     best_code, best_margin, search_cycles);
+                     best_code, best_margin, dead_trials, fail, search_cycles);
   endfunction
 
   // One plain search
@@ -564,21 +624,38 @@ module ctrl_tb;
     verdict(name, search_details());
   endtask
 
-  // Search that must time out with fail, counted from the last OSC edge or the start
-  task automatic timeout_case(input string name);
-    longint onset;
-    int     cycles;
+  // Search with every trial dead, which must fail with the nominal code
+  // Each of the six bits and code 0 times out, with a re-arm between two trials.
+  task automatic dead_case(input string name);
+    int cycles;
     wait_done();
-    onset = (last_rise > search_begin) ? last_rise : search_begin;
-    cycles = int'(cycles_run - onset);
+    rule_on_counts();
+    cycles = int'(cycles_run - search_begin);
     expect_that(done === 1'b1, $sformatf("no done in %0d cycles", search_cycles));
-    expect_that(fail === 1'b1, "fail low");
-    expect_that(trim === NOMINAL_CODE[4:0], $sformatf("code %0d, nominal %0d", trim, NOMINAL_CODE));
+    expect_that(fail === 1'b1 && ruled_fail, "fail low");
+    expect_that(trim === NOMINAL_CODE[5:0], $sformatf("code %0d, nominal %0d", trim, NOMINAL_CODE));
     expect_that(tune === 1'b0, "TUNE high");
-    expect_that(cycles >= TIMEOUT_CYCLES && cycles <= TIMEOUT_CYCLES + 8,
-                $sformatf("fail %0d cycles after the last edge", cycles));
-    verdict(name, $sformatf("%s, fail %b code %0d, %0d cycles after the last edge", die_point,
-                            fail, trim, cycles));
+    expect_that(dead_trials == 7 && tune_drops == 6 && !rearm_wrong,
+                $sformatf("%0d dead trials and %0d re-arms", dead_trials, tune_drops));
+    expect_that(cycles >= 7 * TIMEOUT_CYCLES + 6 * REARM_CYCLES && cycles <= 7 * TIMEOUT_CYCLES + 6 * REARM_CYCLES + 24,
+                $sformatf("fail %0d cycles after the start", cycles));
+    verdict(name, $sformatf("%s, fail %b code %0d, %0d cycles after the start", die_point, fail, trim, cycles));
+  endtask
+
+  // Search whose OSC line fails during a count
+  // The trial in progress times out counted from the last edge, and every later trial
+  // is dead, so the search ends on the rule with no fail.
+  task automatic stuck_case(input string name);
+    int cycles;
+    wait_done();
+    cycles = int'(first_drop - last_rise);
+    osc_faulted = 1'b1;
+    check_search(1);
+    osc_faulted = 1'b0;
+    expect_that(dead_trials > 0, "no dead trial");
+    expect_that(first_drop > 0 && cycles >= TIMEOUT_CYCLES && cycles <= TIMEOUT_CYCLES + 8,
+                $sformatf("first re-arm %0d cycles after the last edge", cycles));
+    verdict(name, $sformatf("%s, time-out %0d cycles after the last edge", search_details(), cycles));
   endtask
 
   // Trial codes that the controller's rule gives on the model
@@ -589,7 +666,7 @@ module ctrl_tb;
     int trial;
     found = 0;
     predicted.delete();
-    for (int bit_index = 4; bit_index >= 0; bit_index--) begin
+    for (int bit_index = 5; bit_index >= 0; bit_index--) begin
       trial = found | (1 << bit_index);
       predicted.push_back(trial);
       if (model_count(trial) > TARGET) found = trial;
@@ -602,10 +679,10 @@ module ctrl_tb;
       @(replica_osc or negedge clk);
   endtask
 
-  // Wait for the n-th trial code on TRIM, then for some replica rising edges
-  // The first code on TRIM is the nominal one of the settle wait.
+  // Wait for the n-th trial to be applied, then for some replica rising edges
   task automatic wait_trial(input int index, input int edges);
-    while (trials.size() < index + 1 && cycles_run - search_begin < SEARCH_CYCLES) @(negedge clk);
+    while (!(trials.size() > index && trial_stamps[index] >= 0) && cycles_run - search_begin < SEARCH_CYCLES)
+      @(negedge clk);
     repeat (edges) begin
       wait_replica(1'b0);
       wait_replica(1'b1);
@@ -613,7 +690,7 @@ module ctrl_tb;
   endtask
 
   // Cases in field and forced mode
-  task automatic off_mode_case(input string name, input logic [1:0] strap, input logic [4:0] code);
+  task automatic off_mode_case(input string name, input logic [1:0] strap, input logic [5:0] code);
     mode = strap;
     #1;
     guard(code);
@@ -629,7 +706,7 @@ module ctrl_tb;
   endtask
 
   // Leave search mode during a search
-  task automatic mode_change_case(input string name, input logic [1:0] strap, input logic [4:0] code);
+  task automatic mode_change_case(input string name, input logic [1:0] strap, input logic [5:0] code);
     set_die("tt", 1.0, 1.0);
     mode = MODE_SEARCH;
     begin_search();
@@ -665,10 +742,10 @@ module ctrl_tb;
              params_dir, DIES);
 
     // Fuses reach TRIM in reset, before the first clock edge
-    fuse = 5'd22;
+    fuse = 6'd54;
     #100;
     expect_that(trim === fuse, $sformatf("TRIM %b in reset, fuses %b", trim, fuse));
-    fuse = 5'd9;
+    fuse = 6'd9;
     #10;
     expect_that(trim === fuse, $sformatf("TRIM %b after a fuse change, fuses %b", trim, fuse));
     expect_that(tune === 1'b0, "TUNE high in reset");
@@ -682,7 +759,7 @@ module ctrl_tb;
     off_mode_case("field mode", MODE_FIELD, fuse);
     off_mode_case("spare strap", MODE_SPARE, fuse);
     off_mode_case("forced mode", MODE_FORCED, force_code);
-    force_code = 5'd30;
+    force_code = 6'd62;
     #1;
     expect_that(trim === force_code, $sformatf("TRIM %b, forced %b", trim, force_code));
     verdict("forced code change", "TRIM follows at once");
@@ -695,7 +772,7 @@ module ctrl_tb;
     repeat (5) @(negedge clk);
     rst_n = 1'b1;
     repeat (5) @(negedge clk);
-    expect_that(trim === NOMINAL_CODE[4:0] && tune === 1'b0, $sformatf("TRIM %0d TUNE %b", trim, tune));
+    expect_that(trim === NOMINAL_CODE[5:0] && tune === 1'b0, $sformatf("TRIM %0d TUNE %b", trim, tune));
     verdict("search mode idle", "nominal code before a start");
 
     foreach (points[index]) begin
@@ -712,14 +789,14 @@ module ctrl_tb;
     end
 
     // Counts after a large fall of the current
-    // Each die puts trial code 8, which follows the fall from code 16, 1.02 counts above
+    // Each die puts trial code 16, which follows the fall from code 32, 1.02 counts above
     // the target, where the bit must stay. A count that takes in the first whole period
     // after the change runs about half a count short there, and whether that clears the
     // bit depends on where the clock edges fall, so the replica's start is moved by a
     // share of a clock period from one die to the next.
     for (int step = 0; step < FALL_DIES; step++) begin
       set_die("tt", 1.0, 1.0);
-      set_die("tt", 1.0, settled_count(8) / (TARGET + 1.02));
+      set_die("tt", 1.0, settled_count(16) / (TARGET + 1.02));
       macro.replica_start_periods += step * CLOCK_NS * 1.0e-9 * macro.replica_hz(NOMINAL_CODE) / FALL_DIES;
       search_case($sformatf("count after a fall %0d", step));
     end
@@ -733,18 +810,45 @@ module ctrl_tb;
     verdict("end at code 0", search_details());
 
     set_die("tt", 1.0, 1.0);
-    set_die("tt", 1.0, model_count(31) / (1.08 * TARGET));
+    set_die("tt", 1.0, model_count(63) / (1.08 * TARGET));
     begin_search();
     wait_done();
     check_search(1);
-    verdict("end at code 31", search_details());
+    verdict("end at code 63", search_details());
+
+    // Replica dead above a code, from the model's dead-code limit
+    // The first die's best code lies beyond the limit, so the search ends on the last
+    // running code. The second's lies under it, past dead trials above it. The third
+    // meets a dead first trial.
+    set_die("tt", 1.0, 1.0);
+    set_die("tt", 1.0, model_count(50) / TARGET);
+    macro.replica_last_code = 40;
+    find_best();
+    search_case("dead above, best beyond");
+
+    set_die("tt", 1.0, 1.0);
+    set_die("tt", 1.0, model_count(41) / (TARGET + 2.0));
+    macro.replica_last_code = 45;
+    find_best();
+    search_case("dead above, best below");
+
+    set_die("tt", 1.0, 1.0);
+    set_die("tt", 1.0, model_count(20) / (TARGET + 2.0));
+    macro.replica_last_code = 28;
+    find_best();
+    search_case("dead first trial");
 
     // Dead replica
     set_die("tt", 1.0, 1.0);
     macro.replica_dead = 1'b1;
     begin_search();
-    timeout_case("dead replica");
+    dead_case("dead replica");
     macro.replica_dead = 1'b0;
+
+    set_die("tt", 1.0, 1.0);
+    macro.replica_last_code = -1;
+    begin_search();
+    dead_case("dead at every code");
 
     // Start during a search restarts it
     // The search from the restart must take as long as the plain one at tt,
@@ -754,9 +858,7 @@ module ctrl_tb;
     repeat (2500) @(negedge clk);
     expect_that(tune === 1'b1 && done === 1'b0 && trials.size() > 1, "no search running before the restart");
     watching = 1'b0;
-    trials.delete();
-    trial_stamps.delete();
-    edge_stamps.delete();
+    clear_trials();
     search_begin = cycles_run;
     pulse_start();
     watching = 1'b1;
@@ -775,12 +877,12 @@ module ctrl_tb;
     expect_that(tune === 1'b1, "no search running before reset");
     rst_n = 1'b0;
     #1;
-    expect_that(tune === 1'b0 && done === 1'b0 && fail === 1'b0 && trim === NOMINAL_CODE[4:0],
+    expect_that(tune === 1'b0 && done === 1'b0 && fail === 1'b0 && trim === NOMINAL_CODE[5:0],
                 $sformatf("in reset TRIM %0d TUNE %b done %b fail %b", trim, tune, done, fail));
     repeat (5) @(negedge clk);
     rst_n = 1'b1;
     repeat (5) @(negedge clk);
-    expect_that(tune === 1'b0 && done === 1'b0 && trim === NOMINAL_CODE[4:0], "not idle after reset");
+    expect_that(tune === 1'b0 && done === 1'b0 && trim === NOMINAL_CODE[5:0], "not idle after reset");
     begin_search();
     wait_done();
     check_search(1);
@@ -799,7 +901,7 @@ module ctrl_tb;
                 && model_count(predicted[glitched]) < TARGET * (COUNT_EDGES + 1.0) / COUNT_EDGES))
       glitched++;
     begin_search();
-    wait_trial(glitched + 1, 5);
+    wait_trial(glitched, 5);
     wait_replica(1'b0);
     #(0.25e9 / macro.replica_hz(trim));
     @(posedge clk);
@@ -815,19 +917,19 @@ module ctrl_tb;
     // OSC stuck during a count
     set_die("tt", 1.0, 1.0);
     begin_search();
-    wait_trial(2, 5);
+    wait_trial(1, 5);
     #(0.25e9 / macro.replica_hz(trim));
     osc_stuck_high = 1'b1;
-    timeout_case("OSC stuck high");
+    stuck_case("OSC stuck high");
     osc_stuck_high = 1'b0;
 
     set_die("tt", 1.0, 1.0);
     begin_search();
-    wait_trial(2, 5);
+    wait_trial(1, 5);
     wait_replica(1'b0);
     #(0.25e9 / macro.replica_hz(trim));
     osc_stuck_low = 1'b1;
-    timeout_case("OSC stuck low");
+    stuck_case("OSC stuck low");
     osc_stuck_low = 1'b0;
 
     // A search after the failures
@@ -841,7 +943,7 @@ module ctrl_tb;
     $display("ctrl_tb: %0d of %0d searches had their best code ahead of the next by under %.0f counts and were",
              tolerated, searches, EXACT_MARGIN);
     $display("ctrl_tb: allowed one code either side of it; every search was held to the code of its stamped counts");
-    $display("ctrl_tb: %0d searches met a trial at a dead code and were held to fail", dead_searches);
+    $display("ctrl_tb: %0d searches met a dead trial and were held to the rule", dead_searches);
     $display("ctrl_tb: %0d searches set a bit against its trial's settled count, and %0d ended off every code",
              settled_bits_off, settled_off);
     $display("ctrl_tb: that the replica's settled counts give");

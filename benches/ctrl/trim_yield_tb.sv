@@ -8,7 +8,7 @@ module trim_yield_tb;
 
   localparam real CLOCK_NS      = 62.5;
   localparam int  SEARCH_CYCLES = 20000;
-  localparam int  NOMINAL_CODE  = 11;
+  localparam int  NOMINAL_CODE  = 32;
 
   // Search strap of the code source
   localparam logic [1:0] MODE_SEARCH = 2'b01;
@@ -16,7 +16,7 @@ module trim_yield_tb;
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       start = 1'b0;
-  wire  [4:0] trim;
+  wire  [5:0] trim;
   wire        tune;
   wire        done;
   wire        fail;
@@ -27,7 +27,7 @@ module trim_yield_tb;
 
   natal_ladder_ctrl #(.TARGET(TARGET)) dut (
     .clk(clk), .rst_n(rst_n), .start(start), .osc(osc), .mode(MODE_SEARCH),
-    .fuse(5'd0), .force_code(5'd0), .trim(trim), .tune(tune), .done(done), .fail(fail)
+    .fuse(6'd0), .force_code(6'd0), .trim(trim), .tune(tune), .done(done), .fail(fail)
   );
 
   // The ladder steps once in 1e12 ns, which no search reaches, because only

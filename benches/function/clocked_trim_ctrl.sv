@@ -4,12 +4,12 @@
 `default_nettype none
 
 module clocked_trim_ctrl #(
-  parameter int TARGET = 512
+  parameter int TARGET = 487
 ) (
   input  wire logic       rst_n,
   input  wire logic       start,
   input  wire logic       osc,
-  output logic      [4:0] code,
+  output logic      [5:0] code,
   output logic            tune,
   output logic            done,
   output logic            fail

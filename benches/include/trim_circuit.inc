@@ -7,12 +7,14 @@ VT1 TS1 0 0
 VT2 TS2 0 0
 VT3 TS3 0 0
 VT4 TS4 0 0
+VT5 TS5 0 0
 RT0 TS0 TRIM0 1k
 RT1 TS1 TRIM1 1k
 RT2 TS2 TRIM2 1k
 RT3 TS3 TRIM3 1k
 RT4 TS4 TRIM4 1k
-XDAC VDD 0 IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 BN BP VCM trim_dac
+RT5 TS5 TRIM5 1k
+XDAC VDD 0 IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 BN BP VCM trim_dac
 
 * Replica and comparator, enabled through the tester's TUNE line
 VTUNE TUNES 0 pulse(0 {vdd} 1u 2n 2n 1 2)

@@ -6,7 +6,8 @@ VT1 TRIM1 0 0
 VT2 TRIM2 0 0
 VT3 TRIM3 0 0
 VT4 TRIM4 0 0
-XDAC VDD 0 IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 BN BP VCM trim_dac
+VT5 TRIM5 0 0
+XDAC VDD 0 IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 BN BP VCM trim_dac
 
 * Bias wire loads as in natal_ladder
 CWBN BN 0 40f

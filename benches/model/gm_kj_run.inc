@@ -29,9 +29,9 @@ op
 let supply_value = v(vdd)
 set supply = "$&supply_value"
 set code = 0
-while $code < 32
+while $code < 64
   let rest = $code
-  foreach weight 0 1 2 3 4
+  foreach weight 0 1 2 3 4 5
     let level = (rest - 2*floor(rest/2))*$supply
     alter vt{$weight} dc = $&level
     let rest = floor(rest/2)

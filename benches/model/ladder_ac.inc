@@ -1,14 +1,17 @@
-* Ladder response at every code
+* Ladder response at the listed codes
 .control
 set wr_vecnames
 set wr_singlescale
+
+* Go straight to gmin stepping, which every operating point of the whole circuit
+* needs, to save the failed plain Newton iterations at each code.
+option noopiter
 op
 let supply_value = v(vdd)
 set supply = "$&supply_value"
-set trial = 0
-while $trial < 32
+foreach trial $ladder_codes
   let rest = $trial
-  foreach weight 0 1 2 3 4
+  foreach weight 0 1 2 3 4 5
     let level = (rest - 2*floor(rest/2))*$supply
     alter vt{$weight} dc = $&level
     let rest = floor(rest/2)
@@ -17,7 +20,5 @@ while $trial < 32
   let gain_db = vdb(n3p,n3n)
   wrdata model_ac_{$trial}.dat gain_db
   echo "ladder ac code $trial"
-  let next_trial = $trial + 1
-  set trial = "$&next_trial"
 end
 .endc

@@ -4,7 +4,7 @@
 
 module model_edges_tb;
 
-  logic [4:0] trim = 5'd0;
+  logic [5:0] trim = 6'd0;
   logic       tune = 1'b0;
   real        vinp = 0.0;
   real        vinn = 0.0;
@@ -27,7 +27,7 @@ module model_edges_tb;
     logic  replica_only;
     if (!$value$plusargs("params=%s", params)) $fatal(1, "model_edges_tb: give +params=FILE");
     if (!$value$plusargs("first=%d", first)) first = 0;
-    if (!$value$plusargs("last=%d", last)) last = 31;
+    if (!$value$plusargs("last=%d", last)) last = 63;
     replica_only = $test$plusargs("replica_only");
     model.load(params);
     $display("model corner %s", model.corner);

@@ -68,8 +68,8 @@ foreach node 1 2 3
 end
 
 * Untrimmed response at the nominal code
-let rest = 11
-foreach weight 0 1 2 3 4
+let rest = 32
+foreach weight 0 1 2 3 4 5
   let level = (rest - 2*floor(rest/2))*$supply
   alter vt{$weight} dc = $&level
   let rest = floor(rest/2)

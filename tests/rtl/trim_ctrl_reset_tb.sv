@@ -4,10 +4,10 @@
 
 module trim_ctrl_reset_tb;
 
-  parameter int TARGET = 512;
+  parameter int TARGET = 487;
 
   localparam real CLOCK_NS      = 62.5;
-  localparam int  NOMINAL_CODE  = 11;
+  localparam int  NOMINAL_CODE  = 32;
   localparam int  SEARCH_CYCLES = 20000;
 
   logic       clk = 1'b0;
@@ -15,7 +15,7 @@ module trim_ctrl_reset_tb;
   logic       rst_n = 1'b1;
   logic       start = 1'b0;
   logic       osc = 1'b0;
-  wire  [4:0] code;
+  wire  [5:0] code;
   wire        tune;
   wire        done;
   wire        fail;
@@ -32,9 +32,21 @@ module trim_ctrl_reset_tb;
   logic   replica_alive = 1'b1;
   integer seed = 7;
 
-  function automatic real replica_period(input logic [4:0] trial);
+  // Mirror current in reference units
+  function automatic real mirror(input int trial);
+    real divider;
+    case (trial >> 4)
+      0:       divider = 45.0;
+      1:       divider = 30.0;
+      2:       divider = 20.0;
+      default: divider = 40.0 / 3.0;
+    endcase
+    return (32 + (trial & 15)) / divider;
+  endfunction
+
+  function automatic real replica_period(input logic [5:0] trial);
     if ($isunknown(trial)) return 1000.0;
-    return period_at_nominal * (20.0 / (9 + trial)) ** 0.55;
+    return period_at_nominal * (mirror(NOMINAL_CODE) / mirror(trial)) ** 0.55;
   endfunction
 
   initial begin : replica
@@ -68,13 +80,13 @@ module trim_ctrl_reset_tb;
   endfunction
 
   function automatic int output_unknowns;
-    return unknown_bits({code, tune, done, fail}, 8);
+    return unknown_bits({code, tune, done, fail}, 9);
   endfunction
 
   function automatic int state_unknowns;
     return unknown_bits(dut.state, $bits(dut.state))
-         + unknown_bits(dut.best, 5)
-         + unknown_bits(dut.trial_bit, 5)
+         + unknown_bits(dut.best, 6)
+         + unknown_bits(dut.trial_bit, 6)
          + unknown_bits(dut.clocks, $bits(dut.clocks))
          + unknown_bits(dut.edges, $bits(dut.edges))
          + unknown_bits(dut.watchdog, $bits(dut.watchdog))
@@ -82,6 +94,7 @@ module trim_ctrl_reset_tb;
          + unknown_bits(dut.count_next, $bits(dut.count_next))
          + unknown_bits(dut.code_measured, 1)
          + unknown_bits(dut.next_measured, 1)
+         + unknown_bits(dut.edge_seen, 1)
          + unknown_bits(dut.osc_sync, 3)
          + unknown_bits(dut.start_sync, 3)
          + unknown_bits(dut.reset_sync, 2);
@@ -114,7 +127,7 @@ module trim_ctrl_reset_tb;
   endtask
 
   function automatic logic reset_values;
-    return code === NOMINAL_CODE[4:0] && tune === 1'b0 && done === 1'b0 && fail === 1'b0;
+    return code === NOMINAL_CODE[5:0] && tune === 1'b0 && done === 1'b0 && fail === 1'b0;
   endfunction
 
   // Apply reset now and check it at once and after a hold
@@ -140,7 +153,7 @@ module trim_ctrl_reset_tb;
   endtask
 
   // Wait for a search phase, bounded in clock cycles
-  task automatic wait_phase(input string what, input logic [2:0] state, input logic [4:0] trial_bit);
+  task automatic wait_phase(input string what, input logic [2:0] state, input logic [5:0] trial_bit);
     int cycles;
     cycles = 0;
     while (!(dut.state === state && dut.trial_bit === trial_bit) && cycles < SEARCH_CYCLES) begin
@@ -170,7 +183,7 @@ module trim_ctrl_reset_tb;
     end
     $display("  search after %s: code %0d fail %b in %0d cycles", name, code, fail, cycles);
     check($sformatf("search after %s gives code %0d", name, expected),
-          done === 1'b1 && fail === 1'b0 && code === expected[4:0]);
+          done === 1'b1 && fail === 1'b0 && code === expected[5:0]);
   endtask
 
   // Bound the whole test
@@ -197,10 +210,10 @@ module trim_ctrl_reset_tb;
     rst_n = 1'b1;
     repeat (10) @(negedge clk);
     check("idle after first release", reset_values());
-    search_after("power-up", 3);
+    search_after("power-up", 12);
 
     // Reset while idle after done
-    apply_reset("after done", 3);
+    apply_reset("after done", 5);
 
     // Reset in each phase of a search
     pulse_start();
@@ -209,15 +222,15 @@ module trim_ctrl_reset_tb;
     apply_reset("in settle", 5);
 
     pulse_start();
-    wait_phase("skip of bit 4", dut.SKIP, 5'b10000);
+    wait_phase("skip of bit 5", dut.SKIP, 6'b100000);
     #7;
     apply_reset("in skip", 5);
 
     pulse_start();
-    wait_phase("count of bit 2", dut.COUNT, 5'b00100);
+    wait_phase("count of bit 2", dut.COUNT, 6'b000100);
     repeat (100) @(negedge clk);
     apply_reset("in count", 5);
-    search_after("count reset", 3);
+    search_after("count reset", 12);
 
     // Reset on a clock edge
     pulse_start();
@@ -227,10 +240,20 @@ module trim_ctrl_reset_tb;
     // Reset during the code 0 measurement
     period_at_nominal = 0.6 * TARGET * CLOCK_NS / 8.0;
     pulse_start();
-    wait_phase("count of code 0", dut.COUNT, 5'd0);
+    wait_phase("count of code 0", dut.COUNT, 6'd0);
     repeat (50) @(negedge clk);
     apply_reset("in code 0 measurement", 5);
     search_after("code 0 reset", 0);
+
+    // Reset while TUNE is down to re-arm the replica
+    period_at_nominal = 0.76 * TARGET * CLOCK_NS / 8.0;
+    replica_alive = 1'b0;
+    pulse_start();
+    wait_phase("re-arm after a dead trial", dut.REARM, 6'b010000);
+    repeat (5) @(negedge clk);
+    apply_reset("in re-arm", 5);
+    replica_alive = 1'b1;
+    search_after("re-arm reset", 12);
 
     // Reset a failed search
     replica_alive = 1'b0;
@@ -259,7 +282,7 @@ module trim_ctrl_reset_tb;
     start = 1'b0;
     wait_done();
     @(negedge clk);
-    check("search from held start gives code 3", code === 5'd3 && fail === 1'b0);
+    check("search from held start gives code 12", code === 6'd12 && fail === 1'b0);
 
     // Reset pulse shorter than a clock period
     pulse_start();
@@ -271,7 +294,7 @@ module trim_ctrl_reset_tb;
     rst_n = 1'b1;
     repeat (10) @(negedge clk);
     check("idle after short reset pulse", reset_values());
-    search_after("short reset", 3);
+    search_after("short reset", 12);
 
     armed = 1'b0;
     $display("unknown output bits = %0d", unknown_output_bits);

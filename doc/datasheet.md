@@ -1,11 +1,11 @@
 # natal-ladder datasheet
 
-natal-ladder is a channel-select low-pass filter for one path (I or Q) of a low-power sub-GHz zero-IF receiver on SKY130. It is a balanced third-order elliptic gm-C ladder with a 250 kHz edge (-3 dB), 0.5 dB passband ripple and a transmission zero near 600 kHz, and it draws under 110 uW from 1.8 V. Eight Krummenacher-Joehl transconductors and MIM capacitors simulate a doubly terminated LC ladder. Every bias is a copy of one reference current scaled by a 5-bit binary-weighted mirror, so the code TRIM[4:0] sets every transconductance and with it the edge.
+natal-ladder is a channel-select low-pass filter for one path (I or Q) of a low-power sub-GHz zero-IF receiver on SKY130. It is a balanced third-order elliptic gm-C ladder with a 250 kHz edge (-3 dB), 0.5 dB passband ripple and a transmission zero near 600 kHz, and it draws under 110 uW from 1.8 V. Eight Krummenacher-Joehl transconductors and MIM capacitors simulate a doubly terminated LC ladder. Every bias is a copy of one reference current scaled by a 6-bit segmented mirror, so the code TRIM[5:0] sets every transconductance and with it the edge.
 
 The code is found once, on the tester. A two-integrator replica of the same cells oscillates while TUNE is high, a hysteresis comparator squares it, and the controller counts 16 MHz clock periods over eight replica periods and binary-searches the code that puts the replica on its target period. The code is then fused. In the field the fused code drives TRIM, TUNE stays low, and the replica and comparator draw no current.
 
 ```
-          IREF (cgm_ref: constant-gm, res_high_po)        TRIM[4:0] (code source: fuses, search or forced)
+          IREF (cgm_ref: constant-gm, res_high_po)        TRIM[5:0] (code source: fuses, search or forced)
                |                                            |
         +------v--------------------------------------------v------+
         |  trim_dac: 5-bit mirror, BN, BP, VCM                      |
@@ -29,7 +29,7 @@ The code is found once, on the tester. A two-integrator replica of the same cell
 | OUTP, OUTN | output | common mode near VCM - 0.1 V | differential output (node 3 of the ladder), load up to 100 fF per side |
 | VCM | output | about 1.16 V at tt and code 12, rises with the code | common-mode reference for the preceding stage |
 | IREF | input | 1.00 to 2.54 uA from cgm_ref over the sign-off corners, 1.52 uA at tt | reference current sunk by the macro |
-| TRIM0 to TRIM4 | input | 0 / VDD | trim code, TRIM4 the MSB |
+| TRIM0 to TRIM5 | input | 0 / VDD | trim code, TRIM5 the MSB |
 | TUNE | input | 0 / VDD | enables the replica and the comparator; tester only |
 | OSC | output | 0 / VDD | squared replica output, to the controller |
 
@@ -42,27 +42,28 @@ The controller and the code source are synthesisable SystemVerilog (`rtl/trim_ct
 | clk | input | 16 MHz reference |
 | rst_n | input | asynchronous reset, active low, released through two flip-flops |
 | start | input | a rising edge starts a search, or restarts one in progress; synchronised inside |
-| osc | input | OSC from the macro, synchronised and filtered inside: a level counts only after two equal clock samples, so OSC must stay high and low for at least two clock periods (125 ns) each; shorter pulses are dropped as glitches. The replica's shortest half period is about 16 clock periods (model, code 31 on a fast, cold die with low passives) |
+| osc | input | OSC from the macro, synchronised and filtered inside: a level counts only after two equal clock samples, so OSC must stay high and low for at least two clock periods (125 ns) each; shorter pulses are dropped as glitches. The replica's shortest half period is about 15 clock periods (model, code 63 on a fast, cold die with low passives) |
 | mode[1:0] | input | static strap: 00 field (fuses), 01 search, 10 forced, 11 as field |
-| fuse[4:0] | input | fused code |
-| force_code[4:0] | input | code for characterisation |
-| trim[4:0] | output | to TRIM4..TRIM0: the fuses, the search's code (11 after reset) or force_code, by mode. Combinational from mode, so the fused code is there from power-up with no clock |
+| fuse[5:0] | input | fused code |
+| force_code[5:0] | input | code for characterisation |
+| trim[5:0] | output | to TRIM5..TRIM0: the fuses, the search's code (32 after reset) or force_code, by mode. Combinational from mode, so the fused code is there from power-up with no clock |
 | tune | output | to TUNE: high only while a search runs in search mode |
 | done | output | the search has ended |
-| fail | output | the replica gave no edge for 8192 clock periods (512 us); the search's code is then 11 |
+| fail | output | no trial of the search gave a replica edge; the search's code is then 32 |
 
 | Parameter | Value | Description |
 |---|---|---|
 | TARGET | 487 | clock periods over eight replica periods at the searched code, from the extracted core redrawn for its ratios and the replica with its wire loads at tt |
 | SETTLE_CYCLES | 1024 | wait after TUNE rises (64 us) |
-| TIMEOUT_CYCLES | 8192 | longest time without a replica edge (512 us) |
-| NOMINAL_CODE | 11 | code after reset and after a failed search |
+| TIMEOUT_CYCLES | 2048 | longest time without a replica edge before a trial is read as dead (128 us) |
+| REARM_CYCLES | 16 | TUNE low after a dead trial, to re-arm the replica's start (1 us) |
+| NOMINAL_CODE | 32 | code after reset, during the settle wait and after a failed search |
 
 ## Specification
 
 Every figure below comes from `signoff run signoff/natal_ladder.toml` in CI on a clean clone of revision 81136d9 (2026-12-23), in which ladder_core is the extracted layout (Magic, capacitance only) and every other block is the schematic. `make corner-table` prints the table from that run's values. Conditions are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high), ff_hot (ff, 1.9 V, 85 C, low), slow_lowrc_hot (ss, 1.7 V, 85 C, low), fast_highrc_cold (ff, 1.7 V, -20 C, high) and fs_highrc_hot (fs, 1.7 V, 85 C, high). Every figure is after trim, with the code searched at the same condition. A cell with a range holds mismatch samples (12 a corner) or a row's own temperatures and supplies, with their count.
 
-The benches behind the rows are these. trim, trim_edge and frozen search the code on the replica, its bias and its comparator, then measure the extracted core in the whole circuit at that code. function runs the whole macro with the controller's RTL through d_cosim. startup ramps the supply under the whole macro at codes 0, 11 and 31. model and model_frozen compare the real-number model with the extracted core, mirror runs the trim_dac block alone, and cm_schematic runs the schematic core with its wire estimates. ctrl and ctrl_reset run the RTL in Icarus, and flow runs OpenROAD on sky130_fd_sc_hd. The common-mode rows marked schematic core run the schematic ladder_core with the wire estimates below.
+The benches behind the rows are these. trim, trim_edge and frozen search the code on the replica, its bias and its comparator, then measure the extracted core in the whole circuit at that code. function runs the whole macro with the controller's RTL through d_cosim. startup ramps the supply under the whole macro at codes 0, 32 and 63. model and model_frozen compare the real-number model with the extracted core, mirror runs the trim_dac block alone, and cm_schematic runs the schematic core with its wire estimates. ctrl and ctrl_reset run the RTL in Icarus, and flow runs OpenROAD on sky130_fd_sc_hd. The common-mode rows marked schematic core run the schematic ladder_core with the wire estimates below.
 
 | Row | Limit | tt | ss_cold | ff_hot | slow_lowrc_hot | fast_highrc_cold | fs_highrc_hot |
 |---|---|---|---|---|---|---|---|
@@ -173,7 +174,7 @@ You run the search once per die at wafer or final test. The filter's edge follow
 1. Ramp VDD and wait at least 20 us for the reference to settle.
 2. Hold rst_n low for at least two clock periods with the clock running, then release it.
 3. Set mode to search and raise start. A rising edge of start begins a search, and a second one restarts it; no reset is needed between attempts.
-4. The controller raises TUNE, waits for the replica to settle, and applies trial code 16 on a replica edge. It then searches the code from the MSB by the count rule below, and ends by keeping code + 1 where that count lies nearer the target, never past 31.
+4. The controller raises TUNE at code 32, waits for the replica to settle, and takes trial code 32 on a replica edge. It then searches the six-bit code from the MSB by the count rule below, and ends by keeping code + 1 where that count lies nearer the target, never past 63. A trial that gives no replica edge is read as too fast (see the dead trial below).
 5. Wait for done. A search takes 4490 clock periods (281 us) at tt, and the longest search of the ctrl bench that ends with fail low, over the sign-off corners, the trim points, the crossings and a spread of dies, took 5105 (319 us), for a search that ends at code 31 (`make ctrl-bench`). A search that meets a dead replica ends with fail high about 8200 clock periods after the last edge. Allow 1 ms.
 6. Read TRIM (it carries the searched code while mode is search) and fail.
 
@@ -188,7 +189,8 @@ The controller measures each trial code on OSC, the replica's comparator output,
 | Replica periods counted | 8 |
 | Count | clock periods from the first edge after the skipped ones to the eighth edge after that |
 | Bit kept | count above the target (487) |
-| Time-out without an OSC edge | 8192 clock periods |
+| Time-out without an OSC edge | 2048 clock periods |
+| TUNE low to re-arm after a dead trial | 16 clock periods |
 
 The period in which the code changes runs partly at the old code, and the first whole period after it still carries the replica's settling. In the whole circuit at tt the first whole period kept 3.58% of the step between the old and new periods after the fall from code 16 to 8, and none was left in the second (function bench, schematic replica). With two edges skipped, the count begins on the third rising edge after the change, so the period of the change and the first two whole periods are left out. A controller that skipped no edge would count half a clock period short after such a fall and clear a bit whose count lies just above the target (`make ctrl-bench`, cases "count after a fall"). The final choice between code and code + 1 still ends such a search on the nearest code. The settling was measured at tt only, so the second skipped edge is kept as margin for slower dies.
 
@@ -208,7 +210,7 @@ fail rises when the replica gives no edge for 8192 clock periods (512 us). The c
 
 ### Fusing
 
-Blow the five fuses with the searched code, then set mode to field. TRIM then follows the fuses from reset, with no clock edge needed, and TUNE stays low whatever start does. For characterisation, mode forced drives TRIM from force_code without a search.
+Blow the six fuses with the searched code, then set mode to field. TRIM then follows the fuses from reset, with no clock edge needed, and TUNE stays low whatever start does. For characterisation, mode forced drives TRIM from force_code without a search.
 
 ## Using the model
 
