@@ -8,31 +8,41 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from tools import crossings, response, spice_data  # noqa: E402
+from tools import crossings, model_bench, model_fit, response, spice_data  # noqa: E402
 
-CODES = 32
-NOMINAL_CODE = 11
+CODES = 64
+NOMINAL_CODE = 32
+FIRST_BIT = 32
 PERIODS = 8
 CLOCK_HZ = 16e6
 TABLE = "code_sweep.dat"
+REPLICA_LOG = "replica_sweep.log"
+WINDOW_TABLE = "window_{code}.dat"
+WINDOW_START_S = 50e-6
+WINDOW_END_S = 115e-6
+REPLICA_SWEEP = "benches/model/replica_sweep.inc"
+FILTER_SWEEP = "benches/code_sweep.sp"
+CELLS = ["gm_kj", "ladder_core", "trim_dac", "hyst_comp", "cgm_ref"]
 
-BENCH = {"name": "code_sweep", "deck": "benches/code_sweep.sp", "post": "python3 tools/code_sweep.py post",
-         "may_fail": ["first_edge", "ninth_edge"], "minutes": 30}
+# First and top code of each climb of the stepped replica sweep
+ASCENTS = ((32, 63), (0, 31))
+
+BENCH = {"name": "code_sweep", "command": "python3 tools/code_sweep.py bench", "cell": CELLS, "minutes": 20}
 
 COLUMNS = ("point", "process", "passives", "temp_c", "vdd_v", "netlist", "code", "replica_khz", "count", "edge_khz",
            "edge_per_replica", "searched", "note")
 
 
 class SweepError(Exception):
-    """The sweep's table is missing or cannot be read as 32 codes."""
+    """The sweep's table or replica log is missing or cannot be read as 64 codes."""
 
 
-def read_sweep(path):
-    """Target and one block per code (frequency, gain, first and ninth edge times) from the deck's table."""
+def read_filter(path):
+    """Target and one block per code (frequency and gain) from the filter's table."""
     try:
         table = spice_data.read_table(path)
-        frequency, gain, codes, first, ninth, target = (spice_data.column(table, name, path) for name in (
-            "frequency", "gain_db", "code_column", "first_column", "ninth_column", "target_column"))
+        frequency, gain, codes, target = (spice_data.column(table, name, path) for name in (
+            "frequency", "gain_db", "code_column", "target_column"))
     except spice_data.DataError as error:
         raise SweepError(str(error)) from None
 
@@ -48,54 +58,104 @@ def read_sweep(path):
     for code, (start, end) in enumerate(zip(starts, ends)):
         if frequency[start:end] != frequency[starts[0]:ends[0]]:
             raise SweepError(f"{path}: code {code} has another frequency sweep than code 0")
-        for name, column in (("first", first), ("ninth", ninth), ("target", target)):
-            if len(set(column[start:end])) != 1:
-                raise SweepError(f"{path}: {name} column changes within code {code}")
-        blocks.append({"code": code, "frequency": frequency[start:end], "gain_db": gain[start:end],
-                       "first": first[start], "ninth": ninth[start]})
+        blocks.append({"code": code, "frequency": frequency[start:end], "gain_db": gain[start:end]})
     if len(set(target)) != 1 or target[0] <= 0:
         raise SweepError(f"{path}: target column is not one positive count")
     return target[0], blocks
 
 
-def replica_hz(first, ninth):
-    """Frequency over eight periods, or None where the replica gave fewer than nine edges."""
-    if first <= 0 or ninth <= first:
-        return None
-    return PERIODS / (ninth - first)
+def read_replica(path):
+    """Replica frequency at every code from the stepped sweep's log, or None with the reason."""
+    try:
+        text = Path(path).read_text(errors="replace")
+    except FileNotFoundError:
+        raise SweepError(f"{path}: no such file") from None
+    try:
+        events, settings = model_fit.sweep_events(text)
+        runs = model_fit.sweep_runs(events, settings)
+    except model_fit.FitError as error:
+        raise SweepError(f"{path}: {error}") from None
+
+    # Give the reason where a code has no run
+    dead = {code for kind, code, _ in events if kind == "dead"}
+    visited = {code for kind, code, _ in events if kind in ("tune", "apply")}
+    replica = {}
+    for code in range(CODES):
+        if runs[code]:
+            replica[code] = (runs[code]["hz"], "")
+        elif code in dead:
+            replica[code] = (None, "no oscillation")
+        elif code in visited:
+            replica[code] = (None, "periods grow")
+        else:
+            replica[code] = (None, "not reached above two dead codes")
+    return replica
 
 
-def replica_note(first, ninth):
-    """Why a code has no replica frequency: no edge at all, or too few edges inside the search's window."""
-    if replica_hz(first, ninth):
-        return ""
-    return "no oscillation" if first <= 0 else "under nine edges in the window"
+def read_window(path):
+    """Frequency over the first eight periods after 50 us from a fresh start, or None with fewer
+    than nine edges there."""
+    try:
+        table = spice_data.read_table(path)
+        time, level, supply = (spice_data.column(table, name, path) for name in ("time", "osc", "supply_line"))
+    except spice_data.DataError as error:
+        raise SweepError(str(error)) from None
+    if time[-1] < WINDOW_END_S * (1 - 1e-6):
+        raise SweepError(f"{path}: ends at {time[-1] * 1e6:.1f} us, before {WINDOW_END_S * 1e6:g} us")
+    edges = [edge for edge in model_fit.rising_edges(time, level, supply[-1] / 2) if edge > WINDOW_START_S]
+    return PERIODS / (edges[PERIODS] - edges[0]) if len(edges) > PERIODS else None
 
 
-def clock_count(first, ninth):
-    """Clock periods between the first and ninth edges, zero where there are no such edges."""
-    return math.floor((ninth - first) * CLOCK_HZ) if replica_hz(first, ninth) else 0
+def next_window(replica, windows):
+    """Next code to time from a fresh start: each climb's top running code, then the running code
+    below every one that gives fewer than nine edges in the window."""
+    for first, top in ASCENTS:
+        for code in range(top, first - 1, -1):
+            if replica[code][0] is None:
+                continue
+            if code not in windows:
+                return code
+            if windows[code]:
+                break
+    return None
+
+
+def clock_count(hz):
+    """Clock periods in eight replica periods at the measured frequency, zero where the replica does not run."""
+    return math.floor(PERIODS * CLOCK_HZ / hz) if hz else 0
 
 
 def search_code(counts, target):
-    """Code that the controller's rule picks from the count at every code, or None when a trial sees no replica."""
-    code, trials = 0, []
+    """Code that the controller's rule picks from the count at every code, or None when no trial sees
+    the replica. A code with no count reads as a dead trial: its bit is cleared and it leaves no count
+    for code + 1."""
+    code, bit = 0, FIRST_BIT
     code_count = next_count = None
-    for bit in (16, 8, 4, 2, 1):
-        trial = code + bit
-        trials.append(trial)
-        if counts[trial] > target:
-            code, code_count = trial, counts[trial]
+    running = False
+    while bit:
+        count = counts[code + bit]
+        if count <= 0:
+            next_count = None
+        elif count > target:
+            running = True
+            code, code_count = code + bit, count
         else:
-            next_count = counts[trial]
-    if code == 0:
-        trials.append(0)
-        code_count = counts[0]
-    if any(counts[trial] <= 0 for trial in trials):
+            running = True
+            next_count = count
+        bit //= 2
+
+    # Code 0 gets a count of its own when every bit was cleared
+    if code_count is None:
+        if counts[0] > 0:
+            running = True
+            code_count = counts[0]
+        else:
+            next_count = None
+    if not running:
         return None
 
     # Keep code + 1 where its count lies nearer the target
-    if next_count is not None and abs(next_count - target) < abs(code_count - target):
+    if next_count is not None and code < CODES - 1 and abs(next_count - target) < abs(code_count - target):
         code += 1
     return code
 
@@ -106,19 +166,27 @@ def not_rising(records):
             if previous["replica_hz"] and record["replica_hz"] and record["replica_hz"] <= previous["replica_hz"]]
 
 
-def reduce(path):
-    """Per-code records and the searched code (None for a failed search)."""
-    target, blocks = read_sweep(path)
+def reduce(folder):
+    """Per-code records and the searched code (None for a failed search) of one run folder."""
+    folder = Path(folder)
+    target, blocks = read_filter(folder / TABLE)
+    replica = read_replica(folder / REPLICA_LOG)
+
+    # Clear the codes whose replica stops from a fresh start
+    windows = {}
+    while (code := next_window(replica, windows)) is not None:
+        windows[code] = read_window(folder / WINDOW_TABLE.format(code=code))
+        if not windows[code]:
+            replica[code] = (None, "under nine edges in the window")
     records = []
     for block in blocks:
-        frequency = replica_hz(block["first"], block["ninth"])
+        frequency, note = replica[block["code"]]
         try:
             edge = response.edge_hz(block["frequency"], block["gain_db"])
         except response.ResponseError as error:
-            raise SweepError(f"{path}: code {block['code']}: {error}") from None
+            raise SweepError(f"{folder / TABLE}: code {block['code']}: {error}") from None
         records.append({"code": block["code"], "replica_hz": frequency, "edge_hz": edge,
-                        "count": clock_count(block["first"], block["ninth"]),
-                        "note": replica_note(block["first"], block["ninth"])})
+                        "count": clock_count(frequency), "note": note})
     return target, records, search_code([record["count"] for record in records], target)
 
 
@@ -141,9 +209,9 @@ def error_row(point, reason):
             "vdd_v": f"{point.vdd:g}", "note": f"run error: {crossings.short(reason)}"}
 
 
-# Post script for one run
+# Reduction of one run
 def post(folder):
-    target, records, searched = reduce(Path(folder) / TABLE)
+    target, records, searched = reduce(folder)
     for record in records:
         frequency = f"{record['replica_hz'] / 1e3:.2f} kHz" if record["replica_hz"] else record["note"]
         print(f"code {record['code']}: replica {frequency}, count {record['count']}, "
@@ -162,9 +230,40 @@ def post(folder):
     print(f"codes_not_rising = {len(not_rising(records))}")
 
 
+# Sweep at one point
+def bench():
+    env = model_bench.environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # Step the replica through every code without the ladder
+    circuit = model_bench.write_search_circuit(folder)
+    includes = ("cells/replica_osc.spice", "benches/trim_target.spice")
+    model_bench.run_ngspice(folder, Path(REPLICA_LOG).stem, model_bench.deck(
+        "natal_ladder code sweep: replica at every code", env, *includes, circuit, REPLICA_SWEEP))
+
+    # Time the top codes from a fresh start
+    replica = read_replica(folder / REPLICA_LOG)
+    windows = {}
+    while (code := next_window(replica, windows)) is not None:
+        listed = model_bench.listed_codes(folder, "window_codes", [code], "Code of the replica's window")
+        title = f"natal_ladder code sweep: replica window at code {code}"
+        model_bench.run_ngspice(folder, f"window_{code}", model_bench.deck(
+            title, env, *includes, circuit, listed, FILTER_SWEEP))
+        windows[code] = read_window(folder / WINDOW_TABLE.format(code=code))
+        print(f"code sweep: code {code} " + (f"runs {windows[code] / 1e3:.3f} kHz in the window" if windows[code]
+                                              else "gives under nine edges in the window"), flush=True)
+
+    # Sweep the filter at every code in one session
+    listed = model_bench.listed_codes(folder, "window_codes", [], "No window codes, so the filter is swept")
+    model_bench.run_ngspice(folder, "filter_sweep", model_bench.deck(
+        "natal_ladder code sweep: filter at every code", env, *includes, model_bench.TRIM_CIRCUIT, listed, FILTER_SWEEP))
+    post(folder)
+
+
 # Sweep over points
 def describe(folder, point, cells):
-    """CSV rows of one point's run: 32 codes, or one row that says why there are none."""
+    """CSV rows of one point's run: 64 codes, or one row that says why there are none."""
     folder = Path(folder)
     try:
         signoff_log = folder / "signoff.log"
@@ -177,7 +276,7 @@ def describe(folder, point, cells):
         runs = sorted(path for path in (folder / "spec" / BENCH["name"]).glob("*") if path.is_dir())
         if len(runs) != 1:
             raise SweepError(f"the code sweep ran {len(runs)} times")
-        _, records, searched = reduce(runs[0] / TABLE)
+        _, records, searched = reduce(runs[0])
     except (SweepError, crossings.CrossingError, OSError) as error:
         return [error_row(point, str(error))]
     return csv_rows(point, records, searched, netlist)
@@ -196,7 +295,7 @@ def report(rows):
 
 
 def summary(points, rows):
-    """Edge over replica frequency at each point's searched code (else code 11) and where the frequency falls."""
+    """Edge over replica frequency at each point's searched code (else code 32) and where the frequency falls."""
     print("point            code  replica_khz  edge_khz  edge/replica  against tt")
     chosen = {}
     for point in points:
@@ -243,7 +342,8 @@ def sweep(arguments):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Replica frequency and filter edge at every trim code.")
     commands = parser.add_subparsers(dest="action", required=True)
-    reduce_one = commands.add_parser("post", help="reduce one run's table (the bench's post script)")
+    commands.add_parser("bench", help="run one point's sweep in $SIGNOFF_DIR (the bench's command)")
+    reduce_one = commands.add_parser("post", help="reduce one run's table and replica log")
     reduce_one.add_argument("folder", nargs="?", help="run folder; default $SIGNOFF_DIR")
     run = commands.add_parser("run", help="run the sweep at several points and write the CSV")
     run.add_argument("--config", default="signoff/natal_ladder.toml")
@@ -256,13 +356,16 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
+        if arguments.action == "bench":
+            bench()
+            return 0
         if arguments.action == "post":
             post(spice_data.run_folder([arguments.folder] if arguments.folder else []))
             return 0
         if arguments.jobs < 1:
             parser.error("--jobs must be at least 1")
         return sweep(arguments)
-    except (SweepError, spice_data.DataError, crossings.CrossingError, OSError) as error:
+    except (SweepError, model_bench.BenchError, spice_data.DataError, crossings.CrossingError, OSError) as error:
         print(f"code_sweep: {error}", file=sys.stderr)
         return 1
 

@@ -45,7 +45,7 @@ def main(table, output):
     replica_axes.set_ylabel("replica frequency (kHz)")
     edge_axes.set_ylabel("filter -3 dB edge (kHz)")
     edge_axes.set_xlabel("trim code (circle: searched code)")
-    edge_axes.set_xlim(-0.5, 31.5)
+    edge_axes.set_xlim(-0.5, 63.5)
     replica_axes.grid(True, linewidth=0.3)
     edge_axes.grid(True, linewidth=0.3)
     replica_axes.legend(fontsize=7, ncol=2)
