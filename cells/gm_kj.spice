@@ -3,8 +3,8 @@
 
 * Input pair, 0.17 V overdrive at 2.3 uA, 6 um long for flicker noise and matching.
 * W/L sets g/I near 2.2 /V, which keeps the cell current at about twice the signal
-* current at 450 mVpp and still leaves the tails and loads headroom at code 16 on a
-* slow die at 85 C and 1.7 V. Two 1.7 um fingers a side, drawn ABBA, because a single
+* current at 450 mVpp and still leaves the tails and loads headroom at 1.9 IREF on a
+* slow die at 85 C and 1.7 V, above the first trial's 1.6 IREF. Two 1.7 um fingers a side, drawn ABBA, because a single
 * 3.4 um device falls in another width bin of the kit's models and carries 8% more.
 XM1P_0 OUTN INP SP VSS sky130_fd_pr__nfet_01v8 w=1.7 l=6 ad=0.49 as=0.49 pd=3.98 ps=3.98
 XM1P_1 OUTN INP SP VSS sky130_fd_pr__nfet_01v8 w=1.7 l=6 ad=0.49 as=0.49 pd=3.98 ps=3.98
@@ -26,7 +26,7 @@ XM5P TAIL SENSEP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58
 XM5N TAIL SENSEN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Loads, 1:1 copies of the BP diode, 6 um long for flicker noise and matching.
-* Wide for 0.16 V saturation voltage at 4.3 uA, the current of trial code 16 on a slow die at 85 C.
+* Wide for 0.16 V saturation voltage at 4.3 uA, 1.9 IREF on a slow die at 85 C.
 XM4P OUTP BP VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=6 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XM4N OUTN BP VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=6 ad=9.28 as=9.28 pd=64.58 ps=64.58
 .ends gm_kj

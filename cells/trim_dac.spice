@@ -157,11 +157,11 @@ XPBP BP BP VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=6 ad=9.28 as=9.28 pd=64.58 ps=
 * Bias line start-up
 * After a supply ramp BP sits near VDD under the gates of every load, and the mirror's
 * few microamperes take about 9 us to pull it down. XSUP pulls BP down until a copy of
-* the load carries more than a sink from IREF, which stops BP 25 to 55 mV above its
-* settled value at code 0, so the pull-down always ends off. A second copy of the load
-* against a BN replica then drives followers that charge BN and VCM until BN is 89 to
-* 173 mV short of its settled value at code 0. Both comparisons are ratios of bias
-* currents, so they track code, process, temperature and supply.
+* the load carries more than a sink from IREF, which stops BP near its settled value at
+* the lowest code of a segment (codes 0, 16, 32 and 48), so the pull-down ends off. A
+* second copy of the load against a BN replica then drives followers that charge BN and
+* VCM until BN is a little short of its settled value. Both comparisons are ratios of
+* bias currents, so they track code, process, temperature and supply.
 * Note that a pull-down that runs BP well below its settled value makes every stack
 * overdrive BN and VCM, and BP then takes microseconds to recover through its diode.
 
@@ -179,7 +179,7 @@ XSUP BP PULL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=
 * BN and VCM charge
 * 1/16 of the load's width, 78 to 681 nA settled
 XBNP BN_LOW BP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* trips 89 to 173 mV below the settled BN at code 0
+* trips below the settled BN
 XBNN BN_LOW BN VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=6 ad=0.73 as=0.73 pd=5.58 ps=5.58
 XINB VDD BN_LOW BN VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * wide, so VCM keeps pace with BN
@@ -212,9 +212,9 @@ XPVC2 PV2 BP PV3 VDD sky130_fd_pr__pfet_01v8 w=32 l=6 ad=9.28 as=9.28 pd=64.58 p
 XPVC3 PV3 BP VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=6 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * quarter-width input device M1
 XN1V VCM VCM SVC VSS sky130_fd_pr__nfet_01v8 w=0.85 l=6 ad=0.25 as=0.25 pd=2.28 ps=2.28
-* Triode pair dropping the tail saturation voltage plus margin, 0.28 V at tt and code 12.
+* Triode pair dropping the tail saturation voltage plus margin, 0.28 V at tt and 1.6 IREF.
 * 2 x 8 um balances the tails' margin on a fast die at -20 C against the loads' margin at
-* trial code 16 on a slow die at 85 C and 1.7 V.
+* 1.9 IREF on a slow die at 85 C and 1.7 V.
 XNTV0 SVC VCM TV1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNTV1 TV1 VCM TVC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * four CMFB devices M5 in series

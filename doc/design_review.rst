@@ -141,11 +141,26 @@ These cases came from the review of the plan's steps beyond the specification.
      - Severity
      - Fix or reason for none
      - Covered by
+   * - 14
+     - A fast die with low passives at -20 C and 1.9 V trims near the low end of a linear mirror, where a six-bit step still moves the edge 2.5% and the code + 1 rule leaves 1.25%.
+     - The 2% edge goal cannot close where fast dies trim.
+     - The budget is taken at the worst code, and the code law changed: a segmented mirror of four segments, each 1.5 times the one below, steps the current by at most 3.09% (edge 1.70%) against a linear six-bit law's 5.6% at code 4. The worst-code budget closes as a root sum of squares (1.88%) and not as a sum; design notes, section "Five-bit step too coarse for a 2% edge".
+     - Rows edge_2pct (every corner), edge_2pct_mismatch (tt, 12 samples), edge_2pct_mismatch_slow and edge_2pct_mismatch_fast (ss_cold and ff_hot, 12 samples each), edge_2pct_crossing, edge_2pct_slow_hot and edge_2pct_fast_cold; ``make crossings`` (``doc/crossings.csv``); ``benches/blocks/trim_dac_tb.sp`` holds the block to the law.
+   * - 16
+     - The window moved up brings the first trial near the current at which the replica stops on a slow, hot die with low passives, and a dead trial fails the whole search.
+     - A die fails trim.
+     - trim_ctrl reads a trial with no replica edge for 2048 clock periods as too fast: its bit is cleared with no count, TUNE drops for 16 clock periods to re-arm the replica's kick, and the search goes on from the settle wait. It fails only when no trial gave an edge. The segmented law also puts the first trial, code 32, at 1.6 IREF, below the five-bit first trial's 1.92 IREF.
+     - ``tests/test_rtl.py`` (dead first trial, dead above and below a code, dead everywhere, and planted bugs that keep a dead trial's bit or its stale count, or skip the re-arm); ``tests/test_replica_search.py`` (the benches' search on a behavioural replica, with the five-bit fail-on-dead-trial rule as a planted bug that must be caught); ctrl bench cases "dead above, best beyond", "dead above, best below", "dead first trial" and "dead at every code" (row ctrl_bench).
    * - 17
      - Each trial restarts a 115 us transient with 50 us of start-up, and every search carries the whole extracted ladder, so CI takes 40 to 52 minutes on 8 cores and about 14,700 core-seconds.
      - CI past its aim, and past its limit on a 2-core machine.
      - The trim, trim_edge, frozen, model and cm_schematic benches search on the bias, replica and comparator alone, every trial in one transient, with the code switched on replica edges by the controller's rule. The start-up bench runs no search, the planted faults run short benches, the function bench clocks the controller inside the co-simulation, and CI runs the tests and both configurations side by side. ``make bench-time`` prints each bench's core-seconds.
      - .ci/run on a clean clone (its time and ``make bench-time``); ``tests/test_replica_search.py`` (the search on a behavioural replica with known counts).
+   * - 20
+     - code_inside reads the six-bit code divided by two and so accepts codes 2, 3, 60 and 61.
+     - The sixth bit is not gated.
+     - The function bench prints the whole code as function.code6, and a project row holds it to 4 to 59 at every corner. The stuck-bit case of dac_dnl comes with the drawn mirror.
+     - Row function_code6; rows code_spare, code_slow_hot and code_fast_cold (trim bench, 4 to 59).
 
 Crossings of the specification's ranges
 ---------------------------------------

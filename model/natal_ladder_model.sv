@@ -34,7 +34,7 @@ module natal_ladder_model #(
   // Replica settling after a code change
   // The first whole period after a change keeps this share of the step from the old
   // period to the new one, and later periods have none. The whole circuit at tt gave
-  // 3.58% after the current fell (code 16 to 8) and 0.52% after it rose (8 to 12),
+  // 3.58% after the current fell (five-bit code 16 to 8) and 0.52% after it rose (8 to 12),
   // read by tools/model_fit.py from the function bench's table. The first of these
   // moves the count of a controller that skips no edge by half a clock period.
   localparam real TAIL_FALL = 0.0358;

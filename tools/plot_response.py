@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from tools import curves, response, spice_data, trim_post  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot", "slow_lowrc_hot", "fast_highrc_cold")
-UNTRIMMED_CODE = 11
+UNTRIMMED_CODE = 32
 EDGE_HZ = 250e3
 EDGE_TOLERANCE = 0.05
 STOPBAND_HZ = trim_post.STOPBAND_HZ

@@ -1,12 +1,12 @@
 # natal-ladder
 
-natal-ladder is a channel-select filter macro for the I and Q paths of a low-power sub-GHz zero-IF receiver on SKY130. It is a balanced third-order elliptic gm-C low-pass with a 250 kHz edge, drawing under 110 uW from 1.8 V. A doubly terminated LC ladder is simulated by eight Krummenacher-Joehl transconductors and MIM capacitors, and every bias in the macro is a copy of one reference current scaled by a 5-bit binary-weighted mirror, so one code sets every transconductance and with it the edge. The code is found once on the tester: a two-integrator replica of the same cells oscillates, a hysteresis comparator squares it, and a SystemVerilog controller searches the code that puts the replica on its target period. The code is then fused, and the replica and comparator stay off in the field. The core of eight cells and their capacitor arrays is drawn by a klayout.db script in common centroid, with mirrored cells, dummy-ended input and degeneration pairs and shielded P and N tracks, and signed off extracted.
+natal-ladder is a channel-select filter macro for the I and Q paths of a low-power sub-GHz zero-IF receiver on SKY130. It is a balanced third-order elliptic gm-C low-pass with a 250 kHz edge, drawing under 110 uW from 1.8 V. A doubly terminated LC ladder is simulated by eight Krummenacher-Joehl transconductors and MIM capacitors, and every bias in the macro is a copy of one reference current scaled by a 6-bit segmented mirror, so one code sets every transconductance and with it the edge. The code is found once on the tester: a two-integrator replica of the same cells oscillates, a hysteresis comparator squares it, and a SystemVerilog controller searches the code that puts the replica on its target period. The code is then fused, and the replica and comparator stay off in the field. The core of eight cells and their capacitor arrays is drawn by a klayout.db script in common centroid, with mirrored cells, dummy-ended input and degeneration pairs and shielded P and N tracks, and signed off extracted.
 
 ```
-          IREF (cgm_ref: constant-gm, res_high_po)        TRIM[4:0] (code source: fuses, search or forced)
+          IREF (cgm_ref: constant-gm, res_high_po)        TRIM[5:0] (code source: fuses, search or forced)
                |                                            |
         +------v--------------------------------------------v------+
-        |  trim_dac: 5-bit mirror, BN, BP, VCM                      |
+        |  trim_dac: 6-bit mirror, BN, BP, VCM                      |
         +--+-----------------------------+-------------------------+
            | BN BP VCM                   | BN BP (enabled by TUNE)
  INP/INN +-v------------------------+  +-v----------------+   +-----------+   OSC   +------------------+
@@ -77,7 +77,7 @@ The runs behind the datasheet:
 | `signoff run signoff/natal_ladder.toml` (CI on a clean clone of revision 81136d9, 2026-12-23) | every row of the specification at the six sign-off corners, ladder_core extracted and every other block the schematic; the start-up of the whole macro, the schematic core's common-mode loops, the model benches, the controller's benches and the OpenROAD flow | Specification |
 | `signoff run signoff/ladder_core.toml` (same CI run) | DRC, LVS and the edge of the drawn core on its own | Specification, Layout of the core |
 | `make curves` | response at five corners before and after trim, THD against amplitude, noise density | Curves |
-| `make code-sweep`, `make crossings`, `make startup-crossings` | replica and edge at all 32 codes (`doc/code_sweep.csv`); trim bench at all 60 crossings of process (ss, tt, ff, sf, fs), passives, temperature and supply (`doc/crossings.csv`); start-up bench at the crossings (`doc/startup_crossings.csv`) | Edge and replica against code |
+| `make code-sweep`, `make crossings`, `make startup-crossings` | replica and edge at all 64 codes (`doc/code_sweep.csv`); trim bench at all 60 crossings of process (ss, tt, ff, sf, fs), passives, temperature and supply (`doc/crossings.csv`); start-up bench at the crossings (`doc/startup_crossings.csv`) | Edge and replica against code |
 | `make model-params`, `make trim-yield` | the model's parameters and its error against the transistors (`doc/model_crossings.csv`); 2000 dies drawn at the trim condition, trimmed by the controller on the model, held to the test limits and then taken over temperature and supply with the code frozen (`doc/trim_yield.csv`) | Edge after trim over a population of dies, Using the model |
 | `make coupling` | each node's P and N capacitance to every other net in the extracted core | Layout of the core |
 | `make bench-time` | each sign-off bench's runs, core-seconds and longest run, from the last sign-off run | |

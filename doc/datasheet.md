@@ -8,7 +8,7 @@ The code is found once, on the tester. A two-integrator replica of the same cell
           IREF (cgm_ref: constant-gm, res_high_po)        TRIM[5:0] (code source: fuses, search or forced)
                |                                            |
         +------v--------------------------------------------v------+
-        |  trim_dac: 5-bit mirror, BN, BP, VCM                      |
+        |  trim_dac: 6-bit mirror, BN, BP, VCM                      |
         +--+-----------------------------+-------------------------+
            | BN BP VCM                   | BN BP (enabled by TUNE)
  INP/INN +-v------------------------+  +-v----------------+   +-----------+   OSC   +------------------+
@@ -200,13 +200,13 @@ The period in which the code changes runs partly at the old code, and the first 
 |---|---|
 | done within 1 ms of start | high |
 | fail | low |
-| searched code | 2 to 29 |
+| searched code | 4 to 59 |
 
-A code of 0, 1, 30 or 31 means the die lies outside the spread over which the design was characterised (the searched codes span 4 to 29 over the 60 crossings of process, passives, temperature and supply, so a die at code 30 or 31 lies past them), and the die is rejected.
+A code of 0 to 3 or 60 to 63 means the die lies outside the spread over which the design was characterised (the searched codes span 9 to 56 over the 60 crossings of process, passives, temperature and supply), and the die is rejected.
 
 ### Fail case
 
-fail rises when the replica gives no edge for 8192 clock periods (512 us). The controller then ends the search, lowers TUNE and drives the nominal code 11, so a die whose search failed still has a working filter with its edge untrimmed. Restart the search once with a new rising edge of start. A second fail, or no done within 1 ms, rejects the die as a replica or reference failure.
+A trial whose replica gives no edge for 2048 clock periods (128 us) is read as too fast. Its bit is cleared, TUNE drops for 16 clock periods to restart the replica, and the search goes on from the settle wait, so each such trial adds about 160 us (2563 clock periods in the ctrl bench at tt). fail rises only when no trial of the search gave an edge. The controller then ends the search, lowers TUNE and drives the nominal code 32, so a die whose search failed still has a working filter with its edge untrimmed. Restart the search once with a new rising edge of start. A second fail, or no done within 1 ms, rejects the die as a replica or reference failure.
 
 ### Fusing
 

@@ -442,3 +442,48 @@ A review of the first redraw found four faults that no row of either configurati
 ## Model blind to the redrawn core's dummies
 
 The core redrawn for its ratios gives every pair dummy-ended diffusion, and LVS drops a dummy only with its gate and both sides on the net beside it, so the loads' and the input fingers' dummies hang on the node nets. The extraction lists them as MOS devices, and the model counted only the MIM units and the plain capacitors of the extracted core. Its edge then read 2.20 to 3.04% above the transistors' at the trim points of tt (the model bench in `make model-params` on the redrawn core), over the 3% of model_edge at tt with low passives. The model bench now runs the core's dummies on the node nets in a deck of their own, each net's set driven from the nodes' common mode, and the fit adds each net's capacitance to ground as wiring (tools/model_fit.py, `dummy_devices` and `dummy_capacitance`). At tt the dummies give 303 fF on each side of node 1 and 150 fF on each side of nodes 2 and 3, and the model's worst edge error is 0.66% at tt and 0.78% at ff_hot (`signoff sim signoff/natal_ladder.toml model --corner tt,ff_hot --samples 0`, ladder_core extracted).
+
+## Five-bit step too coarse for a 2% edge
+
+With five bits the mirror gave IREF (7 + code) / 12, so one code moved the cell current by 9% at code 4 and by 2.6% at code 31. The edge follows the current to about the 0.55th power, and the worst edges after trim sat at the low codes where fast dies with low passives trim (+2.4% at ff_hot with -20 C and 1.9 V, code 5, in the sign-off of revision 6b7383d). A sixth bit was added and the law was changed at the same time. A linear six-bit law over the same current ratio still steps 5.6% at its low end, which the budget below cannot carry.
+
+The six-bit law is segmented. TRIM3..TRIM0 add 32 + m output units, and TRIM5..TRIM4 pick a reference diode of 45, 30, 20 or 13 1/3 units, so each segment runs 1.5 times the current of the one below and its first code continues the last code of the segment below by exactly one step. A unit is the same w = 1, l = 16 um device as before, and the fractional third is three units in series, since a narrower device sits in another width bin. A small decode (one NOR, one inverter, one NAND) drives the switches of the diode groups. The block run at tt (`cells/trim_dac.spice` with cgm_ref, schematic) gives steps of 1.9 to 3.09%, the largest at the first code of each segment, and departs from the law by at most 1.5%, because the reference's output moves with the diode's voltage. Codes 4 to 59 span 0.80 to 3.23 IREF, a ratio of 4.0, and code 32 gives 1.6 IREF, the current that a typical die searched with five bits.
+
+The 2% budget is taken at the worst code:
+
+| Term | Segmented law | Linear six-bit law |
+|---|---|---|
+| Largest current step | 3.09% | 5.6% (code 4) |
+| Edge step | 1.70% | 3.05% |
+| Half a step, times 1.5 for a mirror at 0.5 LSB of DNL | 1.27% | 2.29% |
+| Replica's mismatch to the filter, three sigma | 1.1% | 1.1% |
+| Edge-to-replica ratio over the crossings (doc/crossings.csv of revision 6b7383d, each edge scaled to the target count) | 0.8% | 0.8% |
+| One count in 487 | 0.21% | 0.21% |
+| Root sum of squares | 1.88% | 2.68% |
+| Sum | 3.38% | 4.40% |
+
+The sum does not close with any six-bit law, because even a law of equal ratios steps 2.5% over this range. The root sum of squares closes with the segmented law and not with a linear one. The rows edge_2pct and its mismatch and crossing rows hold the outcome at every sign-off corner.
+
+## Segment step of half a step
+
+The first cut of the segmented mirror drew the top segment's reference as 13.5 units, with two units in series for the half. Code 47 then stepped into code 48 by 0.85%, 0.4 of the step around it, because 13.5 is not 20 / 1.5. A step that small is normal for the search, but the mirror's differential nonlinearity is taken against each designed step, so mismatch of the reference groups would read over twice as large at that boundary. The top segment's reference is now 13 1/3 units, with three units in series for the third, and code 47 steps into code 48 by 2.1% at tt (block run, schematic).
+
+## Start-up stop scaled with the segments
+
+trim_dac's BP stop compares a 1/16 copy of the load with a sink on IREF. With twelve reference units the sink was one w = 0.42 um device of about half a unit, and the stop tripped just short of code 0's current. The segmented reference divides IREF among 45 to 13 1/3 units, so the same device would sink 3.7 times less against the lowest code's current and end the pull-down far above BP's settled value. The sink is now two whole units on IREF. Since a unit's current follows the segment, the stop trips near 32 units, the current of each segment's lowest code (codes 0, 16, 32 and 48). The start-up bench now ramps at codes 0, 32 and 63.
+
+## Search failed on a dead trial
+
+The five-bit controller failed its whole search when one trial gave no replica edge for 8192 clock periods, and drove the nominal code. On a slow die with low passives at 85 C and 1.7 V the replica stops at about twice the current that the die searches, so a die a few percent off the point met a dead first trial and failed (ctrl bench, five dies). The six-bit controller reads a trial with no edge for 2048 clock periods as too fast. It clears the trial's bit without a count, so no older count stands in for code + 1, drops TUNE for 16 clock periods to re-arm the replica's start kick, applies the next trial and waits out the settle time again. The search fails only when no trial gave an edge. The benches' copy of the rule in `benches/include/trim_search.inc` does the same in one transient, with the TUNE source altered for the re-arm.
+
+## Code sweep an hour a point on 64 codes
+
+The code sweep ran a 115 us transient of the whole circuit at each code and timed eight replica periods after 50 us. On 64 codes with the larger mirror that took 55 minutes at tt. It now times the replica at every code in one transient on the circuit without the ladder, stepping the code on replica edges as the model bench's replica sweep does, and runs the filter's AC at all 64 codes in one ngspice session. At tt the edges are the same and the replica's frequencies agree within 0.07% (three and a half minutes against 55).
+
+A stepped sweep cannot tell a replica that dies slowly from one that runs. On ss transistors with low passives at 85 C and 1.7 V it read codes 39 and 40 running at about 343 kHz, while from a fresh start they stop within 115 us, after 20 and 10 edges, because their periods grow by only about 0.05% a period. The code sweep therefore times each climb's top running code from TUNE as before and walks down until a code gives nine edges in the window. The model bench's replica sweep has no such check, so the model's dead-code limit reads code 40 at that point where the code sweep finds 38. This stands in signoff/pending (model_dead_code).
+
+## Crossings and code sweep on six bits
+
+`make crossings` on the six-bit design (schematic blocks with the extracted core, 60 points) searched codes 9 to 56, with edges of 247.1 to 252.1 kHz, within 1.2% of 250 kHz, and no dead trial. Each edge scaled to the target count, which takes out the code's step, lies within 248.2 to 252.0 kHz, the same spread of the edge-to-replica ratio as with five bits. The lowest edge is tt with low passives at 85 C and 1.7 V (code 16), and the highest ss with high passives at -20 C and 1.7 V (code 47). THD at 450 mVpp reaches -40.1 dBc at its worst crossing.
+
+`make code-sweep` (tt, ss_cold, ff_hot and the slow, hot crossings at 1.7 V) gives edge steps of 1.04 to 1.72% at tt inside codes 4 to 59, the largest from the first code of a segment (code 16 to 17), as the budget above assumed. The replica's frequency rises with code wherever it runs. It stops at codes 62 and 63 on ff_hot and on the slow, hot die with high passives, 6 codes above that die's searched code 56, and from code 39 on the slow, hot die with low passives (searched code 15, signoff/pending, replica_top_codes).
