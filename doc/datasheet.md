@@ -61,53 +61,61 @@ The controller and the code source are synthesisable SystemVerilog (`rtl/trim_ct
 
 ## Specification
 
-Every figure below comes from `signoff run signoff/natal_ladder.toml` in CI on a clean clone of revision 81136d9 (2026-12-23), in which ladder_core is the extracted layout (Magic, capacitance only) and every other block is the schematic. `make corner-table` prints the table from that run's values. Conditions are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high), ff_hot (ff, 1.9 V, 85 C, low), slow_lowrc_hot (ss, 1.7 V, 85 C, low), fast_highrc_cold (ff, 1.7 V, -20 C, high) and fs_highrc_hot (fs, 1.7 V, 85 C, high). Every figure is after trim, with the code searched at the same condition. A cell with a range holds mismatch samples (12 a corner) or a row's own temperatures and supplies, with their count.
+Every figure below comes from `signoff run signoff/natal_ladder.toml` in CI on a clean clone of revision 27719fb (2026-12-23), in which ladder_core is the extracted layout (Magic, capacitance only) and every other block is the schematic. `make corner-table` prints the table from that run's values. Conditions are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high), ff_hot (ff, 1.9 V, 85 C, low), slow_lowrc_hot (ss, 1.7 V, 85 C, low), fast_highrc_cold (ff, 1.7 V, -20 C, high) and fs_highrc_hot (fs, 1.7 V, 85 C, high). Every figure is after trim, with the code searched at the same condition. A cell with a range holds mismatch samples (12 a corner) or a row's own temperatures and supplies, with their count.
 
 The benches behind the rows are these. trim, trim_edge and frozen search the code on the replica, its bias and its comparator, then measure the extracted core in the whole circuit at that code. function runs the whole macro with the controller's RTL through d_cosim. startup ramps the supply under the whole macro at codes 0, 32 and 63. model and model_frozen compare the real-number model with the extracted core, mirror runs the trim_dac block alone, and cm_schematic runs the schematic core with its wire estimates. ctrl and ctrl_reset run the RTL in Icarus, and flow runs OpenROAD on sky130_fd_sc_hd. The common-mode rows marked schematic core run the schematic ladder_core with the wire estimates below.
 
 | Row | Limit | tt | ss_cold | ff_hot | slow_lowrc_hot | fast_highrc_cold | fs_highrc_hot |
 |---|---|---|---|---|---|---|---|
-| -3 dB edge after trim | 237.5 to 262.5 kHz | 250.899 | 251.02 | 249.636 | 251.886 | 252.15 | 249.16 |
-| -3 dB edge after trim, mismatch samples | 237.5 to 262.5 kHz | 247.904 to 253.555 (12) |  |  |  |  |  |
-| attenuation from 625 kHz to 10 MHz | at least 30 dB | 37.78 | 37.62 | 37.98 | 37.97 | 37.61 | 37.4 |
-| THD, 300 mVpp differential at 50 kHz | at most -40 dBc | -59.1 | -56.33 | -55.79 | -56.82 | -54.8 | -57.7 |
-| input-referred noise, 1 kHz to 250 kHz, from .noise | at most 300 uV | 139 |  |  |  |  |  |
-| common-mode loop phase margin | at least 55 deg | 88.58 | 89.8 | 85.86 | 88.7 | 89.36 | 90.87 |
-| power with replica and comparator off | at most 110 uW | 84.684 |  |  |  |  |  |
-| trimmed whole circuit: gain at 250 kHz relative to 50 kHz | -4.3 to -1.65 dB | -2.562 |  |  |  |  |  |
-| trimmed whole circuit: gain at 250 kHz relative to 50 kHz | -4.3 to -1.65 dB | -2.562 | -2.605 | -2.608 | -2.464 | -2.489 | -2.78 |
-| searched code lands inside the code range | 1 to 30 | 13 | 21 | 6 | 6 | 22 | 29 |
-| replica oscillation settled after tune enable | at most 50 us | 6.84 | 3.22 | 12.35 | 15.5 | 22.93 | 15.4 |
-| constant-gm reference settled after the supply ramp | at most 20 us | 3.9654 | 5.5655 | 2.6169 | 4.0269 | 5.9457 | 4.3509 |
-| model edge against transistors, same code and corner | at most 3 % | 0.6609 | 0.6292 | 0.7766 | 0.8534 | 0.5116 | 0.607 |
+| -3 dB edge after trim | 237.5 to 262.5 kHz | 250.016 | 252.108 | 248.51 | 247.649 | 251.363 | 249.39 |
+| -3 dB edge after trim, mismatch samples | 237.5 to 262.5 kHz | 247.499 to 251.746 (12) |  |  |  |  |  |
+| attenuation from 625 kHz to 10 MHz | at least 30 dB | 37.78 | 37.61 | 37.99 | 37.98 | 37.61 | 37.4 |
+| THD, 300 mVpp differential at 50 kHz | at most -40 dBc | -59.06 | -56.38 | -55.73 | -56.43 | -54.75 | -57.6 |
+| input-referred noise, 1 kHz to 250 kHz, from .noise | at most 300 uV | 139.28 |  |  |  |  |  |
+| common-mode loop phase margin | at least 55 deg | 88.57 | 89.81 | 85.83 | 88.63 | 89.35 | 90.9 |
+| power with replica and comparator off | at most 110 uW | 84.383 |  |  |  |  |  |
+| trimmed whole circuit: gain at 250 kHz relative to 50 kHz | -4.3 to -1.65 dB | -2.633 |  |  |  |  |  |
+| trimmed whole circuit: gain at 250 kHz relative to 50 kHz | -4.3 to -1.65 dB | -2.633 | -2.509 | -2.704 | -2.812 | -2.562 | -2.762 |
+| searched code lands inside the code range | 1 to 30 | 16 | 23 | 8 | 7 | 24 | 28 |
+| replica oscillation settled after tune enable | at most 50 us | 5.96 | 7.17 | 8.07 | 11.23 | 26.26 | 13.72 |
+| constant-gm reference settled after the supply ramp | at most 20 us | 4.9104 | 6.4951 | 3.5842 | 4.5607 | 6.5533 | 5.5458 |
+| model edge against transistors, same code and corner | at most 3 % | 0.6838 | 0.6661 | 0.8243 | 0.8283 | 0.5111 | 0.6037 |
 | controller self-checking bench failures | at most 0 | 0 |  |  |  |  |  |
 | unknown output bits after reset | at most 0 | 0 |  |  |  |  |  |
 | routing violations | at most 0 | 0 |  |  |  |  |  |
-| worst setup slack, slow and fast, 5% derate | at least 0 ns | 5.939 |  |  |  |  |  |
-| worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.1604 |  |  |  |  |  |
-| edge with the code frozen at its 27 C value (stretch) | 225 to 275 kHz | 237.547 to 261.955 (2) | 234.289 to 265.025 (2) | 240.146 to 256.075 (2) | 241.944 to 259.171 (2) | 237.395 to 265.833 (2) | 236.289 to 266.499 (2) |
-| THD, 450 mVpp differential at 50 kHz (stretch) | at most -40 dBc | -48.2 | -45.32 | -49.91 | -53.66 | -43.78 | -49.17 |
-| -3 dB edge before trim, printed beside the trimmed spread (stretch) | 237.5 to 262.5 kHz | 237.204 | 196.188 | 291.95 | 293.78 | 193.008 | 178.278 |
-| -3 dB edge after trim on a fast, hot die at 1.7 V | 237.5 to 262.5 kHz |  |  | 246.747 |  |  |  |
-| -3 dB edge after trim, mismatch samples on a slow, cold die | 237.5 to 262.5 kHz |  | 248.717 to 253.885 (12) |  |  |  |  |
-| -3 dB edge after trim, mismatch samples on a fast, hot die | 237.5 to 262.5 kHz |  |  | 245.439 to 253.813 (12) |  |  |  |
-| reference current settled after the supply ramp | 0.85 to 2.95 uA | 1.5159 | 1.1264 | 2.1714 | 2.5431 | 0.9994 | 1.3787 |
-| reference and bias lines settled after the supply ramp, worst of codes 0, 11 and 31 | at most 8 us | 3.9654 | 5.5655 | 2.6169 | 4.0269 | 5.9457 | 4.3509 |
-| BN, BP, VCM and each node's common mode at the end of the start-up against the same code's operating point, worst of codes 0, 11 and 31 | at most 2 % | 0.0049 | 0.0026 | 0.04 | 0.0374 | 0.0025 | 0.0435 |
-| largest current left in a start-up device of trim_dac after the supply ramp, worst of codes 0, 11 and 31 | at most 1 nA | 4.1e-05 | 1e-06 | 0.001696 | 0.000649 | 2e-06 | 0.000498 |
-| largest distance of a ladder node's common mode from VCM after the supply ramp, worst of codes 0, 11 and 31 | at most 200 mV | 80.36 | 56.66 | 111.52 | 135.9 | 45 | 132.56 |
-| searched code, two codes inside each end of the range | 2 to 29 | 13 | 21 | 6 | 6 | 22 | 29 |
-| -3 dB edge after trim on a slow, hot die at 1.7 V | 237.5 to 262.5 kHz |  | 249.529 |  |  |  |  |
-| searched code on a slow, hot die at 1.7 V | 2 to 29 |  | 29 |  |  |  |  |
-| -3 dB edge after trim on a fast, cold die at 1.9 V | 237.5 to 262.5 kHz |  |  | 256.075 |  |  |  |
-| searched code on a fast, cold die at 1.9 V | 2 to 29 |  |  | 5 |  |  |  |
-| largest departure of the cell current from the mirror law over the 32 codes, unit by least squares, block run | at most 5 % | 1.354 | 1.0368 | 1.6349 | 3.3825 | 1.0841 | 1.4681 |
-| model replica count against the transistors' search count at the searched code, factor fitted over the running codes less the search's trial codes | at most 1 % | 0.1491 | 0.1696 | 0.5803 | 0.2633 | 0.3487 | 0.6482 |
-| worst register-to-register setup slack, slow corner with the most RC and fast with the least | at least 0 ns | 50.4784 |  |  |  |  |  |
-| worst hold slack, fast corner with the least RC, against the flow's 0.1 ns hold margin | at least 0.1 ns | 0.1604 |  |  |  |  |  |
-| common-mode loop phase margin of the schematic core, worst node broken alone, at the searched code | at least 55 deg | 87.22 | 87.94 | 80.46 | 87.45 | 88.05 | 89.67 |
+| worst setup slack, slow and fast, 5% derate | at least 0 ns | 6.009 |  |  |  |  |  |
+| worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.1584 |  |  |  |  |  |
+| edge with the code frozen at its 27 C value (stretch) | 225 to 275 kHz | 236.94 to 260.776 (2) | 233.165 to 263.47 (2) | 241.102 to 256.972 (2) | 239.866 to 255.881 (2) | 235.797 to 263.858 (2) | 234.773 to 264.524 (2) |
+| THD, 450 mVpp differential at 50 kHz (stretch) | at most -40 dBc | -48.13 | -45.39 | -49.76 | -53.43 | -43.71 | -49.05 |
+| -3 dB edge before trim, printed beside the trimmed spread (stretch) | 237.5 to 262.5 kHz | 245.861 | 203.658 | 302.099 | 303.076 | 200.513 | 184.645 |
+| -3 dB edge after trim on a fast, hot die at 1.7 V | 237.5 to 262.5 kHz |  |  | 249.252 |  |  |  |
+| -3 dB edge after trim, mismatch samples on a slow, cold die | 237.5 to 262.5 kHz |  | 249.493 to 252.972 (12) |  |  |  |  |
+| -3 dB edge after trim, mismatch samples on a fast, hot die | 237.5 to 262.5 kHz |  |  | 247.754 to 251.284 (12) |  |  |  |
+| reference current settled after the supply ramp | 0.85 to 2.95 uA | 1.516 to 1.5163 (2) | 1.1265 to 1.1267 (2) | 2.1714 to 2.1719 (2) | 2.5432 to 2.5439 (2) | 0.9994 to 0.9996 (2) | 1.3787 to 1.379 (2) |
+| reference and bias lines settled after the supply ramp, worst of codes 0, 32 and 63 | at most 8 us | 4.9104 | 6.4951 | 3.5842 | 4.5607 | 6.5533 | 5.5458 |
+| BN, BP, VCM and each node's common mode at the end of the start-up against the same code's operating point, worst of codes 0, 32 and 63 | at most 2 % | 0.005 | 0.0025 | 0.0369 | 0.0344 | 0.0023 | 0.0401 |
+| largest current left in a start-up device of trim_dac after the supply ramp, worst of codes 0, 32 and 63 | at most 1 nA | 4.1e-05 | 1e-06 | 0.001693 | 0.000648 | 2e-06 | 0.000497 |
+| largest distance of a ladder node's common mode from VCM after the supply ramp, worst of codes 0, 32 and 63 | at most 200 mV | 81.84 | 56.64 | 112.94 | 138.67 | 45.42 | 132.7 |
+| searched code, four codes inside each end of the range | 4 to 59 | 33 | 47 | 16 | 15 | 48 | 56 |
+| searched six-bit code of the whole circuit with the controller acting, four codes inside each end | 4 to 59 | 33 | 47 | 16 | 15 | 48 | 56 |
+| -3 dB edge after trim within 2% of 250 kHz | 245 to 255 kHz | 250.016 | 252.108 | 248.51 | 247.649 | 251.363 | 249.39 |
+| -3 dB edge after trim within 2%, mismatch samples | 245 to 255 kHz | 247.499 to 251.746 (12) |  |  |  |  |  |
+| -3 dB edge after trim within 2%, mismatch samples on a slow, cold die | 245 to 255 kHz |  | 249.493 to 252.972 (12) |  |  |  |  |
+| -3 dB edge after trim within 2%, mismatch samples on a fast, hot die | 245 to 255 kHz |  |  | 247.754 to 251.284 (12) |  |  |  |
+| -3 dB edge after trim within 2% on a fast, hot die at 1.7 V | 245 to 255 kHz |  |  | 249.252 |  |  |  |
+| -3 dB edge after trim within 2% on a slow, hot die at 1.7 V | 245 to 255 kHz |  | 247.216 |  |  |  |  |
+| -3 dB edge after trim within 2% on a fast, cold die at 1.9 V | 245 to 255 kHz |  |  | 250.629 |  |  |  |
+| -3 dB edge after trim on a slow, hot die at 1.7 V | 237.5 to 262.5 kHz |  | 247.216 |  |  |  |  |
+| searched code on a slow, hot die at 1.7 V | 4 to 59 |  | 55 |  |  |  |  |
+| -3 dB edge after trim on a fast, cold die at 1.9 V | 237.5 to 262.5 kHz |  |  | 250.629 |  |  |  |
+| searched code on a fast, cold die at 1.9 V | 4 to 59 |  |  | 11 |  |  |  |
+| largest departure of the cell current from the mirror law over the 64 codes, unit by least squares, block run | at most 5 % | 1.4922 | 0.9002 | 1.9638 | 4.1347 | 1.0851 | 1.6381 |
+| model replica count against the transistors' search count at the searched code, factor fitted over the running codes less the search's trial codes | at most 1 % | 0.2268 | 0.2204 | 0.621 | 0.7186 | 0.3343 | 0.6494 |
+| worst register-to-register setup slack, slow corner with the most RC and fast with the least | at least 0 ns | 52.9046 |  |  |  |  |  |
+| worst hold slack, fast corner with the least RC, against the flow's 0.1 ns hold margin | at least 0.1 ns | 0.1584 |  |  |  |  |  |
+| common-mode loop phase margin of the schematic core, worst node broken alone, at the searched code | at least 55 deg | 87.23 | 88.25 | 80.97 | 87.11 | 87.92 | 89.51 |
 | common-mode poles in the right half plane, schematic core, three sense lines broken together, at the searched code and on a fast die at codes 0 to 3 | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| model edge against transistors with the code of a 27 C search, at the corner's own temperature and supply | at most 3 % | 0.5233 | 0.5711 | 0.531 | 0.6323 | 0.4857 | 0.5649 |
+| model edge against transistors with the code of a 27 C search, at the corner's own temperature and supply | at most 3 % | 0.5108 | 0.5276 | 0.5156 | 0.571 | 0.4462 | 0.5148 |
 
 Stretch rows gate nothing. The edge with the code frozen holds its window at every corner. The untrimmed edge lies outside 237.5 to 262.5 kHz at every corner, tt included (237.2 kHz), which is the spread that trim removes. THD at 450 mVpp meets its limit at these corners and reaches -40.2 dBc at its worst crossing, a fast die with low passives at -20 C and 1.7 V (`make crossings`, `doc/crossings.csv`). Over the 60 crossings the search lands on codes 4 to 29 and the edge after trim lies within 245.3 to 256.1 kHz. The logic figures have no analog corner. The model benches run at every corner, and the controller bench drives the replica of every corner, trim point and crossing of ss, tt and ff from the model's parameter files, which come from revision e8bc628 (`signoff/pending`, item model_params).
 
@@ -123,25 +131,25 @@ One item of the design stands open: on a slow die with low passives at 85 C and 
 
 ![Response before and after trim](response.png)
 
-`make curves` runs the response bench of `mk/curves.toml` at tt, ss_cold, ff_hot, slow_lowrc_hot and fast_highrc_cold, with ladder_core extracted, and `tools/plot_response.py` draws the differential gain from node 3. Solid lines are after trim, at the code searched at that corner; dotted lines are at code 11, before trim. Before trim the edge spreads from 196.2 to 301.5 kHz over these corners, and after trim it lies within 247.6 to 254.6 kHz (rows edge_untrimmed and edge of the specification table).
+`make curves` runs the response bench of `mk/curves.toml` at tt, ss_cold, ff_hot, slow_lowrc_hot and fast_highrc_cold, with ladder_core extracted, and `tools/plot_response.py` draws the differential gain from node 3. Solid lines are after trim, at the code searched at that corner; dotted lines are at code 32, the code after reset, before trim. Before trim the edge spreads from 200.5 to 303.1 kHz over these corners, and after trim it lies within 247.7 to 252.1 kHz (rows edge_untrimmed and edge of the specification table).
 
 ### Edge and replica against code
 
 ![Edge and replica frequency against code](code_sweep.png)
 
-`make code-sweep` runs the replica and the filter at all 32 codes at tt, ss_cold, ff_hot and two slow, hot crossings at 1.7 V (`doc/code_sweep.csv`, extracted ladder_core). One code step moves the edge by 2.7 to 2.9% near code 12 at tt and by 4.1 to 4.4% near code 5 on ff_hot. The replica on a slow die with low passives at 85 C and 1.7 V stops from code 17 (the open item above).
+`make code-sweep` runs the replica and the filter at all 64 codes at tt, ss_cold, ff_hot and two slow, hot crossings at 1.7 V (`doc/code_sweep.csv`, extracted ladder_core). Inside codes 4 to 59 one code step moves the edge by 1.04 to 1.72% at tt and 0.80 to 1.58% on ff_hot, the largest from the first code of a segment (codes 16, 32 and 48). The replica on a slow die with low passives at 85 C and 1.7 V stops from code 39, and on ff_hot and the slow die with high passives at codes 62 and 63 (the open item above).
 
 ### Distortion against amplitude
 
 ![THD against input amplitude](thd_amplitude.png)
 
-`make curves` runs the trim bench's distortion measurement at tt (extracted ladder_core, searched code 12) for a 50 kHz differential tone from 100 to 600 mVpp, harmonics 2 to 9 (`doc/thd_amplitude.csv`). THD stays below -55 dBc up to 350 mVpp and reaches -47.8 dBc at 450 mVpp and -40.8 dBc at 600 mVpp. The passband gain at 50 kHz is -0.6 dB (279.8 mVpp out for 300 mVpp in).
+`make curves` runs the trim bench's distortion measurement at tt (extracted ladder_core, searched code 33) for a 50 kHz differential tone from 100 to 600 mVpp, harmonics 2 to 9 (`doc/thd_amplitude.csv`). THD stays below -55 dBc up to 350 mVpp and reaches -48.1 dBc at 450 mVpp and -41.1 dBc at 600 mVpp. The passband gain at 50 kHz is -0.6 dB (279.8 mVpp out for 300 mVpp in).
 
 ### Noise density
 
 ![Input-referred noise density](noise_density.png)
 
-`make curves` runs `.noise` at tt (extracted ladder_core, searched code 12) from 1 kHz to 1 MHz at 50 points a decade (`doc/noise_density.csv`). The input-referred density is 769 nV/rtHz at 1 kHz, 346 nV/rtHz at 10 kHz and 238 nV/rtHz at 100 kHz. Integrated from 1 kHz to 250 kHz it gives 139.8 uVrms, against 139.9 uVrms from the trim bench's own sweep of the sign-off run (row noise). Above the edge the input-referred density rises as the gain falls.
+`make curves` runs `.noise` at tt (extracted ladder_core, searched code 33) from 1 kHz to 1 MHz at 50 points a decade (`doc/noise_density.csv`). The input-referred density is 774 nV/rtHz at 1 kHz, 346 nV/rtHz at 10 kHz and 237 nV/rtHz at 100 kHz. Integrated from 1 kHz to 250 kHz it gives 139.1 uVrms, against 139.3 uVrms from the trim bench's own sweep of the sign-off run (row noise). Above the edge the input-referred density rises as the gain falls.
 
 ### Edge after trim over a population of dies
 
@@ -175,7 +183,7 @@ You run the search once per die at wafer or final test. The filter's edge follow
 2. Hold rst_n low for at least two clock periods with the clock running, then release it.
 3. Set mode to search and raise start. A rising edge of start begins a search, and a second one restarts it; no reset is needed between attempts.
 4. The controller raises TUNE at code 32, waits for the replica to settle, and takes trial code 32 on a replica edge. It then searches the six-bit code from the MSB by the count rule below, and ends by keeping code + 1 where that count lies nearer the target, never past 63. A trial that gives no replica edge is read as too fast (see the dead trial below).
-5. Wait for done. A search takes 4490 clock periods (281 us) at tt, and the longest search of the ctrl bench that ends with fail low, over the sign-off corners, the trim points, the crossings and a spread of dies, took 5105 (319 us), for a search that ends at code 31 (`make ctrl-bench`). A search that meets a dead replica ends with fail high about 8200 clock periods after the last edge. Allow 1 ms.
+5. Wait for done. A search takes 4847 clock periods (303 us) at tt, and the longest search of the ctrl bench with no dead trial, over the sign-off corners, the trim points, the crossings and a spread of dies, took 5985 (374 us), for a search that ends at code 63. Each dead trial adds its time-out and a new settle wait, and the longest search with dead trials took 12274 clock periods (767 us), for an OSC that stops after the first trial (ctrl bench in the CI run of revision 27719fb). A replica dead at every code ends with fail high after about 14,400 clock periods (902 us). Allow 1 ms.
 6. Read TRIM (it carries the searched code while mode is search) and fail.
 
 ### Count rule
@@ -214,29 +222,28 @@ Blow the six fuses with the searched code, then set mode to field. TRIM then fol
 
 ## Using the model
 
-`model/natal_ladder_model.sv` is a real-number SystemVerilog model of the macro in one file. Its equations are the cell current at each code (tabulated by the trim_dac block run at all 32 codes), the cell's transconductance, output conductance and capacitances against its current (tabulated by the gm_kj block run at the mirror's 32 currents), the node capacitances (drawn MIM units plus the extracted core's wiring and the 100 fF load), and the ladder's nodal equations, from which it takes the response and the -3 dB edge. The replica's frequency is g / (2 pi C) of its two nodes, whose MIM units and wire loads are read from the replica's netlist, scaled by a factor fitted at each corner over the codes at which the transistors' replica runs. Each corner also gives the last code at which the replica runs.
+`model/natal_ladder_model.sv` is a real-number SystemVerilog model of the macro in one file. Its equations are the cell current at each code (tabulated by the trim_dac block run at all 64 codes), the cell's transconductance, output conductance and capacitances against its current (tabulated by the gm_kj block run at the mirror's 64 currents), the node capacitances (drawn MIM units plus the extracted core's wiring and the 100 fF load), and the ladder's nodal equations, from which it takes the response and the -3 dB edge. The replica's frequency is g / (2 pi C) of its two nodes, whose MIM units and wire loads are read from the replica's netlist, scaled by a factor fitted at each corner over the codes at which the transistors' replica runs. Each corner also gives the last code at which the replica runs.
 
-Each corner's parameters come from block runs of gm_kj and trim_dac at that corner, with the core's capacitances read from the extracted netlist. The files in `model/params/` are written by `make model-params` for the five sign-off corners, the nine trim points of process and passives at 27 C and 1.8 V, and the 36 crossings, each with the replica, and for the 18 field points at -20 and 85 C and 1.8 V, which hold the ladder alone. The field at 1.7 and 1.9 V uses the crossings' files. Load one and call the model's functions:
+Each corner's parameters come from block runs of gm_kj and trim_dac at that corner, with the core's capacitances read from the extracted netlist. The files in `model/params/` are written by `make model-params` for the six sign-off corners, the 15 trim points of process (ss, tt, ff, sf, fs) and passives at 27 C and 1.8 V, and the 60 crossings, each with the replica, and for the 30 field points at -20 and 85 C and 1.8 V, which hold the ladder alone. The field at 1.7 and 1.9 V uses the crossings' files. Load one and call the model's functions:
 
 ```systemverilog
 natal_ladder_model model (.trim(trim), .tune(tune), .vinp(vinp), .vinn(vinn),
                           .voutp(voutp), .voutn(voutn), .osc(osc));
 initial begin
   model.load("model/params/tt.txt");
-  $display("edge at code 12: %.1f kHz", model.edge_hz(12) / 1e3);
-  $display("replica at code 12: %.1f kHz", model.replica_hz(12) / 1e3);
-  $display("gain at 600 kHz: %.1f dB", model.gain_db(12, 600e3));
+  $display("edge at code 32: %.1f kHz", model.edge_hz(32) / 1e3);
+  $display("replica at code 32: %.1f kHz", model.replica_hz(32) / 1e3);
+  $display("gain at 600 kHz: %.1f dB", model.gain_db(32, 600e3));
 end
 ```
 
-Compile with `iverilog -g2012`. With the parameters loaded, voutp and voutn follow vinp and vinn in the time domain (forward Euler at STEP_NS, default 10 ns) at the code on trim, and osc toggles at the replica's frequency from the fitted number of periods after TUNE rises. A code change takes effect for the rest of the period in which it comes, and the first whole period after it keeps part of the step from the old period to the new one, 3.58% where the current fell and 0.52% where it rose, as the whole circuit's replica does at tt (function bench, read with `python3 tools/model_fit.py RUN/function_tran.dat`). Above the corner's last running code the replica stops, and it starts again only when TUNE rises. The variables die_current_scale, die_replica_scale and replica_dead let a testbench draw a die.
+Compile with `iverilog -g2012`. With the parameters loaded, voutp and voutn follow vinp and vinn in the time domain (forward Euler at STEP_NS, default 10 ns) at the code on trim, and osc toggles at the replica's frequency from the fitted number of periods after TUNE rises. A code change takes effect for the rest of the period in which it comes, and the first whole period after it keeps part of the step from the old period to the new one, 3.58% where the current fell and 0.52% where it rose, as the whole circuit's replica does at tt (function bench, read with `python3 tools/model_fit.py RUN/function_tran.dat`). Above the corner's last running code the replica stops, and it starts again only when TUNE falls and rises again with a running code, as the controller's re-arm after a dead trial does. The variables die_current_scale, die_replica_scale and replica_dead let a testbench draw a die.
 
-The model is compared with the transistors in every sign-off run. The bench model runs the block runs at its corner, the transistors' replica at all 32 codes and the replica search by the controller's rule. It then fits the parameters, with the replica factor taken over the running codes other than the search's trial codes, and runs the AC of the whole ladder (extracted core) at all 32 codes. It compares the model's edge at every code where the transistors' replica runs, and at codes 0 and 31, every trial code and the searched code with four codes either side (row model_edge), and the model's replica count against the transistors' at the searched code, which the fit did not see (row model_replica). The bench model_frozen searches the code at 27 C on the transistors and compares the model's edge at that code with the whole ladder's at the corner's own temperature and supply (row model_frozen_edge). The mirror bench prints the mirror's departure from its law of 7 + code units (row model_mirror).
+The model is compared with the transistors in every sign-off run. The bench model runs the block runs at its corner, the transistors' replica at all 64 codes in one transient stepped on replica edges, and the replica search by the controller's rule. It then fits the parameters, with the replica factor taken over the running codes other than the search's trial codes, and runs the AC of the whole ladder (extracted core) in one session. It compares the model's edge at every code where the transistors' replica runs, and at codes 0 and 63, every trial code and the searched code with four codes either side (row model_edge), and the model's replica count against the transistors' at the searched code, which the fit did not see (row model_replica). The bench model_frozen searches the code at 27 C on the transistors and compares the model's edge at that code with the whole ladder's at the corner's own temperature and supply (row model_frozen_edge). The mirror bench prints the mirror's departure from its six-bit law IREF (32 + m) / N over the 64 codes, one unit fitted by least squares (row model_mirror).
 
-| Row | tt | ss_cold | ff_hot | slow_lowrc_hot | fast_highrc_cold | Limit |
-|---|---|---|---|---|---|---|
-| model_edge | 0.74% | 0.66% | 0.77% | 0.89% | 0.60% | 3% |
-| model_replica | 0.37% | 0.24% | 0.51% | 0.35% | 0.21% | 1% |
-| model_frozen_edge | 0.68% | 0.61% | 0.76% | 0.86% | 0.55% | 3% |
+| Row | tt | ss_cold | ff_hot | slow_lowrc_hot | fast_highrc_cold | fs_highrc_hot | Limit |
+|---|---|---|---|---|---|---|---|
+| model_edge | 0.68% | 0.67% | 0.82% | 0.83% | 0.51% | 0.60% | 3% |
+| model_replica | 0.23% | 0.22% | 0.62% | 0.72% | 0.33% | 0.65% | 1% |
 
-These figures are from `signoff sim signoff/natal_ladder.toml model_frozen --corner X --samples 0` and from the model bench at the same corners in `make model-params`, on revision e8bc628 before the core was redrawn, with ladder_core extracted and every other block the schematic. `make model-params` also runs the model bench at the nine trim points and the 36 crossings of ss, tt and ff, and the frozen comparison at the 54 field points, with four codes either side of the frozen code (`doc/model_crossings.csv`). Over the 50 points with a replica the worst edge error is 0.92% and the worst replica count error 0.94% (slow die, low passives, -20 C, 1.7 V). Over the field points the worst frozen edge error is 0.86% at the frozen code and 0.92% over the nine codes. The crossings of the sf and fs processes have no parameter files yet.
+These figures are from the model bench at the six sign-off corners in `make model-params` on the six-bit design, with ladder_core extracted and every other block the schematic. `make model-params` also runs the model bench at the 15 trim points and the 60 crossings, and the frozen comparison at the 90 field points, with four codes either side of the frozen code (`doc/model_crossings.csv`). Over the 81 points with a replica the worst edge error is 1.16% (ss, low passives, -20 C, 1.7 V) and the worst replica count error 0.88% (fs, low passives, -20 C, 1.7 V). Over the field points the worst frozen edge error is 0.60%. The mirror departs from its law by at most 4.13%, on a slow die with low passives at 85 C and 1.7 V, where the cells run out of headroom at the top codes.

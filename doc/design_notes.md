@@ -462,7 +462,7 @@ The 2% budget is taken at the worst code:
 | Root sum of squares | 1.88% | 2.68% |
 | Sum | 3.38% | 4.40% |
 
-The sum does not close with any six-bit law, because even a law of equal ratios steps 2.5% over this range. The root sum of squares closes with the segmented law and not with a linear one. The rows edge_2pct and its mismatch and crossing rows hold the outcome at every sign-off corner.
+The sum does not close with any six-bit law, because even a law of equal ratios steps 2.5% over this range. The root sum of squares closes with the segmented law and not with a linear one. The rows edge_2pct and its mismatch and crossing rows hold the outcome at every sign-off corner. In the CI run of revision 27719fb (schematic blocks, extracted core) every trimmed edge lies within 247.2 to 253.0 kHz over the six corners, the three crossing rows and the 36 mismatch samples, and `make crossings` gives 247.1 to 252.1 kHz over the 60 crossings, so the 2% holds with about 1% to spare.
 
 ## Segment step of half a step
 
