@@ -90,13 +90,13 @@ The runs behind the datasheet:
 | `make coupling` | each node's P and N capacitance to every other net in the extracted core | Layout of the core |
 | `make bench-time` | each sign-off bench's runs, core-seconds and longest run, from the last sign-off run | |
 
-The targets outside CI take from minutes to hours (`make model-params` took two hours with five runs at a time); each file they write names the run that made it. `make startup-crossings` (`doc/startup_crossings.csv`) was last run with five bits, before the core was redrawn, and was not run again for the six-bit mirror.
+The targets outside CI take from minutes to hours (`make model-params` took two hours with five runs at a time); each file they write names the run that made it. `make startup-crossings` (`doc/startup_crossings.csv`) was last run with five bits, before the core was redrawn, and `make trim-yield` (`doc/trim_yield.csv`) on revision e8bc628 with five bits; neither was run again for the six-bit mirror.
 
 ![Trimmed and untrimmed responses at five corners](doc/response.png)
 
 ## Getting started
 
-You need the tools of this machine's kind (ngspice 45 with d_cosim, Icarus Verilog 13, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, Magic, Netgen, KLayout, Python 3 with pytest, pytest-xdist and matplotlib) and the SKY130 PDK under `$PDK_ROOT`. You also need `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. In the CI run named above both configurations end `SIGNOFF PASS`. `signoff/pending` still lists three items, none of them a row of the sign-off: replica_top_codes (the replica stops from code 39 upwards on a slow, hot die with low passives at 1.7 V, `make code-sweep`; three attempts at it are recorded in the design notes, section "Replica dead at the top codes on a slow, hot die at 1.7 V", and a dead trial no longer fails a search), model_dead_code (the model's dead-code limit reads two codes high where a replica dies slowly) and natal_bandpass (the bandpass variant is not built).
+You need the tools of this machine's kind (ngspice 45 with d_cosim, Icarus Verilog 13, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, Magic, Netgen, KLayout, Python 3 with pytest, pytest-xdist and matplotlib) and the SKY130 PDK under `$PDK_ROOT`. You also need `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. In the CI run named above both configurations end `SIGNOFF PASS`. `signoff/pending` still lists four items, none of them a row of the sign-off: replica_top_codes (the replica stops from code 39 upwards on a slow, hot die with low passives at 1.7 V, `make code-sweep`; three attempts at it are recorded in the design notes, section "Replica dead at the top codes on a slow, hot die at 1.7 V", and a dead trial no longer fails a search), model_dead_code (the model's dead-code limit reads two codes high where a replica dies slowly), trim_yield (the population run is five-bit) and natal_bandpass (the bandpass variant is not built).
 
 Run the main job at the typical corner (the controller trims the filter through d_cosim, then two tones are read, and the replica search is repeated with the filter's response):
 

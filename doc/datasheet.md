@@ -42,7 +42,7 @@ The controller and the code source are synthesisable SystemVerilog (`rtl/trim_ct
 | clk | input | 16 MHz reference |
 | rst_n | input | asynchronous reset, active low, released through two flip-flops |
 | start | input | a rising edge starts a search, or restarts one in progress; synchronised inside |
-| osc | input | OSC from the macro, synchronised and filtered inside: a level counts only after two equal clock samples, so OSC must stay high and low for at least two clock periods (125 ns) each; shorter pulses are dropped as glitches. The replica's shortest half period is about 15 clock periods (model, code 63 on a fast, cold die with low passives) |
+| osc | input | OSC from the macro, synchronised and filtered inside: a level counts only after two equal clock samples, so OSC must stay high and low for at least two clock periods (125 ns) each; shorter pulses are dropped as glitches. The replica's shortest half period is about 15 clock periods (model, code 63 at the crossings) |
 | mode[1:0] | input | static strap: 00 field (fuses), 01 search, 10 forced, 11 as field |
 | fuse[5:0] | input | fused code |
 | force_code[5:0] | input | code for characterisation |
@@ -155,7 +155,7 @@ One item of the design stands open: on a slow die with low passives at 85 C and 
 
 ![Edge after trim and codes used, model](trim_yield.png)
 
-`make trim-yield` (outside CI) runs the production trim on 2000 dies with the controller's RTL on the model in Icarus, with a fixed seed (`doc/trim_yield.csv`). Each die takes the parameters of one of the nine trim points of process and passives at 27 C and 1.8 V, with equal weight, an untrimmed spread of its current (sigma 1.8%, from the 12 mismatch samples of the trim bench at tt) and a mismatch between the replica and the filter (sigma 0.38%, from the 36 mismatch samples at tt, ss_cold and ff_hot), both read from the CI run of revision 69a2730. Each die is held to the test limits below, and its code is then frozen and its edge taken at -20, 27 and 85 C at 1.8 V. All 2000 dies pass the test limits, with codes 3 to 27 and searches of at most 4699 clock periods. The edge after trim spans 246.7 to 261.2 kHz (mean 252.8 kHz, sigma 2.8 kHz). With the code frozen it spans 253.3 to 269.5 kHz at -20 C and 231.7 to 251.6 kHz at 85 C, inside 225 to 275 kHz for every die. Equal weight on the nine points is harsher than production, where most dies lie near typical.
+`make trim-yield` (outside CI) runs the production trim on 2000 dies with the controller's RTL on the model in Icarus, with a fixed seed (`doc/trim_yield.csv`). Each die takes the parameters of one of the nine trim points of process and passives at 27 C and 1.8 V, with equal weight, an untrimmed spread of its current (sigma 1.8%, from the 12 mismatch samples of the trim bench at tt) and a mismatch between the replica and the filter (sigma 0.38%, from the 36 mismatch samples at tt, ss_cold and ff_hot), both read from the CI run of revision 69a2730. Each die is held to the test limits below, and its code is then frozen and its edge taken at -20, 27 and 85 C at 1.8 V. All 2000 dies pass the test limits, with codes 3 to 27 and searches of at most 4699 clock periods. The edge after trim spans 246.7 to 261.2 kHz (mean 252.8 kHz, sigma 2.8 kHz). With the code frozen it spans 253.3 to 269.5 kHz at -20 C and 231.7 to 251.6 kHz at 85 C, inside 225 to 275 kHz for every die. Equal weight on the nine points is harsher than production, where most dies lie near typical. These population figures and the plot are from revision e8bc628, with the five-bit mirror (codes of 0 to 31), and were not repeated on the six-bit design (signoff/pending, trim_yield); the ctrl bench of the sign-off runs 200 dies and every corner and crossing on the six-bit model with no failure.
 
 ### Layout of the core
 
@@ -200,7 +200,7 @@ The controller measures each trial code on OSC, the replica's comparator output,
 | Time-out without an OSC edge | 2048 clock periods |
 | TUNE low to re-arm after a dead trial | 16 clock periods |
 
-The period in which the code changes runs partly at the old code, and the first whole period after it still carries the replica's settling. In the whole circuit at tt the first whole period kept 3.58% of the step between the old and new periods after the fall from code 16 to 8, and none was left in the second (function bench, schematic replica). With two edges skipped, the count begins on the third rising edge after the change, so the period of the change and the first two whole periods are left out. A controller that skipped no edge would count half a clock period short after such a fall and clear a bit whose count lies just above the target (`make ctrl-bench`, cases "count after a fall"). The final choice between code and code + 1 still ends such a search on the nearest code. The settling was measured at tt only, so the second skipped edge is kept as margin for slower dies.
+The period in which the code changes runs partly at the old code, and the first whole period after it still carries the replica's settling. In the whole circuit at tt the first whole period kept 3.58% of the step between the old and new periods after the fall from five-bit code 16 to 8, and none was left in the second (function bench, schematic replica). With two edges skipped, the count begins on the third rising edge after the change, so the period of the change and the first two whole periods are left out. A controller that skipped no edge would count half a clock period short after such a fall and clear a bit whose count lies just above the target (`make ctrl-bench`, cases "count after a fall"). The final choice between code and code + 1 still ends such a search on the nearest code. The settling was measured at tt only, so the second skipped edge is kept as margin for slower dies.
 
 ### Test limits
 

@@ -487,3 +487,7 @@ A stepped sweep cannot tell a replica that dies slowly from one that runs. On ss
 `make crossings` on the six-bit design (schematic blocks with the extracted core, 60 points) searched codes 9 to 56, with edges of 247.1 to 252.1 kHz, within 1.2% of 250 kHz, and no dead trial. Each edge scaled to the target count, which takes out the code's step, lies within 248.2 to 252.0 kHz, the same spread of the edge-to-replica ratio as with five bits. The lowest edge is tt with low passives at 85 C and 1.7 V (code 16), and the highest ss with high passives at -20 C and 1.7 V (code 47). THD at 450 mVpp reaches -40.1 dBc at its worst crossing.
 
 `make code-sweep` (tt, ss_cold, ff_hot and the slow, hot crossings at 1.7 V) gives edge steps of 1.04 to 1.72% at tt inside codes 4 to 59, the largest from the first code of a segment (code 16 to 17), as the budget above assumed. The replica's frequency rises with code wherever it runs. It stops at codes 62 and 63 on ff_hot and on the slow, hot die with high passives, 6 codes above that die's searched code 56, and from code 39 on the slow, hot die with low passives (searched code 15, signoff/pending, replica_top_codes).
+
+## CI over its time budget on six bits
+
+The clean-clone CI of revision 27719fb took 1841 s on 8 cores, against 799 s for the five-bit design, and its sign-off runs add up to 13,900 core-seconds by `make bench-time`, against 5,900. A two-process `make trim-yield` shared the machine during that run, so both figures are upper bounds. Three causes add up. The six-bit mirror has 93 units, 186 devices and a decode, against 50 units, so every transient that holds the bias costs about 1.5 times as much (0.147 against 0.095 s of run time per simulated microsecond in the model bench's replica sweep). Every search has a sixth trial. `make test` grew from about 3 to 11 minutes, mostly the controller bench over 81 parameter sets, which every planted-bug test of the bench runs again. No cut has been made yet. The first steps to try are the planted-bug tests of the controller bench on fewer parameter sets, and the model's edge search, which walks up from 1 kHz in 0.5% steps and takes about 13% of the model bench.
