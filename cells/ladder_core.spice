@@ -21,7 +21,7 @@ XT3 VDD VSS OUTN OUTP OUTP OUTN S3P S3N BN BP gm_kj
 * plates alternated so bottom-plate parasitics balance. Values are the prototype's times
 * g/(2 pi 250 kHz) at g = 4.74 uA/V, less the cells' own input and output capacitance.
 * The drawn wiring adds 11 to 13% to each node, and the search sets g to fit the whole
-* (code 12 on a typical die, 5.07 uA/V with 2.37 uA a side).
+* (5.07 uA/V with 2.37 uA a side on a typical die at 1.58 IREF, five-bit code 12).
 * C1 1.715 units: 2 x 11 units, 4.94 pF
 XC1A_0 N1P N1N sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
 XC1A_1 N1P N1N sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45

@@ -381,3 +381,8 @@ These cases came from a second review of the landed repairs, which read the cell
      - Readers could not see the worst figures and margins at a glance.
      - The README's results table gives each row's limit, worst figure, where it occurs and its margin, generated from the sign-off run's table.
      - ``make results-table`` (``tools/results_table.py``, ``tests/test_results_table.py``).
+   * - S12
+     - The datasheet gave the replica's settling, taken from the operating point, as holding after power-up.
+     - The first trial is counted on a growing replica.
+     - The datasheet says so; no ramp run exists.
+     - Datasheet, Specification and Production trim (step 4).

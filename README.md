@@ -76,7 +76,7 @@ Worst figure of each row over its corners, samples and conditions, from `signoff
 | model edge against transistors with the code of a 27 C search, at the corner's own temperature and supply | at most 3 % | 0.571 % | slow_lowrc_hot | 2.429 % | met on the schematic |
 <!-- results end -->
 
-The searched six-bit code spans 15 to 56 over the sign-off corners, 56 on a skewed die with high passives at 85 C and 1.7 V, three codes inside the window that row code_spare holds (4 to 59), and the trimmed edge lies within 247.2 to 253.0 kHz at every corner, crossing row and mismatch sample, inside the 2% of rows edge_2pct. The untrimmed edge (a stretch row, printed beside the trimmed spread) misses its window at every corner, which is the spread that trim removes.
+The searched six-bit code spans 15 to 56 over the sign-off corners, 56 on a skewed die with high passives at 85 C and 1.7 V, three codes inside the window that row code_spare holds (4 to 59), and the trimmed edge lies within 247.2 to 253.0 kHz at every corner, crossing row and mismatch sample, inside the 2% of rows edge_2pct. The untrimmed edge at code 32 (a stretch row, printed beside the trimmed spread) lies inside its window at tt (245.9 kHz) and misses it at the other five corners, which is the spread that trim removes. The replica's settling row is from the function bench, which starts the macro from its DC operating point with TUNE low, so it holds for a replica that starts from that operating point; after a supply ramp the replica can start later, and the datasheet's production trim (step 4) says what that means for the first trial.
 
 The runs behind the datasheet:
 

@@ -27,7 +27,7 @@ The code is found once, on the tester. A two-integrator replica of the same cell
 | VDD, VSS | supply | 1.7 to 1.9 V | |
 | INP, INN | input | common mode at VCM, 300 mVpp differential for -40 dBc | differential input, from a source of up to 1 kohm per side |
 | OUTP, OUTN | output | common mode near VCM - 0.1 V | differential output (node 3 of the ladder), load up to 100 fF per side |
-| VCM | output | about 1.16 V at tt and code 12, rises with the code | common-mode reference for the preceding stage |
+| VCM | output | about 1.15 V at tt and code 32, rising with the code from 0.97 V at code 0 to 1.43 V at code 63 (`benches/blocks/trim_dac_tb.sp` at tt with 1.47 uA in IREF, schematic) | common-mode reference for the preceding stage |
 | IREF | input | 1.00 to 2.54 uA from cgm_ref over the sign-off corners, 1.52 uA at tt | reference current sunk by the macro |
 | TRIM0 to TRIM5 | input | 0 / VDD | trim code, TRIM5 the MSB |
 | TUNE | input | 0 / VDD | enables the replica and the comparator; tester only |
@@ -117,13 +117,15 @@ The benches behind the rows are these. trim, trim_edge and frozen search the cod
 | common-mode poles in the right half plane, schematic core, three sense lines broken together, at the searched code and on a fast die at codes 0 to 3 | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | model edge against transistors with the code of a 27 C search, at the corner's own temperature and supply | at most 3 % | 0.5108 | 0.5276 | 0.5156 | 0.571 | 0.4462 | 0.5148 |
 
-Stretch rows gate nothing. The edge with the code frozen holds its window at every corner. The untrimmed edge lies outside 237.5 to 262.5 kHz at every corner, tt included (237.2 kHz), which is the spread that trim removes. THD at 450 mVpp meets its limit at these corners and reaches -40.2 dBc at its worst crossing, a fast die with low passives at -20 C and 1.7 V (`make crossings`, `doc/crossings.csv`). Over the 60 crossings the search lands on codes 4 to 29 and the edge after trim lies within 245.3 to 256.1 kHz. The logic figures have no analog corner. The model benches run at every corner, and the controller bench drives the replica of every corner, trim point and crossing of ss, tt and ff from the model's parameter files, which come from revision e8bc628 (`signoff/pending`, item model_params).
+The row "searched code lands inside the code range" reads the searched six-bit code's five upper bits (the code divided by two, rounded down), so its 1 to 30 stands for codes 2 to 61; the row of the whole six-bit code holds it to 4 to 59. Stretch rows gate nothing. The edge with the code frozen holds its window at every corner. The untrimmed edge, at code 32, lies inside 237.5 to 262.5 kHz at tt (245.9 kHz) and outside it at the other five corners (184.6 to 303.1 kHz), which is the spread that trim removes. THD at 450 mVpp meets its limit at these corners and reaches -40.1 dBc at its worst crossing, a fast die with low passives at -20 C and 1.9 V (`make crossings` on six bits, `doc/crossings.csv`). Over the 60 crossings the search lands on codes 9 to 56 and the edge after trim lies within 247.1 to 252.1 kHz. The logic figures have no analog corner. The model benches run at every corner, and the controller bench drives the replica of every corner, trim point and crossing of ss, tt and ff from the model's parameter files, written by `make model-params` on the six-bit design and committed with revision 27719fb.
+
+The row "replica oscillation settled after tune enable" comes from the function bench, whose transient starts from the macro's DC operating point at a steady supply with TUNE low, so its figures are for a replica that starts from that operating point. While TUNE is low the replica's foot switch is off, and its VSSR node and the cells' tails and sources float. After a supply ramp they need not sit where the operating point puts them, the start kick can be lost when TUNE rises, and the oscillation then grows from a small amplitude and settles later than the row gives. The project has no run of the replica's settling after a supply ramp; step 4 of the production trim below gives what this means for the first trial.
 
 The common-mode loops are judged on the extracted core (row cm_pm) and on the schematic core (rows cm_pm_schematic and cm_poles_schematic). The schematic's MIM model has no bottom plate, so the bench `cm_schematic` adds the wire loads of `benches/cm/core_wires.inc` to the schematic core: 250, 205 and 200 fF on each side of nodes 1, 2 and 3, and 75, 75 and 50 fF on their sense lines. They are the drawn core's extracted wiring less the bottom plates. The bench searches the code on the schematic replica by the trim bench's rule and breaks each node's loop by Tian's method with the other two closed. The schematic with no wire loads at all reads 61.9 deg on node 2 at ff_hot (code 6) on the first drawn core's revision, from the same bench's deck run without that file. On a fast die node 2 broken alone is positive feedback at low frequency at codes 0 to 2, so no one-node margin exists there. The bench therefore also breaks the three sense lines together. From the six injection runs of a code it forms the admittance of the nodes and their sense lines and counts the closed-loop common-mode poles in the right half plane, at the searched code at every corner and at codes 0 to 3 on a fast die. It finds none. With the three lines broken, det(I + L) circles the origin once counter-clockwise at every code, because the nodes' common mode with no sense transmission has one unstable pole, which the closed loops remove.
 
 The controller's flow extracts the routed layout once for each corner, the slow corner with the kit's max RC rules and the fast corner with its min rules, and times each corner with its own parasitics. The setup row reads the bound on the asynchronous inputs (set_max_delay of 20 ns), and the register-to-register row reads the clocked paths. Hold must keep the flow's margin of 0.1 ns.
 
-One item of the design stands open: on a slow die with low passives at 85 C and 1.7 V the replica stops from code 17 upwards (`make code-sweep`). The search there lands on code 5 and its first trial, code 16, still runs, so the die trims, but the code range above 16 is not usable on such a die, and a die of that kind whose current lies a few percent higher meets a dead first trial and fails its search (the ctrl bench's dies at slow_lowrc_hot). Three attempts to widen the headroom are recorded in the design notes (section "Replica dead at the top codes on a slow, hot die at 1.7 V").
+One item of the design stands open (`signoff/pending`, replica_top_codes): on a slow die with low passives at 85 C and 1.7 V the replica stops from code 39 (1.95 IREF) upwards, and on ff_hot and on a slow, hot die with high passives at 1.7 V it stops at codes 62 and 63 (`make code-sweep`). The die with low passives searches code 15 there, and its first trial, code 32 (1.6 IREF), still runs. The codes from 39 up are not usable on such a die. A trial that gives no replica edge is read as too fast, its bit is cleared and the search goes on (Fail case, below), so a die of that kind whose current lies higher and whose first trial meets a dead replica still trims (the ctrl bench's cases with a replica dead above a code). Three attempts to widen the headroom are recorded in the design notes (section "Replica dead at the top codes on a slow, hot die at 1.7 V").
 
 ## Curves
 
@@ -182,7 +184,7 @@ You run the search once per die at wafer or final test. The filter's edge follow
 1. Ramp VDD and wait at least 20 us for the reference to settle.
 2. Hold rst_n low for at least two clock periods with the clock running, then release it.
 3. Set mode to search and raise start. A rising edge of start begins a search, and a second one restarts it; no reset is needed between attempts.
-4. The controller raises TUNE at code 32, waits for the replica to settle, and takes trial code 32 on a replica edge. It then searches the six-bit code from the MSB by the count rule below, and ends by keeping code + 1 where that count lies nearer the target, never past 63. A trial that gives no replica edge is read as too fast (see the dead trial below).
+4. The controller raises TUNE at code 32, waits 1024 clock periods (64 us), and takes trial code 32 on a replica edge. The wait is fixed and does not look at the replica: soon after power-up the replica can still be growing when the first trial is counted, because its settling figure in the specification table holds for a replica that starts from the operating point. It then searches the six-bit code from the MSB by the count rule below, and ends by keeping code + 1 where that count lies nearer the target, never past 63. A trial that gives no replica edge is read as too fast (Fail case, below).
 5. Wait for done. A search takes 4847 clock periods (303 us) at tt, and the longest search of the ctrl bench with no dead trial, over the sign-off corners, the trim points, the crossings and a spread of dies, took 5985 (374 us), for a search that ends at code 63. Each dead trial adds its time-out and a new settle wait, and the longest search with dead trials took 12274 clock periods (767 us), for an OSC that stops after the first trial (ctrl bench in the CI run of revision 27719fb). A replica dead at every code ends with fail high after about 14,400 clock periods (902 us). Allow 1 ms.
 6. Read TRIM (it carries the searched code while mode is search) and fail.
 
