@@ -117,7 +117,7 @@ The benches behind the rows are these. trim, trim_edge and frozen search the cod
 | common-mode poles in the right half plane, schematic core, three sense lines broken together, at the searched code and on a fast die at codes 0 to 3 | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | model edge against transistors with the code of a 27 C search, at the corner's own temperature and supply | at most 3 % | 0.5108 | 0.5276 | 0.5156 | 0.571 | 0.4462 | 0.5148 |
 
-The row "searched code lands inside the code range" reads the searched six-bit code's five upper bits (the code divided by two, rounded down), so its 1 to 30 stands for codes 2 to 61; the row of the whole six-bit code holds it to 4 to 59. Stretch rows gate nothing. The edge with the code frozen holds its window at every corner. The untrimmed edge, at code 32, lies inside 237.5 to 262.5 kHz at tt (245.9 kHz) and outside it at the other five corners (184.6 to 303.1 kHz), which is the spread that trim removes. THD at 450 mVpp meets its limit at these corners and reaches -40.1 dBc at its worst crossing, a fast die with low passives at -20 C and 1.9 V (`make crossings` on six bits, `doc/crossings.csv`). Over the 60 crossings the search lands on codes 9 to 56 and the edge after trim lies within 247.1 to 252.1 kHz. The logic figures have no analog corner. The model benches run at every corner, and the controller bench drives the replica of every corner, trim point and crossing of ss, tt and ff from the model's parameter files, written by `make model-params` on the six-bit design and committed with revision 27719fb.
+The row "searched code lands inside the code range" reads the searched six-bit code's five upper bits (the code divided by two, rounded down), so its 1 to 30 stands for codes 2 to 61; the row of the whole six-bit code holds it to 4 to 59. Stretch rows gate nothing. The edge with the code frozen holds its window at every corner. The untrimmed edge, at code 32, lies inside 237.5 to 262.5 kHz at tt (245.9 kHz) and outside it at the other five corners (184.6 to 303.1 kHz), which is the spread that trim removes. THD at 450 mVpp meets its limit at these corners and reaches -40.1 dBc at its worst crossing, a fast die with low passives at -20 C and 1.9 V (`make crossings` on six bits, extracted ladder_core and every other block the schematic, `doc/crossings.csv`). Over the 60 crossings the search lands on codes 9 to 56 and the edge after trim lies within 247.1 to 252.1 kHz. The logic figures have no analog corner. The model benches run at every corner, and the controller bench drives the replica of every corner, trim point and crossing of ss, tt and ff from the model's parameter files, written by `make model-params` on the six-bit design and committed with revision 27719fb.
 
 The row "replica oscillation settled after tune enable" comes from the function bench, whose transient starts from the macro's DC operating point at a steady supply with TUNE low, so its figures are for a replica that starts from that operating point. While TUNE is low the replica's foot switch is off, and its VSSR node and the cells' tails and sources float. After a supply ramp they need not sit where the operating point puts them, the start kick can be lost when TUNE rises, and the oscillation then grows from a small amplitude and settles later than the row gives. The project has no run of the replica's settling after a supply ramp; step 4 of the production trim below gives what this means for the first trial.
 
